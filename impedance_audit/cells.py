@@ -1,0 +1,402 @@
+"""Cell functions, side states and netlist preparation for sg13g2 cells."""
+
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+POSITIVE_UNATE = "positive_unate"
+NEGATIVE_UNATE = "negative_unate"
+NON_UNATE = "non_unate"
+
+COMBINATIONAL = "combinational"
+THREE_STATE_ENABLE = "three_state_enable"
+THREE_STATE_DISABLE = "three_state_disable"
+TIMING_TYPES = (COMBINATIONAL, THREE_STATE_ENABLE, THREE_STATE_DISABLE)
+
+# Match kit transistor subcircuits
+TRANSISTOR_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos", re.IGNORECASE)
+
+
+class FunctionError(ValueError):
+    """A Liberty function string cannot be parsed or evaluated."""
+
+
+class NetlistError(RuntimeError):
+    """A cell netlist is missing or does not hold what the tool needs."""
+
+
+@dataclass(frozen=True)
+class Expression:
+    """Node of a Boolean expression: a constant, a variable or an operator."""
+
+    operator: str
+    operands: tuple["Expression", ...] = ()
+    name: str = ""
+
+    def evaluate(self, assignment: dict[str, int]) -> int:
+        """Return the level, 0 or 1, under an assignment of every variable."""
+        match self.operator:
+            case "constant":
+                return int(self.name)
+            case "variable":
+                if self.name not in assignment:
+                    raise FunctionError(f"no level given for {self.name}")
+                level = assignment[self.name]
+                if level not in (0, 1):
+                    raise FunctionError(f"level of {self.name} is {level!r}, not 0 or 1")
+                return int(level)
+            case "not":
+                return 1 - self.operands[0].evaluate(assignment)
+
+        # Evaluate every operand first, so that a missing level always raises.
+        levels = [operand.evaluate(assignment) for operand in self.operands]
+        match self.operator:
+            case "and":
+                return int(all(levels))
+            case "or":
+                return int(any(levels))
+            case "xor":
+                return sum(levels) % 2
+        raise FunctionError(f"unknown operator {self.operator!r}")
+
+    def variables(self) -> frozenset[str]:
+        if self.operator == "variable":
+            return frozenset((self.name,))
+        return frozenset().union(*(operand.variables() for operand in self.operands))
+
+
+# Match function tokens
+TOKEN = re.compile(
+    r"(?P<name>[A-Za-z_][A-Za-z0-9_\[\]]*)"
+    r"|(?P<number>[0-9][A-Za-z0-9_]*)"
+    r"|(?P<operator>[!'*&+|^()])"
+    r"|(?P<blank>\s+)"
+)
+
+
+@dataclass(frozen=True)
+class _Token:
+    kind: str
+    text: str
+    position: int
+
+
+class _FunctionParser:
+    """Recursive descent over Liberty precedence: negation, XOR, AND, OR."""
+
+    def __init__(self, text: str):
+        self.text = text
+
+        # Strip blanks and quotes
+        self.start, self.end = 0, len(text)
+        while self.start < self.end and text[self.start].isspace():
+            self.start += 1
+        while self.end > self.start and text[self.end - 1].isspace():
+            self.end -= 1
+        if self.end - self.start >= 2 and text[self.start] == '"' and text[self.end - 1] == '"':
+            self.start, self.end = self.start + 1, self.end - 1
+
+        self.tokens = self._tokenize()
+        self.index = 0
+
+    def fail(self, position: int, reason: str) -> FunctionError:
+        return FunctionError(f"function {self.text!r}, position {position}: {reason}")
+
+    def _tokenize(self) -> list[_Token]:
+        tokens = []
+        position = self.start
+        while position < self.end:
+            match = TOKEN.match(self.text, position, self.end)
+            if match is None:
+                raise self.fail(position, f"unexpected character {self.text[position]!r}")
+            kind = match.lastgroup
+            if kind == "number" and match.group() not in ("0", "1"):
+                raise self.fail(position, f"constant {match.group()!r} is neither 0 nor 1")
+            if kind != "blank":
+                tokens.append(_Token(kind, match.group(), position))
+            position = match.end()
+        return tokens
+
+    def peek(self) -> _Token | None:
+        return self.tokens[self.index] if self.index < len(self.tokens) else None
+
+    def take(self, *texts: str) -> _Token | None:
+        token = self.peek()
+        if token is not None and token.kind == "operator" and token.text in texts:
+            self.index += 1
+            return token
+        return None
+
+    def parse(self) -> Expression:
+        if not self.tokens:
+            raise self.fail(self.end, "empty function")
+        expression = self.parse_or()
+        token = self.peek()
+        if token is not None:
+            raise self.fail(token.position, f"unexpected {token.text!r}; parentheses do not balance")
+        return expression
+
+    def parse_or(self) -> Expression:
+        operands = [self.parse_and()]
+        while self.take("+", "|"):
+            operands.append(self.parse_and())
+        return operands[0] if len(operands) == 1 else Expression("or", tuple(operands))
+
+    def parse_and(self) -> Expression:
+        operands = [self.parse_xor()]
+
+        # Treat juxtaposition as AND
+        while self.take("*", "&") or self.starts_factor():
+            operands.append(self.parse_xor())
+        return operands[0] if len(operands) == 1 else Expression("and", tuple(operands))
+
+    def parse_xor(self) -> Expression:
+        operands = [self.parse_negation()]
+        while self.take("^"):
+            operands.append(self.parse_negation())
+        return operands[0] if len(operands) == 1 else Expression("xor", tuple(operands))
+
+    def parse_negation(self) -> Expression:
+        if self.take("!"):
+            return Expression("not", (self.parse_negation(),))
+        expression = self.parse_primary()
+        while self.take("'"):
+            expression = Expression("not", (expression,))
+        return expression
+
+    def starts_factor(self) -> bool:
+        token = self.peek()
+        if token is None:
+            return False
+        return token.kind in ("name", "number") or token.text in ("!", "(")
+
+    def parse_primary(self) -> Expression:
+        token = self.peek()
+        if token is None:
+            raise self.fail(self.end, "expected a name, a constant, '!' or '(' at the end")
+        if token.kind == "name":
+            self.index += 1
+            return Expression("variable", name=token.text)
+        if token.kind == "number":
+            self.index += 1
+            return Expression("constant", name=token.text)
+        if self.take("("):
+            expression = self.parse_or()
+            if not self.take(")"):
+                closing = self.peek()
+                position = self.end if closing is None else closing.position
+                raise self.fail(position, f"no ')' for the '(' at position {token.position}")
+            return expression
+        raise self.fail(token.position, f"expected a name, a constant, '!' or '(', found {token.text!r}")
+
+
+def parse_function(text: str) -> Expression:
+    """Parse a Liberty function or three_state string."""
+    if not isinstance(text, str):
+        raise FunctionError(f"function must be text, not {type(text).__name__}")
+    return _FunctionParser(text).parse()
+
+
+def _expression(value: "str | Expression") -> Expression:
+    return value if isinstance(value, Expression) else parse_function(value)
+
+
+@dataclass(frozen=True)
+class SideState:
+    """Levels of the other inputs under which the output follows one pin."""
+
+    related_pin: str
+    output_pin: str
+    levels: tuple[tuple[str, int], ...]
+    sense: str
+    timing_type: str
+
+
+@dataclass(frozen=True)
+class ArcGroup:
+    """Side states of one related pin, output pin and timing type."""
+
+    related_pin: str
+    output_pin: str
+    timing_type: str
+    states: tuple[SideState, ...]
+
+    def __post_init__(self):
+        if not self.states:
+            raise ValueError(f"arc group {self.related_pin} -> {self.output_pin} has no side states")
+
+    @property
+    def sense(self) -> str:
+        senses = {state.sense for state in self.states}
+        return senses.pop() if len(senses) == 1 else NON_UNATE
+
+
+def side_states(function: "str | Expression", inputs: list[str], output_pin: str,
+                three_state: "str | Expression | None" = None) -> list[SideState]:
+    """Find every side state by the Boolean difference of the function."""
+    logic = _expression(function)
+    disable = None if three_state is None else _expression(three_state)
+    inputs = list(inputs)
+
+    # Check pins against the inputs
+    if not inputs:
+        raise FunctionError(f"output {output_pin} has no input pins")
+    if len(set(inputs)) != len(inputs):
+        raise FunctionError(f"input pins repeat: {', '.join(inputs)}")
+    if output_pin in inputs:
+        raise FunctionError(f"output {output_pin} is also listed as an input")
+    used = logic.variables() | (disable.variables() if disable else frozenset())
+    unknown = sorted(used - set(inputs))
+    if unknown:
+        raise FunctionError(f"output {output_pin} uses pins that are not inputs: {', '.join(unknown)}")
+
+    def enabled(assignment: dict[str, int]) -> bool:
+        return disable is None or disable.evaluate(assignment) == 0
+
+    # Enumerate other-input assignments
+    states = []
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for others_levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, others_levels))
+            low, high = {**side, pin: 0}, {**side, pin: 1}
+            levels = tuple(sorted(side.items()))
+
+            # Keep enabled combinational states
+            if enabled(low) and enabled(high):
+                if logic.evaluate(high) != logic.evaluate(low):
+                    sense = POSITIVE_UNATE if logic.evaluate(high) else NEGATIVE_UNATE
+                    states.append(SideState(pin, output_pin, levels, sense, COMBINATIONAL))
+
+            # Add enable and disable states
+            elif enabled(low) != enabled(high):
+                sense = POSITIVE_UNATE if enabled(high) else NEGATIVE_UNATE
+                for timing_type in (THREE_STATE_ENABLE, THREE_STATE_DISABLE):
+                    states.append(SideState(pin, output_pin, levels, sense, timing_type))
+
+    # Sort by pin, levels, type
+    states.sort(key=lambda state: (inputs.index(state.related_pin), state.levels,
+                                   TIMING_TYPES.index(state.timing_type)))
+    return states
+
+
+def group_arcs(states: list[SideState]) -> list[ArcGroup]:
+    """Group side states into arcs in order of first appearance."""
+    groups: dict[tuple[str, str, str], list[SideState]] = {}
+    for state in states:
+        key = (state.related_pin, state.output_pin, state.timing_type)
+        groups.setdefault(key, []).append(state)
+    return [ArcGroup(related_pin, output_pin, timing_type, tuple(members))
+            for (related_pin, output_pin, timing_type), members in groups.items()]
+
+
+def _statements(text: str, source: str) -> list[str]:
+    """Join continuation lines so each statement sits on one line."""
+    statements: list[str] = []
+    continued_index = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if stripped.startswith("+"):
+            if continued_index is None:
+                raise NetlistError(f"{source}: line {number} continues no statement")
+            statements[continued_index] += " " + stripped[1:].strip()
+            continue
+
+        # Keep comment lines, but attach continuations past them, as SPICE does.
+        statements.append(line.rstrip())
+        if not stripped.startswith("*"):
+            continued_index = len(statements) - 1
+    return statements
+
+
+def _subckt_block(statements: list[str], cell: str, source: str) -> list[str]:
+    """Return the statements from .subckt CELL to its .ends."""
+    starts = [number for number, statement in enumerate(statements)
+              if statement.split()[0].lower() == ".subckt"
+              and len(statement.split()) > 1 and statement.split()[1].lower() == cell.lower()]
+    if not starts:
+        raise NetlistError(f"{source}: no .subckt {cell}")
+    if len(starts) > 1:
+        raise NetlistError(f"{source}: .subckt {cell} is defined {len(starts)} times")
+
+    # Stop at .ends; a .subckt before it means this block never closes.
+    for number in range(starts[0] + 1, len(statements)):
+        keyword = statements[number].split()[0].lower()
+        if keyword == ".ends":
+            return statements[starts[0]:number + 1]
+        if keyword == ".subckt":
+            break
+    raise NetlistError(f"{source}: .subckt {cell} has no .ends")
+
+
+def prepare_netlist(kit_spice: Path, cell: str, folder: Path) -> Path:
+    """Copy one cell's subcircuit from the kit SPICE into folder/CELL.sp."""
+    kit_spice = Path(kit_spice)
+    try:
+        text = kit_spice.read_text(errors="replace")
+    except OSError as error:
+        raise NetlistError(f"cannot read netlist file {kit_spice}: {error.strerror}") from error
+    block = _subckt_block(_statements(text, str(kit_spice)), cell, str(kit_spice))
+
+    # Write header and statements
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{cell}.sp"
+    target.write_text("\n".join([f"* {cell} from {kit_spice}", *block]) + "\n")
+    return target
+
+
+def subckt_ports(netlist_text: str, cell: str) -> list[str]:
+    """Return the ports of .subckt CELL in order."""
+    header = _subckt_block(_statements(netlist_text, "netlist text"), cell, "netlist text")[0]
+    ports = []
+    for token in header.split()[2:]:
+        if "=" in token or token.lower() == "params:":
+            break
+        ports.append(token)
+    return ports
+
+
+def output_stage_input(netlist_text: str, cell: str, output_pin: str,
+                       input_pins: list[str]) -> str | None:
+    """Find the internal net that drives the gates of the output stage."""
+    block = _subckt_block(_statements(netlist_text, "netlist text"), cell, "netlist text")
+    ports = subckt_ports(netlist_text, cell)
+
+    # Check pins against the ports
+    missing = [pin for pin in [output_pin, *input_pins] if pin not in ports]
+    if missing:
+        raise NetlistError(f"{cell}: pins {', '.join(missing)} are not ports of the subckt")
+
+    # Collect output-stage gates
+    gates = set()
+    for statement in block[1:-1]:
+        tokens = statement.split()
+        if tokens[0].startswith("*"):
+            continue
+        positional = list(itertools.takewhile(lambda token: "=" not in token, tokens[1:]))
+        letter = tokens[0][0].upper()
+        if letter == "M" and len(positional) >= 5:
+            drain, gate, source = positional[:3]
+        elif letter == "X" and len(positional) == 5 and TRANSISTOR_MODEL.fullmatch(positional[-1]):
+            drain, gate, source = positional[:3]
+        elif letter in "MX" and output_pin in positional:
+            # Refuse an unknown instance on the output, because its gates cannot be traced.
+            raise NetlistError(f"{cell}: {tokens[0]} on output {output_pin} is not a known transistor")
+        else:
+            continue
+        if output_pin in (drain, source):
+            gates.add(gate)
+
+    # Classify the gate nets
+    if not gates:
+        raise NetlistError(f"{cell}: no transistor has {output_pin} as drain or source")
+    if gates <= set(input_pins):
+        return None
+    if len(gates) == 1 and next(iter(gates)) not in ports:
+        return next(iter(gates))
+    raise NetlistError(f"{cell}: output {output_pin} is driven by gates on {', '.join(sorted(gates))};"
+                       " no single output-stage input")

@@ -1,0 +1,159 @@
+"""Command line of ImpedanceAudit."""
+
+import argparse
+import json
+import shutil
+import sys
+import time
+import tomllib
+from contextlib import contextmanager
+from pathlib import Path
+
+from . import cells as cell_logic
+from . import characterise as characterisation
+from . import kit as kit_module
+from .liberty import read as liberty_read
+from .liberty import write as liberty_write
+from .spice.cache import Cache, CacheError, digest, ngspice_library
+from .spice.pool import Pool, StageError
+from .switchres import FitError, command_switchres
+
+JOBS = Path(__file__).resolve().parent / "jobs"
+
+
+class JobError(RuntimeError):
+    """The job file is missing or names something unknown."""
+
+
+@contextmanager
+def stage(name: str):
+    """Print a stage's wall time when it ends."""
+    started = time.monotonic()
+    print(f"stage {name}: start", flush=True)
+    yield
+    print(f"stage {name}: {time.monotonic() - started:.1f} s", flush=True)
+
+
+def load_job(path: Path | None) -> dict:
+    path = path or JOBS / "default.toml"
+    try:
+        job = tomllib.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise JobError(f"job file missing: {path}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise JobError(f"{path}: {error}") from error
+    for key in ("corner", "library", "cells"):
+        if key not in job:
+            raise JobError(f"{path}: key {key!r} missing")
+    return job
+
+
+class Project:
+    """Paths and shared objects of one invocation."""
+
+    def __init__(self, arguments):
+        self.job = load_job(arguments.job)
+        self.corner_name = arguments.corner or self.job["corner"]
+        self.build = Path(arguments.build)
+        self.jobs = arguments.jobs
+        self.kit = kit_module.open_kit()
+        self.corner = kit_module.corner(self.kit, self.corner_name)
+        self.cells = list(self.job["cells"])
+        self.library_name = f"{self.job['library']}_{self.corner_name}"
+
+    @property
+    def records(self) -> Path:
+        return self.build / "characterise" / self.corner_name
+
+    @property
+    def liberty(self) -> Path:
+        return self.build / "lib" / self.corner_name / f"{self.library_name}.lib"
+
+
+def command_characterise(project: Project, selected: list[str] | None) -> None:
+    """Simulate the selected cells, then write the corner's Liberty."""
+    unknown = [cell for cell in selected or [] if cell not in project.cells]
+    if unknown:
+        raise JobError(f"cells not in the job: {', '.join(unknown)}; the job has {', '.join(project.cells)}")
+    cells = selected or project.cells
+
+    with stage("header"):
+        header, shipped = liberty_read.read_library(project.corner.liberty, project.cells)
+        print(f"header: {header.path.name}, thresholds {header.thresholds}", flush=True)
+
+    with stage("characterise"):
+        environment = kit_module.simulation_environment()
+        cache = Cache(project.build / "cache")
+        run_root = project.build / "run" / project.corner_name
+        shutil.rmtree(run_root, ignore_errors=True)
+        pool = Pool(run_root, project.kit.spiceinit, environment, cache, project.jobs)
+        context = characterisation.Context(project.kit, project.corner, header, shipped, pool, project.build,
+                                           environment, ngspice_library())
+        characteriser = characterisation.Characteriser(context)
+        for cell in cells:
+            characteriser.add_cell(cell)
+        characteriser.run()
+        for cell in cells:
+            record = characterisation.cell_record(characteriser, cell)
+            characterisation.write_record(record, project.records)
+            points = sum(len(grid["slews"]) * len(grid["loads"]) for grid in record["grids"])
+            print(f"characterise: {cell}: {len(record['grids'])} tables, {points} table points", flush=True)
+        print(f"characterise: {pool.simulated} points simulated, {pool.cached} from the cache, "
+              f"{pool.retries} retries, {characteriser.rounds} refinement rounds, "
+              f"peak worker memory {pool.peak_memory / 2**20:.0f} MiB", flush=True)
+
+    with stage("liberty"):
+        write_liberty(project, header, f"impedance-audit characterise --corner {project.corner_name}")
+
+
+def write_liberty(project: Project, header, command: str) -> Path:
+    """Write the corner's Liberty from every job cell's record."""
+    records = [characterisation.read_record(project.records, cell) for cell in project.cells]
+    run = digest(*(json.dumps(record, sort_keys=True) for record in records))[:16]
+    areas = liberty_write.lef_areas(project.kit.stdcell_dir / "lef" / "sg13g2_stdcell.lef", project.cells)
+    writer = liberty_write.Writer(header, project.library_name, project.corner, command, run)
+    text = writer.write(records, areas)
+    project.liberty.parent.mkdir(parents=True, exist_ok=True)
+    project.liberty.write_text(text)
+    print(f"liberty: wrote {project.liberty} ({len(records)} cells, run {run})", flush=True)
+    return project.liberty
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="impedance-audit",
+                                  description="Characterise sg13g2 drivers in ngspice and audit the shipped Liberty.")
+    commands = top.add_subparsers(dest="command", required=True)
+    for name, text in (("run", "every stage of the job"),
+                       ("characterise", "delay, slew and pin capacitance tables, then the Liberty"),
+                       ("switchres", "switch resistance of every arc from the characterised tables")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--job", type=Path, help="job file (default: the embedded default job)")
+        command.add_argument("--corner", help="corner name (default: the job's)")
+        command.add_argument("--build", default="build", help="build folder (default: build)")
+        command.add_argument("-j", "--jobs", type=int, help="worker processes (default: the number of cores)")
+        if name == "characterise":
+            command.add_argument("--cell", action="append", help="characterise only this cell (repeatable)")
+    return top
+
+
+def main(argv: list[str] | None = None) -> int:
+    arguments = parser().parse_args(argv)
+    try:
+        project = Project(arguments)
+        if arguments.command == "characterise":
+            command_characterise(project, arguments.cell)
+        elif arguments.command == "run":
+            command_characterise(project, None)
+            command_switchres(project)
+        elif arguments.command == "switchres":
+            command_switchres(project)
+    except (JobError, kit_module.KitError, liberty_read.LibertyError, liberty_write.WriteError,
+            characterisation.CharacterisationError, cell_logic.FunctionError, cell_logic.NetlistError,
+            CacheError, StageError, FitError) as error:
+        print(f"impedance-audit: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+"""Sign-off configuration, fault patches and the pending list."""
+
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIGURATION = ROOT / "signoff" / "sg13g2.toml"
+PENDING = ROOT / "signoff" / "pending"
+
+
+def configuration() -> dict:
+    return tomllib.loads(CONFIGURATION.read_text())
+
+
+def test_no_bound_is_widened():
+    # Check every table of the configuration for a widening entry
+    def walk(value, path):
+        if isinstance(value, dict):
+            for key, item in value.items():
+                assert key != "wider", f"{path}.{key} widens a bound"
+                walk(item, f"{path}.{key}")
+        elif isinstance(value, list):
+            for position, item in enumerate(value):
+                walk(item, f"{path}[{position}]")
+    walk(configuration(), "sg13g2.toml")
+
+
+def test_configuration_includes_the_limits_copy():
+    assert configuration()["include"] == "signoff/sg13g2.limits.toml"
+    assert (ROOT / "signoff" / "sg13g2.limits.toml").is_file()
+
+
+FAULTS = [fault for fault in configuration()["fault"]]
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
+def test_fault_patch_says_deliberate_and_applies(fault):
+    patch = ROOT / fault["patch"]
+    first_line = patch.read_text().splitlines()[0]
+    assert first_line.startswith("Deliberate test bug"), first_line
+
+    # Apply to the tree without writing
+    result = subprocess.run(["patch", "--dry-run", "-p1", "-i", str(patch)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "offset" not in result.stdout and "fuzz" not in result.stdout, result.stdout
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
+def test_fault_has_build_and_item(fault):
+    assert fault["build"].startswith(".venv/bin/python -m impedance_audit ")
+    assert ":" in fault["fails"]
+
+
+def test_pending_rows_have_reasons():
+    for number, line in enumerate(PENDING.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        assert reason.strip(), f"pending line {number}: {key} has no reason"
+        assert key.startswith(("sg13g2:", "brief:")), f"pending line {number}: unknown key {key}"

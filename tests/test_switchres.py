@@ -1,0 +1,542 @@
+"""Tests of switch-resistance fitting and the RC-step trip points."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from impedance_audit.switchres import (
+    TEXT_RESCALE,
+    FitError,
+    fit_line,
+    fit_switch_resistance,
+    remaining_fraction_factor,
+    slew_tables,
+)
+
+DECK = Path(__file__).resolve().parents[1] / "decks" / "rc_step.sp"
+
+FEMTO = 1e-15
+PICO = 1e-12
+
+# Linear set: R = 2 kohm, Cp = 15 fF, fit range from 40 fF
+LINEAR_R = 2000.0
+LINEAR_CP = 15 * FEMTO
+LINEAR_LOADS = np.array([1, 5, 15, 40, 80, 150, 300]) * FEMTO
+LINEAR_FIT_START = 3
+
+# Small set: every delay under 40 ps, so the 2 ps floor bounds the residuals
+SMALL_R = 2000.0
+SMALL_CP = 0.5 * FEMTO
+SMALL_LOADS = np.array([1, 2, 3, 4, 5, 6]) * FEMTO
+
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+                "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def near(expected, rel=1e-9, absolute=0.0):
+    """Compare within a relative tolerance.
+
+    Set the absolute tolerance to zero by default, because the pytest
+    default of 1e-12 would pass any two femtofarad or picosecond values.
+    """
+    return pytest.approx(expected, rel=rel, abs=absolute)
+
+
+def line_delays_50(loads, resistance, parasitic, extra=None):
+    """Return 50 % delays whose rescaled values lie on R (C + Cp) plus extra."""
+    rescaled = resistance * (np.asarray(loads) + parasitic)
+    if extra is not None:
+        rescaled = rescaled + extra
+    return rescaled / TEXT_RESCALE
+
+
+def without_line(loads, values):
+    """Remove the least-squares line from values, leaving a pure bend."""
+    basis = np.column_stack([np.ones_like(loads), loads / loads.max()])
+    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+    return values - basis @ coefficients
+
+
+def worst_ratio(rescaled, residuals):
+    """Return the largest residual over its bound, computed independently."""
+    bounds = np.maximum(0.05 * rescaled, 2 * PICO)
+    return float(np.max(np.abs(residuals) / bounds))
+
+
+def planted_bend(loads, start, resistance, parasitic, target_ratio):
+    """Return a bend, zero below start, whose worst ratio is target_ratio.
+
+    The bend has no line component over the fitted loads, so neither fit
+    moves and the residuals equal the bend exactly.
+    """
+    fit_loads = loads[start:]
+    shape = without_line(fit_loads, (fit_loads / fit_loads.max()) ** 2)
+    line = resistance * (fit_loads + parasitic)
+
+    # Scale the bend until its worst ratio meets the target
+    def miss(scale):
+        return worst_ratio(line + scale * shape, scale * shape) - target_ratio
+
+    scale = brentq(miss, 0.0, line.max() / np.abs(shape).max(), xtol=1e-30, rtol=1e-14)
+    bend = np.zeros_like(loads)
+    bend[start:] = scale * shape
+    return bend
+
+
+def chosen_residuals(loads, chosen):
+    """Return residuals with the chosen values that carry no line component."""
+    count = loads.size
+    chosen_indices = sorted(chosen)
+    other_indices = [index for index in range(count) if index not in chosen]
+    basis = np.column_stack([np.ones(count), loads / loads.max()])
+    chosen_values = np.array([chosen[index] for index in chosen_indices])
+
+    # Solve the other residuals so the residuals sum to zero in both moments
+    pull = basis[chosen_indices].T @ chosen_values
+    other_values = -np.linalg.pinv(basis[other_indices].T) @ pull
+    residuals = np.zeros(count)
+    residuals[chosen_indices] = chosen_values
+    residuals[other_indices] = other_values
+    return residuals
+
+
+# Rescale factors
+
+def test_text_rescale_is_ln_of_035_over_ln_2():
+    assert TEXT_RESCALE == near(math.log(1 / 0.35) / math.log(2), rel=1e-12)
+    assert TEXT_RESCALE == near(1.515, rel=0.0, absolute=1e-3)
+
+
+def test_remaining_fraction_factor_from_035_to_010():
+    factor = remaining_fraction_factor(0.35, 0.10)
+    assert factor == near(math.log(10) / math.log(1 / 0.35), rel=1e-12)
+
+
+def test_remaining_fraction_factor_is_reciprocal_when_swapped():
+    forward = remaining_fraction_factor(0.5, 0.35)
+    backward = remaining_fraction_factor(0.35, 0.5)
+    assert forward * backward == near(1.0, rel=1e-12)
+    assert forward > 1.0 > backward
+
+
+@pytest.mark.parametrize("fractions", [(0.0, 0.35), (0.5, 1.0), (1.2, 0.35), (0.5, -0.1),
+                                       (float("nan"), 0.35)])
+def test_remaining_fraction_factor_rejects_fractions_outside_open_interval(fractions):
+    with pytest.raises(FitError, match="strictly between 0 and 1"):
+        remaining_fraction_factor(*fractions)
+
+
+def test_remaining_fraction_factor_accepts_fractions_just_inside_limits():
+    assert math.isfinite(remaining_fraction_factor(1e-9, 1 - 1e-9))
+
+
+# Least-squares line
+
+def test_fit_line_recovers_exact_line():
+    loads = np.array([2, 7, 30, 90]) * FEMTO
+    delays = 12 * PICO + 3500.0 * loads
+    intercept, slope = fit_line(loads, delays)
+    assert intercept == near(12 * PICO, rel=1e-9)
+    assert slope == near(3500.0, rel=1e-9)
+
+
+def test_fit_line_least_squares_of_scattered_points():
+    # Take the line worked by hand: slope 5.5 / 5, intercept 3.75 - 1.1 * 2.5
+    loads = np.array([1.0, 2.0, 3.0, 4.0])
+    delays = np.array([2.0, 4.0, 3.0, 6.0])
+    intercept, slope = fit_line(loads, delays)
+    assert slope == near(1.1, rel=1e-12)
+    assert intercept == near(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("loads, delays, message", [
+    ([1e-15], [1e-12], "at least 2 points"),
+    ([1e-15, 1e-15, 1e-15], [1e-12, 2e-12, 3e-12], "not all be equal"),
+    ([1e-15, 2e-15], [1e-12], "2 loads"),
+    ([1e-15, float("nan")], [1e-12, 2e-12], "not finite"),
+    ([1e-15, 2e-15], ["fast", 2e-12], "not numbers"),
+])
+def test_fit_line_rejects_bad_input(loads, delays, message):
+    with pytest.raises(FitError, match=message):
+        fit_line(loads, delays)
+
+
+# Switch-resistance fit on a linear set
+
+def test_linear_set_gives_r_and_cp():
+    fit = fit_switch_resistance(LINEAR_LOADS, line_delays_50(LINEAR_LOADS, LINEAR_R, LINEAR_CP))
+    assert fit.R == near(LINEAR_R, rel=1e-3)
+    assert fit.Cp == near(LINEAR_CP, rel=1e-3)
+    assert fit.t0 == near(LINEAR_R * LINEAR_CP, rel=1e-3)
+    assert fit.fit_loads == near(tuple(LINEAR_LOADS[LINEAR_FIT_START:]))
+    assert len(fit.residuals) == len(fit.fit_loads)
+    assert fit.linear is True
+    assert fit.linear_range is None
+    assert fit.worst_residual_ratio < 1e-6
+    assert fit.note == ""
+
+
+def test_fit_is_frozen():
+    fit = fit_switch_resistance(LINEAR_LOADS, line_delays_50(LINEAR_LOADS, LINEAR_R, LINEAR_CP))
+    with pytest.raises(AttributeError):
+        fit.R = 1.0
+
+
+@pytest.mark.parametrize("parasitic, first_fit_load", [
+    (40 * FEMTO * (1 - 1e-6), 40 * FEMTO),
+    (40 * FEMTO * (1 + 1e-6), 80 * FEMTO),
+])
+def test_fit_range_starts_at_first_load_above_cp(parasitic, first_fit_load):
+    fit = fit_switch_resistance(LINEAR_LOADS, line_delays_50(LINEAR_LOADS, LINEAR_R, parasitic))
+    assert fit.fit_loads[0] == near(first_fit_load, rel=1e-9)
+    assert fit.Cp == near(parasitic, rel=1e-6)
+    assert fit.note == ""
+
+
+def test_fewer_than_three_loads_above_cp_fits_last_three_with_note():
+    parasitic = 80 * FEMTO * (1 + 1e-6)
+    fit = fit_switch_resistance(LINEAR_LOADS, line_delays_50(LINEAR_LOADS, LINEAR_R, parasitic))
+    assert fit.fit_loads == near(tuple(LINEAR_LOADS[-3:]))
+    assert "last 3 loads" in fit.note
+    assert fit.R == near(LINEAR_R, rel=1e-6)
+
+
+def test_negative_first_fit_cp_keeps_every_load():
+    delays = (-5 * PICO + LINEAR_R * LINEAR_LOADS) / TEXT_RESCALE
+    delays[0] = 0.5 * PICO
+    fit = fit_switch_resistance(LINEAR_LOADS, delays)
+    assert fit.fit_loads[0] == near(LINEAR_LOADS[0])
+
+
+# Linearity
+
+@pytest.mark.parametrize("bend_scale", [1.2, 1.3])
+def test_bend_at_large_load_is_not_linear_and_range_excludes_it(bend_scale):
+    rescaled = LINEAR_R * (LINEAR_LOADS + LINEAR_CP)
+    rescaled[-1] *= bend_scale
+    fit = fit_switch_resistance(LINEAR_LOADS, rescaled / TEXT_RESCALE)
+    assert fit.linear is False
+    assert fit.worst_residual_ratio > 1.0
+    assert fit.linear_range is not None
+    first, last = fit.linear_range
+    assert last == near(150 * FEMTO)
+    assert any(first == near(load) for load in fit.fit_loads)
+    assert sum(first * (1 - 1e-9) <= load <= last * (1 + 1e-9) for load in fit.fit_loads) >= 3
+
+
+def test_bend_at_small_load_is_not_linear_and_range_excludes_it():
+    rescaled = LINEAR_R * (LINEAR_LOADS + LINEAR_CP)
+    rescaled[3] *= 0.7
+    fit = fit_switch_resistance(LINEAR_LOADS, rescaled / TEXT_RESCALE)
+    assert fit.linear is False
+    assert fit.linear_range == near((80 * FEMTO, 300 * FEMTO))
+
+
+def test_linear_range_run_holds_within_bound():
+    rescaled = LINEAR_R * (LINEAR_LOADS + LINEAR_CP)
+    rescaled[-1] *= 1.2
+    fit = fit_switch_resistance(LINEAR_LOADS, rescaled / TEXT_RESCALE)
+    first, last = fit.linear_range
+    inside = (LINEAR_LOADS >= first * (1 - 1e-9)) & (LINEAR_LOADS <= last * (1 + 1e-9))
+    assert inside.sum() >= 3
+    intercept, slope = fit_line(LINEAR_LOADS[inside], rescaled[inside])
+    residuals = rescaled[inside] - (intercept + slope * LINEAR_LOADS[inside])
+    assert worst_ratio(rescaled[inside], residuals) <= 1.0
+
+
+def test_no_run_of_three_fits_gives_no_linear_range():
+    loads = np.array([10, 20, 30, 40]) * FEMTO
+    rescaled = np.array([50, 100, 50, 100]) * PICO + 3000.0 * loads
+    fit = fit_switch_resistance(loads, rescaled / TEXT_RESCALE, derive_cp=False)
+    assert fit.linear is False
+    assert fit.linear_range is None
+
+
+@pytest.mark.parametrize("target_ratio, expected_linear", [(0.999, True), (1.001, False)])
+def test_bend_against_five_percent_bound(target_ratio, expected_linear):
+    bend = planted_bend(LINEAR_LOADS, LINEAR_FIT_START, LINEAR_R, LINEAR_CP, target_ratio)
+    fit = fit_switch_resistance(LINEAR_LOADS, line_delays_50(LINEAR_LOADS, LINEAR_R, LINEAR_CP, bend))
+
+    # Check the bend bounds at 5 %, not at the 2 ps floor
+    rescaled = LINEAR_R * (LINEAR_LOADS + LINEAR_CP) + bend
+    assert np.all(0.05 * rescaled[LINEAR_FIT_START:] > 2 * PICO)
+
+    assert fit.fit_loads == near(tuple(LINEAR_LOADS[LINEAR_FIT_START:]))
+    assert fit.residuals == near(tuple(bend[LINEAR_FIT_START:]), rel=1e-6, absolute=1e-18)
+    assert fit.worst_residual_ratio == near(target_ratio, rel=1e-6)
+    assert fit.linear is expected_linear
+
+
+@pytest.mark.parametrize("target_ratio, expected_linear", [(0.999, True), (1.001, False)])
+def test_bend_against_two_picosecond_floor(target_ratio, expected_linear):
+    bend = planted_bend(SMALL_LOADS, 0, SMALL_R, SMALL_CP, target_ratio)
+    fit = fit_switch_resistance(SMALL_LOADS, line_delays_50(SMALL_LOADS, SMALL_R, SMALL_CP, bend))
+
+    # Check the floor, not the 5 % term, bounds every residual
+    rescaled = SMALL_R * (SMALL_LOADS + SMALL_CP) + bend
+    assert np.all(0.05 * rescaled < 2 * PICO)
+
+    assert fit.fit_loads == near(tuple(SMALL_LOADS))
+    assert max(abs(residual) for residual in fit.residuals) == near(
+        2 * PICO * target_ratio, rel=1e-6)
+    assert fit.linear is expected_linear
+
+
+@pytest.mark.parametrize("chosen", [{2: 1.6 * PICO, 3: -0.8 * PICO},
+                                    {2: 0.8 * PICO, 3: -1.6 * PICO}])
+def test_worst_ratio_same_for_both_orders_of_two_residuals(chosen):
+    residuals = chosen_residuals(SMALL_LOADS, chosen)
+    others = np.delete(np.abs(residuals), sorted(chosen))
+    assert others.max() < 0.8 * PICO
+
+    fit = fit_switch_resistance(SMALL_LOADS, line_delays_50(SMALL_LOADS, SMALL_R, SMALL_CP, residuals))
+    assert fit.residuals == near(tuple(residuals), rel=1e-6, absolute=1e-18)
+    assert fit.worst_residual_ratio == near(0.8, rel=1e-6)
+
+
+# Fit without Cp
+
+INTERNAL_DELAY = 20 * PICO
+INTERNAL_R = 200.0
+INTERNAL_CP = 20 * FEMTO
+INTERNAL_LOADS = np.array([1, 10, 50, 100, 200, 400, 800]) * FEMTO
+
+
+def internal_stage_delays(loads):
+    """Return 50 % delays of a stage behind a fixed 20 ps internal delay."""
+    return INTERNAL_DELAY + math.log(2) * INTERNAL_R * (loads + INTERNAL_CP)
+
+
+def test_internal_stage_inflates_derived_cp():
+    fit = fit_switch_resistance(INTERNAL_LOADS, internal_stage_delays(INTERNAL_LOADS))
+    assert fit.Cp > 5 * INTERNAL_CP
+
+
+def test_fit_without_cp_gives_text_r_and_no_cp():
+    fit = fit_switch_resistance(INTERNAL_LOADS, internal_stage_delays(INTERNAL_LOADS), derive_cp=False)
+    assert fit.Cp is None
+    assert fit.R == near(210.0, rel=0.01)
+    assert fit.R == near(INTERNAL_R * math.log(1 / 0.35), rel=1e-9)
+
+    # Fit from 200 fF, the first load past twice the smallest-load delay
+    assert fit.fit_loads == near((200 * FEMTO, 400 * FEMTO, 800 * FEMTO))
+    assert fit.note == ""
+
+
+@pytest.mark.parametrize("third_delay, first_fit_load", [
+    (20 * PICO * (1 + 1e-6), 3 * FEMTO),
+    (20 * PICO * (1 - 1e-6), 4 * FEMTO),
+])
+def test_fit_without_cp_starts_past_twice_smallest_delay(third_delay, first_fit_load):
+    loads = np.array([1, 2, 3, 4, 5, 6]) * FEMTO
+    delays = np.array([10 * PICO, 14 * PICO, third_delay, 30 * PICO, 40 * PICO, 50 * PICO])
+    fit = fit_switch_resistance(loads, delays, derive_cp=False)
+    assert fit.fit_loads[0] == near(first_fit_load)
+    assert fit.Cp is None
+
+
+def test_fit_without_cp_falls_back_to_last_three_loads():
+    delays = internal_stage_delays(LINEAR_LOADS)
+    fit = fit_switch_resistance(LINEAR_LOADS, delays, derive_cp=False)
+    assert fit.fit_loads == near(tuple(LINEAR_LOADS[-3:]))
+    assert "last 3 loads" in fit.note
+    assert "twice the delay" in fit.note
+
+
+# Bad input to the switch-resistance fit
+
+GOOD_DELAYS = line_delays_50(LINEAR_LOADS, LINEAR_R, LINEAR_CP)
+
+
+@pytest.mark.parametrize("loads, delays, message", [
+    (LINEAR_LOADS[[0, 2, 1, 3, 4, 5, 6]], GOOD_DELAYS, "strictly increasing"),
+    (LINEAR_LOADS[[0, 1, 1, 3, 4, 5, 6]], GOOD_DELAYS, "strictly increasing"),
+    (np.concatenate([[-1 * FEMTO], LINEAR_LOADS[1:]]), GOOD_DELAYS, "positive"),
+    (np.concatenate([[0.0], LINEAR_LOADS[1:]]), GOOD_DELAYS, "positive"),
+    (LINEAR_LOADS, np.concatenate([[-1 * PICO], GOOD_DELAYS[1:]]), "positive"),
+    (LINEAR_LOADS, np.concatenate([GOOD_DELAYS[:3], [float("nan")], GOOD_DELAYS[4:]]), "not finite"),
+    (LINEAR_LOADS, np.concatenate([GOOD_DELAYS[:6], [float("inf")]]), "not finite"),
+    (np.concatenate([LINEAR_LOADS[:6], [float("nan")]]), GOOD_DELAYS, "not finite"),
+    (LINEAR_LOADS[:2], GOOD_DELAYS[:2], "at least 3 loads"),
+    (LINEAR_LOADS, GOOD_DELAYS[:6], "6 delays given for 7 loads"),
+    (LINEAR_LOADS, [["a"]] * 7, "not numbers|flat list"),
+])
+def test_fit_rejects_bad_input(loads, delays, message):
+    with pytest.raises(FitError, match=message):
+        fit_switch_resistance(loads, delays)
+
+
+def test_fit_accepts_three_points():
+    fit = fit_switch_resistance(LINEAR_LOADS[:3], GOOD_DELAYS[:3])
+    assert fit.R == near(LINEAR_R, rel=1e-6)
+
+
+@pytest.mark.parametrize("delays", [np.full(7, 50 * PICO), GOOD_DELAYS[::-1].copy()])
+def test_fit_rejects_delay_not_rising_with_load(delays):
+    with pytest.raises(FitError, match="does not rise with load"):
+        fit_switch_resistance(LINEAR_LOADS, delays)
+    with pytest.raises(FitError, match="does not rise with load"):
+        fit_switch_resistance(LINEAR_LOADS, delays, derive_cp=False)
+
+
+# Fits per input slew
+
+SLEWS = np.array([10, 50, 200]) * PICO
+SLEW_LINES = [(30 * PICO, 2000.0), (42 * PICO, 2100.0), (75 * PICO, 2300.0)]
+
+
+def slew_grid():
+    """Return 50 % delays, bent below 40 fF so only the fit loads are linear."""
+    rows = []
+    for intercept, slope in SLEW_LINES:
+        rescaled = intercept + slope * LINEAR_LOADS
+        rescaled[:LINEAR_FIT_START] *= 1.5
+        rows.append(rescaled / TEXT_RESCALE)
+    return np.array(rows)
+
+
+def test_slew_tables_fit_each_slew_over_fit_loads():
+    results = slew_tables(SLEWS, LINEAR_LOADS, slew_grid(), LINEAR_LOADS[LINEAR_FIT_START:])
+    assert len(results) == len(SLEWS)
+    for (slew, resistance, intercept), expected_slew, (expected_intercept, expected_slope) in zip(
+            results, SLEWS, SLEW_LINES):
+        assert slew == expected_slew
+        assert resistance == near(expected_slope, rel=1e-9)
+        assert intercept == near(expected_intercept, rel=1e-9)
+
+
+def test_slew_tables_take_fit_loads_of_smallest_slew_fit():
+    grid = line_delays_50(LINEAR_LOADS, LINEAR_R, LINEAR_CP)[None, :] * np.array([[1.0], [1.2], [1.5]])
+    fit = fit_switch_resistance(LINEAR_LOADS, grid[0])
+    results = slew_tables(SLEWS, LINEAR_LOADS, grid, fit.fit_loads)
+    assert results[0][1] == near(fit.R, rel=1e-12)
+    assert results[0][2] == near(fit.t0, rel=1e-12)
+    assert results[2][1] == near(1.5 * LINEAR_R, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda grid, fit_loads, slews: (grid[:2], fit_loads, slews), "shape"),
+    (lambda grid, fit_loads, slews: (grid[:, :6], fit_loads, slews), "shape"),
+    (lambda grid, fit_loads, slews: (grid, np.append(fit_loads[:3], 333 * FEMTO), slews),
+     "not one of the loads"),
+    (lambda grid, fit_loads, slews: (grid, fit_loads[:2], slews), "at least 3 loads"),
+    (lambda grid, fit_loads, slews: (grid, fit_loads[::-1], slews), "strictly increasing"),
+    (lambda grid, fit_loads, slews: (grid, fit_loads, slews[::-1]), "slews"),
+    (lambda grid, fit_loads, slews: (np.where(grid == grid[1, 0], np.nan, grid), fit_loads, slews),
+     "finite positive"),
+    (lambda grid, fit_loads, slews: (-grid, fit_loads, slews), "finite positive"),
+])
+def test_slew_tables_reject_bad_input(change, message):
+    grid, fit_loads, slews = change(slew_grid(), LINEAR_LOADS[LINEAR_FIT_START:], SLEWS)
+    with pytest.raises(FitError, match=message):
+        slew_tables(slews, LINEAR_LOADS, grid, fit_loads)
+
+
+# RC step in ngspice
+
+MEASURE_NAMES = ("t_dis_50", "t_dis_35", "t_dis_10", "t_chg_50", "t_chg_65", "t_chg_90")
+TOLERANCE = 0.005
+
+
+def spice_number(text):
+    """Read a SPICE number with an optional scale suffix."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if match is None:
+        pytest.fail(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
+
+
+def deck_parameters(path):
+    """Read the .param values of a deck."""
+    pattern = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)", flags=re.MULTILINE | re.IGNORECASE)
+    found = dict(pattern.findall(path.read_text()))
+    return {name.lower(): spice_number(value) for name, value in found.items()}
+
+
+def parse_measures(transcript):
+    """Read the step measures from ngspice output; fail on any missing."""
+    found = dict(re.findall(r"^\s*(t_\w+)\s*=\s*([-+0-9.eE]+)", transcript, flags=re.MULTILINE))
+    missing = [name for name in MEASURE_NAMES if name not in found]
+    if missing:
+        pytest.fail(f"ngspice printed no value for {', '.join(missing)}")
+    return {name: float(found[name]) for name in MEASURE_NAMES}
+
+
+@pytest.fixture(scope="module")
+def step_measures(tmp_path_factory):
+    executable = shutil.which("ngspice")
+    if executable is None:
+        pytest.fail("ngspice is not on PATH; the RC step check cannot run")
+    if not DECK.is_file():
+        pytest.fail(f"deck missing: {DECK}")
+
+    # Run the deck single-threaded in a scratch folder
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_THREAD_LIMIT="1")
+    result = subprocess.run([executable, "-b", str(DECK)], cwd=tmp_path_factory.mktemp("rc_step"),
+                            env=environment, capture_output=True, text=True, timeout=120)
+    if result.returncode != 0:
+        pytest.fail(f"ngspice exited with {result.returncode}:\n{result.stderr[-2000:]}")
+    return parse_measures(result.stdout)
+
+
+def test_deck_parameters_are_as_specified():
+    parameters = deck_parameters(DECK)
+    assert parameters["rval"] == near(1e3)
+    assert parameters["cval"] == near(100 * FEMTO)
+    assert parameters["vdd"] == near(1.2)
+
+
+def test_step_discharge_035_over_050_is_text_rescale(step_measures):
+    ratio = step_measures["t_dis_35"] / step_measures["t_dis_50"]
+    assert ratio == near(TEXT_RESCALE, rel=TOLERANCE)
+
+
+def test_step_charge_065_over_050_is_text_rescale(step_measures):
+    ratio = step_measures["t_chg_65"] / step_measures["t_chg_50"]
+    assert ratio == near(TEXT_RESCALE, rel=TOLERANCE)
+
+
+def test_step_discharge_010_over_035(step_measures):
+    ratio = step_measures["t_dis_10"] / step_measures["t_dis_35"]
+    assert ratio == near(math.log(10) / math.log(1 / 0.35), rel=TOLERANCE)
+    assert ratio == near(remaining_fraction_factor(0.35, 0.10), rel=TOLERANCE)
+
+
+def test_step_charge_090_over_065(step_measures):
+    ratio = step_measures["t_chg_90"] / step_measures["t_chg_65"]
+    assert ratio == near(math.log(10) / math.log(1 / 0.35), rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("name", ["t_dis_35", "t_chg_65"])
+def test_step_text_trip_point_is_rc_ln_1_over_035(step_measures, name):
+    parameters = deck_parameters(DECK)
+    expected = parameters["rval"] * parameters["cval"] * math.log(1 / 0.35)
+    assert step_measures[name] == near(expected, rel=TOLERANCE)
+
+
+def test_step_charge_ratio_catches_swapped_sense(step_measures):
+    simulated = step_measures["t_chg_65"] / step_measures["t_chg_50"]
+    swapped = remaining_fraction_factor(0.5, 0.65)
+    assert swapped == near(0.62, rel=0.0, absolute=0.01)
+    assert abs(swapped / simulated - 1) > 20 * TOLERANCE
+
+
+def test_parse_measures_fails_on_missing_measure():
+    transcript = "\n".join(f"{name}            =  1.0e-10 targ=  1.1e-10 trig=  1.0e-11"
+                           for name in MEASURE_NAMES if name != "t_chg_90")
+    transcript += "\nError: measure  t_chg_90  trig(TARG) : out of interval\n"
+    with pytest.raises(pytest.fail.Exception, match="t_chg_90"):
+        parse_measures(transcript)
+
+
+def test_parse_measures_fails_on_garbled_value():
+    transcript = "\n".join(f"{name}            =  failed" for name in MEASURE_NAMES)
+    with pytest.raises(pytest.fail.Exception, match="no value"):
+        parse_measures(transcript)

@@ -1,0 +1,68 @@
+# ImpedanceAudit
+
+ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads the kit where it is installed (`$PDK_ROOT/ihp-sg13g2`) and copies no table from the shipped Liberty: every number in its output comes from its own ngspice runs on the kit's transistor netlists and models.
+
+This release characterises sg13g2_nor3_2 and sg13g2_buf_8 at the typical corner. The other four cells of the plan, the ss and ff corners, the interconnect and effective-capacitance stages and the findings list are not built yet; `signoff/pending` lists each of them.
+
+## Design
+
+The tool is a chain of stages, each reading and writing files.
+
+| stage | module | reads | writes |
+|---|---|---|---|
+| kit | `kit.py` | `$PDK_ROOT/ihp-sg13g2`, `cornerMOSlv.lib` | corner records, run folders with the kit's `.spiceinit` |
+| header | `liberty/read.py` | shipped Liberty of the corner | thresholds, slew derate, units, index templates, cell pins and functions |
+| cells | `cells.py` | kit stdcell SPICE, Liberty `function` | `build/netlists/CELL.sp`, arcs and side states by the Boolean difference |
+| simulation | `spice/deck.py`, `session.py`, `pool.py`, `cache.py` | `decks/harness.sp` | measured points, cached one by one in `build/cache/` |
+| characterise | `characterise.py` | arcs, shipped index | `build/characterise/CORNER/CELL.json` |
+| Liberty | `liberty/write.py` | cell records, shipped header, kit LEF areas | `build/lib/CORNER/sg13g2_impedance_CORNER.lib` |
+| switch resistance | `switchres.py` | cell records | `build/reports/switchres_CORNER.md` |
+
+Each worker process holds one libngspice instance (InSpice `NgSpiceShared`) in its own run folder, with `OMP_NUM_THREADS=1` and `OMP_THREAD_LIMIT=1`. A worker loads one harness deck for each cell and corner, then runs every point as an `alter` of the sources and the load, a `tran` and `meas` commands inside ngspice. A cache entry is keyed by the deck, the point's commands, the netlist, every model file reached through `.lib` and `.include`, the OSDI binaries, `.spiceinit` and the libngspice binary.
+
+Thresholds, slew derate and units come from the shipped header. The input is a straight ramp whose time between the slew thresholds equals the index slew times the derate. Delay runs from the input's threshold crossing to the output's, and the table slew is the time between the output's slew thresholds divided by the derate.
+
+Each table starts on the shipped index of its own arc. Second differences along each axis predict where bilinear interpolation misses. Those midpoints are simulated, and a midpoint that interpolation misses by more than 1 % or 0.5 ps, whichever is larger, joins that table's index, up to 13 points an axis. Delay and transition of one output edge share one index, because one transient gives both.
+
+Input pin capacitance is the charge the driving source delivers over the input ramp, divided by the swing, at the smallest index slew and load. It is taken for a rising and a falling input apart, at every side state, and the largest value is written. A current-controlled source in the harness mirrors the pin current into a capacitor, and the two readings must agree within 3 % or 0.1 fF, whichever is larger, or the stage fails.
+
+## Set-up and use
+
+You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (default `/opt/pdk`), Python 3.12 and the `signoff` command. Two commands do all set-up from a fresh clone.
+
+| command | what it does |
+|---|---|
+| `make run` | installs the virtual environment and runs the default job |
+| `make check` | installs the virtual environment, then runs the unit tests, builds the tt library from a cold cache and runs `signoff run signoff/sg13g2.toml` |
+
+`make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step, and fails if an accuracy figure stands on the pending list.
+
+The command `impedance-audit` has these sub-commands.
+
+| sub-command | what it does |
+|---|---|
+| `run` | characterise, write the Liberty and fit the switch resistance for the job |
+| `characterise [--cell CELL]` | simulate the job's cells (or only the named ones) and write the Liberty from every job cell's record |
+| `switchres` | fit R, t0 and Cp of every arc from the records and write the report |
+
+Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the number of cores). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A simulation that fails is retried once in a new worker; a second failure stops the stage with a non-zero exit and the deck's hash. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
+
+## Results
+
+| file | content |
+|---|---|
+| `build/lib/tt/sg13g2_impedance_tt.lib` | the Liberty of the job's cells; `lib/sg13g2_impedance_tt.lib` is its committed copy |
+| `build/reports/switchres_tt.md` | R, t0 and Cp of every arc, and R and t0 at every index slew; `reports/switchres_tt.md` is its committed copy |
+| `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, and both pin charge readings |
+
+Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/` and `cp build/reports/switchres_tt.md reports/` after a run that changes them. The sign-off run holds the committed Liberty equal to the built one.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine; it judges what the project built and builds nothing. `signoff run signoff/sg13g2.toml` simulates the Liberty again in ngspice, reads it with OpenSTA and Yosys, compares it with the kit's tables and plants the faults of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures and of parts not built yet. A row whose reason starts with `tool:` marks an item where the command cannot judge the design, with what was seen.
+
+`signoff/sg13g2.limits.toml` is an equal copy of the locked limits, so `signoff lock` passes. Do not edit it.
+
+## Packages
+
+The specification names InSpice for the simulator interface. On Python 3.11, PyPI serves InSpice 1.6.3.3, which fails to import with a syntax error, so the project runs in a Python 3.12 virtual environment with InSpice 1.7.0.7. The other packages are served as named: liberty-parser, numpy, scipy, matplotlib and pytest, pinned in `pyproject.toml`.
