@@ -86,6 +86,11 @@ def figures(measures: dict, edge: Edge, thresholds, vdd: float) -> dict:
     if not transition > 0 or not math.isfinite(delay):
         raise CharacterisationError(f"{edge.related_pin}-{edge.output_pin} at slew {edge.slew:.4g} s, "
                                     f"load {edge.load:.4g} F: transition {transition:.4g} s, delay {delay:.4g} s")
+
+    # Refuse a charge of the wrong sign, which only a broken source or measure gives
+    if not capacitance > 0:
+        raise CharacterisationError(f"{edge.related_pin} at slew {edge.slew:.4g} s, load {edge.load:.4g} F: "
+                                    f"pin charge gives a capacitance of {capacitance:.4g} F")
     result = {"delay": delay, "transition": transition, "capacitance": capacitance,
               "mirror_capacitance": -mirrored / swing}
     if "t_stage" in measures:

@@ -98,6 +98,10 @@ def command_characterise(project: Project, selected: list[str] | None) -> None:
             characterisation.write_record(record, project.records)
             points = sum(len(grid["slews"]) * len(grid["loads"]) for grid in record["grids"])
             print(f"characterise: {cell}: {len(record['grids'])} tables, {points} table points", flush=True)
+        for cell, points in pool.cell_points.items():
+            seconds = pool.cell_seconds[cell]
+            print(f"characterise: {cell}: {points} points simulated in {seconds:.1f} core-seconds, "
+                  f"{seconds / points:.3f} s a point", flush=True)
         print(f"characterise: {pool.simulated} points simulated, {pool.cached} from the cache, "
               f"{pool.retries} retries, {characteriser.rounds} refinement rounds, "
               f"peak worker memory {pool.peak_memory / 2**20:.0f} MiB", flush=True)
@@ -130,7 +134,7 @@ def parser() -> argparse.ArgumentParser:
         command.add_argument("--job", type=Path, help="job file (default: the embedded default job)")
         command.add_argument("--corner", help="corner name (default: the job's)")
         command.add_argument("--build", default="build", help="build folder (default: build)")
-        command.add_argument("-j", "--jobs", type=int, help="worker processes (default: the number of cores)")
+        command.add_argument("-j", "--jobs", type=int, help="worker processes (default: the cores this process may use)")
         if name == "characterise":
             command.add_argument("--cell", action="append", help="characterise only this cell (repeatable)")
     return top

@@ -1,6 +1,7 @@
 """Tests for the Liberty reader, on the shipped typical library and on made-up texts."""
 
 import re
+from functools import partial
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,9 @@ import pytest
 from impedance_audit.kit import corner, open_kit
 from impedance_audit.liberty.read import (LibertyError, read_cells, read_header,
                                           read_library)
+
+# Compare with no absolute tolerance; pytest.approx allows 1e-12 by default, a whole picosecond
+approx = partial(pytest.approx, abs=0)
 
 SHIPPED_CELLS = ("sg13g2_nor3_2", "sg13g2_ebufn_4")
 TABLE_KINDS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
@@ -139,8 +143,8 @@ def test_shipped_thresholds_and_units(shipped):
     assert (thresholds.slew_lower_rise, thresholds.slew_lower_fall) == (0.2, 0.2)
     assert (thresholds.slew_upper_rise, thresholds.slew_upper_fall) == (0.8, 0.8)
     assert thresholds.slew_derate == 1.0
-    assert header.units.time == pytest.approx(1e-9, rel=1e-12)
-    assert header.units.capacitance == pytest.approx(1e-12, rel=1e-12)
+    assert header.units.time == approx(1e-9, rel=1e-12)
+    assert header.units.capacitance == approx(1e-12, rel=1e-12)
     assert header.units.time_unit == "1ns"
     assert header.delay_model == "table_lookup"
 
@@ -148,7 +152,7 @@ def test_shipped_thresholds_and_units(shipped):
 def test_shipped_nominal_voltage_matches_text(shipped, shipped_text):
     header, _ = shipped
     written = re.search(r"^\s*nom_voltage\s*:\s*([^;]+);", shipped_text, re.M).group(1)
-    assert header.nom_voltage == pytest.approx(float(written) * header.units.voltage, rel=1e-12)
+    assert header.nom_voltage == approx(float(written) * header.units.voltage, rel=1e-12)
     assert ("nom_voltage", written) in header.attributes
     assert ("time_unit", '"1ns"') in header.attributes
 
@@ -191,11 +195,11 @@ def test_shipped_nor3_table_matches_text(shipped, shipped_text):
     rows = [numbers(row) for row in re.findall(r'"([^"]*)"', group.split("values")[1])]
 
     assert table.variables == ("input_net_transition", "total_output_net_capacitance")
-    assert table.index_1 == pytest.approx([value * 1e-9 for value in index_1], rel=1e-12)
-    assert table.index_2 == pytest.approx([value * 1e-12 for value in index_2], rel=1e-12)
+    assert table.index_1 == approx([value * 1e-9 for value in index_1], rel=1e-12)
+    assert table.index_2 == approx([value * 1e-12 for value in index_2], rel=1e-12)
     assert len(table.values) == len(rows) == 7
     for read_row, text_row in zip(table.values, rows):
-        assert read_row == pytest.approx([value * 1e-9 for value in text_row], rel=1e-12)
+        assert read_row == approx([value * 1e-9 for value in text_row], rel=1e-12)
 
 
 def test_shipped_ebufn_three_state(shipped, shipped_text):
@@ -219,12 +223,12 @@ def test_made_up_header(tmp_path):
     assert thresholds.slew_derate == 0.5
 
     units = header.units
-    assert units.time == pytest.approx(1e-9, rel=1e-12)
-    assert units.capacitance == pytest.approx(1e-12, rel=1e-12)
+    assert units.time == approx(1e-9, rel=1e-12)
+    assert units.capacitance == approx(1e-12, rel=1e-12)
     assert units.voltage == 1.0
-    assert units.current == pytest.approx(1e-6, rel=1e-12)
-    assert units.leakage_power == pytest.approx(1e-9, rel=1e-12)
-    assert units.pulling_resistance == pytest.approx(1e3, rel=1e-12)
+    assert units.current == approx(1e-6, rel=1e-12)
+    assert units.leakage_power == approx(1e-9, rel=1e-12)
+    assert units.pulling_resistance == approx(1e3, rel=1e-12)
     assert (units.time_unit, units.voltage_unit, units.current_unit) == ("1ns", "1V", "1uA")
     assert (units.leakage_power_unit, units.pulling_resistance_unit) == ("1nW", "1kohm")
     assert units.capacitive_load_unit == ("1", "pf")
@@ -251,12 +255,12 @@ def test_made_up_cell(tmp_path):
 
     # Check pin capacitances in farads
     pin_a = cell.pins["A"]
-    assert pin_a.capacitance == pytest.approx(2e-15, rel=1e-12)
-    assert pin_a.rise_capacitance == pytest.approx(2.1e-15, rel=1e-12)
-    assert pin_a.fall_capacitance == pytest.approx(1.9e-15, rel=1e-12)
+    assert pin_a.capacitance == approx(2e-15, rel=1e-12)
+    assert pin_a.rise_capacitance == approx(2.1e-15, rel=1e-12)
+    assert pin_a.fall_capacitance == approx(1.9e-15, rel=1e-12)
     assert pin_a.max_capacitance is None and pin_a.function is None and pin_a.timings == ()
     output = cell.pins["Y"]
-    assert output.max_capacitance == pytest.approx(4e-14, rel=1e-12)
+    assert output.max_capacitance == approx(4e-14, rel=1e-12)
     assert output.three_state is None
 
     timing = output.timings[0]
@@ -272,20 +276,20 @@ def test_made_up_tables_in_si(tmp_path):
     # Take indexes from the template
     rise = tables["cell_rise"]
     assert rise.template == "delay_2x3"
-    assert rise.index_1 == pytest.approx([1e-10, 5e-10], rel=1e-12)
-    assert rise.index_2 == pytest.approx([1e-14, 2e-14, 4e-14], rel=1e-12)
-    assert rise.values[1] == pytest.approx([2.1e-10, 2.2e-10, 2.4e-10], rel=1e-12)
+    assert rise.index_1 == approx([1e-10, 5e-10], rel=1e-12)
+    assert rise.index_2 == approx([1e-14, 2e-14, 4e-14], rel=1e-12)
+    assert rise.values[1] == approx([2.1e-10, 2.2e-10, 2.4e-10], rel=1e-12)
 
     # Scale the first axis as a capacitance when the template says so
     fall = tables["cell_fall"]
     assert fall.variables == ("total_output_net_capacitance", "input_net_transition")
-    assert fall.index_1 == pytest.approx([1e-14, 2e-14, 4e-14], rel=1e-12)
-    assert fall.index_2 == pytest.approx([1e-10, 5e-10], rel=1e-12)
-    assert fall.values[2] == pytest.approx([5.1e-10, 5.2e-10], rel=1e-12)
+    assert fall.index_1 == approx([1e-14, 2e-14, 4e-14], rel=1e-12)
+    assert fall.index_2 == approx([1e-10, 5e-10], rel=1e-12)
+    assert fall.values[2] == approx([5.1e-10, 5.2e-10], rel=1e-12)
 
     # Prefer the table's own index
     transition = tables["rise_transition"]
-    assert transition.index_1 == pytest.approx([2e-10, 6e-10], rel=1e-12)
+    assert transition.index_1 == approx([2e-10, 6e-10], rel=1e-12)
 
 
 @pytest.mark.parametrize("time_unit, time_factor", [("1ps", 1e-12), ("10ps", 1e-11),
@@ -294,12 +298,12 @@ def test_made_up_time_units(tmp_path, time_unit, time_factor):
     text = replaced('time_unit : "1ns"', f'time_unit : "{time_unit}"')
     text = text.replace("capacitive_load_unit (1,pf)", "capacitive_load_unit (1,ff)")
     header, cells = read_library(write_library(tmp_path, text), ["made_up_inv"])
-    assert header.units.time == pytest.approx(time_factor, rel=1e-12)
-    assert header.units.capacitance == pytest.approx(1e-15, rel=1e-12)
+    assert header.units.time == approx(time_factor, rel=1e-12)
+    assert header.units.capacitance == approx(1e-15, rel=1e-12)
     assert header.units.capacitive_load_unit == ("1", "ff")
     rise = cells["made_up_inv"].pins["Y"].timings[0].tables["cell_rise"]
-    assert rise.values[0][0] == pytest.approx(0.11 * time_factor, rel=1e-12)
-    assert rise.index_2[0] == pytest.approx(0.01e-15, rel=1e-12)
+    assert rise.values[0][0] == approx(0.11 * time_factor, rel=1e-12)
+    assert rise.index_2[0] == approx(0.01e-15, rel=1e-12)
 
 
 def test_read_cells_matches_read_library(tmp_path):
@@ -389,7 +393,7 @@ def test_threshold_limits(tmp_path, percent, accepted):
     path = write_library(tmp_path, replaced("output_threshold_pct_fall : 50;",
                                             f"output_threshold_pct_fall : {percent};"))
     if accepted:
-        assert read_header(path).thresholds.output_fall == pytest.approx(float(percent) / 100)
+        assert read_header(path).thresholds.output_fall == approx(float(percent) / 100)
     else:
         with pytest.raises(LibertyError, match="output_threshold_pct_fall .* outside 0..100"):
             read_header(path)
@@ -400,7 +404,7 @@ def test_slew_thresholds_in_order(tmp_path, lower, accepted):
     path = write_library(tmp_path, replaced("slew_lower_threshold_pct_rise : 30;",
                                             f"slew_lower_threshold_pct_rise : {lower};"))
     if accepted:
-        assert read_header(path).thresholds.slew_lower_rise == pytest.approx(float(lower) / 100)
+        assert read_header(path).thresholds.slew_lower_rise == approx(float(lower) / 100)
     else:
         with pytest.raises(LibertyError, match="slew_upper_threshold_pct_rise is not above"):
             read_header(path)
@@ -411,7 +415,7 @@ def test_slew_derate_limit(tmp_path, derate, accepted):
     path = write_library(tmp_path, replaced("slew_derate_from_library : 0.5;",
                                             f"slew_derate_from_library : {derate};"))
     if accepted:
-        assert read_header(path).thresholds.slew_derate == pytest.approx(float(derate))
+        assert read_header(path).thresholds.slew_derate == approx(float(derate))
     else:
         with pytest.raises(LibertyError, match="slew_derate_from_library .* not positive"):
             read_header(path)

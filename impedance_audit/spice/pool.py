@@ -47,13 +47,15 @@ def start_worker(run_root: str, spiceinit: str, environment: dict, cache_folder:
 def run_item(item: Item) -> dict:
     """Simulate every point of an item and cache each result as it comes."""
     results = {}
+    started = time.process_time()
     for point in item.points:
         outcome = SESSION.measure(item.harness, point)
-        entry = {"cell": item.harness.cell, "corner": item.harness.corner, "label": point.label,
+        entry = {"key": point.key, "cell": item.harness.cell, "corner": item.harness.corner, "label": point.label,
                  "commands": point.commands(outcome["stretch"]), **outcome}
         CACHE.put(point.key, entry)
         results[point.key] = entry
-    return {"results": results, "peak_memory": peak_memory_bytes(), "pid": os.getpid()}
+    return {"results": results, "peak_memory": peak_memory_bytes(), "pid": os.getpid(),
+            "seconds": time.process_time() - started}
 
 
 class Pool:
@@ -64,11 +66,13 @@ class Pool:
         self.spiceinit = spiceinit
         self.environment = environment
         self.cache = cache
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or len(os.sched_getaffinity(0))
         self.retries = 0
         self.peak_memory = 0
         self.simulated = 0
         self.cached = 0
+        self.cell_points: dict[str, int] = {}
+        self.cell_seconds: dict[str, float] = {}
 
     def run(self, work: list[tuple[Harness, list[Point]]], stage: str) -> dict[str, dict]:
         """Return cache entries of every point, simulating the missing ones."""
@@ -121,6 +125,9 @@ class Pool:
                         continue
                     results.update(outcome["results"])
                     self.simulated += len(outcome["results"])
+                    cell = item.harness.cell
+                    self.cell_points[cell] = self.cell_points.get(cell, 0) + len(outcome["results"])
+                    self.cell_seconds[cell] = self.cell_seconds.get(cell, 0.0) + outcome["seconds"]
                     self.peak_memory = max(self.peak_memory, outcome["peak_memory"])
                     done = len(results)
                     print(f"{stage}: {done}/{total} points, {time.monotonic() - started:.0f} s", flush=True)

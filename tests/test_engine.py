@@ -1,0 +1,534 @@
+"""Tests for the point cache, the ngspice session and the worker pool."""
+
+from functools import partial
+import dataclasses
+import json
+import multiprocessing
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from impedance_audit import cells
+from impedance_audit import kit as kit_module
+from impedance_audit.liberty.read import read_library
+from impedance_audit.spice.cache import (Cache, CacheError, digest, included_files, ngspice_library, osdi_files,
+                                         point_key)
+from impedance_audit.spice.deck import Edge, edge_point, render_harness
+from impedance_audit.spice.pool import Pool, StageError
+from impedance_audit.spice.session import STRETCH_LIMIT, Session, SimulationError
+from impedance_audit.table import lookup_table
+
+# Compare with no absolute tolerance; pytest.approx allows 1e-12 by default, a whole picosecond
+approx = partial(pytest.approx, abs=0)
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CELL = "sg13g2_buf_8"
+NETLIST_LINE = "XN1 X net1 VSS VSS sg13_lv_nmos w=5.92u l=130.00n"
+
+# Slews and loads of the resume run: 3 x 4 points
+RESUME_SLEWS = (20e-12, 100e-12, 400e-12)
+RESUME_LOADS = (5e-15, 20e-15, 50e-15, 100e-15)
+
+# Seconds the resume test waits for the interrupted run to cache three points
+RESUME_TIMEOUT = 120.0
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kit_module.open_kit()
+
+
+@pytest.fixture(scope="module")
+def corner(kit):
+    return kit_module.corner(kit, "tt")
+
+
+@pytest.fixture(scope="module")
+def shipped(corner):
+    return read_library(corner.liberty, [CELL])
+
+
+@pytest.fixture(scope="module")
+def thresholds(shipped):
+    return shipped[0].thresholds
+
+
+@pytest.fixture(scope="module")
+def ngspice():
+    return ngspice_library()
+
+
+@pytest.fixture(scope="module")
+def environment():
+    return kit_module.simulation_environment()
+
+
+def buffer_harness(kit, corner, build: Path, environment: dict, ngspice: Path):
+    """Prepare the buffer netlist and render its harness as the characteriser does."""
+    netlist = cells.prepare_netlist(kit.stdcell_spice, CELL, build / "netlists")
+    ports = cells.subckt_ports(netlist.read_text(), CELL)
+    return render_harness(CELL, corner, netlist, ports, ["A"], "X", kit, environment, ngspice)
+
+
+def buffer_edge(slew: float, load: float, rises: bool = True, delay_estimate: float = 150e-12,
+                slew_estimate: float = 150e-12) -> Edge:
+    return Edge("A", "X", rises, rises, (), slew, load, "net1", delay_estimate, slew_estimate)
+
+
+def entry_files(folder: Path) -> list[Path]:
+    """List finished cache entries, leaving out temporary files."""
+    return sorted(path for path in folder.glob("*/*.json") if not path.name.startswith(".tmp-"))
+
+
+def every_file(folder: Path) -> list[Path]:
+    return sorted(path for path in folder.rglob("*") if path.is_file())
+
+
+# Cache key of the harness
+
+
+@dataclasses.dataclass
+class CopiedKit:
+    """A kit whose models, OSDI files and .spiceinit are copies in a test folder."""
+    kit: kit_module.Kit
+    corner: kit_module.Corner
+    netlist: Path
+    environment: dict
+    ngspice: Path
+
+    def key(self) -> str:
+        ports = cells.subckt_ports(self.netlist.read_text(), CELL)
+        harness = render_harness(CELL, self.corner, self.netlist, ports, ["A"], "X", self.kit,
+                                 self.environment, self.ngspice)
+        return harness.key
+
+
+@pytest.fixture
+def copied(tmp_path, kit, ngspice):
+    """Copy models, OSDI files and .spiceinit of the kit, and one netlist, into tmp_path."""
+    root = tmp_path / kit_module.KIT_NAME
+    copy = kit_module.Kit(root)
+    shutil.copytree(kit.models_dir, copy.models_dir)
+    shutil.copytree(kit.osdi_dir, copy.osdi_dir)
+    shutil.copyfile(kit.spiceinit, copy.spiceinit)
+
+    # Point $PDK_ROOT at tmp_path, so the osdi lines of the copied .spiceinit reach the copies
+    environment = {"PDK_ROOT": str(tmp_path), "PDK": kit_module.KIT_NAME,
+                   "OMP_NUM_THREADS": "1", "OMP_THREAD_LIMIT": "1"}
+    netlist = cells.prepare_netlist(kit.stdcell_spice, CELL, tmp_path / "netlists")
+    return CopiedKit(copy, kit_module.corner(copy, "tt"), netlist, environment, ngspice)
+
+
+def replace_once(path: Path, old: str, new: str) -> None:
+    text = path.read_text()
+    assert old in text, f"{old!r} not found in {path}"
+    path.write_text(text.replace(old, new, 1))
+
+
+def change_model_parameter(copied: CopiedKit) -> None:
+    replace_once(copied.kit.models_dir / "sg13g2_moslv_mod.lib", "z1=0.34e-6", "z1=0.35e-6")
+
+
+def change_spiceinit(copied: CopiedKit) -> None:
+    replace_once(copied.kit.spiceinit, "*option tnom=28", "option tnom=28")
+
+
+def change_osdi(copied: CopiedKit) -> None:
+    path = copied.kit.osdi_dir / "psp103.osdi"
+    data = bytearray(path.read_bytes())
+    data[len(data) // 2] ^= 0x01
+    path.write_bytes(bytes(data))
+
+
+def change_netlist(copied: CopiedKit) -> None:
+    replace_once(copied.netlist, "w=5.92u", "w=5.93u")
+
+
+def change_deck(copied: CopiedKit) -> None:
+    copied.corner = dataclasses.replace(copied.corner, temperature=copied.corner.temperature + 1.0)
+
+
+def change_ngspice(copied: CopiedKit) -> None:
+    data = bytearray(copied.ngspice.read_bytes())
+    data[-1] ^= 0x01
+    copied.ngspice.write_bytes(bytes(data))
+
+
+def use_ngspice_copy(copied: CopiedKit, folder: Path) -> None:
+    folder.mkdir()
+    copy = folder / copied.ngspice.name
+    shutil.copyfile(copied.ngspice, copy)
+    copied.ngspice = copy
+
+
+def test_harness_reads_only_the_copies(copied, tmp_path):
+    ports = cells.subckt_ports(copied.netlist.read_text(), CELL)
+    harness = render_harness(CELL, copied.corner, copied.netlist, ports, ["A"], "X", copied.kit,
+                             copied.environment, copied.ngspice)
+    assert f".lib {copied.kit.corner_models} mos_tt" in harness.deck
+    files = included_files(harness.deck, copied.netlist.parent, [copied.kit.models_dir, copied.netlist.parent])
+    names = {path.name for path in files}
+    assert {"cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib", f"{CELL}.sp"} <= names
+    assert all(path.is_relative_to(tmp_path) for path in files)
+    osdi = osdi_files(copied.kit.spiceinit, copied.environment)
+    assert len(osdi) == 4
+    assert all(path.is_relative_to(tmp_path) for path in osdi)
+
+
+def test_unchanged_rebuild_gives_the_same_key(copied, kit):
+    first = copied.key()
+    cells.prepare_netlist(kit.stdcell_spice, CELL, copied.netlist.parent)
+    assert copied.key() == first
+
+
+def test_ngspice_copy_with_the_same_bytes_gives_the_same_key(copied, tmp_path):
+    first = copied.key()
+    use_ngspice_copy(copied, tmp_path / "ngspice")
+    assert copied.key() == first
+
+
+@pytest.mark.parametrize("change", [change_model_parameter, change_spiceinit, change_osdi, change_netlist,
+                                    change_deck, change_ngspice],
+                         ids=["model parameter", "spiceinit", "osdi", "netlist", "deck", "ngspice"])
+def test_one_change_changes_the_key(copied, tmp_path, change):
+    use_ngspice_copy(copied, tmp_path / "ngspice")
+    before = copied.key()
+    change(copied)
+    assert copied.key() != before
+
+
+def test_missing_model_file_fails(copied):
+    (copied.kit.models_dir / "sg13g2_moslv_parm.lib").unlink()
+    with pytest.raises(CacheError, match="sg13g2_moslv_parm.lib"):
+        copied.key()
+
+
+def test_missing_osdi_file_fails(copied):
+    (copied.kit.osdi_dir / "psp103_nqs.osdi").unlink()
+    with pytest.raises(CacheError, match="OSDI file missing.*psp103_nqs.osdi"):
+        copied.key()
+
+
+def test_spiceinit_without_osdi_fails(copied):
+    text = copied.kit.spiceinit.read_text()
+    copied.kit.spiceinit.write_text(re.sub(r"^osdi", "*osdi", text, flags=re.MULTILINE))
+    with pytest.raises(CacheError, match="no osdi line"):
+        copied.key()
+
+
+def test_unset_variable_in_spiceinit_fails(copied):
+    del copied.environment["PDK_ROOT"]
+    with pytest.raises(CacheError, match=r"\$PDK_ROOT is not set"):
+        copied.key()
+
+
+def test_point_key_changes_with_any_one_command():
+    harness = digest("harness")
+    commands = ["alter cload = 1e-15", "save v(a) v(x)", "tran 1e-12 1e-10 0 1e-12",
+                "meas tran t_output when v(x)=0.6 rise=1"]
+    key = point_key(harness, commands)
+    assert point_key(harness, list(commands)) == key
+    for position in range(len(commands)):
+        changed = list(commands)
+        changed[position] += " "
+        assert point_key(harness, changed) != key, f"command {position} left the key alone"
+    assert point_key(harness, commands[::-1]) != key
+    assert point_key(harness, commands[:-1]) != key
+    assert point_key(digest("other harness"), commands) != key
+
+
+# Cache entries
+
+
+ENTRY = {"cell": CELL, "corner": "tt", "label": "made-up point", "stretch": 0,
+         "commands": ["tran 1e-12 1e-10"], "measures": {"t_input": 3.5e-11, "t_output": 8.25e-11}}
+
+
+def test_put_then_get_round_trip(tmp_path):
+    cache = Cache(tmp_path)
+    key = digest("round trip")
+    assert cache.get(key) is None
+    cache.put(key, ENTRY)
+    assert cache.get(key) == {"key": key, **ENTRY}
+    assert every_file(tmp_path) == [cache.path(key)]
+
+
+def test_garbled_entry_is_deleted(tmp_path):
+    cache = Cache(tmp_path)
+    key = digest("garbled")
+    cache.put(key, ENTRY)
+    text = cache.path(key).read_text()
+    cache.path(key).write_text(text[:len(text) // 2])
+    assert cache.get(key) is None
+    assert not cache.path(key).exists()
+
+
+def test_entry_with_another_key_is_dropped(tmp_path):
+    cache = Cache(tmp_path)
+    kept, moved = digest("kept"), digest("moved")
+    cache.put(kept, ENTRY)
+    cache.path(moved).parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(cache.path(kept), cache.path(moved))
+    assert cache.get(moved) is None
+    assert not cache.path(moved).exists()
+    assert cache.get(kept) == {"key": kept, **ENTRY}
+
+
+def test_entry_without_measures_is_dropped(tmp_path):
+    cache = Cache(tmp_path)
+    key = digest("no measures")
+    cache.put(key, {name: value for name, value in ENTRY.items() if name != "measures"})
+    assert cache.get(key) is None
+    assert not cache.path(key).exists()
+
+
+def test_interrupted_put_leaves_nothing(tmp_path, monkeypatch):
+    cache = Cache(tmp_path)
+    key = digest("interrupted")
+
+    # Fail the rename, as a crash between writing and renaming would
+    def refuse(source, target):
+        raise OSError("rename refused by the test")
+    monkeypatch.setattr(os, "replace", refuse)
+    with pytest.raises(OSError, match="rename refused"):
+        cache.put(key, ENTRY)
+    monkeypatch.undo()
+    assert every_file(tmp_path) == []
+    assert cache.get(key) is None
+
+
+# Garbled netlist through the command
+
+
+GARBLES = {
+    "broken parameter": NETLIST_LINE.replace("l=130.00n", "l="),
+    "unbalanced brace": NETLIST_LINE.replace("w=5.92u", "w={5.92u"),
+}
+
+
+@pytest.mark.parametrize("garble", list(GARBLES))
+def test_garbled_netlist_stops_the_run(tmp_path, kit, ngspice, monkeypatch, garble):
+    # Link the kit folders and write a netlist with one bad line inside the buffer
+    root = tmp_path / kit_module.KIT_NAME
+    cell_folder = root / "libs.ref" / "sg13g2_stdcell"
+    (cell_folder / "spice").mkdir(parents=True)
+    (root / "libs.tech").symlink_to(kit.root / "libs.tech")
+    for name in ("lib", "lef"):
+        (cell_folder / name).symlink_to(kit.stdcell_dir / name)
+    text = kit.stdcell_spice.read_text()
+    assert text.count(NETLIST_LINE) == 1
+    (cell_folder / "spice" / "sg13g2_stdcell.spice").write_text(text.replace(NETLIST_LINE, GARBLES[garble]))
+
+    # Run the command on a one-cell job
+    job = tmp_path / "job.toml"
+    job.write_text(f'corner = "tt"\nlibrary = "sg13g2_impedance"\ncells = ["{CELL}"]\n')
+    build = tmp_path / "build"
+    environment = {**os.environ, "PDK_ROOT": str(tmp_path), "OMP_NUM_THREADS": "1", "OMP_THREAD_LIMIT": "1"}
+    result = subprocess.run([sys.executable, "-m", "impedance_audit", "characterise", "--corner", "tt",
+                             "--job", str(job), "--build", str(build), "-j", "2"],
+                            cwd=REPOSITORY, env=environment, capture_output=True, text=True, timeout=600)
+    final = [line for line in result.stderr.splitlines() if line.startswith("impedance-audit: error:")]
+    print(final[-1][:200] if final else result.stderr[-1000:])
+    assert result.returncode != 0
+
+    # Key the garbled harness as the command did
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    fake_kit = kit_module.open_kit(root)
+    fake_corner = kit_module.corner(fake_kit, "tt")
+    harness = buffer_harness(fake_kit, fake_corner, build, kit_module.simulation_environment(), ngspice)
+
+    # Check the message, the retry and the missing Liberty
+    named = re.findall(r"deck ([0-9a-f]{12})\b", result.stderr)
+    assert named and set(named) == {harness.key[:12]}
+    assert len(final) == 1 and f"deck {harness.key[:12]}" in final[0]
+    assert re.search(rf"retry \d+ of {CELL} .* in a new worker", result.stderr)
+    assert list(build.rglob("*.lib")) == []
+
+
+# Interrupted run
+
+
+def run_in_own_group(run_root: Path, spiceinit: Path, environment: dict, cache_folder: Path,
+                     harness, points: list) -> None:
+    """Run points in a new process group, so the test can kill the run and its workers at once."""
+    os.setsid()
+    pool = Pool(run_root, spiceinit, environment, Cache(cache_folder), jobs=1)
+    pool.run([(harness, points)], "interrupted")
+
+
+def test_interrupted_run_resumes_from_the_cache(tmp_path, kit, corner, thresholds, environment, ngspice):
+    harness = buffer_harness(kit, corner, tmp_path, environment, ngspice)
+    points = [edge_point(harness, buffer_edge(slew, load), thresholds, corner.vdd)
+              for slew in RESUME_SLEWS for load in RESUME_LOADS]
+    assert len({point.key for point in points}) == len(points)
+    cache_folder = tmp_path / "cache"
+
+    # Start the run and kill it once three points are cached
+    context = multiprocessing.get_context("spawn")
+    child = context.Process(target=run_in_own_group,
+                            args=(tmp_path / "run-1", kit.spiceinit, environment, cache_folder, harness, points))
+    child.start()
+    try:
+        deadline = time.monotonic() + RESUME_TIMEOUT
+        while len(entry_files(cache_folder)) < 3:
+            assert child.is_alive(), f"interrupted run ended early, exit code {child.exitcode}"
+            assert time.monotonic() < deadline, "interrupted run cached fewer than 3 points in time"
+            time.sleep(0.005)
+        os.killpg(child.pid, signal.SIGKILL)
+    finally:
+        if child.is_alive():
+            os.killpg(child.pid, signal.SIGKILL)
+        child.join()
+    assert child.exitcode == -signal.SIGKILL
+
+    # Read what the killed run left
+    found = {path.stem: json.loads(path.read_text()) for path in entry_files(cache_folder)}
+    print(f"killed run left {len(found)} of {len(points)} points")
+    assert 3 <= len(found) < len(points)
+    assert set(found) <= {point.key for point in points}
+
+    # Run again: finished points from the cache, the rest simulated
+    pool = Pool(tmp_path / "run-2", kit.spiceinit, environment, Cache(cache_folder), jobs=1)
+    results = pool.run([(harness, points)], "resumed")
+    assert pool.cached == len(found)
+    assert pool.simulated == len(points) - len(found)
+    assert set(results) == {point.key for point in points}
+    for key, entry in found.items():
+        assert results[key] == entry
+    assert len(entry_files(cache_folder)) == len(points)
+
+
+# Missed crossings
+
+
+@pytest.fixture(scope="module")
+def session_folder(tmp_path_factory) -> Path:
+    return tmp_path_factory.mktemp("session")
+
+
+@pytest.fixture(scope="module")
+def session(session_folder, kit, environment):
+    """One ngspice session in the test process; the fixture restores the folder and environment."""
+    with pytest.MonkeyPatch.context() as patch:
+        for name, value in environment.items():
+            patch.setenv(name, value)
+        patch.chdir(session_folder)
+        folder = kit_module.make_run_folder(kit, session_folder / "run")
+        yield Session(folder, environment)
+
+
+@pytest.fixture(scope="module")
+def session_harness(session_folder, kit, corner, environment, ngspice):
+    return buffer_harness(kit, corner, session_folder, environment, ngspice)
+
+
+def never_crossing(point, harness):
+    """Measure the output at 2 V, which a 1.2 V output never reaches."""
+    measures = tuple((name, "when v(x)=2 rise=1" if name == "t_output" else expression)
+                     for name, expression in point.measures)
+    rebuilt = dataclasses.replace(point, label=point.label + " at 2 V", measures=measures, key="")
+    return dataclasses.replace(rebuilt, key=point_key(harness.key, rebuilt.commands()))
+
+
+def short_window(harness, shipped, vdd: float):
+    """Size the window from a tenth of the shipped delay and transition."""
+    slew, load = 20e-12, 50e-15
+    timing = next(timing for timing in shipped[1][CELL].pins["X"].timings if timing.when is None)
+    delay = lookup_table(timing.tables["cell_rise"], slew, load)
+    transition = lookup_table(timing.tables["rise_transition"], slew, load)
+    edge = buffer_edge(slew, load, delay_estimate=delay / 10, slew_estimate=transition / 10)
+    return edge_point(harness, edge, shipped[0].thresholds, vdd)
+
+
+def stop_of(command: str) -> float:
+    return float(command.split()[2])
+
+
+def test_short_window_stretches_and_measures(tmp_path, kit, corner, shipped, environment, ngspice):
+    harness = buffer_harness(kit, corner, tmp_path, environment, ngspice)
+    point = short_window(harness, shipped, corner.vdd)
+    cache = Cache(tmp_path / "cache")
+    pool = Pool(tmp_path / "run", kit.spiceinit, environment, cache, jobs=1)
+    results = pool.run([(harness, [point])], "short window")
+
+    # Check the stretch recorded in the entry and its window
+    entry = cache.get(point.key)
+    assert entry["measures"] == results[point.key]["measures"]
+    assert entry["stretch"] in (1, 2)
+    tran = [command for command in entry["commands"] if command.startswith("tran ")]
+    assert len(tran) == 1
+    assert stop_of(tran[0]) == approx(point.stop * 2 ** entry["stretch"], rel=1e-5)
+
+    # Show the first window ended before the output edge did
+    measures = entry["measures"]
+    assert point.stop < measures["t_second"] < stop_of(tran[0])
+    assert measures["t_input"] < measures["t_output"]
+    assert pool.retries == 0
+
+
+def test_never_crossing_point_fails_after_two_doublings(session, session_harness, corner, thresholds,
+                                                         monkeypatch):
+    harness = session_harness
+    good = edge_point(harness, buffer_edge(20e-12, 5e-15), thresholds, corner.vdd)
+    point = never_crossing(good, harness)
+
+    # Record every tran command the session sends
+    sent = []
+    original = Session.command
+
+    def record(self, line):
+        if line.startswith("tran "):
+            sent.append(line)
+        return original(self, line)
+    monkeypatch.setattr(Session, "command", record)
+
+    with pytest.raises(SimulationError, match=f"deck {harness.key[:12]}.*after {STRETCH_LIMIT} doublings"):
+        session.measure(harness, point)
+    assert STRETCH_LIMIT == 2
+    assert [stop_of(line) for line in sent] == approx([point.stop, 2 * point.stop, 4 * point.stop],
+                                                             rel=1e-5)
+
+    # Check the session still measures a good point afterwards
+    outcome = session.measure(harness, good)
+    assert outcome["stretch"] == 0
+    assert outcome["measures"]["t_output"] > outcome["measures"]["t_input"]
+
+
+@pytest.mark.parametrize("divisor, stretch", [(3, 2), (5, None)], ids=["two doublings", "three doublings"])
+def test_stretch_limit(session, session_harness, corner, thresholds, divisor, stretch):
+    # Time the output edge with a window that is wide enough
+    harness = session_harness
+    good = edge_point(harness, buffer_edge(20e-12, 50e-15), thresholds, corner.vdd)
+    needed = session.measure(harness, good)["measures"]["t_second"]
+
+    # Shrink the window so the last crossing falls after 2 or after 4 stop times
+    point = dataclasses.replace(good, label=f"{good.label}, window 1/{divisor}", stop=needed / divisor, key="")
+    point = dataclasses.replace(point, key=point_key(harness.key, point.commands()))
+    if stretch is None:
+        with pytest.raises(SimulationError, match="after 2 doublings"):
+            session.measure(harness, point)
+    else:
+        outcome = session.measure(harness, point)
+        assert outcome["stretch"] == stretch
+        assert outcome["measures"]["t_second"] == approx(needed, rel=0.02)
+
+
+def test_never_crossing_point_stops_the_pool_after_one_retry(tmp_path, kit, corner, thresholds, environment,
+                                                             ngspice, capsys):
+    harness = buffer_harness(kit, corner, tmp_path, environment, ngspice)
+    good = edge_point(harness, buffer_edge(20e-12, 5e-15), thresholds, corner.vdd)
+    point = never_crossing(good, harness)
+    cache = Cache(tmp_path / "cache")
+    pool = Pool(tmp_path / "run", kit.spiceinit, environment, cache, jobs=2)
+    with pytest.raises(StageError, match=f"failed twice \\(deck {harness.key[:12]}\\).*after 2 doublings"):
+        pool.run([(harness, [point])], "never crossing")
+    assert pool.retries == 1
+    assert "retry 1 of sg13g2_buf_8" in capsys.readouterr().err
+    assert cache.get(point.key) is None

@@ -1,0 +1,526 @@
+"""Tests for midpoint screening, the refinement loop and the figures of one point, without simulation."""
+
+from functools import partial
+import math
+
+import numpy
+import pytest
+
+from impedance_audit import kit as kit_module
+from impedance_audit.cells import ArcGroup, SideState
+from impedance_audit.characterise import (AXIS_LIMIT, REFINE_PERCENT, REFINE_SECONDS, SCREEN_SHARE,
+                                          CharacterisationError, Characteriser, Context, Grid, bound, figures,
+                                          grids_of, insert_points, misses, predicted_ratios, screened_midpoints,
+                                          second_difference)
+from impedance_audit.liberty.read import Thresholds, Timing, read_library
+from impedance_audit.spice.cache import ngspice_library
+from impedance_audit.spice.deck import MIRROR_CAPACITANCE, MIRROR_GAIN, Edge
+
+# Compare with no absolute tolerance; pytest.approx allows 1e-12 by default, a whole picosecond
+approx = partial(pytest.approx, abs=0)
+
+PICO = 1e-12
+FEMTO = 1e-15
+
+# Relative step just past a limit
+NUDGE = 1e-6
+
+STATE_ONE = SideState("A", "Y", (("B", 0),), "positive_unate", "combinational")
+STATE_TWO = SideState("A", "Y", (("B", 1),), "positive_unate", "combinational")
+SHIPPED = Timing("A", "positive_unate", "combinational", None, None, {})
+
+# Starting index of the loop tests: uneven on both axes
+SLEWS = (10 * PICO, 40 * PICO, 160 * PICO, 640 * PICO)
+LOADS = (1 * FEMTO, 4 * FEMTO, 16 * FEMTO, 64 * FEMTO)
+
+
+def make_grid(slews, loads, states=(STATE_ONE,), output_rises=True) -> Grid:
+    return Grid("made_up_cell", ArcGroup("A", "Y", "combinational", tuple(states)), output_rises,
+                list(slews), list(loads), SHIPPED)
+
+
+class AnalyticCharacteriser(Characteriser):
+    """Fill measurements from a law of slew and load instead of ngspice."""
+
+    def __init__(self, grids: list[Grid], law):
+        super().__init__(context=None)
+        self.grids = grids
+        self.law = law
+        self.points = 0
+
+    def measure(self, requests, stage_name):
+        for grid, slew, load in requests:
+            for state in grid.group.states:
+                key = (state.levels, slew, load)
+                if key not in grid.measured:
+                    grid.measured[key] = self.law(grid, state, slew, load)
+                    self.points += 1
+
+
+def smooth_law(grid, state, slew, load) -> dict:
+    """Delay and transition with a square root in both axes, unequal everywhere."""
+    delay = (1e-11 + 2000 * load * (1 + slew / 1e-9) + 20e-12 * math.sqrt(load / FEMTO)
+             + 4e-12 * math.sqrt(slew / PICO))
+    transition = (4e-12 + 0.3 * slew + 3500 * load * (1 + 0.5 * slew / 1e-9)
+                  + 10e-12 * math.sqrt(load / FEMTO))
+    return {"delay": delay, "transition": transition}
+
+
+def steep_law(grid, state, slew, load) -> dict:
+    """Squares in both axes, which need more than the axis limit for a 1 % bound."""
+    delay = 1e-11 + PICO * (load / FEMTO) ** 2 + PICO * (slew / (10 * PICO)) ** 2 + 100 * load
+    transition = 5e-12 + 0.5 * slew + 2000 * load
+    return {"delay": delay, "transition": transition}
+
+
+def linear_law(grid, state, slew, load) -> dict:
+    return {"delay": 2e-11 + 0.4 * slew + 3000 * load, "transition": 7e-12 + 0.6 * slew + 4000 * load}
+
+
+def interpolation_miss(grid: Grid, slew: float, load: float, quantity: str) -> tuple[float, float]:
+    """Return the value measured off the index and its interpolation from the neighbours on the index."""
+    on_slew, on_load = slew in grid.slews, load in grid.loads
+    assert on_slew or on_load, f"point {slew}, {load} lies off both indexes"
+    axis, x, at = ("load", grid.loads, load) if on_slew else ("slew", grid.slews, slew)
+    upper = next(position for position, value in enumerate(x) if value > at)
+    low, high = x[upper - 1], x[upper]
+    assert at == approx((low + high) / 2, rel=1e-12), "off-index point is not a midpoint"
+
+    def value(position):
+        return grid.worst(slew, position)[1][quantity] if axis == "load" else \
+            grid.worst(position, load)[1][quantity]
+    share = (at - low) / (high - low)
+    return value(at), value(low) + share * (value(high) - value(low))
+
+
+def off_index_points(grid: Grid) -> set[tuple[float, float]]:
+    points = {(slew, load) for _, slew, load in grid.measured}
+    return {(slew, load) for slew, load in points if not (slew in grid.slews and load in grid.loads)}
+
+
+# Second differences and predicted misses
+
+
+def test_bound_takes_the_larger_of_percent_and_floor():
+    assert (REFINE_PERCENT, REFINE_SECONDS) == (1.0, 0.5e-12)
+    assert bound(100 * PICO) == approx(1 * PICO)
+    assert bound(20 * PICO) == approx(0.5 * PICO)
+    assert bound(-100 * PICO) == approx(1 * PICO)
+    assert bound(50 * PICO * (1 + NUDGE)) > 0.5 * PICO
+    assert bound(50 * PICO * (1 - NUDGE)) == 0.5 * PICO
+
+
+def test_second_difference_is_exact_on_a_parabola():
+    x = [0.5 * FEMTO, 1.25 * FEMTO, 3.0 * FEMTO, 3.5 * FEMTO, 6.0 * FEMTO]
+    square, slope, offset = 2e18, 3e3, 1e-11
+    values = [square * point ** 2 + slope * point + offset for point in x]
+    for node in range(1, len(x) - 1):
+        assert second_difference(x, values, node) == approx(2 * square, rel=1e-9)
+
+
+def test_predicted_ratio_is_the_true_midpoint_miss_on_a_parabola():
+    x = [0.5 * FEMTO, 1.25 * FEMTO, 3.0 * FEMTO, 3.5 * FEMTO, 6.0 * FEMTO]
+    square, slope, offset = 2e18, 3e3, 1e-11
+
+    def parabola(point):
+        return square * point ** 2 + slope * point + offset
+    values = [parabola(point) for point in x]
+    ratios = predicted_ratios(x, values)
+    assert len(ratios) == len(x) - 1
+    for interval, ratio in enumerate(ratios):
+        low, high = x[interval], x[interval + 1]
+        miss = abs(parabola((low + high) / 2) - (values[interval] + values[interval + 1]) / 2)
+        assert ratio == approx(miss / bound((values[interval] + values[interval + 1]) / 2), rel=1e-6)
+
+
+def test_predicted_ratios_are_zero_on_a_straight_line():
+    x = [1 * FEMTO, 2 * FEMTO, 5 * FEMTO, 9 * FEMTO, 20 * FEMTO]
+    values = [1e-11 + 3000 * point for point in x]
+    assert predicted_ratios(x, values) == approx([0.0] * 4, abs=1e-9)
+
+
+def test_predicted_ratios_flag_the_intervals_of_a_sharp_bend():
+    # Bend the line at the fourth point, 9 fF
+    x = [1 * FEMTO, 2 * FEMTO, 5 * FEMTO, 9 * FEMTO, 20 * FEMTO]
+    values = [1e-11 + 1000 * point + 20000 * max(point - 9 * FEMTO, 0.0) for point in x]
+    ratios = predicted_ratios(x, values)
+    assert ratios[0] == approx(0.0, abs=1e-9)
+    assert ratios[1] == approx(0.0, abs=1e-9)
+    assert ratios[2] >= SCREEN_SHARE
+    assert ratios[3] >= SCREEN_SHARE
+    assert ratios[3] > ratios[2]
+
+
+def test_predicted_ratios_of_two_points_are_zero():
+    assert predicted_ratios([1 * FEMTO, 2 * FEMTO], [3 * PICO, 9 * PICO]) == [0.0]
+
+
+# Screening
+
+
+def parabola_grid(ratio: float) -> Grid:
+    """Three loads 1 fF apart; a delay parabola whose predicted midpoint miss is ratio times the bound."""
+    grid = make_grid((10 * PICO, 50 * PICO), (1 * FEMTO, 2 * FEMTO, 3 * FEMTO))
+
+    # Keep every value under 50 ps, so the bound is the 0.5 ps floor
+    curvature = 4 * ratio * REFINE_SECONDS
+    for slew in grid.slews:
+        for load in grid.loads:
+            grid.measured[(STATE_ONE.levels, slew, load)] = {
+                "delay": 10 * PICO + 0.01 * slew + curvature * (load / FEMTO - 1) ** 2,
+                "transition": 5 * PICO + 0.02 * slew + 1000 * load,
+            }
+    return grid
+
+
+def test_screen_takes_a_midpoint_just_over_its_share():
+    grid = parabola_grid(SCREEN_SHARE * (1 + NUDGE))
+    screened = screened_midpoints(grid, "load")
+    assert [midpoint for midpoint, _ in screened] == approx([1.5 * FEMTO, 2.5 * FEMTO], rel=1e-12)
+    assert all(lines == grid.slews for _, lines in screened)
+    assert screened_midpoints(grid, "slew") == []
+
+
+def test_screen_skips_a_midpoint_just_under_its_share():
+    grid = parabola_grid(SCREEN_SHARE * (1 - NUDGE))
+    assert screened_midpoints(grid, "load") == []
+
+
+def test_screen_ranks_the_worst_midpoint_first():
+    grid = make_grid((10 * PICO, 50 * PICO), (1 * FEMTO, 2 * FEMTO, 5 * FEMTO, 9 * FEMTO, 20 * FEMTO))
+
+    # Bend the delay at 9 fF on the slow line only, and at 2 fF on both
+    for slew in grid.slews:
+        for load in grid.loads:
+            bend = 20000 * max(load - 9 * FEMTO, 0.0) if slew > 20 * PICO else 0.0
+            grid.measured[(STATE_ONE.levels, slew, load)] = {
+                "delay": 1e-11 + 0.1 * slew + 1000 * load + 8000 * max(load - 2 * FEMTO, 0.0) + bend,
+                "transition": 5 * PICO + 0.2 * slew + 1500 * load,
+            }
+    screened = screened_midpoints(grid, "load")
+    in_femtofarads = [(round(midpoint / FEMTO, 6), lines) for midpoint, lines in screened]
+    assert in_femtofarads[0] == (14.5, [50 * PICO])
+    assert {midpoint for midpoint, _ in in_femtofarads} == {1.5, 3.5, 7.0, 14.5}
+    assert dict(in_femtofarads)[1.5] == [10 * PICO, 50 * PICO]
+
+
+@pytest.mark.parametrize("count, screened", [(AXIS_LIMIT - 1, True), (AXIS_LIMIT, False)])
+def test_screen_stops_at_the_axis_limit(count, screened):
+    loads = [FEMTO * 1.5 ** position for position in range(count)]
+    grid = make_grid((10 * PICO, 50 * PICO), loads)
+    for slew in grid.slews:
+        for load in grid.loads:
+            grid.measured[(STATE_ONE.levels, slew, load)] = steep_law(grid, STATE_ONE, slew, load)
+    assert bool(screened_midpoints(grid, "load")) is screened
+
+
+# Midpoint misses and the bound
+
+
+def piecewise_law(axis: str, kind: str, sign: int, factor: float, interval: int):
+    """A delay on index points at 1, 3 and 7 units of one axis whose midpoint in one interval misses.
+
+    The delay is linear between the index points and the midpoint, and misses interpolation there by
+    factor times the bound.
+    """
+    unit, other_unit = (FEMTO, 10 * PICO) if axis == "load" else (10 * PICO, FEMTO)
+    knots = [1 * unit, 3 * unit, 7 * unit]
+    midpoint = (knots[interval] + knots[interval + 1]) / 2
+    values = [100 * PICO, 110 * PICO, 200 * PICO] if kind == "percent" else [20 * PICO, 22 * PICO, 40 * PICO]
+
+    # Place the midpoint value so its miss is factor times its own bound
+    interpolated = (values[interval] + values[interval + 1]) / 2
+    if kind == "percent":
+        simulated = interpolated / (1 - sign * factor * REFINE_PERCENT / 100)
+    else:
+        simulated = interpolated + sign * factor * REFINE_SECONDS
+    positions = [*knots[:interval + 1], midpoint, *knots[interval + 1:]]
+    levels = [*values[:interval + 1], simulated, *values[interval + 1:]]
+
+    def law(grid, state, slew, load):
+        along, across = (load, slew) if axis == "load" else (slew, load)
+        delay = float(numpy.interp(along, positions, levels)) + PICO * (across / other_unit - 1)
+        return {"delay": delay, "transition": 5 * PICO + 0.2 * slew + 1000 * load}
+    return law, knots, [1 * other_unit, 5 * other_unit], midpoint
+
+
+CASES = [(axis, interval, kind, sign, side) for axis in ("load", "slew") for interval in ("first", "last")
+         for kind in ("percent", "floor") for sign in (1, -1) for side in ("over", "under")]
+
+
+@pytest.mark.parametrize("axis, interval, kind, sign, side", CASES)
+def test_midpoint_just_past_the_bound(axis, interval, kind, sign, side):
+    factor = 1 + NUDGE if side == "over" else 1 - NUDGE
+    law, knots, others, midpoint = piecewise_law(axis, kind, sign, factor, 0 if interval == "first" else 1)
+    grid = make_grid(others, knots) if axis == "load" else make_grid(knots, others)
+
+    # Check the bound in use: percent above 50 ps, floor below
+    value = law(grid, STATE_ONE, *((others[0], midpoint) if axis == "load" else (midpoint, others[0])))["delay"]
+    assert (value > 50 * PICO) is (kind == "percent")
+
+    # Compare the midpoint directly
+    characteriser = AnalyticCharacteriser([grid], law)
+    requests = [(grid, slew, load) for slew in grid.slews for load in grid.loads]
+    requests += [(grid, other, midpoint) if axis == "load" else (grid, midpoint, other) for other in others]
+    characteriser.measure(requests, "direct")
+    assert misses(grid, axis, midpoint, others) is (side == "over")
+
+    # Run the loop: the midpoint is simulated in both cases, but only added when it misses
+    grid = make_grid(others, knots) if axis == "load" else make_grid(knots, others)
+    characteriser = AnalyticCharacteriser([grid], law)
+    characteriser.run()
+    index = grid.loads if axis == "load" else grid.slews
+    assert ((others[0], midpoint) if axis == "load" else (midpoint, others[0])) in \
+        {(slew, load) for _, slew, load in grid.measured}
+    assert (midpoint in index) is (side == "over")
+
+
+# Refinement loop
+
+
+def test_loop_stops_when_every_simulated_midpoint_holds():
+    grid = make_grid(SLEWS, LOADS)
+    characteriser = AnalyticCharacteriser([grid], smooth_law)
+    characteriser.run()
+    print(f"{characteriser.rounds} rounds, {len(grid.slews)} slews, {len(grid.loads)} loads, "
+          f"{characteriser.points} points")
+
+    # Check both axes were refined and stayed under the limit
+    assert len(SLEWS) < len(grid.slews) < AXIS_LIMIT
+    assert len(LOADS) < len(grid.loads) < AXIS_LIMIT
+    assert grid.slews == sorted(set(grid.slews)) and grid.loads == sorted(set(grid.loads))
+
+    # Check every measured point off the index interpolates within the bound
+    rejected = off_index_points(grid)
+    assert rejected
+    for slew, load in rejected:
+        for quantity in ("delay", "transition"):
+            simulated, interpolated = interpolation_miss(grid, slew, load, quantity)
+            assert abs(simulated - interpolated) <= bound(simulated), (slew, load, quantity)
+
+    # Check the final table is filled at every index point
+    for slew in grid.slews:
+        for load in grid.loads:
+            assert (STATE_ONE.levels, slew, load) in grid.measured
+
+
+def test_loop_never_exceeds_the_axis_limit():
+    grid = make_grid(SLEWS, LOADS)
+    characteriser = AnalyticCharacteriser([grid], steep_law)
+    characteriser.run()
+    print(f"{characteriser.rounds} rounds, {len(grid.slews)} slews, {len(grid.loads)} loads")
+    assert len(grid.slews) == AXIS_LIMIT
+    assert len(grid.loads) == AXIS_LIMIT
+
+    # Show the law would need more: some midpoint of the final index still misses
+    def worst_miss(x, line):
+        return max(abs(line((low + high) / 2) - (line(low) + line(high)) / 2) / bound(line((low + high) / 2))
+                   for low, high in zip(x, x[1:]))
+
+    def slew_line(slew):
+        return steep_law(grid, STATE_ONE, slew, LOADS[0])["delay"]
+
+    def load_line(load):
+        return steep_law(grid, STATE_ONE, SLEWS[0], load)["delay"]
+    assert worst_miss(grid.slews, slew_line) > 1
+    assert worst_miss(grid.loads, load_line) > 1
+
+
+def test_linear_law_adds_nothing():
+    grid = make_grid(SLEWS, LOADS)
+    characteriser = AnalyticCharacteriser([grid], linear_law)
+    characteriser.run()
+    assert characteriser.rounds == 1
+    assert (grid.slews, grid.loads) == (list(SLEWS), list(LOADS))
+    assert characteriser.points == len(SLEWS) * len(LOADS)
+
+
+# Separate indexes
+
+
+def test_each_grid_keeps_its_own_index():
+    # Start two grids from one shipped index, as grids_of does
+    curved = make_grid(SLEWS, LOADS, output_rises=True)
+    straight = make_grid(SLEWS, LOADS, output_rises=False)
+
+    def law(grid, state, slew, load):
+        return smooth_law(grid, state, slew, load) if grid.output_rises else linear_law(grid, state, slew, load)
+    characteriser = AnalyticCharacteriser([curved, straight], law)
+    characteriser.run()
+    assert len(curved.loads) > len(LOADS) and len(curved.slews) > len(SLEWS)
+    assert (straight.slews, straight.loads) == (list(SLEWS), list(LOADS))
+    assert off_index_points(straight) == set()
+    assert {load for _, _, load in straight.measured} == set(LOADS)
+
+
+def test_insert_points_takes_the_first_up_to_the_limit():
+    loads = [FEMTO * (position + 1) for position in range(AXIS_LIMIT - 2)]
+    grid = make_grid(SLEWS, loads)
+    other = make_grid(SLEWS, loads)
+    chosen = [5.5 * FEMTO, 1.5 * FEMTO, 8.5 * FEMTO]
+    assert insert_points(grid, "load", chosen) == [5.5 * FEMTO, 1.5 * FEMTO]
+    assert grid.loads == sorted(loads + [1.5 * FEMTO, 5.5 * FEMTO])
+    assert len(grid.loads) == AXIS_LIMIT
+    assert other.loads == loads
+    assert insert_points(grid, "load", [8.5 * FEMTO]) == []
+    assert insert_points(grid, "slew", [25 * PICO]) == [25 * PICO]
+    assert other.slews == list(SLEWS)
+
+
+def test_shipped_grids_start_with_separate_index_lists(tmp_path):
+    # Build the buffer's grids from the shipped Liberty; no simulation runs
+    kit = kit_module.open_kit()
+    corner = kit_module.corner(kit, "tt")
+    header, shipped = read_library(corner.liberty, ["sg13g2_buf_8"])
+    context = Context(kit, corner, header, shipped, None, tmp_path, kit_module.simulation_environment(),
+                      ngspice_library())
+    grids = grids_of(context, "sg13g2_buf_8")[0]
+    assert len(grids) == 2
+    rise, fall = grids
+    assert rise.slews is not fall.slews and rise.loads is not fall.loads
+    before = list(fall.loads)
+    insert_points(rise, "load", [(rise.loads[0] + rise.loads[1]) / 2])
+    assert fall.loads == before
+    assert len(rise.loads) == len(before) + 1
+
+
+# Worst side state
+
+
+def crossing_law(grid, state, slew, load) -> dict:
+    """State one is slower below 10 fF, state two above; transitions differ by state."""
+    if state.levels == STATE_ONE.levels:
+        return {"delay": 50 * PICO + 0.1 * slew + 1000 * load, "transition": 11 * PICO + 0.3 * slew + 500 * load}
+    return {"delay": 30 * PICO + 0.1 * slew + 3000 * load, "transition": 23 * PICO + 0.2 * slew + 2000 * load}
+
+
+@pytest.mark.parametrize("states", [(STATE_ONE, STATE_TWO), (STATE_TWO, STATE_ONE)], ids=["one first", "two first"])
+def test_worst_picks_the_slower_state_and_its_transition(states):
+    loads = (2 * FEMTO, 5 * FEMTO, 20 * FEMTO, 40 * FEMTO)
+    slews = (10 * PICO, 100 * PICO)
+    grid = make_grid(slews, loads, states)
+    AnalyticCharacteriser([grid], crossing_law).measure(
+        [(grid, slew, load) for slew in slews for load in loads], "crossing")
+    delay, transition = grid.table("delay"), grid.table("transition")
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(loads):
+            expected = STATE_ONE if load < 10 * FEMTO else STATE_TWO
+            state, chosen = grid.worst(slew, load)
+            assert state == expected
+            assert chosen is grid.measured[(expected.levels, slew, load)]
+            figures_of_expected = crossing_law(grid, expected, slew, load)
+            assert delay[row][column] == figures_of_expected["delay"]
+            assert transition[row][column] == figures_of_expected["transition"]
+
+
+@pytest.mark.parametrize("states", [(STATE_ONE, STATE_TWO), (STATE_TWO, STATE_ONE)], ids=["one first", "two first"])
+def test_worst_breaks_a_tie_by_state_order(states):
+    grid = make_grid((10 * PICO,), (1 * FEMTO,), states)
+    grid.measured[(STATE_ONE.levels, 10 * PICO, 1 * FEMTO)] = {"delay": 40 * PICO, "transition": 12 * PICO}
+    grid.measured[(STATE_TWO.levels, 10 * PICO, 1 * FEMTO)] = {"delay": 40 * PICO, "transition": 31 * PICO}
+    state, chosen = grid.worst(10 * PICO, 1 * FEMTO)
+    assert state == states[0]
+    assert grid.table("transition") == [[chosen["transition"]]]
+
+
+def test_worst_fails_on_a_missing_state():
+    grid = make_grid((10 * PICO,), (1 * FEMTO,), (STATE_ONE, STATE_TWO))
+    grid.measured[(STATE_ONE.levels, 10 * PICO, 1 * FEMTO)] = {"delay": 40 * PICO, "transition": 12 * PICO}
+    with pytest.raises(KeyError):
+        grid.worst(10 * PICO, 1 * FEMTO)
+
+
+# Figures of one point
+
+
+VDD = 1.2
+
+
+def thresholds_with(derate: float) -> Thresholds:
+    return Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, derate)
+
+
+def hand_edge(input_rises: bool) -> Edge:
+    return Edge("A", "Y", input_rises, True, (), 50 * PICO, 10 * FEMTO, None, 60 * PICO, 25 * PICO)
+
+
+def hand_measures(charge: float, mirror_end: float) -> dict:
+    return {"t_input": 112.5 * PICO, "t_output": 171.25 * PICO, "t_first": 160 * PICO, "t_second": 184.5 * PICO,
+            "charge": charge, "mirror_start": 0.125, "mirror_end": mirror_end}
+
+
+def check_capacitance(result: dict, expected: float) -> None:
+    for name in ("capacitance", "mirror_capacitance"):
+        assert result[name] > 0, f"{name} {result[name]} is not positive"
+        assert result[name] == approx(expected, rel=1e-12)
+
+
+# Input edge, charge from the source, integrator voltage at the ramp end, expected capacitance.
+# The source sinks current while it drives the pin up, so a rising input gives a negative charge.
+CHARGES = [(True, -4.8 * FEMTO, -4.675, 4.0 * FEMTO), (False, 2.76 * FEMTO, 2.885, 2.3 * FEMTO)]
+RISING = hand_measures(-4.8 * FEMTO, -4.675)
+
+
+def test_hand_example_assumes_the_integrator():
+    # Read 1 V on the 1 pF integrator as 1 fC at the pin, through a gain of 1000
+    assert MIRROR_GAIN == 1000.0
+    assert MIRROR_CAPACITANCE == 1e-12
+
+
+@pytest.mark.parametrize("derate, transition", [(1.0, 24.5 * PICO), (0.5, 49.0 * PICO)])
+@pytest.mark.parametrize("input_rises, charge, mirror_end, capacitance", CHARGES,
+                         ids=["rising input", "falling input"])
+def test_figures_by_hand(derate, transition, input_rises, charge, mirror_end, capacitance):
+    result = figures(hand_measures(charge, mirror_end), hand_edge(input_rises), thresholds_with(derate), VDD)
+    assert result["delay"] == approx(58.75 * PICO, rel=1e-12)
+    assert result["transition"] == approx(transition, rel=1e-12)
+    check_capacitance(result, capacitance)
+    assert "stage_delay" not in result
+
+
+@pytest.mark.parametrize("input_rises, charge, mirror_end, capacitance", CHARGES,
+                         ids=["rising input", "falling input"])
+def test_swapped_charge_sign_is_caught(input_rises, charge, mirror_end, capacitance):
+    # Feed both readings with the wrong sign, as a swapped sign convention would
+    measures = hand_measures(-charge, 0.25 - mirror_end)
+    with pytest.raises(CharacterisationError, match="capacitance of -"):
+        figures(measures, hand_edge(input_rises), thresholds_with(1.0), VDD)
+
+
+@pytest.mark.parametrize("input_rises, charge, mirror_end", [(True, 4.8 * FEMTO, 4.925),
+                                                             (False, -2.76 * FEMTO, -2.635)],
+                         ids=["rising input", "falling input"])
+def test_figures_reject_a_negative_capacitance(input_rises, charge, mirror_end):
+    with pytest.raises(CharacterisationError):
+        figures(hand_measures(charge, mirror_end), hand_edge(input_rises), thresholds_with(1.0), VDD)
+
+
+def test_figures_give_the_stage_delay():
+    measures = {**RISING, "t_stage": 140 * PICO}
+    result = figures(measures, hand_edge(True), thresholds_with(1.0), VDD)
+    assert result["stage_delay"] == approx(31.25 * PICO, rel=1e-12)
+
+
+@pytest.mark.parametrize("second, accepted", [(160 * PICO * (1 + NUDGE), True), (160 * PICO, False),
+                                              (159 * PICO, False)], ids=["just positive", "zero", "negative"])
+def test_figures_reject_a_transition_that_is_not_positive(second, accepted):
+    measures = {**RISING, "t_second": second}
+    if accepted:
+        assert figures(measures, hand_edge(True), thresholds_with(1.0), VDD)["transition"] > 0
+    else:
+        with pytest.raises(CharacterisationError, match="transition"):
+            figures(measures, hand_edge(True), thresholds_with(1.0), VDD)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_figures_reject_a_delay_that_is_not_finite(value):
+    measures = {**RISING, "t_output": value}
+    with pytest.raises(CharacterisationError, match="delay"):
+        figures(measures, hand_edge(True), thresholds_with(1.0), VDD)
+
+
+def test_figures_fail_on_a_missing_measure():
+    measures = dict(RISING)
+    del measures["charge"]
+    with pytest.raises(KeyError, match="charge"):
+        figures(measures, hand_edge(True), thresholds_with(1.0), VDD)

@@ -45,7 +45,7 @@ The command `impedance-audit` has these sub-commands.
 | `characterise [--cell CELL]` | simulate the job's cells (or only the named ones) and write the Liberty from every job cell's record |
 | `switchres` | fit R, t0 and Cp of every arc from the records and write the report |
 
-Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the number of cores). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A simulation that fails is retried once in a new worker; a second failure stops the stage with a non-zero exit and the deck's hash. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
+Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the cores the process may use). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A simulation that fails is retried once in a new worker; a second failure stops the stage with a non-zero exit and the deck's hash. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
 
 ## Results
 
