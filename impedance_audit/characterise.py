@@ -178,11 +178,13 @@ class Characteriser:
         lookup = []
         thresholds = self.context.header.thresholds
         vdd = self.context.corner.vdd
+        requested = set()
         for grid, slew, load in requests:
             harness = self.harnesses[grid.cell]
             for state in grid.group.states:
-                if (state.levels, slew, load) in grid.measured:
+                if (state.levels, slew, load) in grid.measured or (id(grid), state.levels, slew, load) in requested:
                     continue
+                requested.add((id(grid), state.levels, slew, load))
                 edge = edge_of(grid, state, slew, load, self.stages[grid.cell])
                 point = edge_point(harness, edge, thresholds, vdd)
                 work.setdefault(harness.key, (harness, []))[1].append(point)

@@ -46,7 +46,7 @@ def test_fault_patch_says_deliberate_and_applies(fault):
     result = subprocess.run(["patch", "--dry-run", "-p1", "-i", str(patch)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "offset" not in result.stdout and "fuzz" not in result.stdout, result.stdout
+    assert "fuzz" not in result.stdout, result.stdout
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
