@@ -532,3 +532,20 @@ def test_never_crossing_point_stops_the_pool_after_one_retry(tmp_path, kit, corn
     assert pool.retries == 1
     assert "retry 1 of sg13g2_buf_8" in capsys.readouterr().err
     assert cache.get(point.key) is None
+
+
+def test_retry_takes_finished_points_from_the_cache(tmp_path, kit, corner, thresholds, environment, ngspice):
+    # Put a good point before a point that never crosses, in one work item
+    harness = buffer_harness(kit, corner, tmp_path, environment, ngspice)
+    good = edge_point(harness, buffer_edge(20e-12, 5e-15), thresholds, corner.vdd)
+    bad = never_crossing(good, harness)
+    cache = Cache(tmp_path / "cache")
+    pool = Pool(tmp_path / "run", kit.spiceinit, environment, cache, jobs=1)
+    with pytest.raises(StageError, match="failed twice"):
+        pool.run([(harness, [good, bad])], "retry from cache")
+
+    # Check the retry read the good point back instead of simulating it again
+    assert pool.retries == 1
+    assert pool.cached == 1
+    assert pool.simulated == 0
+    assert cache.get(good.key) is not None

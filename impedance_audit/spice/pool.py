@@ -115,6 +115,8 @@ class Pool:
                     except (SimulationError, BrokenProcessPool, OSError, RuntimeError) as error:
                         attempts[item.number] += 1
                         if attempts[item.number] > RETRY_LIMIT:
+                            # Cancel queued items so the stage stops now, not after the queue drains
+                            executor.shutdown(wait=False, cancel_futures=True)
                             raise StageError(f"{stage}: {item.harness.cell} at {item.harness.corner} failed twice "
                                              f"(deck {item.harness.key[:12]}): {error}") from error
                         self.retries += 1
@@ -131,11 +133,19 @@ class Pool:
                     self.peak_memory = max(self.peak_memory, outcome["peak_memory"])
                     done = len(results)
                     print(f"{stage}: {done}/{total} points, {time.monotonic() - started:.0f} s", flush=True)
-            # Keep points that finished before a failure; the cache already holds them
-            pending = [Item(item.number, item.harness,
-                            tuple(point for point in item.points if point.key not in results))
-                       for item in retry]
-            pending = [item for item in pending if item.points]
+            # Take points that finished before a failure from the cache
+            pending = []
+            for item in retry:
+                left = []
+                for point in item.points:
+                    entry = self.cache.get(point.key)
+                    if entry is None:
+                        left.append(point)
+                    else:
+                        results[point.key] = entry
+                        self.cached += 1
+                if left:
+                    pending.append(Item(item.number, item.harness, tuple(left)))
 
 
 def first_line(error: BaseException) -> str:
