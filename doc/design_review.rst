@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows each finding of the design review of the architecture, and each case of its second review, to the fix in ImpedanceAudit and the test or run that covers it. A row whose part is not built yet says so, and its rule stands on ``signoff/pending`` until the part is built. The runs named here are the test command ``make check`` (unit tests, ``impedance-audit run`` from a cold cache and ``signoff run signoff/sg13g2.toml``) and the tests under ``tests/``.
+This table follows each finding of the design review of the architecture, each case of its second review and each finding of the review of the revised plan to the fix in ImpedanceAudit and the test or run that covers it. A row whose part is not built yet says so, and its rule stands on ``signoff/pending`` until the part is built. The runs named here are the test command ``make check`` (unit tests, ``impedance-audit run`` from a cold cache and ``signoff run signoff/sg13g2.toml``) and the tests under ``tests/``.
 
 First review
 ------------
@@ -28,8 +28,8 @@ First review
    * - 3
      - One libngspice abort broke the whole pool and dropped cells quietly; whole point lists were lost with a crash.
      - high
-     - A failed work item is retried once in a new worker process; a second failure stops the stage with a non-zero exit and the deck's hash. Each point is cached as soon as it is measured. The product never writes the pending list.
-     - ``tests/test_engine.py``: garbled netlist line, interrupted run resumed from the cache.
+     - Each worker takes one work item at a time, so a crash or a failed point is charged to that item alone. It is retried once in a new worker; a second failure stops the stage with a non-zero exit. The message names the cell, the deck's hash, the point, the line of the deck or netlist that ngspice rejected and ngspice's last messages, read from the log that each worker writes as ngspice runs. Each point is cached as soon as it is measured. The product never writes the pending list.
+     - ``tests/test_engine.py``: three garbled netlist lines, each named in the message; three items where one crashes and the other two run once; reports from made-up logs; an interrupted run resumed from the cache.
    * - 4
      - Bench rows at ss and ff would fail before those corners exist, and three full corners do not fit 60 minutes on 2 cores.
      - high
@@ -48,8 +48,8 @@ First review
    * - 7
      - Charge integrated until the cell settles gave the same value for both edges, and the planned cross-check compared two different quantities.
      - high
-     - Pin capacitance is the charge over the input ramp at the smallest index slew and load, worst side state, rise and fall apart. A current mirror of gain 1000 into a 1 pF capacitor reads the same charge inside the circuit, and both readings must agree within 3 % or 0.1 fF for every input pin and edge, or ``characterise`` fails. signoff's rough capacitance check integrates until the cell settles, which is the rejected definition; on sg13g2_buf_8 pin A the two stand just past its factor of 1.35.
-     - ``tests/test_refinement.py`` (capacitance from charge, both edges); the pin check in every ``impedance-audit run``; pending row ``sg13g2:arcs:sg13g2_buf_8/tt/capacitance/A`` (``tool:``).
+     - Pin capacitance is the charge over the input ramp, rise and fall apart, read at the smallest index load for every index slew and side state. ``rise_capacitance`` and ``fall_capacitance`` are the largest over slews and side states, the ranges hold the least and the largest over slews, and ``capacitance`` is their mean. This replaced the first definition, the smallest index slew alone, because that is the least value over slews: the late Miller charge of a slow ramp is left out, so every driver of the pin is timed optimistic. A current mirror of gain 1000 into a 1 pF capacitor reads the same charge inside the circuit, and at the slew and side state behind each written value both readings must agree within 3 % or 0.1 fF, or ``characterise`` fails.
+     - ``tests/test_pin_capacitance.py`` (largest and range in both orders, the integrator bound, refused readings); ``tests/test_refinement.py`` (readings taken from every slew); the pin check in every ``impedance-audit run``; signoff's capacitance items on every built pin.
    * - 8
      - Cp grew with input slew, every arc broke the linearity bound, R was short by ln 2, and rising outputs were rescaled as if they discharged.
      - medium
@@ -101,12 +101,12 @@ Second review
    * - 2
      - A disable delay into a pull resistor measures the bench's resistor and load, 32 ps at 300 fF with 1 kohm.
      - not built yet
-     - Every disable point will be measured by the driver current falling to 10 % of its enabled value, checked by a second simulation at a small and a large load.
+     - Every disable point will hold Z with an ideal source at the opposite rail and end when that source's current falls to 10 % of its enabled value, so nothing of the bench enters the end point. The enabling transistor's channel current will read the same end point again at the smallest and the largest index slew.
      - Pending row ``brief:three-state``.
    * - 3
      - Slew looked up at the delay's Ceff is far too fast on a resistive net, and no check compares it.
      - not built yet
-     - Driver slew will come from the closed-form pi waveform or a second Ceff matched between the slew thresholds, and the Ceff check will compare driver and sink slew with ngspice.
+     - Driver slew will come from the closed-form waveform of the switch-resistance driver into the pi model, and the Ceff check will compare driver and sink slew with ngspice.
      - Pending row ``brief:interconnect``.
    * - 4
      - The plan let a class of arcs take a bound up to twice the original.
@@ -120,6 +120,44 @@ Second review
      - Pending row ``brief:interconnect``.
    * - 6
      - Cp = t0 / R counted the internal stage of sg13g2_buf_8 as output capacitance.
-     - fixed
-     - Where the output stage's gates share one internal net, delay for the fit runs from that net's 50 % crossing (``net1`` of sg13g2_buf_8); where they do not, R is reported without Cp. The report keeps the fit of the whole delay beside it. Cp through the first stage still holds the slew of ``net1``.
-     - ``reports/switchres_tt.md``; ``tests/test_switchres.py`` (20 ps internal stage); ``tests/test_cells.py`` (output-stage input of each cell); pending row ``brief:switchres-internal-slew``.
+     - fixed, with a listed miss
+     - The output stage is cut from the kit netlist (every device on a source-drain path from the output to a rail) and ``net1`` is driven alone with the smallest index slew; R, t0 and Cp come from that sweep. Where the output stage has no single input net, R is reported without Cp. The report keeps the fit from ``net1``'s crossing inside the whole cell and the fit of the whole delay beside it. A small-signal run of the same stage gives its charge over the swing as a second figure for Cp, and Cp is about twice that figure, because t0 still holds the delay of the input ramp itself.
+     - ``reports/switchres_tt.md``; ``tests/test_cells.py`` (the cut stage of sg13g2_buf_8 and sg13g2_ebufn_4); ``tests/test_output_stage.py`` (the stage output reaches both rails, the small-signal figure by hand, Cp against it); pending row ``brief:switchres-cp-small-signal``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - status
+     - fix, or the reason for none
+     - covered by
+   * - 14
+     - An output-stage harness of only the devices gated by the stage input left sg13g2_ebufn_4's output floating.
+     - fixed in the cut; ebufn_4 not built yet
+     - The cut follows channels from the output until every branch ends on a rail and keeps the other gates as ports held at their side-state levels. For sg13g2_ebufn_4 it keeps XP2, XP3, XN2 and XN3. Levels of held internal nets, such as ``net21``, come with sg13g2_ebufn_4; until then the tool stops with a message naming them.
+     - ``tests/test_cells.py`` (series devices in any order, both rails reached); ``tests/test_output_stage.py`` (the output reaches both rails); pending row ``sg13g2:liberty:sg13g2_ebufn_4/tt/present``.
+   * - 15
+     - A disable end point read from the channel current moved with the pull resistor.
+     - not built yet
+     - Z held by an ideal source at the opposite rail, as in row 2 above.
+     - Pending row ``brief:three-state``.
+   * - 16
+     - Driver slew from a second Ceff matched between the slew thresholds was fast or left the interval from C1 to C1 + C2.
+     - not built yet
+     - Driver slew from the closed-form waveform of the driver model into the pi model, as in row 3 above.
+     - Pending row ``brief:interconnect``.
+   * - 17
+     - Pin-capacitance findings compared the largest measured value with the shipped nominal, which lies inside the shipped range.
+     - not built yet
+     - The largest measured value will be compared with the top of the shipped range and the least with its bottom. The written Liberty now carries both ranges, and the reader reads the shipped ones.
+     - ``tests/test_liberty_read.py`` (shipped ranges of sg13g2_buf_8 pin A); pending row ``brief:findings``.
+   * - 18
+     - Magic's extraction renames devices and splits fingers, so measurements that name devices inside the cell find none.
+     - not built yet
+     - Ports will be written in the kit's order and the netlist matched by netgen; every measurement on an extracted netlist will be made at the ports.
+     - Pending row ``brief:extraction``.

@@ -360,6 +360,36 @@ def subckt_ports(netlist_text: str, cell: str) -> list[str]:
     return ports
 
 
+@dataclass(frozen=True)
+class Transistor:
+    """One MOS device of a subcircuit: its statement and its four terminals."""
+
+    statement: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+def _transistors(block: list[str], cell: str, watched: str) -> list[Transistor]:
+    """Read the MOS devices of a subckt block; refuse an unknown instance on the watched net."""
+    devices = []
+    for statement in block[1:-1]:
+        tokens = statement.split()
+        if tokens[0].startswith("*"):
+            continue
+        positional = list(itertools.takewhile(lambda token: "=" not in token, tokens[1:]))
+        letter = tokens[0][0].upper()
+        if letter == "M" and len(positional) >= 5:
+            devices.append(Transistor(statement, *positional[:4]))
+        elif letter == "X" and len(positional) == 5 and TRANSISTOR_MODEL.fullmatch(positional[-1]):
+            devices.append(Transistor(statement, *positional[:4]))
+        elif letter in "MX" and watched in positional:
+            # Refuse an unknown instance on the output, because its gates cannot be traced.
+            raise NetlistError(f"{cell}: {tokens[0]} on output {watched} is not a known transistor")
+    return devices
+
+
 def output_stage_input(netlist_text: str, cell: str, output_pin: str,
                        input_pins: list[str]) -> str | None:
     """Find the internal net that drives the gates of the output stage."""
@@ -372,24 +402,8 @@ def output_stage_input(netlist_text: str, cell: str, output_pin: str,
         raise NetlistError(f"{cell}: pins {', '.join(missing)} are not ports of the subckt")
 
     # Collect output-stage gates
-    gates = set()
-    for statement in block[1:-1]:
-        tokens = statement.split()
-        if tokens[0].startswith("*"):
-            continue
-        positional = list(itertools.takewhile(lambda token: "=" not in token, tokens[1:]))
-        letter = tokens[0][0].upper()
-        if letter == "M" and len(positional) >= 5:
-            drain, gate, source = positional[:3]
-        elif letter == "X" and len(positional) == 5 and TRANSISTOR_MODEL.fullmatch(positional[-1]):
-            drain, gate, source = positional[:3]
-        elif letter in "MX" and output_pin in positional:
-            # Refuse an unknown instance on the output, because its gates cannot be traced.
-            raise NetlistError(f"{cell}: {tokens[0]} on output {output_pin} is not a known transistor")
-        else:
-            continue
-        if output_pin in (drain, source):
-            gates.add(gate)
+    gates = {device.gate for device in _transistors(block, cell, output_pin)
+             if output_pin in (device.drain, device.source)}
 
     # Classify the gate nets
     if not gates:
@@ -400,3 +414,67 @@ def output_stage_input(netlist_text: str, cell: str, output_pin: str,
         return next(iter(gates))
     raise NetlistError(f"{cell}: output {output_pin} is driven by gates on {', '.join(sorted(gates))};"
                        " no single output-stage input")
+
+
+@dataclass(frozen=True)
+class OutputStage:
+    """Devices on a source-drain path from the output to a rail, as a subckt of their own."""
+
+    cell: str
+    subckt: str
+    output: str
+    node: str
+    held: tuple[str, ...]
+    ports: tuple[str, ...]
+    text: str
+
+
+def output_stage(netlist_text: str, cell: str, output_pin: str, node: str,
+                 rails: tuple[str, str] = ("VDD", "VSS")) -> OutputStage:
+    """Cut the output stage driven by node out of a cell: every device on a channel path from the output to a rail."""
+    block = _subckt_block(_statements(netlist_text, "netlist text"), cell, "netlist text")
+    ports = subckt_ports(netlist_text, cell)
+    missing = [name for name in (output_pin, *rails) if name not in ports]
+    if missing:
+        raise NetlistError(f"{cell}: {', '.join(missing)} are not ports of the subckt")
+    devices = _transistors(block, cell, output_pin)
+
+    # Follow channels from the output until every branch ends on a rail
+    reached = {output_pin}
+    kept: list[Transistor] = []
+    frontier = [output_pin]
+    while frontier:
+        net = frontier.pop(0)
+        for device in devices:
+            if device in kept or net not in (device.drain, device.source):
+                continue
+            kept.append(device)
+            other = device.source if device.drain == net else device.drain
+            if other not in rails and other not in reached:
+                if other in ports:
+                    raise NetlistError(f"{cell}: the channel path from {output_pin} reaches port {other}")
+                reached.add(other)
+                frontier.append(other)
+
+    # Check the stage: both rails reached, bulks on rails, the node among the gates
+    if not kept:
+        raise NetlistError(f"{cell}: no transistor has {output_pin} as drain or source")
+    ends = {terminal for device in kept for terminal in (device.drain, device.source)} & set(rails)
+    if ends != set(rails):
+        raise NetlistError(f"{cell}: the output stage of {output_pin} reaches only {', '.join(sorted(ends))}")
+    for device in kept:
+        if device.bulk not in rails:
+            raise NetlistError(f"{cell}: bulk {device.bulk} of the output stage is not a rail")
+    gates = [device.gate for device in kept]
+    if node not in gates:
+        raise NetlistError(f"{cell}: {node} drives no gate of the output stage of {output_pin}")
+
+    # Write the stage with the output, the node, the held gates and the rails as ports
+    held = tuple(dict.fromkeys(gate for gate in gates if gate != node and gate not in rails))
+    stage_ports = (output_pin, node, *held, *rails)
+    subckt = f"{cell}_stage"
+    order = [statement for statement in block if any(statement == device.statement for device in kept)]
+    text = "\n".join([f"* Output stage of {cell} driven by {node}: the devices on a channel path from "
+                      f"{output_pin} to a rail", f".subckt {subckt} {' '.join(stage_ports)}", *order,
+                      ".ends"]) + "\n"
+    return OutputStage(cell, subckt, output_pin, node, held, stage_ports, text)

@@ -42,6 +42,7 @@ class Grid:
     loads: list[float]
     shipped: Timing
     measured: dict = field(default_factory=dict)
+    stage_sweep: dict | None = None
 
     @property
     def name(self) -> str:
@@ -76,16 +77,28 @@ class Context:
     ngspice: Path
 
 
+def measure_of(measures: dict, name: str, edge: Edge) -> float:
+    """Return one measured value, refusing a missing or non-finite one."""
+    value = measures.get(name)
+    if value is None or not math.isfinite(value):
+        raise CharacterisationError(f"{edge.related_pin}-{edge.output_pin} at slew {edge.slew:.4g} s, "
+                                    f"load {edge.load:.4g} F: measure {name} is {value!r}")
+    return value
+
+
 def figures(measures: dict, edge: Edge, thresholds, vdd: float) -> dict:
     """Turn crossing times and charge into delay, slew, stage delay and capacitance."""
     delay = measures["t_output"] - measures["t_input"]
     transition = (measures["t_second"] - measures["t_first"]) / thresholds.slew_derate
-    swing = vdd if edge.input_rises else -vdd
-    capacitance = -measures["charge"] / swing
-    mirrored = (measures["mirror_end"] - measures["mirror_start"]) * MIRROR_CAPACITANCE / MIRROR_GAIN
     if not transition > 0 or not math.isfinite(delay):
         raise CharacterisationError(f"{edge.related_pin}-{edge.output_pin} at slew {edge.slew:.4g} s, "
                                     f"load {edge.load:.4g} F: transition {transition:.4g} s, delay {delay:.4g} s")
+
+    # Convert both charge readings
+    swing = vdd if edge.input_rises else -vdd
+    capacitance = -measure_of(measures, "charge", edge) / swing
+    mirrored = (measure_of(measures, "mirror_end", edge) - measure_of(measures, "mirror_start", edge)) \
+        * MIRROR_CAPACITANCE / MIRROR_GAIN
 
     # Refuse a charge of the wrong sign, which only a broken source or measure gives
     if not capacitance > 0:
@@ -95,6 +108,66 @@ def figures(measures: dict, edge: Edge, thresholds, vdd: float) -> dict:
               "mirror_capacitance": -mirrored / swing}
     if "t_stage" in measures:
         result["stage_delay"] = measures["t_output"] - measures["t_stage"]
+    return result
+
+
+@dataclass(frozen=True)
+class ChargeReading:
+    """Charge over the input ramp, divided by the swing, at one index slew and side state."""
+    edge: str
+    slew: float
+    levels: tuple[tuple[str, int], ...]
+    value: float
+    mirror: float
+
+    def describe(self) -> str:
+        state = " ".join(f"{pin}={level}" for pin, level in self.levels) or "no side pins"
+        return f"{self.edge} input at {self.slew * 1e12:.4g} ps, {state}"
+
+
+def pin_capacitance(cell_name: str, pin: str, readings: list[ChargeReading]) -> dict:
+    """Take the largest reading over slews and side states, and the range over slews, for each input edge."""
+    result = {"readings": {}}
+    for reading in readings:
+        if not (math.isfinite(reading.value) and math.isfinite(reading.mirror)) or reading.value <= 0:
+            raise CharacterisationError(f"{cell_name} pin {pin}, {reading.describe()}: charge reading "
+                                        f"{reading.value!r}, integrator {reading.mirror!r}")
+
+    for edge in ("rise", "fall"):
+        chosen = [reading for reading in readings if reading.edge == edge]
+        if not chosen:
+            raise CharacterisationError(f"{cell_name} pin {pin}: no {edge} input charge measured")
+
+        # Keep the largest side state at each slew; the first of equal readings stands
+        per_slew: dict[float, ChargeReading] = {}
+        for reading in chosen:
+            if reading.slew not in per_slew or reading.value > per_slew[reading.slew].value:
+                per_slew[reading.slew] = reading
+        ordered = [per_slew[slew] for slew in sorted(per_slew)]
+        largest = least = ordered[0]
+        for reading in ordered[1:]:
+            if reading.value > largest.value:
+                largest = reading
+            if reading.value < least.value:
+                least = reading
+
+        # Check each written value against the in-circuit integrator
+        for reading in (largest, least):
+            if pin_check(reading.value, reading.mirror) > 1.0:
+                raise CharacterisationError(
+                    f"{cell_name} pin {pin}, {reading.describe()}: charge over the ramp gives "
+                    f"{reading.value * 1e15:.4f} fF, the in-circuit integrator {reading.mirror * 1e15:.4f} fF, "
+                    f"past {PIN_CHECK_PERCENT:g} % or {PIN_CHECK_FARADS * 1e15:g} fF")
+        result[f"{edge}_capacitance"] = largest.value
+        result[f"{edge}_capacitance_range"] = [least.value, largest.value]
+        result["readings"][edge] = {
+            "largest": {"slew": largest.slew, "levels": dict(largest.levels), "value": largest.value,
+                        "mirror": largest.mirror},
+            "least": {"slew": least.slew, "levels": dict(least.levels), "value": least.value,
+                      "mirror": least.mirror},
+            "per_slew": [[reading.slew, reading.value] for reading in ordered],
+        }
+    result["capacitance"] = (result["rise_capacitance"] + result["fall_capacitance"]) / 2
     return result
 
 
@@ -109,8 +182,20 @@ def shipped_timing(cell: Cell, group: cell_logic.ArcGroup) -> Timing:
                                 f"{group.related_pin}-{group.output_pin} without when")
 
 
-def grids_of(context: Context, cell_name: str) -> tuple[list[Grid], object, str | None, list[str], bool]:
-    """Derive arcs and side states and start each grid on the shipped index."""
+@dataclass
+class CellSetup:
+    """What one cell needs before simulation: grids, harnesses and its output stage."""
+    grids: list[Grid]
+    harness: object
+    inputs: list[str]
+    stage_node: str | None
+    single_stage_input: bool
+    stage_harness: object = None
+    stage: cell_logic.OutputStage | None = None
+
+
+def grids_of(context: Context, cell_name: str) -> CellSetup:
+    """Derive arcs and side states, start each grid on the shipped index and cut the output stage."""
     cell = context.shipped[cell_name]
     inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
     outputs = [name for name, pin in cell.pins.items() if pin.direction == "output"]
@@ -132,15 +217,31 @@ def grids_of(context: Context, cell_name: str) -> tuple[list[Grid], object, str 
     text = netlist.read_text()
     ports = cell_logic.subckt_ports(text, cell_name)
     try:
-        stage = cell_logic.output_stage_input(text, cell_name, output.name, inputs)
+        stage_node = cell_logic.output_stage_input(text, cell_name, output.name, inputs)
         single_stage_input = True
     except cell_logic.NetlistError as error:
         # Measure from the related pin where no single output-stage input exists; no Cp is derived then
         print(f"characterise: {cell_name}: no single output-stage input ({error})", flush=True)
-        stage, single_stage_input = None, False
+        stage_node, single_stage_input = None, False
     harness = render_harness(cell_name, context.corner, netlist, ports, inputs, output.name, context.kit,
                              context.environment, context.ngspice)
-    return grids, harness, stage, inputs, single_stage_input
+    setup = CellSetup(grids, harness, inputs, stage_node, single_stage_input)
+
+    # Cut the output stage into a netlist and a harness of its own
+    if stage_node:
+        stage = cell_logic.output_stage(text, cell_name, output.name, stage_node)
+        internal = [net for net in stage.held if net not in inputs]
+        if internal:
+            raise CharacterisationError(f"{cell_name}: the output stage has gates on internal nets "
+                                        f"{', '.join(internal)}, which need a level from the whole cell")
+        stage_netlist = context.build / "netlists" / f"{stage.subckt}.sp"
+        stage_netlist.write_text(stage.text)
+        setup.stage = stage
+        setup.stage_harness = render_harness(cell_name, context.corner, stage_netlist, list(stage.ports),
+                                             [stage_node, *stage.held], output.name, context.kit,
+                                             context.environment, context.ngspice, subckt=stage.subckt,
+                                             variant="stage")
+    return setup
 
 
 def edge_of(grid: Grid, state: cell_logic.SideState, slew: float, load: float, stage: str | None) -> Edge:
@@ -161,16 +262,18 @@ class Characteriser:
         self.stages = {}
         self.single_stage_input = {}
         self.inputs = {}
+        self.setups: dict[str, CellSetup] = {}
         self.grids: list[Grid] = []
         self.rounds = 0
 
     def add_cell(self, cell_name: str) -> None:
-        grids, harness, stage, inputs, single_stage_input = grids_of(self.context, cell_name)
-        self.harnesses[cell_name] = harness
-        self.stages[cell_name] = stage
-        self.single_stage_input[cell_name] = single_stage_input
-        self.inputs[cell_name] = inputs
-        self.grids.extend(grids)
+        setup = grids_of(self.context, cell_name)
+        self.setups[cell_name] = setup
+        self.harnesses[cell_name] = setup.harness
+        self.stages[cell_name] = setup.stage_node
+        self.single_stage_input[cell_name] = setup.single_stage_input
+        self.inputs[cell_name] = setup.inputs
+        self.grids.extend(setup.grids)
 
     def measure(self, requests: list[tuple[Grid, float, float]], stage_name: str) -> None:
         """Simulate every side state at the requested points of their grids."""
@@ -195,7 +298,7 @@ class Characteriser:
                                                                 thresholds, vdd)
 
     def run(self) -> None:
-        """Simulate the shipped grids, then add midpoints until interpolation holds."""
+        """Simulate the shipped grids, add midpoints until interpolation holds, then sweep the output stages."""
         self.measure([(grid, slew, load) for grid in self.grids for slew in grid.slews for load in grid.loads],
                      "characterise: grid")
         while True:
@@ -203,6 +306,41 @@ class Characteriser:
             added = self.refine_round()
             if not added:
                 break
+        self.measure_stages()
+
+    def measure_stages(self) -> None:
+        """Drive each output stage alone at the smallest index slew over its grid's loads."""
+        if not any(setup.stage for setup in self.setups.values()):
+            return
+        thresholds = self.context.header.thresholds
+        vdd = self.context.corner.vdd
+        work = {}
+        lookup = []
+        for grid in self.grids:
+            setup = self.setups.get(grid.cell)
+            if setup is None or setup.stage is None:
+                continue
+
+            # Hold the other gates at the levels of the slowest state at the first point
+            slew = grid.slews[0]
+            state = grid.worst(slew, grid.loads[0])[0]
+            held = tuple((pin, level) for pin, level in state.levels if pin in setup.stage.held)
+            for load in grid.loads:
+                estimate = edge_of(grid, state, slew, load, None)
+                edge = Edge(setup.stage.node, setup.stage.output, not grid.output_rises, grid.output_rises, held,
+                            slew, load, None, estimate.delay_estimate, estimate.slew_estimate)
+                point = edge_point(setup.stage_harness, edge, thresholds, vdd)
+                work.setdefault(setup.stage_harness.key, (setup.stage_harness, []))[1].append(point)
+                lookup.append((grid, edge, point, held))
+        results = self.context.pool.run(list(work.values()), "characterise: output stage")
+        for grid, edge, point, held in lookup:
+            measured = figures(results[point.key]["measures"], edge, thresholds, vdd)
+            sweep = grid.stage_sweep or {"slew": edge.slew, "levels": dict(held), "loads": [], "delay": [],
+                                         "transition": []}
+            sweep["loads"].append(edge.load)
+            sweep["delay"].append(measured["delay"])
+            sweep["transition"].append(measured["transition"])
+            grid.stage_sweep = sweep
 
     def refine_round(self) -> int:
         """Screen both axes, simulate flagged midpoints, keep those that miss and fill their lines."""
@@ -229,37 +367,24 @@ class Characteriser:
         return added
 
     def capacitances(self, cell_name: str) -> dict[str, dict]:
-        """Take pin capacitance at the smallest slew and load, worst side state, each input edge."""
-        pins = {}
+        """Read the pin charge at the smallest load, every index slew and side state, each input edge."""
+        readings: dict[str, list[ChargeReading]] = {}
         for grid in self.grids:
             if grid.cell != cell_name:
                 continue
-            slew, load = grid.slews[0], grid.loads[0]
-            for state in grid.group.states:
-                key = "rise_capacitance" if grid.input_rises(state) else "fall_capacitance"
-                measured = grid.measured[(state.levels, slew, load)]
-                entry = pins.setdefault(state.related_pin, {}).setdefault(key, [])
-                entry.append({"levels": dict(state.levels), "value": measured["capacitance"],
-                              "mirror": measured["mirror_capacitance"],
-                              "check": pin_check(measured["capacitance"], measured["mirror_capacitance"])})
-        result = {}
-        for pin, entries in pins.items():
-            if set(entries) != {"rise_capacitance", "fall_capacitance"}:
-                raise CharacterisationError(f"{cell_name} pin {pin}: rise and fall capacitance not both measured")
-            rise = max(item["value"] for item in entries["rise_capacitance"])
-            fall = max(item["value"] for item in entries["fall_capacitance"])
-
-            # Check each reading against the in-circuit integrator
-            for key, items in entries.items():
-                for item in items:
-                    if item["check"] > 1.0:
-                        raise CharacterisationError(
-                            f"{cell_name} pin {pin} {key}: charge over the ramp gives {item['value'] * 1e15:.4f} fF, "
-                            f"the in-circuit integrator {item['mirror'] * 1e15:.4f} fF, past "
-                            f"{PIN_CHECK_PERCENT:g} % or {PIN_CHECK_FARADS * 1e15:g} fF")
-            result[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2,
-                           "states": entries}
-        return result
+            load = grid.loads[0]
+            for slew in grid.slews:
+                for state in grid.group.states:
+                    edge = "rise" if grid.input_rises(state) else "fall"
+                    measured = grid.measured.get((state.levels, slew, load))
+                    reading = ChargeReading(edge, slew, state.levels, math.nan, math.nan)
+                    if measured is None:
+                        raise CharacterisationError(f"{cell_name} pin {state.related_pin}, {reading.describe()}: "
+                                                    f"no charge measured at {load * 1e15:.4g} fF")
+                    readings.setdefault(state.related_pin, []).append(
+                        ChargeReading(edge, slew, state.levels, measured["capacitance"],
+                                      measured["mirror_capacitance"]))
+        return {pin: pin_capacitance(cell_name, pin, items) for pin, items in readings.items()}
 
 
 def pin_check(integrated: float, mirrored: float) -> float:
@@ -379,6 +504,8 @@ def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
         }
         if stage:
             record["stage_delay"] = grid.table("stage_delay")
+        if grid.stage_sweep:
+            record["stage_sweep"] = grid.stage_sweep
         grids.append(record)
     return {
         "cell": cell_name,

@@ -28,7 +28,8 @@ def remaining_fraction_factor(from_fraction_remaining: float, to_fraction_remain
 # Rescale 50 % delays to the trip points of Application-Specific Integrated
 # Circuit Design, Section 2.1: 0.35 VDD falling and 0.65 VDD rising both leave
 # 35 % of the swing to go, so one factor serves both edges.
-TEXT_RESCALE = remaining_fraction_factor(0.5, 0.35)
+TEXT_REMAINING = 0.35
+TEXT_RESCALE = remaining_fraction_factor(0.5, TEXT_REMAINING)
 
 
 @dataclass(frozen=True)
@@ -225,7 +226,12 @@ def slew_tables(slews: Sequence[float], loads: Sequence[float],
 
 @dataclass(frozen=True)
 class ArcFit:
-    """Switch-resistance results of one arc and output edge."""
+    """Switch-resistance results of one arc and output edge.
+
+    Where the cell has an output stage driven by one internal node, fit comes from
+    that stage driven alone, in_cell from the node's crossing inside the whole cell
+    and from_related_pin from the whole delay; both are kept for comparison.
+    """
 
     cell: str
     related_pin: str
@@ -235,6 +241,7 @@ class ArcFit:
     fit: Fit
     slew_rows: tuple[tuple[float, float, float], ...]
     from_related_pin: Fit | None
+    in_cell: Fit | None = None
 
 
 def fit_record(record: dict) -> list[ArcFit]:
@@ -242,16 +249,22 @@ def fit_record(record: dict) -> list[ArcFit]:
     results = []
     for grid in record["grids"]:
         stage = grid.get("stage_node")
+        sweep = grid.get("stage_sweep")
         delays = grid["stage_delay"] if stage else grid["delay"]
         derive_cp = grid["single_stage_input"]
-        fit = fit_switch_resistance(grid["loads"], delays[0], derive_cp=derive_cp)
-        rows = slew_tables(grid["slews"], grid["loads"], delays, fit.fit_loads)
+        if stage and not sweep:
+            raise FitError(f"{record['cell']} {grid['related_pin']}-{grid['output_pin']} {grid['output_edge']}: "
+                           f"no sweep of the output stage driven from {stage}")
+        in_cell = fit_switch_resistance(grid["loads"], delays[0], derive_cp=derive_cp) if stage else None
+        fit = fit_switch_resistance(sweep["loads"], sweep["delay"]) if stage else \
+            fit_switch_resistance(grid["loads"], delays[0], derive_cp=derive_cp)
+        rows = slew_tables(grid["slews"], grid["loads"], delays, (in_cell or fit).fit_loads)
 
         # Fit the whole delay too where an internal stage comes first, to show what it would add to Cp
         whole = fit_switch_resistance(grid["loads"], grid["delay"][0]) if stage else None
         results.append(ArcFit(record["cell"], grid["related_pin"], grid["output_pin"], grid["output_edge"],
                               f"{record['cell']}.{stage}" if stage else grid["related_pin"], fit, tuple(rows),
-                              whole))
+                              whole, in_cell))
     return results
 
 
@@ -280,8 +293,8 @@ def report(fits: list[ArcFit], corner, run: str, command: str) -> str:
         f"{TEXT_RESCALE:.4f} to the trip points of Application-Specific Integrated Circuit Design, "
         "Section 2.1, and fitted as delay = t0 + R * Cload over the loads above the first fit's Cp. "
         "R is the pull-up resistance for a rising output and the pull-down resistance for a falling one, "
-        "and Cp = t0 / R. Where the cell has an internal stage, the delay runs from the output stage's input "
-        "crossing 50 % of the swing, so t0 holds only the output's own charge.",
+        "and Cp = t0 / R. Where the cell has an internal stage, the output stage is cut from the kit netlist "
+        "and its input node is driven alone with the smallest index slew.",
         "",
         "| cell | arc | output | R | R (ohm) | t0 (ps) | Cp (fF) | fit loads (fF) | linear | one R holds (fF) |",
         "|---|---|---|---|---|---|---|---|---|---|",
@@ -296,30 +309,35 @@ def report(fits: list[ArcFit], corner, run: str, command: str) -> str:
                      f"{ohms(fit.R)} | {picoseconds(fit.t0)} | {femtofarads(fit.Cp)} | {loads} | "
                      f"{'yes' if fit.linear else 'no'} | {holds} |")
 
-    # Whole-delay fits of multi-stage arcs
+    # Output stage alone against the node's crossing in the cell and the whole delay
     staged = [item for item in fits if item.from_related_pin is not None]
     if staged:
         lines += [
             "",
-            "## Whole delay of multi-stage arcs",
+            "## Multi-stage arcs",
             "",
-            "For comparison only: the same fit of the delay from the related pin, which counts the internal "
-            "stage's delay in t0 and so inflates Cp.",
+            "The table above drives the output stage alone, cut from the kit netlist, at the smallest index slew. "
+            "For comparison, the same fit of the delay from the stage input's 50 % crossing inside the whole "
+            "cell keeps that node's own slew in t0, and the fit of the whole delay from the related pin also "
+            "counts the first stage's delay.",
             "",
-            "| cell | arc | output | R (ohm) | t0 (ps) | Cp (fF) |",
-            "|---|---|---|---|---|---|",
+            "| cell | output | Cp, stage alone (fF) | R, in the cell (ohm) | t0, in the cell (ps) "
+            "| Cp, in the cell (fF) | R, whole (ohm) | t0, whole (ps) | Cp, whole (fF) |",
+            "|---|---|---|---|---|---|---|---|---|",
         ]
         for item in staged:
-            whole = item.from_related_pin
-            lines.append(f"| {item.cell} | {item.related_pin} to {item.output_pin} | {item.output_edge} | "
-                         f"{ohms(whole.R)} | {picoseconds(whole.t0)} | {femtofarads(whole.Cp)} |")
+            inside, whole = item.in_cell, item.from_related_pin
+            lines.append(f"| {item.cell} | {item.output_edge} | {femtofarads(item.fit.Cp)} | {ohms(inside.R)} | "
+                         f"{picoseconds(inside.t0)} | {femtofarads(inside.Cp)} | {ohms(whole.R)} | "
+                         f"{picoseconds(whole.t0)} | {femtofarads(whole.Cp)} |")
 
     # R and t0 at every index slew
     lines += [
         "",
         "## R and t0 at every index slew",
         "",
-        "Fitted over the same loads as above. No Cp is derived here, because t0 also holds the input slew.",
+        "Fitted over the same loads as above. No Cp is derived here, because t0 also holds the input slew. "
+        "Where the cell has an internal stage, the delay runs from that node's crossing inside the whole cell.",
         "",
         "| cell | arc | output | slew (ps) | R (ohm) | t0 (ps) |",
         "|---|---|---|---|---|---|",

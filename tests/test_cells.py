@@ -13,6 +13,7 @@ from impedance_audit.cells import (
     NetlistError,
     SideState,
     group_arcs,
+    output_stage,
     output_stage_input,
     parse_function,
     prepare_netlist,
@@ -466,3 +467,49 @@ def test_output_stage_input_reads_mos_elements():
 def test_output_stage_input_errors(cell, output, inputs, message):
     with pytest.raises(NetlistError, match=re.escape(message)):
         output_stage_input(netlist_text("output_stage.sp"), cell, output, inputs)
+
+
+# Output stage cut out of a cell
+
+
+def stage_devices(stage) -> list[str]:
+    return [line.split()[0] for line in stage.text.splitlines() if line.startswith(("X", "M"))]
+
+
+def test_output_stage_of_buf_8(kit, tmp_path):
+    text = prepare_netlist(kit.stdcell_spice, "sg13g2_buf_8", tmp_path).read_text()
+    stage = output_stage(text, "sg13g2_buf_8", "X", "net1")
+    assert sorted(stage_devices(stage)) == ["XN1", "XP1"]
+    assert stage.held == ()
+    assert stage.ports == ("X", "net1", "VDD", "VSS")
+    assert subckt_ports(stage.text, "sg13g2_buf_8_stage") == ["X", "net1", "VDD", "VSS"]
+
+
+def test_output_stage_of_ebufn_4_keeps_the_series_devices(kit, tmp_path):
+    text = prepare_netlist(kit.stdcell_spice, "sg13g2_ebufn_4", tmp_path).read_text()
+    stage = output_stage(text, "sg13g2_ebufn_4", "Z", "net23")
+    assert sorted(stage_devices(stage)) == ["XN2", "XN3", "XP2", "XP3"]
+    assert set(stage.held) == {"net21", "TE_B"}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_output_stage_follows_series_devices_in_any_order(reverse):
+    text = netlist_text("output_stage.sp")
+    if reverse:
+        text = reorder_devices(text, "series_stage")
+    stage = output_stage(text, "series_stage", "Y", "n1")
+    assert sorted(stage_devices(stage)) == ["XN2", "XN3", "XP2", "XP3"]
+    assert sorted(stage.held) == ["EN", "n2"]
+    assert stage.ports[:2] == ("Y", "n1") and stage.ports[-2:] == ("VDD", "VSS")
+
+
+@pytest.mark.parametrize("cell, node, message", [
+    ("tie_stage", "VSS", "reaches only VDD"),
+    ("single_stage", "A", "A drives no gate of the output stage"),
+    ("floating_bulk_stage", "n1", "bulk nwell of the output stage is not a rail"),
+    ("undriven_stage", "n1", "no transistor has Y as drain or source"),
+    ("foreign_stage", "A", "XR0 on output Y is not a known transistor"),
+])
+def test_output_stage_errors(cell, node, message):
+    with pytest.raises(NetlistError, match=re.escape(message)):
+        output_stage(netlist_text("output_stage.sp"), cell, "Y", node)

@@ -1,5 +1,6 @@
 """Sign-off configuration, fault patches and the pending list."""
 
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -62,3 +63,19 @@ def test_pending_rows_have_reasons():
         key, _, reason = line.partition(" ")
         assert reason.strip(), f"pending line {number}: {key} has no reason"
         assert key.startswith(("sg13g2:", "brief:")), f"pending line {number}: unknown key {key}"
+
+
+def test_every_listed_miss_of_the_tests_stands_on_the_pending_list():
+    # Find each strict xfail that names its pending row
+    keys = {line.split(" ")[0] for line in PENDING.read_text().splitlines() if line.strip()}
+    misses = []
+    for path in sorted((ROOT / "tests").glob("test_*.py")):
+        text = path.read_text()
+        marks = re.findall(r"mark\.xfail\((.*)", text)
+        for mark in marks:
+            match = re.match(r"strict=True, reason=\"listed miss (\S+):", mark)
+            assert match, f"{path.name}: xfail {mark!r} is not strict or names no pending row"
+            misses.append((path.name, match.group(1)))
+    print(misses)
+    for name, key in misses:
+        assert key in keys, f"{name}: listed miss {key} is not on signoff/pending"

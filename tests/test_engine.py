@@ -21,8 +21,8 @@ from impedance_audit.liberty.read import read_library
 from impedance_audit.spice.cache import (Cache, CacheError, digest, included_files, ngspice_library, osdi_files,
                                          point_key)
 from impedance_audit.spice.deck import Edge, edge_point, render_harness
-from impedance_audit.spice.pool import Pool, StageError
-from impedance_audit.spice.session import STRETCH_LIMIT, Session, SimulationError
+from impedance_audit.spice.pool import ITEM_POINTS, Pool, StageError
+from impedance_audit.spice.session import STRETCH_LIMIT, Session, SimulationError, failure_report
 from impedance_audit.table import lookup_table
 
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default, a whole picosecond
@@ -310,6 +310,14 @@ def test_interrupted_put_leaves_nothing(tmp_path, monkeypatch):
 GARBLES = {
     "broken parameter": NETLIST_LINE.replace("l=130.00n", "l="),
     "unbalanced brace": NETLIST_LINE.replace("w=5.92u", "w={5.92u"),
+    "undefined value": NETLIST_LINE.replace("l=130.00n", "l=abc"),
+}
+
+# What ngspice says of each garble, as the report must quote it
+SAYS = {
+    "broken parameter": "Parameter L is out of bounds!",
+    "unbalanced brace": "Missing }",
+    "undefined value": "Undefined parameter [abc]",
 }
 
 
@@ -335,7 +343,7 @@ def test_garbled_netlist_stops_the_run(tmp_path, kit, ngspice, monkeypatch, garb
                              "--job", str(job), "--build", str(build), "-j", "2"],
                             cwd=REPOSITORY, env=environment, capture_output=True, text=True, timeout=600)
     final = [line for line in result.stderr.splitlines() if line.startswith("impedance-audit: error:")]
-    print(final[-1][:200] if final else result.stderr[-1000:])
+    print(final[-1] if final else result.stderr[-1000:])
     assert result.returncode != 0
 
     # Key the garbled harness as the command did
@@ -348,7 +356,14 @@ def test_garbled_netlist_stops_the_run(tmp_path, kit, ngspice, monkeypatch, garb
     named = re.findall(r"deck ([0-9a-f]{12})\b", result.stderr)
     assert named and set(named) == {harness.key[:12]}
     assert len(final) == 1 and f"deck {harness.key[:12]}" in final[0]
-    assert re.search(rf"retry \d+ of {CELL} .* in a new worker", result.stderr)
+    assert re.search(rf"retry 1 of {CELL} in a new worker", result.stderr)
+
+    # Check the report names the garbled line of the netlist and quotes ngspice
+    netlist = build / "netlists" / f"{CELL}.sp"
+    lines = netlist.read_text().splitlines()
+    number = next(number for number, line in enumerate(lines, start=1) if line.startswith(GARBLES[garble] + " "))
+    assert f"rejected line {netlist}:{number}: {GARBLES[garble]} " in final[0]
+    assert "ngspice's last messages: " in final[0] and SAYS[garble] in final[0].split("ngspice's last messages: ")[1]
     assert list(build.rglob("*.lib")) == []
 
 
@@ -527,7 +542,7 @@ def test_never_crossing_point_stops_the_pool_after_one_retry(tmp_path, kit, corn
     point = never_crossing(good, harness)
     cache = Cache(tmp_path / "cache")
     pool = Pool(tmp_path / "run", kit.spiceinit, environment, cache, jobs=2)
-    with pytest.raises(StageError, match=f"failed twice \\(deck {harness.key[:12]}\\).*after 2 doublings"):
+    with pytest.raises(StageError, match=f"failed twice: sg13g2_buf_8 at tt \\(deck {harness.key[:12]}\\).*after 2 doublings"):
         pool.run([(harness, [point])], "never crossing")
     assert pool.retries == 1
     assert "retry 1 of sg13g2_buf_8" in capsys.readouterr().err
@@ -549,3 +564,101 @@ def test_retry_takes_finished_points_from_the_cache(tmp_path, kit, corner, thres
     assert pool.cached == 1
     assert pool.simulated == 0
     assert cache.get(good.key) is not None
+
+
+# A crash charges its own item alone
+
+
+def test_crash_is_charged_to_the_crashed_item_alone(tmp_path, kit, corner, thresholds, environment, ngspice,
+                                                    capsys):
+    # Two items on the kit's buffer and one on a copy whose NMOS length is empty, which crashes ngspice
+    good = buffer_harness(kit, corner, tmp_path / "good", environment, ngspice)
+    netlist = cells.prepare_netlist(kit.stdcell_spice, CELL, tmp_path / "bad" / "netlists")
+    netlist.write_text(netlist.read_text().replace(NETLIST_LINE, GARBLES["broken parameter"]))
+    ports = cells.subckt_ports(netlist.read_text(), CELL)
+    bad = render_harness(CELL, corner, netlist, ports, ["A"], "X", kit, environment, ngspice)
+    good_points = [edge_point(good, buffer_edge(slew, load), thresholds, corner.vdd)
+                   for slew in RESUME_SLEWS[:2] for load in (5e-15, 10e-15, 20e-15, 40e-15, 80e-15, 160e-15, 320e-15)]
+    bad_point = edge_point(bad, buffer_edge(20e-12, 5e-15), thresholds, corner.vdd)
+    assert len(good_points) == 2 * ITEM_POINTS
+
+    # Run all three items side by side
+    cache = Cache(tmp_path / "cache")
+    pool = Pool(tmp_path / "run", kit.spiceinit, environment, cache, jobs=3)
+    with pytest.raises(StageError) as raised:
+        pool.run([(good, good_points[:ITEM_POINTS]), (bad, [bad_point]), (good, good_points[ITEM_POINTS:])],
+                 "three items")
+    message = str(raised.value)
+    print(message)
+
+    # Check the report, the one retry, and that both good items ran once each
+    assert f"deck {bad.key[:12]}" in message and "Parameter L is out of bounds!" in message
+    assert f"rejected line {netlist}:" in message and "the worker died" in message
+    retries = [line for line in capsys.readouterr().err.splitlines() if "retry" in line]
+    assert len(retries) == 1 and f"deck {bad.key[:12]}" in retries[0]
+    assert pool.retries == 1
+    assert pool.cached == 0
+
+    # Let a good item still running at the stop finish into the cache, uncounted
+    assert pool.simulated in (ITEM_POINTS, 2 * ITEM_POINTS)
+    assert all(cache.get(point.key) is not None for point in good_points)
+    assert cache.get(bad_point.key) is None
+
+
+# Failure reports from a worker's log
+
+
+DECK = "* harness\n.include /nokit/cell.sp\nvsupply vdd 0 1.2\ncload x 0 1f\n"
+
+
+def report_of(log_text: str, netlist_text: str, tmp_path: Path) -> str:
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(netlist_text)
+    return failure_report(log_text, "deck.sp", DECK.replace("/nokit/cell.sp", str(netlist)))
+
+
+NETLIST = ("* cell\n.subckt cell X A VDD VSS\nXN0 X A VSS VSS sg13_lv_nmos w=1u l=130n ng=1\n"
+           "XP0 X A VDD VDD sg13_lv_pmos w=2u l= ng=1\n.ends\n")
+
+
+def test_report_names_the_malformed_value_of_a_named_parameter(tmp_path):
+    log = "# point A-X/rise slew 20 ps\nstdout: Doing analysis at TEMP = 25\nstdout: Parameter L is out of bounds!\n"
+    report = report_of(log, NETLIST, tmp_path)
+    assert report.startswith("point A-X/rise slew 20 ps; ")
+    assert f"rejected line {tmp_path / 'cell.sp'}:4: XP0 X A VDD VDD sg13_lv_pmos w=2u l= ng=1;" in report
+    assert report.endswith("ngspice's last messages: Parameter L is out of bounds!")
+
+
+def test_report_names_a_numbered_line_that_holds_the_named_value(tmp_path):
+    log = ("# load deck.sp\nstderr: Netlist line no. 3:\nstderr: Undefined parameter [abc]\n"
+           "stderr: Error: ngspice.dll cannot recover and awaits to be reset or detached\n")
+    netlist = NETLIST.replace("w=1u", "w=abc").replace("l= ng", "l=130n ng")
+    report = report_of(log, netlist, tmp_path)
+    assert report.startswith("while loading the harness; ")
+    assert f"{tmp_path / 'cell.sp'}:3: XN0 X A VSS VSS sg13_lv_nmos w=abc l=130n ng=1" in report
+    assert "deck.sp:3" not in report
+    assert "Undefined parameter [abc] | Error: ngspice.dll cannot recover" in report
+
+
+def test_report_names_a_line_that_ngspice_quotes(tmp_path):
+    log = "# load deck.sp\nstderr: Error: Missing } in xp0 x a vdd vdd sg13_lv_pmos w={2u l= ng=1\n"
+    netlist = NETLIST.replace("w=2u", "w={2u")
+    assert f"cell.sp:4: XP0 X A VDD VDD sg13_lv_pmos w={{2u l= ng=1" in report_of(log, netlist, tmp_path)
+
+
+def test_report_says_when_no_line_is_named(tmp_path):
+    log = "# point A-X/fall slew 20 ps\nstderr: simulation interrupted\n"
+    report = report_of(log, NETLIST.replace("l= ng", "l=130n ng"), tmp_path)
+    assert "ngspice named no line of the deck or netlist" in report
+    assert report.endswith("ngspice's last messages: simulation interrupted")
+
+
+def test_report_of_an_empty_log(tmp_path):
+    report = report_of("", NETLIST, tmp_path)
+    assert report == "while loading the harness; ngspice named no line of the deck or netlist; " \
+                     "ngspice's last messages: none"
+
+
+def test_report_of_an_unreadable_netlist(tmp_path):
+    report = failure_report("stdout: Parameter L is out of bounds!\n", "deck.sp", DECK)
+    assert "ngspice named no line" in report and "Parameter L is out of bounds!" in report

@@ -13,7 +13,7 @@ from impedance_audit.liberty.read import (LibertyError, read_cells, read_header,
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default, a whole picosecond
 approx = partial(pytest.approx, abs=0)
 
-SHIPPED_CELLS = ("sg13g2_nor3_2", "sg13g2_ebufn_4")
+SHIPPED_CELLS = ("sg13g2_nor3_2", "sg13g2_ebufn_4", "sg13g2_buf_8")
 TABLE_KINDS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 
 # Small library with made-up numbers; the second template puts the load first
@@ -57,6 +57,7 @@ library (made_up_lib) {
       direction : input;
       capacitance : 0.002;
       rise_capacitance : 0.0021;
+      rise_capacitance_range (0.0018, 0.0021);
       fall_capacitance : 0.0019;
     }
     pin (Y) {
@@ -258,6 +259,8 @@ def test_made_up_cell(tmp_path):
     assert pin_a.capacitance == approx(2e-15, rel=1e-12)
     assert pin_a.rise_capacitance == approx(2.1e-15, rel=1e-12)
     assert pin_a.fall_capacitance == approx(1.9e-15, rel=1e-12)
+    assert pin_a.rise_capacitance_range == approx((1.8e-15, 2.1e-15), rel=1e-12)
+    assert pin_a.fall_capacitance_range is None
     assert pin_a.max_capacitance is None and pin_a.function is None and pin_a.timings == ()
     output = cell.pins["Y"]
     assert output.max_capacitance == approx(4e-14, rel=1e-12)
@@ -494,3 +497,24 @@ def test_garbled_cell(tmp_path, old, new, message):
     line = line_of(MADE_UP_LIBRARY, "cell (made_up_inv)")
     with raises_at(path, line, message):
         read_cells(path, ["made_up_inv"])
+
+
+@pytest.mark.parametrize("text", ["rise_capacitance_range (0.0021, 0.0018);", "rise_capacitance_range (0.0018);",
+                                  'rise_capacitance_range ("low", 0.0021);'],
+                         ids=["largest first", "one number", "not a number"])
+def test_garbled_capacitance_range_is_refused(tmp_path, text):
+    broken = replaced("rise_capacitance_range (0.0018, 0.0021);", text)
+    with pytest.raises(LibertyError, match="rise_capacitance_range is not two numbers"):
+        read_library(write_library(tmp_path, broken), ["made_up_inv"])
+
+
+def test_shipped_buf8_capacitance_range_matches_text(shipped, shipped_text):
+    _, cells = shipped
+    pin = cells["sg13g2_buf_8"].pins["A"]
+
+    # Read both ranges of pin A by hand, in picofarads
+    text = cell_text(shipped_text, "sg13g2_buf_8")
+    for edge, value in (("rise", pin.rise_capacitance_range), ("fall", pin.fall_capacitance_range)):
+        written = numbers(re.search(rf"{edge}_capacitance_range \(([^)]*)\)", text).group(1))
+        assert value == approx([number * 1e-12 for number in written], rel=1e-12)
+        assert value[0] < value[1]

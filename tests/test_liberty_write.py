@@ -34,7 +34,9 @@ def grid(edge: str, offset: float) -> dict:
 def record() -> dict:
     return {
         "cell": "sg13g2_inv_1", "inputs": ["A"], "functions": {"Y": "!A"},
-        "pins": {"A": {"rise_capacitance": 2.5e-15, "fall_capacitance": 2.7e-15, "capacitance": 2.6e-15}},
+        "pins": {"A": {"rise_capacitance": 2.5e-15, "fall_capacitance": 2.7e-15, "capacitance": 2.6e-15,
+                       "rise_capacitance_range": [2.1e-15, 2.5e-15],
+                       "fall_capacitance_range": [2.2e-15, 2.7e-15]}},
         "grids": [grid("rise", 10e-12), grid("fall", 5e-12)],
     }
 
@@ -74,6 +76,10 @@ def test_round_trip_in_liberty_units(header, tmp_path):
     pin = cells["sg13g2_inv_1"].pins["A"]
     assert pin.rise_capacitance == approx(2.5e-15, rel=1e-6, abs=0)
     assert pin.fall_capacitance == approx(2.7e-15, rel=1e-6, abs=0)
+    assert pin.capacitance == approx(2.6e-15, rel=1e-6, abs=0)
+    assert pin.rise_capacitance_range == approx((2.1e-15, 2.5e-15), rel=1e-6, abs=0)
+    assert pin.fall_capacitance_range == approx((2.2e-15, 2.7e-15), rel=1e-6, abs=0)
+    assert "rise_capacitance_range (0.0021, 0.0025);" in text
 
 
 def test_missing_edge_is_refused(header, tmp_path):

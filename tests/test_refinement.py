@@ -374,7 +374,7 @@ def test_shipped_grids_start_with_separate_index_lists(tmp_path):
     header, shipped = read_library(corner.liberty, ["sg13g2_buf_8"])
     context = Context(kit, corner, header, shipped, None, tmp_path, kit_module.simulation_environment(),
                       ngspice_library())
-    grids = grids_of(context, "sg13g2_buf_8")[0]
+    grids = grids_of(context, "sg13g2_buf_8").grids
     assert len(grids) == 2
     rise, fall = grids
     assert rise.slews is not fall.slews and rise.loads is not fall.loads
@@ -521,6 +521,37 @@ def test_figures_reject_a_delay_that_is_not_finite(value):
 
 def test_figures_fail_on_a_missing_measure():
     measures = dict(RISING)
-    del measures["charge"]
-    with pytest.raises(KeyError, match="charge"):
+    del measures["t_output"]
+    with pytest.raises(KeyError, match="t_output"):
         figures(measures, hand_edge(True), thresholds_with(1.0), VDD)
+
+
+# Pin capacitance read from the grids
+
+
+def charge_law(grid, state, slew, load) -> dict:
+    """Charge readings that grow with slew and differ by side state."""
+    value = (5e-15 + 2e-15 * slew / 1e-9) * (1.1 if dict(state.levels)["B"] else 1.0)
+    return {**smooth_law(grid, state, slew, load), "capacitance": value, "mirror_capacitance": value}
+
+
+def test_capacitances_take_every_slew_at_the_smallest_load():
+    grids = [make_grid(SLEWS, LOADS, (STATE_ONE, STATE_TWO), output_rises=rises) for rises in (True, False)]
+    characteriser = AnalyticCharacteriser(grids, charge_law)
+    characteriser.measure([(grid, slew, load) for grid in grids for slew in SLEWS for load in LOADS], "grid")
+    pins = characteriser.capacitances("made_up_cell")
+    largest = (5e-15 + 2e-15 * SLEWS[-1] / 1e-9) * 1.1
+    least = (5e-15 + 2e-15 * SLEWS[0] / 1e-9) * 1.1
+    for edge in ("rise", "fall"):
+        assert pins["A"][f"{edge}_capacitance"] == approx(largest, rel=1e-12)
+        assert pins["A"][f"{edge}_capacitance_range"] == approx([least, largest], rel=1e-12)
+        assert pins["A"]["readings"][edge]["largest"]["levels"] == {"B": 1}
+
+
+def test_capacitances_fail_on_a_missing_point():
+    grids = [make_grid(SLEWS, LOADS, (STATE_ONE, STATE_TWO), output_rises=rises) for rises in (True, False)]
+    characteriser = AnalyticCharacteriser(grids, charge_law)
+    characteriser.measure([(grid, slew, load) for grid in grids for slew in SLEWS for load in LOADS], "grid")
+    del grids[1].measured[(STATE_TWO.levels, SLEWS[2], LOADS[0])]
+    with pytest.raises(CharacterisationError, match="no charge measured"):
+        characteriser.capacitances("made_up_cell")

@@ -136,6 +136,8 @@ class Pin:
     rise_capacitance: float | None
     fall_capacitance: float | None
     max_capacitance: float | None
+    rise_capacitance_range: tuple[float, float] | None
+    fall_capacitance_range: tuple[float, float] | None
     timings: tuple[Timing, ...]
 
 
@@ -531,6 +533,15 @@ def _pin(place: _Place, name: str, group: Group, header: Header) -> Pin:
             raise place.error(f"{attribute} is not a number")
         return number * header.units.capacitance
 
+    def optional_range(attribute: str) -> tuple[float, float] | None:
+        value = _single(group, attribute, place)
+        if value is None:
+            return None
+        bounds = [_number(item) for item in value] if isinstance(value, list) else []
+        if len(bounds) != 2 or None in bounds or bounds[0] > bounds[1]:
+            raise place.error(f"{attribute} is not two numbers, least first")
+        return (bounds[0] * header.units.capacitance, bounds[1] * header.units.capacitance)
+
     direction = optional_text("direction")
     if direction is None:
         raise place.error("has no direction")
@@ -544,6 +555,8 @@ def _pin(place: _Place, name: str, group: Group, header: Header) -> Pin:
         rise_capacitance=optional_capacitance("rise_capacitance"),
         fall_capacitance=optional_capacitance("fall_capacitance"),
         max_capacitance=optional_capacitance("max_capacitance"),
+        rise_capacitance_range=optional_range("rise_capacitance_range"),
+        fall_capacitance_range=optional_range("fall_capacitance_range"),
         timings=tuple(_timing(place, timing_group, header)
                       for timing_group in group.get_groups("timing")),
     )

@@ -153,8 +153,11 @@ class Writer:
             self.emit(2, f"pin ({pin}) {{")
             self.emit(3, "direction : input;")
             self.emit(3, f"capacitance : {number(self.capacitance(figures['capacitance']))};")
-            self.emit(3, f"rise_capacitance : {number(self.capacitance(figures['rise_capacitance']))};")
-            self.emit(3, f"fall_capacitance : {number(self.capacitance(figures['fall_capacitance']))};")
+            for edge in ("rise", "fall"):
+                least, largest = figures[f"{edge}_capacitance_range"]
+                self.emit(3, f"{edge}_capacitance : {number(self.capacitance(figures[f'{edge}_capacitance']))};")
+                self.emit(3, f"{edge}_capacitance_range ({number(self.capacitance(least))}, "
+                             f"{number(self.capacitance(largest))});")
             self.emit(2, "}")
         self.emit(1, "}")
 

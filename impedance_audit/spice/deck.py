@@ -59,8 +59,9 @@ def charge_node(pin: str) -> str:
 
 
 def render_harness(cell: str, corner, netlist: Path, ports: list[str], inputs: list[str], output: str,
-                   kit, environment: dict, ngspice: Path) -> Harness:
-    """Fill the harness template and key it."""
+                   kit, environment: dict, ngspice: Path, subckt: str | None = None,
+                   variant: str = "cell") -> Harness:
+    """Fill the harness template and key it; subckt names another subcircuit of the netlist, such as a stage."""
     template = Template((DECKS / "harness.sp").read_text())
     supplies = {"VDD": "vdd", "VSS": "vss"}
     sources = "\n".join(f"{source(pin)} {node(pin)} 0 pwl(0 0 1 0)\n"
@@ -68,12 +69,12 @@ def render_harness(cell: str, corner, netlist: Path, ports: list[str], inputs: l
                         f"cq_{pin.lower()} {charge_node(pin)} 0 {MIRROR_CAPACITANCE:g}\n"
                         f"rq_{pin.lower()} {charge_node(pin)} 0 {MIRROR_SHUNT:g}" for pin in inputs)
     text = template.substitute(
-        cell=cell, corner=corner.name, vdd=f"{corner.vdd:g}", temperature=f"{corner.temperature:g}",
+        cell=subckt or cell, corner=corner.name, vdd=f"{corner.vdd:g}", temperature=f"{corner.temperature:g}",
         model_library=corner.model_library, section=corner.section, netlist=netlist.resolve(),
         options=OPTIONS, sources=sources, output=node(output),
         ports=" ".join(supplies.get(port, node(port)) for port in ports))
     key = harness_key(text, netlist.parent, [kit.models_dir, netlist.parent], kit.spiceinit, environment, ngspice)
-    return Harness(cell, corner.name, text, key)
+    return Harness(cell, corner.name, text, key, variant)
 
 
 def edge_point(harness: Harness, edge: Edge, thresholds, vdd: float) -> Point:

@@ -1,17 +1,18 @@
-"""Worker pool: one process a core, one run folder a worker, results cached point by point."""
+"""Worker pool: one process a lane, one run folder a worker, results cached point by point."""
 
 import multiprocessing
 import os
 import shutil
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from collections import deque
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass
 from pathlib import Path
 
 from .cache import Cache
-from .session import Harness, Point, Session, SimulationError, peak_memory_bytes
+from .session import LOG_NAME, Harness, Point, Session, SimulationError, failure_report, peak_memory_bytes
 
 # Points a work item carries
 ITEM_POINTS = 7
@@ -34,11 +35,11 @@ class Item:
     points: tuple[Point, ...]
 
 
-def start_worker(run_root: str, spiceinit: str, environment: dict, cache_folder: str) -> None:
+def start_worker(folder: str, spiceinit: str, environment: dict, cache_folder: str) -> None:
     """Give this worker its run folder and its ngspice session."""
     global SESSION, CACHE
     CACHE = Cache(Path(cache_folder).resolve())
-    folder = Path(run_root).resolve() / f"worker-{os.getpid()}"
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
     SESSION = Session(folder, environment)
@@ -58,6 +59,48 @@ def run_item(item: Item) -> dict:
             "seconds": time.process_time() - started}
 
 
+class Lane:
+    """One worker process that takes one item at a time, so a crash is charged to that item alone."""
+
+    def __init__(self, pool: "Pool"):
+        self.pool = pool
+        self.folder = None
+        self.executor = None
+        self.item: Item | None = None
+        self.start()
+
+    def start(self) -> None:
+        self.pool.workers += 1
+        self.folder = self.pool.run_root / f"worker-{self.pool.workers}"
+        arguments = (str(self.folder), str(self.pool.spiceinit), self.pool.environment, str(self.pool.cache.folder))
+        self.executor = ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"),
+                                            initializer=start_worker, initargs=arguments)
+
+    def submit(self, item: Item):
+        self.item = item
+        return self.executor.submit(run_item, item)
+
+    def replace(self) -> None:
+        """Start a new worker in a new run folder after a failure."""
+        self.close()
+        self.start()
+
+    def close(self) -> None:
+        # Let a running item finish, so its points reach the cache
+        self.executor.shutdown(wait=True, cancel_futures=True)
+
+    def report(self, item: Item, error: BaseException) -> str:
+        """Describe the failure from the worker's ngspice log."""
+        try:
+            log_text = (self.folder / LOG_NAME).read_text(errors="replace")
+        except OSError:
+            log_text = ""
+        deck = f"{item.harness.cell}.{item.harness.variant}.{item.harness.corner}.sp"
+        crashed = "the worker died" if isinstance(error, BrokenProcessPool) else first_line(error)
+        return (f"{item.harness.cell} at {item.harness.corner} (deck {item.harness.key[:12]}), "
+                f"{failure_report(log_text, deck, item.harness.deck)}; {crashed}")
+
+
 class Pool:
     """Run harness points through worker processes, reading the cache first."""
 
@@ -68,6 +111,7 @@ class Pool:
         self.cache = cache
         self.jobs = jobs or len(os.sched_getaffinity(0))
         self.retries = 0
+        self.workers = 0
         self.peak_memory = 0
         self.simulated = 0
         self.cached = 0
@@ -97,55 +141,62 @@ class Pool:
         return results
 
     def simulate(self, items: list[Item], results: dict, total: int, stage: str) -> None:
+        """Run items on lanes; a failed item alone is retried once in a new worker."""
         attempts = {item.number: 0 for item in items}
-        pending = list(items)
+        queue = deque(items)
         started = time.monotonic()
-        while pending:
-            workers = min(self.jobs, len(pending))
-            context = multiprocessing.get_context("spawn")
-            arguments = (str(self.run_root), str(self.spiceinit), self.environment, str(self.cache.folder))
-            retry = []
-            with ProcessPoolExecutor(workers, mp_context=context, initializer=start_worker,
-                                     initargs=arguments) as executor:
-                futures = {executor.submit(run_item, item): item for item in pending}
-                for future in as_completed(futures):
-                    item = futures[future]
+        lanes = [Lane(self) for _ in range(min(self.jobs, len(items)))]
+        running = {}
+        try:
+            while queue or running:
+                for lane in lanes:
+                    if lane.item is None and queue:
+                        item = queue.popleft()
+                        running[lane.submit(item)] = lane
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    lane = running.pop(future)
+                    item, lane.item = lane.item, None
                     try:
                         outcome = future.result()
                     except (SimulationError, BrokenProcessPool, OSError, RuntimeError) as error:
+                        report = lane.report(item, error)
                         attempts[item.number] += 1
                         if attempts[item.number] > RETRY_LIMIT:
-                            # Cancel queued items so the stage stops now, not after the queue drains
-                            executor.shutdown(wait=False, cancel_futures=True)
-                            raise StageError(f"{stage}: {item.harness.cell} at {item.harness.corner} failed twice "
-                                             f"(deck {item.harness.key[:12]}): {error}") from error
+                            raise StageError(f"{stage}: failed twice: {report}") from error
                         self.retries += 1
-                        print(f"{stage}: retry {self.retries} of {item.harness.cell} "
-                              f"{item.points[0].label} in a new worker: {first_line(error)}",
+                        print(f"{stage}: retry {self.retries} of {item.harness.cell} in a new worker: {report}",
                               file=sys.stderr, flush=True)
-                        retry.append(item)
+                        lane.replace()
+                        left = self.unfinished(item, results)
+                        if left.points:
+                            queue.appendleft(left)
                         continue
-                    results.update(outcome["results"])
-                    self.simulated += len(outcome["results"])
-                    cell = item.harness.cell
-                    self.cell_points[cell] = self.cell_points.get(cell, 0) + len(outcome["results"])
-                    self.cell_seconds[cell] = self.cell_seconds.get(cell, 0.0) + outcome["seconds"]
-                    self.peak_memory = max(self.peak_memory, outcome["peak_memory"])
-                    done = len(results)
-                    print(f"{stage}: {done}/{total} points, {time.monotonic() - started:.0f} s", flush=True)
-            # Take points that finished before a failure from the cache
-            pending = []
-            for item in retry:
-                left = []
-                for point in item.points:
-                    entry = self.cache.get(point.key)
-                    if entry is None:
-                        left.append(point)
-                    else:
-                        results[point.key] = entry
-                        self.cached += 1
-                if left:
-                    pending.append(Item(item.number, item.harness, tuple(left)))
+                    self.record(item, outcome, results)
+                    print(f"{stage}: {len(results)}/{total} points, {time.monotonic() - started:.0f} s", flush=True)
+        finally:
+            for lane in lanes:
+                lane.close()
+
+    def unfinished(self, item: Item, results: dict) -> Item:
+        """Take points that finished before a failure from the cache; return the rest."""
+        left = []
+        for point in item.points:
+            entry = self.cache.get(point.key)
+            if entry is None:
+                left.append(point)
+            else:
+                results[point.key] = entry
+                self.cached += 1
+        return Item(item.number, item.harness, tuple(left))
+
+    def record(self, item: Item, outcome: dict, results: dict) -> None:
+        results.update(outcome["results"])
+        self.simulated += len(outcome["results"])
+        cell = item.harness.cell
+        self.cell_points[cell] = self.cell_points.get(cell, 0) + len(outcome["results"])
+        self.cell_seconds[cell] = self.cell_seconds.get(cell, 0.0) + outcome["seconds"]
+        self.peak_memory = max(self.peak_memory, outcome["peak_memory"])
 
 
 def first_line(error: BaseException) -> str:

@@ -12,6 +12,29 @@ STRETCH_LIMIT = 2
 
 VALUE_PATTERN = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
+# ngspice output kept for a crash report: the harness load, then the current point
+LOG_NAME = "ngspice.log"
+POINT_MARK = "# point "
+
+# Messages that name a line or a parameter
+NAMED_LINE = re.compile(r"(?:Netlist line no\.|[Ee]rror on line)\s*(\d+)")
+NAMED_PARAMETER = re.compile(r"Parameter (\w+) is out of bounds|Undefined parameter \[(\w+)\]")
+ASSIGNMENT = re.compile(r"(\w+)=(\S*)")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+# A SPICE number with an optional scale and unit, or a braced expression
+SPICE_VALUE = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*|\{[^{}]+\}|'[^']+'")
+
+# Shortest line that counts as quoted when ngspice repeats its text
+QUOTED_LINE_LENGTH = 20
+
+# Last distinct messages quoted in a report
+QUOTED_MESSAGES = 3
+
+# Routine output that a report leaves out: progress notes, solver banners and measured values
+ROUTINE = re.compile(r"Doing analysis at|Using SPARSE|Using KLU|Note:|Reference value|No\. of Data Rows|"
+                     r"Circuit:|\s*\w+\s*=\s*[-+0-9.eE]+\s*$|\s*$")
+
 
 class SimulationError(RuntimeError):
     """ngspice failed, or a point never showed the crossings it measures."""
@@ -23,6 +46,7 @@ class Harness:
     corner: str
     deck: str
     key: str
+    variant: str = "cell"
 
 
 @dataclass(frozen=True)
@@ -48,7 +72,7 @@ class Point:
 
 
 class Session:
-    """Hold one libngspice instance in this process."""
+    """Hold one libngspice instance in this process, logging its output to the run folder."""
 
     def __init__(self, folder: Path, environment: dict[str, str]):
         os.environ.update(environment)
@@ -57,9 +81,25 @@ class Session:
         # Silence InSpice's logger; failures are raised with ngspice's own text
         logging.getLogger("InSpice").setLevel(logging.CRITICAL)
         from InSpice.Spice.NgSpice.Shared import NgSpiceShared
+
+        # Write each line of ngspice's output as it comes, so a crash leaves it behind
+        log = open(folder / LOG_NAME, "w", buffering=1)
+
+        class LoggedNgSpice(NgSpiceShared):
+            def send_char(self, message, ngspice_id):
+                stream, _, text = message.partition(" ")
+                log.write(f"{stream}: {text}\n")
+                return 0
+
         self.folder = folder
-        self.ngspice = NgSpiceShared.new_instance()
+        self.log = log
+        self.ngspice = LoggedNgSpice.new_instance()
         self.loaded = None
+
+    def restart_log(self, mark: str) -> None:
+        self.log.seek(0)
+        self.log.truncate()
+        self.log.write(mark + "\n")
 
     def command(self, line: str) -> str:
         try:
@@ -75,8 +115,9 @@ class Session:
             self.command("destroy all")
             self.command("remcirc")
             self.loaded = None
-        deck = self.folder / f"{harness.cell}.{harness.corner}.sp"
+        deck = self.folder / f"{harness.cell}.{harness.variant}.{harness.corner}.sp"
         deck.write_text(harness.deck)
+        self.restart_log(f"# load {deck.name}")
         try:
             self.command(f"source {deck.name}")
         except SimulationError as error:
@@ -87,6 +128,7 @@ class Session:
     def measure(self, harness: Harness, point: Point) -> dict:
         """Run one point, doubling the stop time after a missed crossing."""
         self.load(harness)
+        self.restart_log(f"{POINT_MARK}{point.label}")
         names = [name for name, _ in point.measures]
         misses = []
         for stretch in range(STRETCH_LIMIT + 1):
@@ -131,3 +173,72 @@ class MissedCrossing(Exception):
 
 def peak_memory_bytes() -> int:
     return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss * 1024
+
+
+def malformed(value: str) -> bool:
+    return SPICE_VALUE.fullmatch(value) is None
+
+
+def rejected_lines(log_text: str, files: list[tuple[str, str]]) -> list[str]:
+    """Find the deck or netlist lines that ngspice's messages point at."""
+    numbers = list(dict.fromkeys(int(number) for number in NAMED_LINE.findall(log_text)))
+    names = list(dict.fromkeys((first or second).lower()
+                               for first, second in NAMED_PARAMETER.findall(log_text)))
+    quoted = " ".join(log_text.lower().split())
+    found = []
+    for name, text in files:
+        lines = text.splitlines()
+
+        # Take a line whose text ngspice quotes
+        for number, line in enumerate(lines, start=1):
+            words = " ".join(line.lower().split())
+            if len(words) >= QUOTED_LINE_LENGTH and not words.startswith("*") and words in quoted:
+                found.append(f"{name}:{number}: {line.strip()}")
+
+        # Take a line that ngspice numbered where it holds a named parameter or value
+        for number in numbers:
+            if 1 <= number <= len(lines):
+                words = {word.lower() for pair in ASSIGNMENT.findall(lines[number - 1]) for word in pair}
+                if not names or words & set(names):
+                    found.append(f"{name}:{number}: {lines[number - 1].strip()}")
+
+        # Take a line that gives a named parameter a malformed value
+        for number, line in enumerate(lines, start=1):
+            if line.lstrip().startswith("*"):
+                continue
+            for key, value in ASSIGNMENT.findall(line):
+                if key.lower() in names and malformed(value):
+                    found.append(f"{name}:{number}: {line.strip()}")
+    return list(dict.fromkeys(found))
+
+
+def failure_report(log_text: str, deck_name: str, deck_text: str) -> str:
+    """Describe a failed point from the worker's log: the point, the rejected line and ngspice's last words."""
+    files = [(deck_name, deck_text)]
+    for included in INCLUDE.findall(deck_text):
+        path = Path(included.strip("'\""))
+        try:
+            files.append((str(path), path.read_text(errors="replace")))
+        except OSError as error:
+            files.append((f"{path} (unreadable: {error.strerror})", ""))
+
+    # Name the point in flight
+    lines = log_text.splitlines()
+    marks = [line[len(POINT_MARK):] for line in lines if line.startswith(POINT_MARK)]
+    where = f"point {marks[-1]}" if marks else "while loading the harness"
+
+    # Quote the last distinct messages that are not routine output
+    messages = [line.partition(": ")[2].strip() for line in lines if line.startswith(("stdout: ", "stderr: "))]
+    messages = [message for message in messages
+                if not ROUTINE.match(message) and not NAMED_LINE.fullmatch(message.rstrip(":"))]
+    quoted = list(dict.fromkeys(reversed(messages)))[:QUOTED_MESSAGES][::-1]
+    said = " | ".join(quoted) if quoted else "none"
+    if messages and messages[0] not in quoted:
+        said = f"{messages[0]} ... {said}"
+
+    rejected = rejected_lines(log_text, files)
+    if rejected:
+        located = "rejected line " + "; ".join(rejected)
+    else:
+        located = "ngspice named no line of the deck or netlist"
+    return f"{where}; {located}; ngspice's last messages: {said}"

@@ -24,7 +24,17 @@ Thresholds, slew derate and units come from the shipped header. The input is a s
 
 Each table starts on the shipped index of its own arc. Second differences along each axis predict where bilinear interpolation misses. Those midpoints are simulated, and a midpoint that interpolation misses by more than 1 % or 0.5 ps, whichever is larger, joins that table's index, up to 13 points an axis. Delay and transition of one output edge share one index, because one transient gives both.
 
-Input pin capacitance is the charge the driving source delivers over the input ramp, divided by the swing, at the smallest index slew and load. It is taken for a rising and a falling input apart, at every side state, and the largest value is written. A current-controlled source in the harness mirrors the pin current into a capacitor, and the two readings must agree within 3 % or 0.1 fF, whichever is larger, or the stage fails.
+Input pin capacitance is the charge the driving source delivers over the input ramp, divided by the swing. It is read at the smallest index load, for every index slew and side state, and for a rising and a falling input apart. It grows with the input slew, because a slow ramp is still moving when the cell's internal nodes switch and pull their Miller charge through the pin. The Liberty gets these attributes for each input pin.
+
+| attribute | value |
+|---|---|
+| `rise_capacitance`, `fall_capacitance` | the largest reading over index slews and side states |
+| `rise_capacitance_range`, `fall_capacitance_range` | the least and the largest over index slews, each slew at its largest side state |
+| `capacitance` | the mean of the rise and fall values |
+
+A current-controlled source in the harness mirrors the pin current into a capacitor, so ngspice integrates the same charge a second time. At the slew and side state behind each written value, the two readings must agree within 3 % or 0.1 fF, whichever is larger, or the stage fails.
+
+Where the output transistors share one internal gate net, as `net1` of sg13g2_buf_8 does, the tool cuts the output stage out of the kit netlist. The stage holds every device on a source-drain path from the output to a rail, with any other gate held at its side-state level. A harness of its own drives that net alone with the smallest index slew over the arc's loads, and the switch-resistance fit takes R, t0 and Cp from that sweep. The report keeps the fit from the net's crossing inside the whole cell and the fit of the whole delay beside it.
 
 ## Set-up and use
 
@@ -45,7 +55,9 @@ The command `impedance-audit` has these sub-commands.
 | `characterise [--cell CELL]` | simulate the job's cells (or only the named ones) and write the Liberty from every job cell's record |
 | `switchres` | fit R, t0 and Cp of every arc from the records and write the report |
 
-Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the cores the process may use). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A simulation that fails is retried once in a new worker; a second failure stops the stage with a non-zero exit and the deck's hash. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
+Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the cores the process may use). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
+
+Each worker process takes one work item at a time and writes ngspice's output to `ngspice.log` in its run folder as it comes. When a point fails or the worker crashes, only that item is retried, once, in a new worker. A second failure stops the stage with a non-zero exit. The message names the cell, the deck's hash, the point, the line of the deck or netlist that ngspice rejected, and ngspice's own last messages. ngspice does not always give the line. The tool then takes the line that ngspice quotes or numbers, or the line that gives a parameter named in ngspice's message a malformed value, and says so when it finds none.
 
 ## Results
 
@@ -53,7 +65,7 @@ Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit
 |---|---|
 | `build/lib/tt/sg13g2_impedance_tt.lib` | the Liberty of the job's cells; `lib/sg13g2_impedance_tt.lib` is its committed copy |
 | `build/reports/switchres_tt.md` | R, t0 and Cp of every arc, and R and t0 at every index slew; `reports/switchres_tt.md` is its committed copy |
-| `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, and both pin charge readings |
+| `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, and the output-stage sweep |
 
 Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/` and `cp build/reports/switchres_tt.md reports/` after a run that changes them. The sign-off run holds the committed Liberty equal to the built one.
 
