@@ -16,7 +16,9 @@ from .liberty import read as liberty_read
 from .liberty import write as liberty_write
 from .spice.cache import Cache, CacheError, digest, ngspice_library
 from .spice.pool import Pool, StageError
+from .parasitics import FormulaError
 from .switchres import FitError, command_switchres
+from .textbook import TextbookError, command_textbook
 
 JOBS = Path(__file__).resolve().parent / "jobs"
 
@@ -129,7 +131,8 @@ def parser() -> argparse.ArgumentParser:
     commands = top.add_subparsers(dest="command", required=True)
     for name, text in (("run", "every stage of the job"),
                        ("characterise", "delay, slew and pin capacitance tables, then the Liberty"),
-                       ("switchres", "switch resistance of every arc from the characterised tables")):
+                       ("switchres", "switch resistance of every arc from the characterised tables"),
+                       ("textbook", "the 0.6 um Level 3 inverter of the reference text and its capacitances")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--job", type=Path, help="job file (default: the embedded default job)")
         command.add_argument("--corner", help="corner name (default: the job's)")
@@ -143,6 +146,10 @@ def parser() -> argparse.ArgumentParser:
 def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
+        # Run the textbook study without the kit, which it does not read
+        if arguments.command == "textbook":
+            command_textbook(Path(arguments.build))
+            return 0
         project = Project(arguments)
         if arguments.command == "characterise":
             command_characterise(project, arguments.cell)
@@ -153,7 +160,7 @@ def main(argv: list[str] | None = None) -> int:
             command_switchres(project)
     except (JobError, kit_module.KitError, liberty_read.LibertyError, liberty_write.WriteError,
             characterisation.CharacterisationError, cell_logic.FunctionError, cell_logic.NetlistError,
-            CacheError, StageError, FitError) as error:
+            CacheError, StageError, FitError, FormulaError, TextbookError) as error:
         print(f"impedance-audit: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,7 @@
 
 ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads the kit where it is installed (`$PDK_ROOT/ihp-sg13g2`) and copies no table from the shipped Liberty: every number in its output comes from its own ngspice runs on the kit's transistor netlists and models.
 
-This release characterises sg13g2_nor3_2 and sg13g2_buf_8 at the typical corner. The other four cells of the plan, the ss and ff corners, the interconnect and effective-capacitance stages and the findings list are not built yet; `signoff/pending` lists each of them.
+This release characterises sg13g2_nor3_2 and sg13g2_buf_8 at the typical corner and runs the textbook study of the method. The other four cells of the plan, the ss and ff corners, the interconnect and effective-capacitance stages and the findings list are not built yet; `signoff/pending` lists each of them.
 
 ## Design
 
@@ -16,7 +16,8 @@ The tool is a chain of stages, each reading and writing files.
 | simulation | `spice/deck.py`, `session.py`, `pool.py`, `cache.py` | `decks/harness.sp` | measured points, cached one by one in `build/cache/` |
 | characterise | `characterise.py` | arcs, shipped index | `build/characterise/CORNER/CELL.json` |
 | Liberty | `liberty/write.py` | cell records, shipped header, kit LEF areas | `build/lib/CORNER/sg13g2_impedance_CORNER.lib` |
-| switch resistance | `switchres.py` | cell records | `build/reports/switchres_CORNER.md` |
+| switch resistance | `switchres.py`, `smallsignal.py` | cell records | `build/reports/switchres_CORNER.md` |
+| textbook study | `parasitics.py`, `textbook.py` | `decks/textbook_inverter.sp`, `decks/textbook_op.sp` | `build/reports/textbook.md` |
 
 Each worker process holds one libngspice instance (InSpice `NgSpiceShared`) in its own run folder, with `OMP_NUM_THREADS=1` and `OMP_THREAD_LIMIT=1`. A worker loads one harness deck for each cell and corner, then runs every point as an `alter` of the sources and the load, a `tran` and `meas` commands inside ngspice. A cache entry is keyed by the deck, the point's commands, the netlist, every model file reached through `.lib` and `.include`, the OSDI binaries, `.spiceinit` and the libngspice binary.
 
@@ -36,6 +37,8 @@ A current-controlled source in the harness mirrors the pin current into a capaci
 
 Where the output transistors share one internal gate net, as `net1` of sg13g2_buf_8 does, the tool cuts the output stage out of the kit netlist. The stage holds every device on a source-drain path from the output to a rail, with any other gate held at its side-state level. A harness of its own drives that net alone with the smallest index slew over the arc's loads, and the switch-resistance fit takes R, t0 and Cp from that sweep. The report keeps the fit from the net's crossing inside the whole cell and the fit of the whole delay beside it.
 
+The textbook study checks the method on the 0.6 um inverter of Application-Specific Integrated Circuit Design, Figure 2.1.3 and Section 2.2, before it is trusted on the kit. `parasitics.py` holds the junction, overlap and gate capacitance formulas of Table 2.2.2 and the Level 3 cards of Table 2.1.1 as the parameter set `TEXTBOOK_LEVEL3`, with the reading of the garbled conversion written beside it. The inverter is rebuilt as an ngspice Level 3 deck, its load sweep goes through the same switch-resistance fit as the kit cells, and its R, t0 and Cp stand beside the text's 817 ohm and 1281 ohm as a comparison. ngspice's operating-point capacitances of both transistors are set against the formulas. Junction and overlap capacitances must agree within 1 % or the command fails, and gate capacitances are compared region by region with the cause of each difference.
+
 ## Set-up and use
 
 You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (default `/opt/pdk`), Python 3.12 and the `signoff` command. Two commands do all set-up from a fresh clone.
@@ -43,7 +46,7 @@ You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (defau
 | command | what it does |
 |---|---|
 | `make run` | installs the virtual environment and runs the default job |
-| `make check` | installs the virtual environment, then runs the unit tests, builds the tt library from a cold cache and runs `signoff run signoff/sg13g2.toml` |
+| `make check` | installs the virtual environment, then runs the unit tests, builds the tt library from a cold cache, runs the textbook study and runs `signoff run signoff/sg13g2.toml` |
 
 `make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step, and fails if an accuracy figure stands on the pending list.
 
@@ -54,6 +57,7 @@ The command `impedance-audit` has these sub-commands.
 | `run` | characterise, write the Liberty and fit the switch resistance for the job |
 | `characterise [--cell CELL]` | simulate the job's cells (or only the named ones) and write the Liberty from every job cell's record |
 | `switchres` | fit R, t0 and Cp of every arc from the records and write the report |
+| `textbook` | run the textbook study and write its report; it reads no kit file |
 
 Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the cores the process may use). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
 
@@ -65,9 +69,10 @@ Each worker process takes one work item at a time and writes ngspice's output to
 |---|---|
 | `build/lib/tt/sg13g2_impedance_tt.lib` | the Liberty of the job's cells; `lib/sg13g2_impedance_tt.lib` is its committed copy |
 | `build/reports/switchres_tt.md` | R, t0 and Cp of every arc, and R and t0 at every index slew; `reports/switchres_tt.md` is its committed copy |
+| `build/reports/textbook.md` | the textbook inverter's R, t0 and Cp beside the text's, and the formulas beside ngspice's operating point; `reports/textbook.md` is its committed copy |
 | `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, and the output-stage sweep |
 
-Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/` and `cp build/reports/switchres_tt.md reports/` after a run that changes them. The sign-off run holds the committed Liberty equal to the built one.
+Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/` and `cp build/reports/*.md reports/` after a run that changes them. The sign-off run holds each committed copy equal to the built one.
 
 ## Sign-off
 
