@@ -7,6 +7,6 @@
 vsupply vdd 0 $vdd
 vground vss 0 0
 $sources
-cload $output 0 1f
+$load
 xcell $ports $cell
 .end

@@ -23,8 +23,8 @@ First review
    * - 2
      - sg13g2_ebufn_4 enable arcs started from a floating Z, and disable arcs into a capacitor never crossed 50 %.
      - high
-     - Not built yet. Enable starts from the opposite rail. Disable is measured by the driver current falling to 10 % of its enabled value (second review, case 2).
-     - Pending row ``brief:three-state``.
+     - Enable holds the disabled Z at the other rail with a conductance, lets go and then enables, with A at its final level throughout; switching A while disabled was tried first and left Z short of the rail, because ``net24`` shares its charge with Z. Disable holds Z with an ideal source at the opposite rail and ends when that source's current falls to 10 % of its enabled value.
+     - ``tests/test_threestate.py`` (Z at the rail when enabling and at the other at the end, the held source's end point and its second readings); ebufn_4 arcs in the tt library; pending rows ``sg13g2:arcs:sg13g2_ebufn_4/tt/*`` and ``brief:disable-second-reading``.
    * - 3
      - One libngspice abort broke the whole pool and dropped cells quietly; whole point lists were lost with a crash.
      - high
@@ -38,8 +38,8 @@ First review
    * - 5
      - A rise and fall swap on an xnor2_1 arc where the two differ by 1.5 ps could slip through.
      - medium
-     - Not built yet. The fault will swap B to Y ``when !A``, delay and transition tables both.
-     - Pending row ``brief:faults:xnor2_rise_fall_swap``.
+     - The fault swaps the rise and fall tables of B to Y ``when !A``, delay and transition both, in the Liberty writer; its build rewrites the Liberty from the records with ``impedance-audit liberty``, and it names the delay item of that arc.
+     - ``signoff run`` fault ``xnor2_rise_fall_swap``.
    * - 6
      - The cache key missed the OSDI binaries, the model files reached through ``cornerMOSlv.lib`` and the simulator version.
      - medium
@@ -58,13 +58,13 @@ First review
    * - 9
      - sg13g2_ebufn_4's load index already holds Z's own capacitance, so simulating the index as an external capacitor counted it twice.
      - medium
-     - Not built yet. The external capacitor will be the index less Z's capacitance for the edge.
-     - Pending rows ``sg13g2:liberty:sg13g2_ebufn_4/tt/present`` and ``brief:three-state``.
+     - The index of Z is the shipped external loads plus Z's measured capacitance for the edge, and each deck's capacitor is the index less that capacitance. OpenSTA adds Z's written capacitance to the net and so reads the tables at that total. signoff's arcs check puts the whole index into its capacitor, so its ebufn_4 items stand on a ``tool:`` row with that evidence.
+     - ``tests/test_dcalc.py`` (OpenSTA ``report_dcalc`` with the committed Liberty against ngspice on A to Z and the enable arc); pending row ``sg13g2:arcs:sg13g2_ebufn_4/tt/*``.
    * - 10
      - Every cell was budgeted at sg13g2_nor3_2's time per point, while sg13g2_mux4_1 holds 64 of the 98 side states at up to four times the cost.
      - high
-     - Not built yet for the cells with several side states an arc; the two built cells have one. ``characterise`` prints the points of each round and each step's time.
-     - Pending row ``brief:screening``; step times printed by ``make check``.
+     - Every side state is screened at the four corners and the centre of its grid, and only states within 2 % of the slowest state of one of their arcs get the full grid. ``characterise`` prints each cell's points and core-seconds, and ``make check`` each step's time. The screen keeps every side state of sg13g2_mux4_1, which is therefore not built yet.
+     - ``tests/test_refinement.py`` (screen points, the 2 % bound just within and just past, the slower state in both orders, each arc's own slowest, full grids for kept states only); ``reports/screening_tt.md``; pending row ``sg13g2:liberty:sg13g2_mux4_1/tt/present``.
    * - 11
      - A shared 13 by 13 index grew every table to 169 points when any side state missed.
      - high
@@ -78,8 +78,8 @@ First review
    * - 13
      - The sign-off run, the faults and validation had no budget, and a fault without a build never reached the built Liberty.
      - medium
-     - Each fault has a build that reruns only its stage: ``characterise --cell sg13g2_nor3_2`` for the netlist fault, ``characterise`` from the cache for the capacitance fault. ``make check`` prints each step's time.
-     - ``signoff run`` faults ``nor3_nmos_length``, ``nor3_nmos_length_slew`` and ``pin_capacitance_x1000``.
+     - Each fault has a build that reruns only its stage: ``characterise --cell sg13g2_nor3_2`` for the netlist fault, ``characterise`` from the cache for the capacitance fault and ``liberty`` for the rise and fall swap. The cache keys a netlist by its content, not by its folder, so the copy that signoff plants a fault in finds the points of the original. ``make check`` prints each step's time.
+     - ``signoff run`` faults ``nor3_nmos_length``, ``nor3_nmos_length_slew``, ``pin_capacitance_x1000`` and ``xnor2_rise_fall_swap``; ``tests/test_engine.py`` (a netlist in another folder keeps its key).
 
 Second review
 -------------
@@ -100,9 +100,9 @@ Second review
      - Pending rows ``brief:findings`` and ``brief:extraction``.
    * - 2
      - A disable delay into a pull resistor measures the bench's resistor and load, 32 ps at 300 fF with 1 kohm.
-     - not built yet
-     - Every disable point will hold Z with an ideal source at the opposite rail and end when that source's current falls to 10 % of its enabled value, so nothing of the bench enters the end point. The enabling transistor's channel current will read the same end point again at the smallest and the largest index slew.
-     - Pending row ``brief:three-state``.
+     - fixed, with a listed miss
+     - Every disable point holds Z with an ideal source at the opposite rail and ends when that source's current falls to 10 % of its enabled value, so nothing of the bench enters the end point. The output transistor's channel current reads the same end point within 2 ps at the smallest and the largest index slew. The enabling transistor's current, the second reading that the plan names, turns off before the stack's inner node stops feeding Z and misses by 10 to 24 ps.
+     - ``tests/test_threestate.py``; pending row ``brief:disable-second-reading``.
    * - 3
      - Slew looked up at the delay's Ceff is far too fast on a resistive net, and no check compares it.
      - not built yet
@@ -138,14 +138,14 @@ Review of the revised plan
      - covered by
    * - 14
      - An output-stage harness of only the devices gated by the stage input left sg13g2_ebufn_4's output floating.
-     - fixed in the cut; ebufn_4 not built yet
-     - The cut follows channels from the output until every branch ends on a rail and keeps the other gates as ports held at their side-state levels. For sg13g2_ebufn_4 it keeps XP2, XP3, XN2 and XN3. Levels of held internal nets, such as ``net21``, come with sg13g2_ebufn_4; until then the tool stops with a message naming them.
-     - ``tests/test_cells.py`` (series devices in any order, both rails reached); ``tests/test_output_stage.py`` (the output reaches both rails); pending row ``sg13g2:liberty:sg13g2_ebufn_4/tt/present``.
+     - fixed
+     - The cut follows channels from the output until every branch ends on a rail, keeping XP2, XP3, XN2 and XN3 for sg13g2_ebufn_4, and holds the other gates at their side-state levels: TE_B low and ``net21`` high, found switch by switch. R of the pull-up is 2172 ohm.
+     - ``tests/test_cells.py`` (series devices in any order, both rails reached, settled internal nets); ``tests/test_threestate.py`` (held levels, the stage output reaches both rails); ``reports/switchres_tt.md``.
    * - 15
      - A disable end point read from the channel current moved with the pull resistor.
-     - not built yet
-     - Z held by an ideal source at the opposite rail, as in row 2 above.
-     - Pending row ``brief:three-state``.
+     - fixed, with a listed miss
+     - Z held by an ideal source at the opposite rail, as in row 2 above; the pull-up disable at 18.6 ps takes 24.10 ps and the pull-down 42.14 ps in ``tests/test_threestate.py``.
+     - Pending row ``brief:disable-second-reading``.
    * - 16
      - Driver slew from a second Ceff matched between the slew thresholds was fast or left the interval from C1 to C1 + C2.
      - not built yet

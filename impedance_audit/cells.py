@@ -269,11 +269,12 @@ def side_states(function: "str | Expression", inputs: list[str], output_pin: str
                     sense = POSITIVE_UNATE if logic.evaluate(high) else NEGATIVE_UNATE
                     states.append(SideState(pin, output_pin, levels, sense, COMBINATIONAL))
 
-            # Add enable and disable states
+            # Add enable and disable states, each sensed by the edge that causes it
             elif enabled(low) != enabled(high):
-                sense = POSITIVE_UNATE if enabled(high) else NEGATIVE_UNATE
-                for timing_type in (THREE_STATE_ENABLE, THREE_STATE_DISABLE):
-                    states.append(SideState(pin, output_pin, levels, sense, timing_type))
+                enabling = POSITIVE_UNATE if enabled(high) else NEGATIVE_UNATE
+                disabling = NEGATIVE_UNATE if enabled(high) else POSITIVE_UNATE
+                states.append(SideState(pin, output_pin, levels, enabling, THREE_STATE_ENABLE))
+                states.append(SideState(pin, output_pin, levels, disabling, THREE_STATE_DISABLE))
 
     # Sort by pin, levels, type
     states.sort(key=lambda state: (inputs.index(state.related_pin), state.levels,
@@ -478,3 +479,244 @@ def output_stage(netlist_text: str, cell: str, output_pin: str, node: str,
                       f"{output_pin} to a rail", f".subckt {subckt} {' '.join(stage_ports)}", *order,
                       ".ends"]) + "\n"
     return OutputStage(cell, subckt, output_pin, node, held, stage_ports, text)
+
+
+# Cap the side pins of a cover search
+MAX_COVER_PINS = 6
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One timing arc as Liberty writes it: a related pin, a sense and an optional when."""
+
+    related_pin: str
+    output_pin: str
+    timing_type: str
+    sense: str
+    when: str | None
+    sdf_cond: str | None
+    states: tuple[SideState, ...]
+
+
+def when_states(when: str, group: ArcGroup, inputs: list[str]) -> tuple[SideState, ...]:
+    """Return the side states of a group for which a when condition holds."""
+    condition = parse_function(when)
+    names = condition.variables()
+    arc = f"{group.related_pin} -> {group.output_pin}"
+
+    # Check the named pins
+    unknown = sorted(names - set(inputs))
+    if unknown:
+        raise FunctionError(f"when {when!r} of {arc} names pins that are not inputs: {', '.join(unknown)}")
+    if group.related_pin in names:
+        raise FunctionError(f"when {when!r} of {arc} names the related pin {group.related_pin}")
+
+    # Keep states where the when holds
+    states = tuple(state for state in group.states if condition.evaluate(dict(state.levels)))
+    if not states:
+        pins = ", ".join(sorted(names)) or "no pins"
+        raise FunctionError(f"when {when!r} on {pins} allows no side state of {arc}")
+    return states
+
+
+def arcs_of(group: ArcGroup, inputs: list[str]) -> list[Arc]:
+    """Split an arc group into Liberty arcs, adding when arcs where the sense depends on side pins."""
+    inputs = list(inputs)
+    side_pins = _side_pins(group, inputs)
+
+    # Order states by levels
+    states = tuple(sorted(group.states, key=lambda state: tuple(sorted(state.levels))))
+    ordered = ArcGroup(group.related_pin, group.output_pin, group.timing_type, states)
+    arcs = [Arc(group.related_pin, group.output_pin, group.timing_type, ordered.sense, None, None, states)]
+    if ordered.sense != NON_UNATE:
+        return arcs
+
+    # Refuse wide covers, because the exact cover search grows exponentially with the pin count.
+    if len(side_pins) > MAX_COVER_PINS:
+        raise FunctionError(f"arc {group.related_pin} -> {group.output_pin} has {len(side_pins)} side pins;"
+                            f" a when cover takes at most {MAX_COVER_PINS}")
+
+    # Cover each sense
+    for sense in (POSITIVE_UNATE, NEGATIVE_UNATE):
+        on_set = {tuple(dict(state.levels)[pin] for pin in side_pins)
+                  for state in states if state.sense == sense}
+        for cube in _minimal_cover(on_set):
+            literals = [(pin, level) for pin, level in zip(side_pins, cube) if level is not None]
+            when = _when_text(literals)
+            arcs.append(Arc(group.related_pin, group.output_pin, group.timing_type, sense, when,
+                            _sdf_cond_text(literals), when_states(when, ordered, inputs)))
+    return arcs
+
+
+def _side_pins(group: ArcGroup, inputs: list[str]) -> list[str]:
+    """Check a group against the cell inputs and return its side pins in input order."""
+    arc = f"{group.related_pin} -> {group.output_pin}"
+    if len(set(inputs)) != len(inputs):
+        raise FunctionError(f"input pins repeat: {', '.join(inputs)}")
+    if group.related_pin not in inputs:
+        raise FunctionError(f"related pin {group.related_pin} of {arc} is not an input")
+    side_pins = [pin for pin in inputs if pin != group.related_pin]
+
+    # Check every state
+    seen = {}
+    for state in group.states:
+        key = (state.related_pin, state.output_pin, state.timing_type)
+        if key != (group.related_pin, group.output_pin, group.timing_type):
+            raise FunctionError(f"state of {state.related_pin} -> {state.output_pin} {state.timing_type}"
+                                f" sits in group {arc} {group.timing_type}")
+        if state.sense not in (POSITIVE_UNATE, NEGATIVE_UNATE):
+            raise FunctionError(f"state of {arc} has sense {state.sense!r}, not positive or negative unate")
+        names = [name for name, _ in state.levels]
+        if sorted(names) != sorted(side_pins):
+            raise FunctionError(f"state of {arc} gives levels of {', '.join(names) or 'no pins'},"
+                                f" not of {', '.join(side_pins) or 'no pins'}")
+        bad = [name for name, level in state.levels if level not in (0, 1)]
+        if bad:
+            raise FunctionError(f"state of {arc} gives {', '.join(bad)} a level other than 0 or 1")
+
+        # Refuse repeated assignments
+        assignment = tuple(sorted(state.levels))
+        if assignment in seen:
+            raise FunctionError(f"state of {arc} at {_sdf_cond_text(assignment)} is given twice")
+        seen[assignment] = state
+    return side_pins
+
+
+def _cube_key(cube: tuple) -> tuple[int, ...]:
+    """Rank a cube pin by pin in input order, a free pin after 0 and 1."""
+    return tuple(2 if level is None else level for level in cube)
+
+
+def _covers(cube: tuple, minterm: tuple[int, ...]) -> bool:
+    return all(level is None or level == value for level, value in zip(cube, minterm))
+
+
+def _prime_implicants(on_set: set[tuple[int, ...]]) -> list[tuple]:
+    """Merge cubes that differ in one fixed pin until none merge (Quine-McCluskey)."""
+    primes = set()
+    current = set(on_set)
+    while current:
+        merged, used = set(), set()
+        for first, second in itertools.combinations(sorted(current, key=_cube_key), 2):
+            differing = [index for index, (a, b) in enumerate(zip(first, second)) if a != b]
+            if len(differing) == 1 and None not in (first[differing[0]], second[differing[0]]):
+                index = differing[0]
+                merged.add(first[:index] + (None,) + first[index + 1:])
+                used.update((first, second))
+        primes |= current - used
+        current = merged
+    return sorted(primes, key=_cube_key)
+
+
+def _cover_rank(cubes: list[tuple]) -> tuple:
+    """Rank a cover by cube count, literal count, then cubes in input order."""
+    literals = sum(level is not None for cube in cubes for level in cube)
+    return (len(cubes), literals, tuple(sorted(_cube_key(cube) for cube in cubes)))
+
+
+def _minimal_cover(on_set: set[tuple[int, ...]]) -> list[tuple]:
+    """Cover the ON-set with the fewest prime implicants, essential primes first."""
+    primes = _prime_implicants(on_set)
+    covering = {minterm: [prime for prime in primes if _covers(prime, minterm)] for minterm in on_set}
+
+    # Take essential primes
+    essential = {options[0] for options in covering.values() if len(options) == 1}
+    left = {minterm for minterm in on_set if not any(_covers(prime, minterm) for prime in essential)}
+
+    # Search the rest, branching on the minterm with the fewest primes
+    best: list[tuple] | None = None
+
+    def search(picked: list[tuple], uncovered: set[tuple[int, ...]]) -> None:
+        nonlocal best
+        if not uncovered:
+            if best is None or _cover_rank(picked) < _cover_rank(best):
+                best = list(picked)
+            return
+        if best is not None and len(picked) >= len(best):
+            return
+        minterm = min(uncovered, key=lambda point: (len(covering[point]), point))
+        for prime in covering[minterm]:
+            search(picked + [prime], {point for point in uncovered if not _covers(prime, point)})
+
+    search([], left)
+    return sorted(essential | set(best), key=_cube_key)
+
+
+def _when_text(literals: list[tuple[str, int]]) -> str:
+    terms = [pin if level else f"!{pin}" for pin, level in literals]
+    return terms[0] if len(terms) == 1 else "(" + " * ".join(terms) + ")"
+
+
+def _sdf_cond_text(literals) -> str:
+    return "(" + " && ".join(f"{pin} == 1'b{level}" for pin, level in literals) + ")"
+
+
+# Match the polarity in a transistor model name
+POLARITY = re.compile(r"(n|p)mos", re.IGNORECASE)
+
+# Level of a net that no conducting channel ties to a rail
+FLOATING = -1
+
+
+def net_levels(netlist_text: str, cell: str, levels: dict[str, int],
+               rails: tuple[str, str] = ("VDD", "VSS")) -> dict[str, int]:
+    """Settle the internal nets of a static CMOS cell at given input levels, switch by switch.
+
+    A net that no conducting channel ties to a rail floats and is left out of the result.
+    """
+    block = _subckt_block(_statements(netlist_text, "netlist text"), cell, "netlist text")
+    ports = subckt_ports(netlist_text, cell)
+    devices = _transistors(block, cell, "")
+    missing = [pin for pin in levels if pin not in ports]
+    if missing:
+        raise NetlistError(f"{cell}: levels given for {', '.join(missing)}, which are not ports")
+    known = {**levels, rails[0]: 1, rails[1]: 0}
+
+    def polarity(device: Transistor) -> str:
+        positional = list(itertools.takewhile(lambda token: "=" not in token, device.statement.split()[1:]))
+        model = positional[4]
+        match = POLARITY.search(model)
+        if match is None:
+            raise NetlistError(f"{cell}: cannot tell the polarity of {device.statement.split()[0]}")
+        return match.group(1).lower()
+
+    # Follow conducting channels from a net; it settles where it reaches exactly one rail
+    def settle(net: str) -> int | None:
+        reached, frontier, seen = set(), [net], {net}
+        while frontier:
+            current = frontier.pop()
+            for device in devices:
+                if current not in (device.drain, device.source):
+                    continue
+                gate = known.get(device.gate)
+                if gate is None:
+                    return None
+                if gate != (1 if polarity(device) == "n" else 0):
+                    continue
+                other = device.source if device.drain == current else device.drain
+                if other in rails:
+                    reached.add(known[other])
+                elif other not in seen:
+                    seen.add(other)
+                    frontier.append(other)
+        if len(reached) > 1:
+            raise NetlistError(f"{cell}: net {net} reaches both rails at "
+                               f"{' '.join(f'{pin}={level}' for pin, level in levels.items())}")
+        return reached.pop() if reached else FLOATING
+
+    # Repeat until no internal net settles further; a net that reaches no rail floats
+    internal = sorted({terminal for device in devices for terminal in (device.drain, device.source, device.gate)}
+                      - set(ports) - set(rails))
+    progress = True
+    while progress:
+        progress = False
+        for net in internal:
+            if net not in known:
+                level = settle(net)
+                if level is not None:
+                    known[net] = level
+                    progress = True
+    unsettled = [net for net in internal if net not in known]
+    if unsettled:
+        raise NetlistError(f"{cell}: nets {', '.join(unsettled)} do not settle; the cell is not static CMOS")
+    return {net: known[net] for net in internal if known[net] != FLOATING}

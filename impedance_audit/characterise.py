@@ -1,5 +1,6 @@
 """Delay, slew and pin capacitance tables from ngspice, refined where interpolation misses."""
 
+import itertools
 import json
 import math
 from dataclasses import dataclass, field
@@ -7,7 +8,8 @@ from pathlib import Path
 
 from . import cells as cell_logic
 from .liberty.read import Cell, Header, Timing
-from .spice.deck import MIRROR_CAPACITANCE, MIRROR_GAIN, Edge, edge_point, render_harness
+from .spice.deck import (MIRROR_CAPACITANCE, MIRROR_GAIN, Edge, charge_point, disable_point, edge_point,
+                         enable_point, render_harness)
 from .spice.pool import Pool
 from .table import lookup_table
 
@@ -27,6 +29,9 @@ SCREEN_SHARE = 0.5
 
 QUANTITIES = ("delay", "transition")
 
+# Screening: states within this percentage of the slowest at a screen point get the full grid
+SCREEN_PERCENT = 2.0
+
 
 class CharacterisationError(RuntimeError):
     """A measured figure is not physical or a shipped arc to size windows is missing."""
@@ -43,26 +48,49 @@ class Grid:
     shipped: Timing
     measured: dict = field(default_factory=dict)
     stage_sweep: dict | None = None
+    arcs: list = field(default_factory=list)
+    kept: frozenset | None = None
+    screen: list = field(default_factory=list)
+    load_offset: float = 0.0
 
     @property
     def name(self) -> str:
         edge = "rise" if self.output_rises else "fall"
         return f"{self.cell}/{self.group.related_pin}-{self.group.output_pin}/{edge}"
 
+    @property
+    def active(self) -> list[cell_logic.SideState]:
+        """States that passed screening, in group order; every state before screening."""
+        if self.kept is None:
+            return list(self.group.states)
+        return [state for state in self.group.states if state.levels in self.kept]
+
+    def views(self) -> list[list[cell_logic.SideState]]:
+        """State sets of each arc written from this grid, screened; one set where no arcs are given."""
+        if not self.arcs:
+            return [self.active]
+        active = {state.levels for state in self.active}
+        return [[state for state in arc.states if state.levels in active] for arc in self.arcs]
+
     def input_rises(self, state: cell_logic.SideState) -> bool:
+        # A three-state arc is sensed by the edge that enables or disables, whatever the output does
+        if self.group.timing_type != cell_logic.COMBINATIONAL:
+            return state.sense == cell_logic.POSITIVE_UNATE
         return self.output_rises if state.sense == "positive_unate" else not self.output_rises
 
-    def worst(self, slew: float, load: float) -> tuple[cell_logic.SideState, dict]:
-        """Pick the slowest side state at a point, ties broken by state order."""
+    def worst(self, slew: float, load: float, states=None) -> tuple[cell_logic.SideState, dict]:
+        """Pick the slowest of the given states at a point, ties broken by state order."""
         best = None
-        for state in self.group.states:
+        for state in self.active if states is None else states:
             figures = self.measured[(state.levels, slew, load)]
             if best is None or figures["delay"] > best[1]["delay"]:
                 best = (state, figures)
+        if best is None:
+            raise CharacterisationError(f"{self.name}: no side state to pick at slew {slew:.4g} s, load {load:.4g} F")
         return best
 
-    def table(self, quantity: str) -> list[list[float]]:
-        return [[self.worst(slew, load)[1][quantity] for load in self.loads] for slew in self.slews]
+    def table(self, quantity: str, states=None) -> list[list[float]]:
+        return [[self.worst(slew, load, states)[1][quantity] for load in self.loads] for slew in self.slews]
 
 
 @dataclass
@@ -109,6 +137,49 @@ def figures(measures: dict, edge: Edge, thresholds, vdd: float) -> dict:
     if "t_stage" in measures:
         result["stage_delay"] = measures["t_output"] - measures["t_stage"]
     return result
+
+
+def held_levels(setup: "CellSetup", state: cell_logic.SideState) -> tuple[tuple[str, int], ...]:
+    """Levels of the output stage's other gates at a side state, inputs and settled internal nets alike.
+
+    An internal gate net must settle to the same level with the related pin at either level, or it is no
+    held gate of that arc.
+    """
+    levels = dict(state.levels)
+    settled = [cell_logic.net_levels(setup.netlist_text, setup.stage.cell,
+                                     {**levels, state.related_pin: level}) for level in (0, 1)]
+    held = []
+    for net in setup.stage.held:
+        if net in levels:
+            held.append((net, levels[net]))
+            continue
+        found = {settled[0].get(net), settled[1].get(net)}
+        if len(found) != 1 or None in found:
+            raise CharacterisationError(f"{setup.stage.cell}: gate {net} of the output stage does not hold one "
+                                        f"level at {state_label(levels)}")
+        held.append((net, found.pop()))
+    return tuple(held)
+
+
+def disable_figures(measures: dict, edge: Edge, vdd: float, derate: float) -> dict:
+    """Turn the held source's current and the pin charge into a disable delay, transition and capacitance."""
+    delay = measure_of(measures, "t_end", edge) - measure_of(measures, "t_input", edge)
+    if not delay > 0:
+        raise CharacterisationError(f"{edge.related_pin}-{edge.output_pin} disable at slew {edge.slew:.4g} s: "
+                                    f"the held source's current falls to its end point {delay:.4g} s after the input")
+    swing = vdd if edge.input_rises else -vdd
+    capacitance = -measure_of(measures, "charge", edge) / swing
+    mirrored = (measure_of(measures, "mirror_end", edge) - measure_of(measures, "mirror_start", edge)) \
+        * MIRROR_CAPACITANCE / MIRROR_GAIN
+    if not capacitance > 0:
+        raise CharacterisationError(f"{edge.related_pin} at slew {edge.slew:.4g} s: pin charge gives a capacitance "
+                                    f"of {capacitance:.4g} F")
+    transition = (measure_of(measures, "t_lower", edge) - measure_of(measures, "t_upper", edge)) / derate
+    if not transition > 0:
+        raise CharacterisationError(f"{edge.related_pin}-{edge.output_pin} disable at slew {edge.slew:.4g} s: "
+                                    f"the held source's current falls between the slew thresholds in {transition:.4g} s")
+    return {"delay": delay, "transition": transition, "capacitance": capacitance,
+            "mirror_capacitance": -mirrored / swing}
 
 
 @dataclass(frozen=True)
@@ -192,6 +263,11 @@ class CellSetup:
     single_stage_input: bool
     stage_harness: object = None
     stage: cell_logic.OutputStage | None = None
+    output: object = None
+    netlist_text: str = ""
+    hold_harness: object = None
+    enable_harness: object = None
+    drive_harness: object = None
 
 
 def grids_of(context: Context, cell_name: str) -> CellSetup:
@@ -203,15 +279,17 @@ def grids_of(context: Context, cell_name: str) -> CellSetup:
         raise CharacterisationError(f"{cell_name}: expected one output pin, found {outputs}")
     output = cell.pins[outputs[0]]
     states = cell_logic.side_states(output.function, inputs, output.name, output.three_state)
-    groups = cell_logic.group_arcs([state for state in states if state.timing_type == "combinational"])
+    groups = cell_logic.group_arcs(states)
+    function = cell_logic.parse_function(output.function)
 
     grids = []
     for group in groups:
         timing = shipped_timing(cell, group)
+        arcs = cell_logic.arcs_of(group, inputs)
         for output_rises in (True, False):
             reference = timing.tables["cell_rise" if output_rises else "cell_fall"]
-            grids.append(Grid(cell_name, group, output_rises, list(reference.index_1),
-                              list(reference.index_2), timing))
+            grids.append(Grid(cell_name, edge_group(group, function, output_rises), output_rises,
+                              list(reference.index_1), list(reference.index_2), timing, arcs=arcs))
 
     netlist = cell_logic.prepare_netlist(context.kit.stdcell_spice, cell_name, context.build / "netlists")
     text = netlist.read_text()
@@ -225,15 +303,21 @@ def grids_of(context: Context, cell_name: str) -> CellSetup:
         stage_node, single_stage_input = None, False
     harness = render_harness(cell_name, context.corner, netlist, ports, inputs, output.name, context.kit,
                              context.environment, context.ngspice)
-    setup = CellSetup(grids, harness, inputs, stage_node, single_stage_input)
+    setup = CellSetup(grids, harness, inputs, stage_node, single_stage_input, output=output, netlist_text=text)
+
+    # Hold the output for disable arcs, and drive it for its own capacitance
+    if output.three_state is not None:
+        setup.hold_harness = render_harness(cell_name, context.corner, netlist, ports, inputs, output.name,
+                                            context.kit, context.environment, context.ngspice, variant="hold")
+        setup.enable_harness = render_harness(cell_name, context.corner, netlist, ports, inputs, output.name,
+                                              context.kit, context.environment, context.ngspice, variant="enable")
+        setup.drive_harness = render_harness(cell_name, context.corner, netlist, ports, [*inputs, output.name],
+                                             output.name, context.kit, context.environment, context.ngspice,
+                                             variant="drive")
 
     # Cut the output stage into a netlist and a harness of its own
     if stage_node:
         stage = cell_logic.output_stage(text, cell_name, output.name, stage_node)
-        internal = [net for net in stage.held if net not in inputs]
-        if internal:
-            raise CharacterisationError(f"{cell_name}: the output stage has gates on internal nets "
-                                        f"{', '.join(internal)}, which need a level from the whole cell")
         stage_netlist = context.build / "netlists" / f"{stage.subckt}.sp"
         stage_netlist.write_text(stage.text)
         setup.stage = stage
@@ -244,13 +328,27 @@ def grids_of(context: Context, cell_name: str) -> CellSetup:
     return setup
 
 
+def edge_group(group: cell_logic.ArcGroup, function, output_rises: bool) -> cell_logic.ArcGroup:
+    """Keep, for a three-state arc, the states whose output ends at this edge's level.
+
+    An enabled output rises where the function is 1; a disabled one leaves 0 for the rise table, as
+    Liberty reads the tables of three_state_disable (0 to Z rise, 1 to Z fall).
+    """
+    if group.timing_type == cell_logic.COMBINATIONAL:
+        return group
+    level = int(output_rises) if group.timing_type == cell_logic.THREE_STATE_ENABLE else int(not output_rises)
+    states = tuple(state for state in group.states if function.evaluate(dict(state.levels)) == level)
+    return cell_logic.ArcGroup(group.related_pin, group.output_pin, group.timing_type, states)
+
+
 def edge_of(grid: Grid, state: cell_logic.SideState, slew: float, load: float, stage: str | None) -> Edge:
     """Describe one point, with its window sized from the shipped tables."""
     edge = "rise" if grid.output_rises else "fall"
     delay_estimate = lookup_table(grid.shipped.tables[f"cell_{edge}"], slew, load)
     slew_estimate = lookup_table(grid.shipped.tables[f"{edge}_transition"], slew, load)
     return Edge(state.related_pin, state.output_pin, grid.input_rises(state), grid.output_rises,
-                state.levels, slew, load, stage, max(delay_estimate, 1e-12), max(slew_estimate, 1e-12))
+                state.levels, slew, load, stage, max(delay_estimate, 1e-12), max(slew_estimate, 1e-12),
+                grid.load_offset)
 
 
 class Characteriser:
@@ -263,6 +361,7 @@ class Characteriser:
         self.single_stage_input = {}
         self.inputs = {}
         self.setups: dict[str, CellSetup] = {}
+        self.output_pins: dict[str, dict] = {}
         self.grids: list[Grid] = []
         self.rounds = 0
 
@@ -275,30 +374,50 @@ class Characteriser:
         self.inputs[cell_name] = setup.inputs
         self.grids.extend(setup.grids)
 
-    def measure(self, requests: list[tuple[Grid, float, float]], stage_name: str) -> None:
-        """Simulate every side state at the requested points of their grids."""
+    def measure(self, requests: list[tuple[Grid, float, float]], stage_name: str, every_state: bool = False) -> None:
+        """Simulate the screened side states, or every one, at the requested points of their grids."""
         work = {}
         lookup = []
         thresholds = self.context.header.thresholds
         vdd = self.context.corner.vdd
         requested = set()
         for grid, slew, load in requests:
-            harness = self.harnesses[grid.cell]
-            for state in grid.group.states:
+            for state in grid.group.states if every_state else grid.active:
                 if (state.levels, slew, load) in grid.measured or (id(grid), state.levels, slew, load) in requested:
                     continue
                 requested.add((id(grid), state.levels, slew, load))
                 edge = edge_of(grid, state, slew, load, self.stages[grid.cell])
-                point = edge_point(harness, edge, thresholds, vdd)
+                harness, point = self.point_of(grid, edge)
                 work.setdefault(harness.key, (harness, []))[1].append(point)
                 lookup.append((grid, state, slew, load, edge, point))
         results = self.context.pool.run(list(work.values()), stage_name)
         for grid, state, slew, load, edge, point in lookup:
-            grid.measured[(state.levels, slew, load)] = figures(results[point.key]["measures"], edge,
-                                                                thresholds, vdd)
+            measures = results[point.key]["measures"]
+            if grid.group.timing_type == cell_logic.THREE_STATE_DISABLE:
+                grid.measured[(state.levels, slew, load)] = disable_figures(measures, edge, vdd,
+                                                                            thresholds.slew_derate)
+            else:
+                grid.measured[(state.levels, slew, load)] = figures(measures, edge, thresholds, vdd)
+
+    def point_of(self, grid: Grid, edge: Edge):
+        """Build the point of an edge on the harness its arc needs."""
+        thresholds = self.context.header.thresholds
+        vdd = self.context.corner.vdd
+        setup = self.setups.get(grid.cell)
+        if grid.group.timing_type == cell_logic.THREE_STATE_ENABLE:
+            return setup.enable_harness, enable_point(setup.enable_harness, edge, thresholds, vdd)
+        if grid.group.timing_type == cell_logic.THREE_STATE_DISABLE:
+            # Hold the output at the rail opposite to the one the driver holds
+            hold = vdd if grid.output_rises else 0.0
+            return setup.hold_harness, disable_point(setup.hold_harness, edge, hold, thresholds, vdd)
+        harness = self.harnesses[grid.cell]
+        return harness, edge_point(harness, edge, thresholds, vdd)
 
     def run(self) -> None:
-        """Simulate the shipped grids, add midpoints until interpolation holds, then sweep the output stages."""
+        """Screen side states, simulate the shipped grids, add midpoints until interpolation holds, then sweep the
+        output stages."""
+        self.measure_output_pins()
+        self.screen()
         self.measure([(grid, slew, load) for grid in self.grids for slew in grid.slews for load in grid.loads],
                      "characterise: grid")
         while True:
@@ -307,6 +426,70 @@ class Characteriser:
             if not added:
                 break
         self.measure_stages()
+
+    def measure_output_pins(self) -> None:
+        """Measure each three-state output's own capacitance with the driver off, then move its load index.
+
+        The shipped index of such an output holds the pin's capacitance for the edge; the tool keeps the
+        shipped external loads and adds its own measured capacitance, and each deck's capacitor is the
+        index less that capacitance.
+        """
+        if not any(setup.drive_harness for setup in self.setups.values()):
+            return
+        thresholds = self.context.header.thresholds
+        vdd = self.context.corner.vdd
+        work, lookup = {}, []
+        for cell_name, setup in self.setups.items():
+            if setup.drive_harness is None:
+                continue
+            output = setup.output.name
+            disable = cell_logic.parse_function(setup.output.three_state)
+            slews = next(grid.slews for grid in setup.grids if grid.group.timing_type == cell_logic.COMBINATIONAL)
+            for values in itertools.product((0, 1), repeat=len(setup.inputs)):
+                levels = tuple(zip(setup.inputs, values))
+                if not disable.evaluate(dict(levels)):
+                    continue
+                for rises in (True, False):
+                    for slew in slews:
+                        point = charge_point(setup.drive_harness, output, rises, levels, slew, thresholds, vdd)
+                        work.setdefault(setup.drive_harness.key, (setup.drive_harness, []))[1].append(point)
+                        lookup.append((cell_name, output, rises, levels, slew, point))
+        results = self.context.pool.run(list(work.values()), "characterise: output capacitance")
+        readings: dict[str, list[ChargeReading]] = {}
+        for cell_name, output, rises, levels, slew, point in lookup:
+            measures = results[point.key]["measures"]
+            edge = Edge(output, output, rises, rises, levels, slew, 1.0, None, 0.0, 0.0)
+            swing = vdd if rises else -vdd
+            value = -measure_of(measures, "charge", edge) / swing
+            mirrored = (measure_of(measures, "mirror_end", edge) - measure_of(measures, "mirror_start", edge)) \
+                * MIRROR_CAPACITANCE / MIRROR_GAIN / -swing
+            readings.setdefault(cell_name, []).append(
+                ChargeReading("rise" if rises else "fall", slew, levels, value, mirrored))
+        for cell_name, items in readings.items():
+            setup = self.setups[cell_name]
+            pin = pin_capacitance(cell_name, setup.output.name, items)
+            self.output_pins[cell_name] = {setup.output.name: pin}
+            shipped = setup.output
+            for grid in setup.grids:
+                edge = "rise" if grid.output_rises else "fall"
+                held = getattr(shipped, f"{edge}_capacitance")
+                if held is None:
+                    raise CharacterisationError(f"{cell_name}: the shipped Liberty gives pin {shipped.name} no "
+                                                f"{edge}_capacitance, so its load index cannot be read")
+                grid.load_offset = pin[f"{edge}_capacitance"]
+                grid.loads = [load - held + grid.load_offset for load in grid.loads]
+            print(f"characterise: {cell_name} pin {shipped.name}: {pin['rise_capacitance'] * 1e15:.3f} fF rising, "
+                  f"{pin['fall_capacitance'] * 1e15:.3f} fF falling with the driver off", flush=True)
+
+    def screen(self) -> None:
+        """Simulate every side state at the screen points and keep those near the slowest of each arc."""
+        screened = [grid for grid in self.grids if len(grid.group.states) > 1]
+        self.measure([(grid, slew, load) for grid in screened for slew, load in screen_points(grid)],
+                     "characterise: screen", every_state=True)
+        for grid in screened:
+            grid.kept, grid.screen = screened_states(grid)
+            print(f"characterise: {grid.name}: {len(grid.kept)} of {len(grid.group.states)} side states kept",
+                  flush=True)
 
     def measure_stages(self) -> None:
         """Drive each output stage alone at the smallest index slew over its grid's loads."""
@@ -318,17 +501,17 @@ class Characteriser:
         lookup = []
         for grid in self.grids:
             setup = self.setups.get(grid.cell)
-            if setup is None or setup.stage is None:
+            if setup is None or setup.stage is None or grid.group.timing_type != cell_logic.COMBINATIONAL:
                 continue
 
             # Hold the other gates at the levels of the slowest state at the first point
             slew = grid.slews[0]
             state = grid.worst(slew, grid.loads[0])[0]
-            held = tuple((pin, level) for pin, level in state.levels if pin in setup.stage.held)
+            held = held_levels(setup, state)
             for load in grid.loads:
                 estimate = edge_of(grid, state, slew, load, None)
                 edge = Edge(setup.stage.node, setup.stage.output, not grid.output_rises, grid.output_rises, held,
-                            slew, load, None, estimate.delay_estimate, estimate.slew_estimate)
+                            slew, load, None, estimate.delay_estimate, estimate.slew_estimate, grid.load_offset)
                 point = edge_point(setup.stage_harness, edge, thresholds, vdd)
                 work.setdefault(setup.stage_harness.key, (setup.stage_harness, []))[1].append(point)
                 lookup.append((grid, edge, point, held))
@@ -337,7 +520,7 @@ class Characteriser:
             measured = figures(results[point.key]["measures"], edge, thresholds, vdd)
             sweep = grid.stage_sweep or {"slew": edge.slew, "levels": dict(held), "loads": [], "delay": [],
                                          "transition": []}
-            sweep["loads"].append(edge.load)
+            sweep["loads"].append(edge.external_load)
             sweep["delay"].append(measured["delay"])
             sweep["transition"].append(measured["transition"])
             grid.stage_sweep = sweep
@@ -367,15 +550,22 @@ class Characteriser:
         return added
 
     def capacitances(self, cell_name: str) -> dict[str, dict]:
-        """Read the pin charge at the smallest load, every index slew and side state, each input edge."""
+        """Read the pin charge at the smallest load, every index slew and side state, each input edge.
+
+        A state that screening left out has readings only at the screen points, which hold the smallest and
+        the largest index slew at the smallest load; a kept state must have one at every index slew.
+        """
         readings: dict[str, list[ChargeReading]] = {}
         for grid in self.grids:
             if grid.cell != cell_name:
                 continue
             load = grid.loads[0]
-            for slew in grid.slews:
-                for state in grid.group.states:
-                    edge = "rise" if grid.input_rises(state) else "fall"
+            kept = {state.levels for state in grid.active}
+            for state in grid.group.states:
+                edge = "rise" if grid.input_rises(state) else "fall"
+                slews = grid.slews if state.levels in kept else \
+                    [slew for slew, point_load in screen_points(grid) if point_load == load]
+                for slew in slews:
                     measured = grid.measured.get((state.levels, slew, load))
                     reading = ChargeReading(edge, slew, state.levels, math.nan, math.nan)
                     if measured is None:
@@ -421,8 +611,37 @@ def predicted_ratios(x: list[float], values: list[float]) -> list[float]:
     return ratios
 
 
-def lines_of(grid: Grid, axis: str, quantity: str) -> list[list[float]]:
-    table = grid.table(quantity)
+def screen_points(grid: Grid) -> list[tuple[float, float]]:
+    """The four corners and the centre of a grid's index."""
+    slews, loads = grid.slews, grid.loads
+    points = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
+              (slews[len(slews) // 2], loads[len(loads) // 2])]
+    return list(dict.fromkeys(points))
+
+
+def screened_states(grid: Grid) -> tuple[frozenset, list[dict]]:
+    """Keep, for each arc, the states within SCREEN_PERCENT of its slowest at one of the screen points."""
+    arcs = grid.arcs or [None]
+    kept = set()
+    records = []
+    for arc in arcs:
+        states = list(arc.states) if arc else list(grid.group.states)
+        keep = set()
+        rows = []
+        for slew, load in screen_points(grid):
+            delays = {state.levels: grid.measured[(state.levels, slew, load)]["delay"] for state in states}
+            slowest = max(delays.values())
+            keep |= {levels for levels, delay in delays.items() if delay >= slowest * (1 - SCREEN_PERCENT / 100)}
+            rows.append({"slew": slew, "load": load, "delays": [delays[state.levels] for state in states]})
+        kept |= keep
+        records.append({"sense": arc.sense if arc else grid.group.sense, "when": arc.when if arc else None,
+                        "states": [dict(state.levels) for state in states],
+                        "kept": [state.levels in keep for state in states], "points": rows})
+    return frozenset(kept), records
+
+
+def lines_of(grid: Grid, axis: str, quantity: str, states=None) -> list[list[float]]:
+    table = grid.table(quantity, states)
     if axis == "load":
         return table
     return [list(column) for column in zip(*table)]
@@ -435,12 +654,13 @@ def screened_midpoints(grid: Grid, axis: str) -> list[tuple[float, list[float]]]
     if len(x) >= AXIS_LIMIT:
         return []
     flagged: dict[int, dict[float, float]] = {}
-    for quantity in QUANTITIES:
-        for other, line in zip(others, lines_of(grid, axis, quantity)):
-            for interval, ratio in enumerate(predicted_ratios(x, line)):
-                if ratio >= SCREEN_SHARE:
-                    lines = flagged.setdefault(interval, {})
-                    lines[other] = max(lines.get(other, 0.0), ratio)
+    for states in grid.views():
+        for quantity in QUANTITIES:
+            for other, line in zip(others, lines_of(grid, axis, quantity, states)):
+                for interval, ratio in enumerate(predicted_ratios(x, line)):
+                    if ratio >= SCREEN_SHARE:
+                        flags = flagged.setdefault(interval, {})
+                        flags[other] = max(flags.get(other, 0.0), ratio)
     ranked = sorted(flagged.items(), key=lambda item: (-max(item[1].values()), item[0]))
     return [((x[interval] + x[interval + 1]) / 2.0, sorted(lines)) for interval, lines in ranked]
 
@@ -457,15 +677,16 @@ def misses(grid: Grid, axis: str, midpoint: float, others: list[float]) -> bool:
     upper = next(position for position, value in enumerate(x) if value > midpoint)
     low, high = x[upper - 1], x[upper]
     share = (midpoint - low) / (high - low)
-    for other in others:
-        for quantity in QUANTITIES:
-            def value(at):
-                slew, load = (other, at) if axis == "load" else (at, other)
-                return grid.worst(slew, load)[1][quantity]
-            interpolated = value(low) + share * (value(high) - value(low))
-            simulated = value(midpoint)
-            if abs(simulated - interpolated) > bound(simulated):
-                return True
+    for states in grid.views():
+        for other in others:
+            for quantity in QUANTITIES:
+                def value(at):
+                    slew, load = (other, at) if axis == "load" else (at, other)
+                    return grid.worst(slew, load, states)[1][quantity]
+                interpolated = value(low) + share * (value(high) - value(low))
+                simulated = value(midpoint)
+                if abs(simulated - interpolated) > bound(simulated):
+                    return True
     return False
 
 
@@ -485,7 +706,7 @@ def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
     for grid in characteriser.grids:
         if grid.cell != cell_name:
             continue
-        stage = characteriser.stages[cell_name]
+        stage = characteriser.stages[cell_name] if grid.group.timing_type == cell_logic.COMBINATIONAL else None
         record = {
             "related_pin": grid.group.related_pin,
             "output_pin": grid.group.output_pin,
@@ -495,6 +716,7 @@ def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
             "states": [dict(state.levels) for state in grid.group.states],
             "slews": grid.slews,
             "loads": grid.loads,
+            "load_offset": grid.load_offset,
             "delay": grid.table("delay"),
             "transition": grid.table("transition"),
             "worst_state": [[dict(grid.worst(slew, load)[0].levels) for load in grid.loads]
@@ -506,6 +728,19 @@ def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
             record["stage_delay"] = grid.table("stage_delay")
         if grid.stage_sweep:
             record["stage_sweep"] = grid.stage_sweep
+
+        # Write each arc's tables from the screened states it allows
+        record["arcs"] = []
+        for arc, states in zip(grid.arcs, grid.views()):
+            record["arcs"].append({
+                "timing_sense": arc.sense, "when": arc.when, "sdf_cond": arc.sdf_cond,
+                "states": [dict(state.levels) for state in arc.states],
+                "delay": grid.table("delay", states), "transition": grid.table("transition", states),
+                "worst_state": [[dict(grid.worst(slew, load, states)[0].levels) for load in grid.loads]
+                                for slew in grid.slews],
+            })
+        record["kept"] = [dict(state.levels) for state in grid.active]
+        record["screen"] = grid.screen
         grids.append(record)
     return {
         "cell": cell_name,
@@ -515,6 +750,9 @@ def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
         "functions": {name: pin.function for name, pin in context.shipped[cell_name].pins.items()
                       if pin.direction == "output"},
         "pins": characteriser.capacitances(cell_name),
+        "output_pins": characteriser.output_pins.get(cell_name, {}),
+        "three_state": {name: pin.three_state for name, pin in context.shipped[cell_name].pins.items()
+                        if pin.direction == "output" and pin.three_state is not None},
         "grids": grids,
     }
 
@@ -536,3 +774,37 @@ def read_record(folder: Path, cell_name: str) -> dict:
         raise CharacterisationError(f"{path} missing: characterise {cell_name} first") from error
     except ValueError as error:
         raise CharacterisationError(f"{path}: not readable JSON: {error}") from error
+
+
+def state_label(levels: dict) -> str:
+    return " ".join(f"{pin}={level}" for pin, level in levels.items()) or "no side pins"
+
+
+def screening_report(records: list[dict], corner, run: str, command: str) -> str:
+    """Write the screen sets of every arc that allows more than one side state."""
+    lines = [
+        f"# Side-state screening at {corner.name}",
+        "",
+        f"Generated by `{command}` (impedance_audit/characterise.py) from characterisation run {run}. "
+        "Do not edit; run the command again.",
+        "",
+        "Every side state of an arc is simulated at the four corners and the centre of its grid. A state whose "
+        f"delay comes within {SCREEN_PERCENT:g} % of the arc's slowest at one of those points gets the full grid; "
+        "the others keep only these readings. Delays are in ps, at the slew (ps) and load (fF) in each column head.",
+    ]
+    for record in records:
+        for grid in record["grids"]:
+            for screen in grid.get("screen", []):
+                if len(screen["states"]) < 2:
+                    continue
+                arc = f"{grid['related_pin']} to {grid['output_pin']}"
+                if screen["when"]:
+                    arc += f" when {screen['when']}"
+                heads = [f"{point['slew'] * 1e12:.4g} ps, {point['load'] * 1e15:.4g} fF" for point in screen["points"]]
+                lines += ["", f"## {record['cell']} {arc}, output {grid['output_edge']}, {screen['sense']}", "",
+                          "| state | " + " | ".join(heads) + " | kept |", "|---|" + "---|" * (len(heads) + 1)]
+                for number, levels in enumerate(screen["states"]):
+                    delays = [f"{point['delays'][number] * 1e12:.2f}" for point in screen["points"]]
+                    lines.append(f"| {state_label(levels)} | " + " | ".join(delays) +
+                                 f" | {'yes' if screen['kept'][number] else 'no'} |")
+    return "\n".join(lines) + "\n"

@@ -88,13 +88,13 @@ def command_characterise(project: Project, selected: list[str] | None) -> None:
         cache = Cache(project.build / "cache")
         run_root = project.build / "run" / project.corner_name
         shutil.rmtree(run_root, ignore_errors=True)
-        pool = Pool(run_root, project.kit.spiceinit, environment, cache, project.jobs)
-        context = characterisation.Context(project.kit, project.corner, header, shipped, pool, project.build,
-                                           environment, ngspice_library())
-        characteriser = characterisation.Characteriser(context)
-        for cell in cells:
-            characteriser.add_cell(cell)
-        characteriser.run()
+        with Pool(run_root, project.kit.spiceinit, environment, cache, project.jobs, persistent=True) as pool:
+            context = characterisation.Context(project.kit, project.corner, header, shipped, pool, project.build,
+                                               environment, ngspice_library())
+            characteriser = characterisation.Characteriser(context)
+            for cell in cells:
+                characteriser.add_cell(cell)
+            characteriser.run()
         for cell in cells:
             record = characterisation.cell_record(characteriser, cell)
             characterisation.write_record(record, project.records)
@@ -122,6 +122,12 @@ def write_liberty(project: Project, header, command: str) -> Path:
     project.liberty.parent.mkdir(parents=True, exist_ok=True)
     project.liberty.write_text(text)
     print(f"liberty: wrote {project.liberty} ({len(records)} cells, run {run})", flush=True)
+
+    # Write the screen sets beside the Liberty
+    screening = project.build / "reports" / f"screening_{project.corner_name}.md"
+    screening.parent.mkdir(parents=True, exist_ok=True)
+    screening.write_text(characterisation.screening_report(records, project.corner, run, command))
+    print(f"liberty: wrote {screening}", flush=True)
     return project.liberty
 
 
@@ -131,6 +137,7 @@ def parser() -> argparse.ArgumentParser:
     commands = top.add_subparsers(dest="command", required=True)
     for name, text in (("run", "every stage of the job"),
                        ("characterise", "delay, slew and pin capacitance tables, then the Liberty"),
+                       ("liberty", "rewrite the Liberty and the screening report from the characterised records"),
                        ("switchres", "switch resistance of every arc from the characterised tables"),
                        ("textbook", "the 0.6 um Level 3 inverter of the reference text and its capacitances")):
         command = commands.add_parser(name, help=text)
@@ -156,6 +163,10 @@ def main(argv: list[str] | None = None) -> int:
         elif arguments.command == "run":
             command_characterise(project, None)
             command_switchres(project)
+        elif arguments.command == "liberty":
+            with stage("liberty"):
+                header, _ = liberty_read.read_library(project.corner.liberty, [])
+                write_liberty(project, header, f"impedance-audit characterise --corner {project.corner_name}")
         elif arguments.command == "switchres":
             command_switchres(project)
     except (JobError, kit_module.KitError, liberty_read.LibertyError, liberty_write.WriteError,

@@ -203,8 +203,9 @@ def slew_tables(slews: Sequence[float], loads: Sequence[float],
     if grid.shape != (slew_array.size, load_array.size):
         raise FitError(f"delay grid has shape {grid.shape}, "
                        f"expected ({slew_array.size}, {load_array.size})")
-    if not np.all(np.isfinite(grid)) or np.any(grid <= 0.0):
-        raise FitError(f"delay grid must hold only finite positive delays: {grid.tolist()}")
+    # Allow a delay of zero or less, which an internal node crossing after the output gives at large slews
+    if not np.all(np.isfinite(grid)):
+        raise FitError(f"delay grid must hold only finite delays: {grid.tolist()}")
 
     # Find the columns of the fit loads
     columns = []
@@ -248,6 +249,12 @@ def fit_record(record: dict) -> list[ArcFit]:
     """Fit every arc of one characterised cell at its smallest index slew."""
     results = []
     for grid in record["grids"]:
+        # Fit combinational arcs only; an enable or disable arc has no switch of its own to model
+        if grid.get("timing_type", "combinational") != "combinational":
+            continue
+
+        # Fit against the capacitor outside the cell, which the index exceeds by a three-state pin's own
+        loads = [load - grid.get("load_offset", 0.0) for load in grid["loads"]]
         stage = grid.get("stage_node")
         sweep = grid.get("stage_sweep")
         delays = grid["stage_delay"] if stage else grid["delay"]
@@ -255,13 +262,13 @@ def fit_record(record: dict) -> list[ArcFit]:
         if stage and not sweep:
             raise FitError(f"{record['cell']} {grid['related_pin']}-{grid['output_pin']} {grid['output_edge']}: "
                            f"no sweep of the output stage driven from {stage}")
-        in_cell = fit_switch_resistance(grid["loads"], delays[0], derive_cp=derive_cp) if stage else None
+        in_cell = fit_switch_resistance(loads, delays[0], derive_cp=derive_cp) if stage else None
         fit = fit_switch_resistance(sweep["loads"], sweep["delay"]) if stage else \
-            fit_switch_resistance(grid["loads"], delays[0], derive_cp=derive_cp)
-        rows = slew_tables(grid["slews"], grid["loads"], delays, (in_cell or fit).fit_loads)
+            fit_switch_resistance(loads, delays[0], derive_cp=derive_cp)
+        rows = slew_tables(grid["slews"], loads, delays, (in_cell or fit).fit_loads)
 
         # Fit the whole delay too where an internal stage comes first, to show what it would add to Cp
-        whole = fit_switch_resistance(grid["loads"], grid["delay"][0]) if stage else None
+        whole = fit_switch_resistance(loads, grid["delay"][0]) if stage else None
         results.append(ArcFit(record["cell"], grid["related_pin"], grid["output_pin"], grid["output_edge"],
                               f"{record['cell']}.{stage}" if stage else grid["related_pin"], fit, tuple(rows),
                               whole, in_cell))

@@ -8,10 +8,12 @@ import pytest
 from liberty.parser import parse_liberty
 
 from impedance_audit.cells import (
+    MAX_COVER_PINS,
     ArcGroup,
     FunctionError,
     NetlistError,
     SideState,
+    arcs_of,
     group_arcs,
     output_stage,
     output_stage_input,
@@ -19,8 +21,10 @@ from impedance_audit.cells import (
     prepare_netlist,
     side_states,
     subckt_ports,
+    when_states,
 )
-from impedance_audit.kit import open_kit
+from impedance_audit.kit import corner, open_kit
+from impedance_audit.liberty.read import read_library
 
 CASES = Path(__file__).parent / "cases" / "cells"
 TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -210,17 +214,20 @@ def test_related_pin_in_enable_gives_no_combinational_state():
     assert [(state.related_pin, state.levels, state.timing_type, state.sense) for state in states] == [
         ("A", (("B", 0),), "combinational", "positive_unate"),
         ("B", (("A", 0),), "three_state_enable", "negative_unate"),
-        ("B", (("A", 0),), "three_state_disable", "negative_unate"),
+        ("B", (("A", 0),), "three_state_disable", "positive_unate"),
         ("B", (("A", 1),), "three_state_enable", "negative_unate"),
-        ("B", (("A", 1),), "three_state_disable", "negative_unate"),
+        ("B", (("A", 1),), "three_state_disable", "positive_unate"),
     ]
 
 
-def test_active_high_enable_is_positive():
+def test_active_high_enable_is_positive_and_its_disable_negative():
+    # EN rising enables and EN falling disables, so each arc is sensed by the edge that causes it
     states = side_states("A", ["A", "EN"], "Z", three_state="!EN")
     enable_states = [state for state in states if state.related_pin == "EN"]
     assert len(enable_states) == 4
-    assert {state.sense for state in enable_states} == {"positive_unate"}
+    assert {state.sense for state in enable_states if state.timing_type == "three_state_enable"} == {"positive_unate"}
+    assert {state.sense for state in enable_states if state.timing_type == "three_state_disable"} == \
+        {"negative_unate"}
 
 
 @pytest.mark.parametrize("function, inputs, output, three_state, message", [
@@ -341,9 +348,9 @@ def test_ebufn_4_enable_and_disable(library):
     assert [(state.related_pin, state.levels, state.timing_type, state.sense) for state in states] == [
         ("A", (("TE_B", 0),), "combinational", "positive_unate"),
         ("TE_B", (("A", 0),), "three_state_enable", "negative_unate"),
-        ("TE_B", (("A", 0),), "three_state_disable", "negative_unate"),
+        ("TE_B", (("A", 0),), "three_state_disable", "positive_unate"),
         ("TE_B", (("A", 1),), "three_state_enable", "negative_unate"),
-        ("TE_B", (("A", 1),), "three_state_disable", "negative_unate"),
+        ("TE_B", (("A", 1),), "three_state_disable", "positive_unate"),
     ]
     groups = group_arcs(states)
     assert [(group.related_pin, group.timing_type, len(group.states)) for group in groups] == [
@@ -513,3 +520,303 @@ def test_output_stage_follows_series_devices_in_any_order(reverse):
 def test_output_stage_errors(cell, node, message):
     with pytest.raises(NetlistError, match=re.escape(message)):
         output_stage(netlist_text("output_stage.sp"), cell, "Y", node)
+
+
+# Derive when arcs
+
+ARC_CELLS = ("sg13g2_xnor2_1", "sg13g2_mux4_1", "sg13g2_a221oi_1", "sg13g2_nor3_2", "sg13g2_buf_8")
+
+# Made-up functions whose sense depends on side pins
+MADE_UP_FUNCTIONS = [
+    ("A^(B*C)", ["A", "B", "C"]),
+    ("(A*B)^C", ["A", "B", "C"]),
+    ("!(X^((!A*B)+(A*C)))", ["X", "A", "B", "C"]),
+    ("!(X^((A^B)+(B^C)))", ["X", "A", "B", "C"]),
+    ("(!S*A)+(S*(A^B))", ["A", "B", "S"]),
+]
+
+
+@pytest.fixture(scope="module")
+def typical_cells(kit):
+    _, cells = read_library(corner(kit, "tt").liberty, ARC_CELLS)
+    return cells
+
+
+def function_arcs(function, inputs, three_state=None):
+    states = side_states(function, inputs, "Y", three_state)
+    return [arc for group in group_arcs(states) for arc in arcs_of(group, inputs)]
+
+
+def cell_arcs(cell):
+    """Return the inputs, output pin and derived arcs of a shipped cell."""
+    inputs = [pin.name for pin in cell.pins.values() if pin.direction == "input"]
+    outputs = [pin for pin in cell.pins.values() if pin.direction == "output"]
+    assert len(outputs) == 1, f"{cell.name} has {len(outputs)} outputs"
+    output = outputs[0]
+    states = side_states(output.function, inputs, output.name, output.three_state)
+    return inputs, output, [arc for group in group_arcs(states) for arc in arcs_of(group, inputs)]
+
+
+def pin_summary(arcs, pin):
+    return [(arc.sense, arc.when) for arc in arcs if arc.related_pin == pin]
+
+
+def when_table(when, side_pins):
+    """Return the side assignments, in side_pins order, under which a when holds."""
+    if when is None:
+        return None
+    condition = parse_function(when)
+    return tuple(levels for levels in itertools.product((0, 1), repeat=len(side_pins))
+                 if condition.evaluate(dict(zip(side_pins, levels))))
+
+
+def when_literals(when):
+    return None if when is None else frozenset(when.strip("()").split(" * "))
+
+
+def test_xnor2_1_when_arcs(typical_cells):
+    _, _, arcs = cell_arcs(typical_cells["sg13g2_xnor2_1"])
+    for pin, other in (("A", "B"), ("B", "A")):
+        print(f"xnor2_1 {pin}: {pin_summary(arcs, pin)}")
+        assert pin_summary(arcs, pin) == [
+            ("non_unate", None), ("positive_unate", other), ("negative_unate", f"!{other}")]
+    assert [arc.sdf_cond for arc in arcs if arc.related_pin == "A"] == [
+        None, "(B == 1'b1)", "(B == 1'b0)"]
+
+
+def test_mux4_1_when_arcs(typical_cells):
+    inputs, _, arcs = cell_arcs(typical_cells["sg13g2_mux4_1"])
+    print(f"mux4_1 input order {inputs}")
+    assert inputs == ["A0", "A1", "A2", "A3", "S0", "S1"]
+    for pin in ("A0", "A1", "A2", "A3"):
+        assert pin_summary(arcs, pin) == [("positive_unate", None)]
+    expected = {
+        "S0": [("non_unate", None),
+               ("positive_unate", "(!A0 * A1 * !S1)"), ("positive_unate", "(!A2 * A3 * S1)"),
+               ("negative_unate", "(A0 * !A1 * !S1)"), ("negative_unate", "(A2 * !A3 * S1)")],
+        "S1": [("non_unate", None),
+               ("positive_unate", "(!A0 * A2 * !S0)"), ("positive_unate", "(!A1 * A3 * S0)"),
+               ("negative_unate", "(A0 * !A2 * !S0)"), ("negative_unate", "(A1 * !A3 * S0)")],
+    }
+    for pin, summary in expected.items():
+        print(f"mux4_1 {pin}: {pin_summary(arcs, pin)}")
+        assert pin_summary(arcs, pin) == summary
+    first_cube = next(arc for arc in arcs if arc.related_pin == "S0" and arc.when)
+    assert first_cube.sdf_cond == "(A0 == 1'b0 && A1 == 1'b1 && S1 == 1'b0)"
+    assert len(first_cube.states) == 4
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_xnor2_1", "sg13g2_mux4_1"])
+def test_whens_match_shipped_by_truth_table(typical_cells, cell):
+    inputs, output, arcs = cell_arcs(typical_cells[cell])
+    for pin in inputs:
+        side_pins = [other for other in inputs if other != pin]
+        derived = sorted((arc.sense, when_table(arc.when, side_pins)) for arc in arcs
+                         if arc.related_pin == pin and arc.when is not None)
+        shipped = sorted((timing.timing_sense, when_table(timing.when, side_pins))
+                         for timing in output.timings
+                         if timing.related_pin == pin and timing.when is not None
+                         and timing.timing_sense in ("positive_unate", "negative_unate"))
+        print(f"{cell} {pin}: {len(derived)} derived whens against {len(shipped)} shipped")
+        assert derived == shipped
+
+        # Compare the arcs without when too
+        plain = sorted(arc.sense for arc in arcs if arc.related_pin == pin and arc.when is None)
+        shipped_plain = sorted(timing.timing_sense for timing in output.timings
+                               if timing.related_pin == pin and timing.when is None)
+        assert plain == shipped_plain
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_a221oi_1", "sg13g2_nor3_2", "sg13g2_buf_8"])
+def test_unate_cells_one_arc_per_pin(typical_cells, cell):
+    inputs, output, arcs = cell_arcs(typical_cells[cell])
+    print(f"{cell}: {[(arc.related_pin, arc.sense, arc.when) for arc in arcs]}")
+    assert [arc.related_pin for arc in arcs] == inputs
+    assert all(arc.when is None and arc.sdf_cond is None for arc in arcs)
+    states = side_states(output.function, inputs, output.name, output.three_state)
+    assert sum(len(arc.states) for arc in arcs) == len(states)
+    assert all({state.sense for state in arc.states} == {arc.sense} for arc in arcs)
+
+
+def check_arc_states(arcs):
+    """Check that each when arc holds its sense's states under its when, and no other."""
+    whole = {arc.related_pin: arc for arc in arcs if arc.when is None}
+    for arc in arcs:
+        if arc.when is None:
+            continue
+        condition = parse_function(arc.when)
+        inside = [state for state in whole[arc.related_pin].states if condition.evaluate(dict(state.levels))]
+        assert list(arc.states) == inside
+        assert {state.sense for state in inside} == {arc.sense}
+
+    # Check the cubes cover every state of their sense
+    for pin, arc in whole.items():
+        if arc.sense != "non_unate":
+            continue
+        for sense in ("positive_unate", "negative_unate"):
+            covered = {state for cube in arcs if cube.related_pin == pin and cube.sense == sense
+                       for state in cube.states}
+            assert covered == {state for state in arc.states if state.sense == sense}
+
+
+@pytest.mark.parametrize("cell", ARC_CELLS)
+def test_kit_arc_states_satisfy_when(typical_cells, cell):
+    _, _, arcs = cell_arcs(typical_cells[cell])
+    print(f"{cell}: checking {sum(arc.when is not None for arc in arcs)} when arcs")
+    check_arc_states(arcs)
+
+
+@pytest.mark.parametrize("function, inputs", MADE_UP_FUNCTIONS)
+def test_made_up_arc_states_satisfy_when(function, inputs):
+    arcs = function_arcs(function, inputs)
+    print(f"{function}: checking {sum(arc.when is not None for arc in arcs)} when arcs")
+    check_arc_states(arcs)
+
+
+def test_sense_depending_on_two_pins():
+    arcs = function_arcs("A^(B*C)", ["A", "B", "C"])
+    print(f"A^(B*C), A: {pin_summary(arcs, 'A')}")
+    assert pin_summary(arcs, "A") == [
+        ("non_unate", None), ("positive_unate", "!B"), ("positive_unate", "!C"),
+        ("negative_unate", "(B * C)")]
+    assert [len(arc.states) for arc in arcs if arc.related_pin == "A"] == [4, 2, 2, 1]
+
+
+def test_assignments_without_side_state_stay_off():
+    arcs = function_arcs("(A*B)^C", ["A", "B", "C"])
+    print(f"(A*B)^C, A: {pin_summary(arcs, 'A')}")
+    assert pin_summary(arcs, "A") == [
+        ("non_unate", None), ("positive_unate", "(B * !C)"), ("negative_unate", "(B * C)")]
+
+
+@pytest.mark.parametrize("inputs", [["X", "A", "B", "C"], ["X", "C", "B", "A"]])
+def test_cover_drops_the_consensus_prime(inputs):
+    arcs = function_arcs("!(X^((!A*B)+(A*C)))", inputs)
+    cubes = {(arc.sense, when_literals(arc.when)) for arc in arcs if arc.related_pin == "X" and arc.when}
+    print(f"inputs {inputs}: {sorted(arc.when for arc in arcs if arc.related_pin == 'X' and arc.when)}")
+    assert cubes == {
+        ("positive_unate", frozenset({"!A", "B"})), ("positive_unate", frozenset({"A", "C"})),
+        ("negative_unate", frozenset({"!A", "!B"})), ("negative_unate", frozenset({"A", "!C"}))}
+
+
+@pytest.mark.parametrize("inputs, expected", [
+    (["X", "A", "B", "C"], {frozenset({"!A", "B"}), frozenset({"A", "!C"}), frozenset({"!B", "C"})}),
+    (["X", "C", "B", "A"], {frozenset({"A", "!B"}), frozenset({"B", "!C"}), frozenset({"!A", "C"})}),
+])
+def test_cover_tie_follows_input_order(inputs, expected):
+    # Two covers of three cubes exist; the input order picks one.
+    arcs = function_arcs("!(X^((A^B)+(B^C)))", inputs)
+    positive = {when_literals(arc.when) for arc in arcs
+                if arc.related_pin == "X" and arc.sense == "positive_unate" and arc.when}
+    print(f"inputs {inputs}: positive cover {sorted(sorted(cube) for cube in positive)}")
+    assert positive == expected
+
+
+def test_cover_pin_limit():
+    inputs = [f"I{number}" for number in range(MAX_COVER_PINS + 1)]
+    arcs = [arc for arc in function_arcs("^".join(inputs), inputs) if arc.related_pin == "I0"]
+    print(f"{MAX_COVER_PINS} side pins give {len(arcs)} arcs")
+    assert len(arcs) == 1 + 2 ** MAX_COVER_PINS
+    wider = [*inputs, "I_EXTRA"]
+    group = group_arcs(side_states("^".join(wider), wider, "Y"))[0]
+    with pytest.raises(FunctionError, match=f"{MAX_COVER_PINS + 1} side pins"):
+        arcs_of(group, wider)
+
+
+def mux4_group(pin):
+    inputs = ["A0", "A1", "A2", "A3", "S0", "S1"]
+    function = "(A0*(!S0*!S1))+(A1*(S0*!S1))+(A2*(!S0*S1))+(A3*(S0*S1))"
+    groups = {group.related_pin: group for group in group_arcs(side_states(function, inputs, "X"))}
+    return groups[pin], inputs
+
+
+def test_when_states_keeps_matching_states():
+    group, inputs = mux4_group("S0")
+    states = when_states("(!A0 * A1 * !S1)", group, inputs)
+    print(f"S0 under (!A0 * A1 * !S1): {len(states)} states")
+    assert len(states) == 4
+    assert {state.sense for state in states} == {"positive_unate"}
+
+
+@pytest.mark.parametrize("when, message", [
+    ("(NOKIT_PIN * A1)", "not inputs: NOKIT_PIN"),
+    ("(S0 * A1)", "names the related pin S0"),
+    ("(A0 * !A0)", "on A0 allows no side state of S0 -> X"),
+    ("0", "on no pins allows no side state"),
+    ("(A0 *", "position"),
+])
+def test_when_states_refuses_bad_when(when, message):
+    group, inputs = mux4_group("S0")
+    print(f"when {when!r} must fail with {message!r}")
+    with pytest.raises(FunctionError, match=re.escape(message)):
+        when_states(when, group, inputs)
+
+
+def test_when_states_refuses_pin_without_side_state():
+    # B low leaves A without a side state, so !B selects nothing while B selects both.
+    group = group_arcs(side_states("(A*B)^C", ["A", "B", "C"], "Y"))[0]
+    assert len(when_states("B", group, ["A", "B", "C"])) == 2
+    with pytest.raises(FunctionError, match="on B allows no side state of A -> Y"):
+        when_states("!B", group, ["A", "B", "C"])
+
+
+@pytest.mark.parametrize("function, inputs", [
+    ("(A0*(!S0*!S1))+(A1*(S0*!S1))+(A2*(!S0*S1))+(A3*(S0*S1))", ["A0", "A1", "A2", "A3", "S0", "S1"]),
+    *MADE_UP_FUNCTIONS,
+])
+def test_arcs_ignore_state_order(function, inputs):
+    groups = group_arcs(side_states(function, inputs, "Y"))
+    for group in groups:
+        backwards = ArcGroup(group.related_pin, group.output_pin, group.timing_type, group.states[::-1])
+        assert arcs_of(backwards, inputs) == arcs_of(group, inputs)
+    print(f"{function}: {len(groups)} groups give equal arcs with states reversed")
+
+
+@pytest.mark.parametrize("function, inputs", [
+    ("(A0*(!S0*!S1))+(A1*(S0*!S1))+(A2*(!S0*S1))+(A3*(S0*S1))", ["A0", "A1", "A2", "A3", "S0", "S1"]),
+    ("!(A^B)", ["A", "B"]),
+    *MADE_UP_FUNCTIONS[:3],
+])
+def test_cover_ignores_input_order(function, inputs):
+    def cover(order):
+        return {(arc.related_pin, arc.sense, when_literals(arc.when)) for arc in function_arcs(function, order)}
+
+    for order in (inputs[::-1], inputs[1:] + inputs[:1]):
+        print(f"{function}: inputs {inputs} against {order}")
+        assert cover(order) == cover(inputs)
+
+
+def xor_state(sense, level, **changes):
+    fields = {"related_pin": "A", "output_pin": "Y", "levels": (("B", level),),
+              "sense": sense, "timing_type": "combinational", **changes}
+    return SideState(**fields)
+
+
+@pytest.mark.parametrize("states, inputs, message", [
+    ((xor_state("negative_unate", 0), xor_state("positive_unate", 1)), ["A", "B", "A"], "input pins repeat"),
+    ((xor_state("negative_unate", 0), xor_state("positive_unate", 1)), ["B", "C"], "related pin A"),
+    ((xor_state("negative_unate", 0), xor_state("positive_unate", 1, levels=(("NOKIT_PIN", 1),))),
+     ["A", "B"], "levels of NOKIT_PIN, not of B"),
+    ((xor_state("negative_unate", 0), xor_state("positive_unate", 1, levels=())),
+     ["A", "B"], "levels of no pins, not of B"),
+    ((xor_state("negative_unate", 0), xor_state("positive_unate", 1, levels=(("B", 1), ("B", 0)))),
+     ["A", "B"], "levels of B, B, not of B"),
+    ((xor_state("negative_unate", 0), xor_state("non_unate", 1)), ["A", "B"], "sense 'non_unate'"),
+    ((xor_state("negative_unate", 0), xor_state("positive_unate", 1, related_pin="B")),
+     ["A", "B"], "state of B -> Y combinational sits in group A -> Y"),
+    ((xor_state("negative_unate", 0), xor_state("positive_unate", 2)), ["A", "B"], "other than 0 or 1"),
+    ((xor_state("negative_unate", 1), xor_state("positive_unate", 1)), ["A", "B"], "given twice"),
+])
+def test_arcs_of_refuses_garbled_group(states, inputs, message):
+    print(f"garbled group must fail with {message!r}")
+    with pytest.raises(FunctionError, match=re.escape(message)):
+        arcs_of(ArcGroup("A", "Y", "combinational", states), inputs)
+
+
+def test_arcs_of_keeps_a_clean_xor_group():
+    arcs = arcs_of(ArcGroup("A", "Y", "combinational",
+                            (xor_state("negative_unate", 0), xor_state("positive_unate", 1))), ["A", "B"])
+    print(f"A^B, A: {[(arc.sense, arc.when) for arc in arcs]}")
+    assert [(arc.sense, arc.when, arc.sdf_cond) for arc in arcs] == [
+        ("non_unate", None, None), ("positive_unate", "B", "(B == 1'b1)"),
+        ("negative_unate", "!B", "(B == 1'b0)")]

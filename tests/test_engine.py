@@ -188,6 +188,17 @@ def test_unchanged_rebuild_gives_the_same_key(copied, kit):
     assert copied.key() == first
 
 
+def test_netlist_in_another_folder_gives_the_same_key(copied, kit, tmp_path):
+    # A copy of the project elsewhere keys its netlist by content, not by path
+    first = copied.key()
+    copied.netlist = cells.prepare_netlist(kit.stdcell_spice, CELL, tmp_path / "moved" / "netlists")
+    assert copied.key() == first
+
+    # Change the moved netlist and see the key change
+    copied.netlist.write_text(copied.netlist.read_text().replace("w=5.92u", "w=5.93u"))
+    assert copied.key() != first
+
+
 def test_ngspice_copy_with_the_same_bytes_gives_the_same_key(copied, tmp_path):
     first = copied.key()
     use_ngspice_copy(copied, tmp_path / "ngspice")

@@ -110,3 +110,45 @@ def test_lef_area(tmp_path):
                      "sg13g2_buf_8": approx(6.24 * 3.78, rel=1e-9, abs=0)}
     with pytest.raises(write.WriteError, match="nokit_cell"):
         write.lef_areas(lef, ["nokit_cell"])
+
+
+def when_record() -> dict:
+    # Give each output edge a non_unate arc and one arc for each sense, with tables that all differ
+    result = record()
+    result["cell"] = "sg13g2_inv_1"
+    result["functions"] = {"Y": "!(A^B)"}
+    for grid in result["grids"]:
+        offset = 1e-12 if grid["output_edge"] == "rise" else 2e-12
+        grid["arcs"] = [
+            {"timing_sense": "non_unate", "when": None, "sdf_cond": None,
+             "delay": grid["delay"], "transition": grid["transition"]},
+            {"timing_sense": "positive_unate", "when": "B", "sdf_cond": "(B == 1'b1)",
+             "delay": [[value + offset for value in row] for row in grid["delay"]],
+             "transition": [[value + offset for value in row] for row in grid["transition"]]},
+            {"timing_sense": "negative_unate", "when": "!B", "sdf_cond": "(B == 1'b0)",
+             "delay": [[value - offset for value in row] for row in grid["delay"]],
+             "transition": [[value - offset for value in row] for row in grid["transition"]]},
+        ]
+    return result
+
+
+def test_when_arcs_are_written_and_read_back(header, tmp_path):
+    path = write_text(header, [when_record()], tmp_path)
+    text = path.read_text()
+    assert 'when : "B";' in text and "sdf_cond : \"(B == 1'b0)\";" in text
+    _, cells = read.read_library(path, ["sg13g2_inv_1"])
+    timings = cells["sg13g2_inv_1"].pins["Y"].timings
+    print([(timing.timing_sense, timing.when) for timing in timings])
+    assert [(timing.timing_sense, timing.when) for timing in timings] == [
+        ("non_unate", None), ("positive_unate", "B"), ("negative_unate", "!B")]
+
+    # Check the rise table of the positive arc by hand: 12 ps plus 1 ps
+    rise = timings[1].tables["cell_rise"]
+    assert rise.values[0][0] == approx(when_record()["grids"][0]["delay"][0][0] + 1e-12, rel=1e-6)
+
+
+def test_rise_and_fall_arcs_that_differ_are_refused(header, tmp_path):
+    broken = when_record()
+    broken["grids"][1]["arcs"][2]["when"] = "B"
+    with pytest.raises(write.WriteError, match="rise and fall arcs differ"):
+        write_text(header, [broken], tmp_path)

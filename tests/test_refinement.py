@@ -7,11 +7,11 @@ import numpy
 import pytest
 
 from impedance_audit import kit as kit_module
-from impedance_audit.cells import ArcGroup, SideState
-from impedance_audit.characterise import (AXIS_LIMIT, REFINE_PERCENT, REFINE_SECONDS, SCREEN_SHARE,
+from impedance_audit.cells import Arc, ArcGroup, SideState
+from impedance_audit.characterise import (AXIS_LIMIT, REFINE_PERCENT, REFINE_SECONDS, SCREEN_PERCENT, SCREEN_SHARE,
                                           CharacterisationError, Characteriser, Context, Grid, bound, figures,
                                           grids_of, insert_points, misses, predicted_ratios, screened_midpoints,
-                                          second_difference)
+                                          screen_points, screened_states, second_difference)
 from impedance_audit.liberty.read import Thresholds, Timing, read_library
 from impedance_audit.spice.cache import ngspice_library
 from impedance_audit.spice.deck import MIRROR_CAPACITANCE, MIRROR_GAIN, Edge
@@ -48,9 +48,9 @@ class AnalyticCharacteriser(Characteriser):
         self.law = law
         self.points = 0
 
-    def measure(self, requests, stage_name):
+    def measure(self, requests, stage_name, every_state=False):
         for grid, slew, load in requests:
-            for state in grid.group.states:
+            for state in grid.group.states if every_state else grid.active:
                 key = (state.levels, slew, load)
                 if key not in grid.measured:
                     grid.measured[key] = self.law(grid, state, slew, load)
@@ -555,3 +555,76 @@ def test_capacitances_fail_on_a_missing_point():
     del grids[1].measured[(STATE_TWO.levels, SLEWS[2], LOADS[0])]
     with pytest.raises(CharacterisationError, match="no charge measured"):
         characteriser.capacitances("made_up_cell")
+
+
+# Side-state screening
+
+
+def screen_law(ratios: dict, slow_at=None):
+    """Delay of each state as a fixed share of a smooth law; slow_at makes one state slowest at one point."""
+    def law(grid, state, slew, load) -> dict:
+        figures = smooth_law(grid, state, slew, load)
+        share = ratios[state.levels]
+        if slow_at is not None and (slew, load) == slow_at[1] and state.levels == slow_at[0]:
+            share = 1.1
+        return {"delay": figures["delay"] * share, "transition": figures["transition"]}
+    return law
+
+
+def screened(ratios: dict, slow_at=None, arcs=()) -> Grid:
+    grid = make_grid(SLEWS, LOADS, (STATE_ONE, STATE_TWO))
+    grid.arcs = list(arcs)
+    characteriser = AnalyticCharacteriser([grid], screen_law(ratios, slow_at))
+    characteriser.measure([(grid, slew, load) for slew, load in screen_points(grid)], "screen", every_state=True)
+    grid.kept, grid.screen = screened_states(grid)
+    return grid
+
+
+def test_screen_points_are_the_corners_and_the_centre():
+    grid = make_grid(SLEWS, LOADS)
+    assert screen_points(grid) == [(SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]), (SLEWS[-1], LOADS[0]),
+                                   (SLEWS[-1], LOADS[-1]), (SLEWS[2], LOADS[2])]
+    assert screen_points(make_grid([SLEWS[0]], [LOADS[0]])) == [(SLEWS[0], LOADS[0])]
+
+
+@pytest.mark.parametrize("ratios, kept", [((1.0, 0.9), {STATE_ONE.levels}), ((0.9, 1.0), {STATE_TWO.levels})],
+                         ids=["first slower", "second slower"])
+def test_screen_keeps_the_slower_state_in_both_orders(ratios, kept):
+    grid = screened({STATE_ONE.levels: ratios[0], STATE_TWO.levels: ratios[1]})
+    print(grid.screen)
+    assert grid.kept == frozenset(kept)
+
+
+@pytest.mark.parametrize("share, kept", [(1 - SCREEN_PERCENT / 100 * (1 - NUDGE), True),
+                                         (1 - SCREEN_PERCENT / 100 * (1 + NUDGE), False)],
+                         ids=["just within", "just past"])
+def test_screen_bound_of_two_percent(share, kept):
+    grid = screened({STATE_ONE.levels: 1.0, STATE_TWO.levels: share})
+    assert (STATE_TWO.levels in grid.kept) is kept
+
+
+def test_screen_keeps_a_state_slowest_at_one_point_only():
+    grid = screened({STATE_ONE.levels: 1.0, STATE_TWO.levels: 0.5}, slow_at=(STATE_TWO.levels, (SLEWS[-1], LOADS[0])))
+    assert grid.kept == frozenset({STATE_ONE.levels, STATE_TWO.levels})
+
+
+def test_screen_keeps_the_slowest_state_of_each_arc():
+    # The faster state is alone in an arc of its own, so it is that arc's slowest
+    arcs = [Arc("A", "Y", "combinational", "non_unate", None, None, (STATE_ONE, STATE_TWO)),
+            Arc("A", "Y", "combinational", "positive_unate", "B", "(B == 1'b1)", (STATE_TWO,))]
+    grid = screened({STATE_ONE.levels: 1.0, STATE_TWO.levels: 0.5}, arcs=arcs)
+    assert grid.kept == frozenset({STATE_ONE.levels, STATE_TWO.levels})
+    assert [record["kept"] for record in grid.screen] == [[True, False], [True]]
+    assert grid.views() == [[STATE_ONE, STATE_TWO], [STATE_TWO]]
+
+
+def test_full_grid_runs_only_for_kept_states():
+    grid = make_grid(SLEWS, LOADS, (STATE_ONE, STATE_TWO))
+    characteriser = AnalyticCharacteriser([grid], screen_law({STATE_ONE.levels: 1.0, STATE_TWO.levels: 0.9}))
+    points = set(screen_points(grid))
+    characteriser.run()
+    dropped = {(slew, load) for levels, slew, load in grid.measured if levels == STATE_TWO.levels}
+    print(f"{len(grid.measured)} points measured, {len(dropped)} of them for the dropped state")
+    assert dropped == points
+    assert grid.active == [STATE_ONE]
+    assert all((STATE_ONE.levels, slew, load) in grid.measured for slew in grid.slews for load in grid.loads)

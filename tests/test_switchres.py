@@ -430,8 +430,9 @@ def test_slew_tables_take_fit_loads_of_smallest_slew_fit():
     (lambda grid, fit_loads, slews: (grid, fit_loads[::-1], slews), "strictly increasing"),
     (lambda grid, fit_loads, slews: (grid, fit_loads, slews[::-1]), "slews"),
     (lambda grid, fit_loads, slews: (np.where(grid == grid[1, 0], np.nan, grid), fit_loads, slews),
-     "finite positive"),
-    (lambda grid, fit_loads, slews: (-grid, fit_loads, slews), "finite positive"),
+     "only finite"),
+    (lambda grid, fit_loads, slews: (np.where(grid == grid[2, 3], np.inf, grid), fit_loads, slews),
+     "only finite"),
 ])
 def test_slew_tables_reject_bad_input(change, message):
     grid, fit_loads, slews = change(slew_grid(), LINEAR_LOADS[LINEAR_FIT_START:], SLEWS)
@@ -540,3 +541,12 @@ def test_parse_measures_fails_on_garbled_value():
     transcript = "\n".join(f"{name}            =  failed" for name in MEASURE_NAMES)
     with pytest.raises(pytest.fail.Exception, match="no value"):
         parse_measures(transcript)
+
+
+def test_slew_tables_keep_a_negative_delay_of_a_large_slew():
+    # An internal node that crosses after the output gives a negative delay at a small load and large slew
+    grid = slew_grid()
+    grid[-1, 0] = -5e-12
+    results = slew_tables(SLEWS, LINEAR_LOADS, grid, LINEAR_LOADS[LINEAR_FIT_START:])
+    assert len(results) == len(SLEWS)
+    assert all(math.isfinite(value) for row in results for value in row)

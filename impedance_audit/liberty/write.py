@@ -125,24 +125,36 @@ class Writer:
             self.emit(2, f"pin ({output}) {{")
             self.emit(3, "direction : output;")
             self.emit(3, f"function : \"{record['functions'][output]}\";")
+            three_state = record.get("three_state", {}).get(output)
+            if three_state:
+                figures = record.get("output_pins", {}).get(output)
+                if figures is None:
+                    raise WriteError(f"{name} pin {output}: three-state output without a measured capacitance")
+                self.emit(3, f"three_state : \"{three_state}\";")
+                self.capacitances(figures)
             largest = max(load for grid in grids for load in grid["loads"])
             self.emit(3, f"max_capacitance : {number(self.capacitance(largest))};")
-            arcs = {}
+            groups = {}
             for grid in grids:
-                key = (grid["related_pin"], grid["timing_type"], grid["timing_sense"])
-                arcs.setdefault(key, {})[grid["output_edge"]] = grid
-            for (related, timing_type, sense), edges in arcs.items():
+                groups.setdefault((grid["related_pin"], grid["timing_type"]), {})[grid["output_edge"]] = grid
+            for (related, timing_type), edges in groups.items():
                 if set(edges) != {"rise", "fall"}:
                     raise WriteError(f"{name} {related}-{output}: both output edges are needed, "
                                      f"found {sorted(edges)}")
-                self.emit(3, "timing () {")
-                self.emit(4, f"related_pin : \"{related}\";")
-                self.emit(4, f"timing_sense : {sense};")
-                self.emit(4, f"timing_type : {timing_type};")
-                for quantity in ("delay", "transition"):
-                    for edge in ("rise", "fall"):
-                        self.table(TABLE_NAMES[(quantity, edge)], edges[edge], quantity)
-                self.emit(3, "}")
+                for rise, fall in arc_pairs(name, edges["rise"], edges["fall"]):
+                    tables = (("rise", edges["rise"], rise), ("fall", edges["fall"], fall))
+                    self.emit(3, "timing () {")
+                    self.emit(4, f"related_pin : \"{related}\";")
+                    self.emit(4, f"timing_sense : {rise['timing_sense']};")
+                    self.emit(4, f"timing_type : {timing_type};")
+                    if rise.get("when"):
+                        self.emit(4, f"when : \"{rise['when']}\";")
+                        self.emit(4, f"sdf_cond : \"{rise['sdf_cond']}\";")
+                    for quantity in ("delay", "transition"):
+                        for edge, grid, arc in tables:
+                            if quantity in arc:
+                                self.table(TABLE_NAMES[(quantity, edge)], grid, arc[quantity])
+                    self.emit(3, "}")
             self.emit(2, "}")
 
         # Input pins with their capacitance
@@ -152,18 +164,21 @@ class Writer:
                 raise WriteError(f"{name} pin {pin}: no capacitance measured")
             self.emit(2, f"pin ({pin}) {{")
             self.emit(3, "direction : input;")
-            self.emit(3, f"capacitance : {number(self.capacitance(figures['capacitance']))};")
-            for edge in ("rise", "fall"):
-                least, largest = figures[f"{edge}_capacitance_range"]
-                self.emit(3, f"{edge}_capacitance : {number(self.capacitance(figures[f'{edge}_capacitance']))};")
-                self.emit(3, f"{edge}_capacitance_range ({number(self.capacitance(least))}, "
-                             f"{number(self.capacitance(largest))});")
+            self.capacitances(figures)
             self.emit(2, "}")
         self.emit(1, "}")
 
-    def table(self, group: str, grid: dict, quantity: str) -> None:
+    def capacitances(self, figures: dict) -> None:
+        """Write a pin's mean, rise and fall capacitance and their ranges."""
+        self.emit(3, f"capacitance : {number(self.capacitance(figures['capacitance']))};")
+        for edge in ("rise", "fall"):
+            least, largest = figures[f"{edge}_capacitance_range"]
+            self.emit(3, f"{edge}_capacitance : {number(self.capacitance(figures[f'{edge}_capacitance']))};")
+            self.emit(3, f"{edge}_capacitance_range ({number(self.capacitance(least))}, "
+                         f"{number(self.capacitance(largest))});")
+
+    def table(self, group: str, grid: dict, values: list[list[float]]) -> None:
         slews, loads = grid["slews"], grid["loads"]
-        values = grid[quantity]
         if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
             raise WriteError(f"{group} of {grid['related_pin']}-{grid['output_pin']}: values do not fit the index")
         self.emit(4, f"{group} ({template_name(len(slews), len(loads))}) {{")
@@ -176,3 +191,15 @@ class Writer:
             self.emit(6, row + end)
         self.emit(5, ");")
         self.emit(4, "}")
+
+
+def arc_pairs(cell: str, rise: dict, fall: dict) -> list[tuple[dict, dict]]:
+    """Pair the rise and fall tables of each arc of one related pin; a grid without arcs is one arc."""
+    if "arcs" not in rise and "arcs" not in fall:
+        return [(rise, fall)]
+    pairs = list(zip(rise.get("arcs", []), fall.get("arcs", [])))
+    keys = [[(arc["timing_sense"], arc.get("when")) for arc in grid.get("arcs", [])] for grid in (rise, fall)]
+    if not pairs or keys[0] != keys[1]:
+        raise WriteError(f"{cell} {rise['related_pin']}-{rise['output_pin']}: rise and fall arcs differ: "
+                         f"{keys[0]} against {keys[1]}")
+    return pairs

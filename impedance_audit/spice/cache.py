@@ -100,9 +100,13 @@ def file_digest(path: Path) -> str:
 
 
 def harness_key(deck_text: str, deck_folder: Path, search: list[Path], spiceinit: Path,
-                environment: dict[str, str], ngspice: Path) -> str:
-    """Key the static part of a harness: deck, netlist, models, OSDI, .spiceinit, ngspice."""
-    parts = [deck_text]
+                environment: dict[str, str], ngspice: Path, moved: Path | None = None) -> str:
+    """Key the static part of a harness: deck, netlist, models, OSDI, .spiceinit, ngspice.
+
+    moved names a folder whose path the deck text holds but the key leaves out, so that a copy of the
+    project in another place finds the same entries; the content of every file in it is keyed all the same.
+    """
+    parts = [deck_text.replace(str(moved), "") if moved else deck_text]
     for path in included_files(deck_text, deck_folder, search):
         parts.append(file_digest(path))
     for path in osdi_files(spiceinit, environment):

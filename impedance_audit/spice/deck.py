@@ -26,6 +26,24 @@ STEPS_PER_WINDOW = 200
 # Time points the largest step allows over the faster of input ramp and output edge
 STEPS_PER_EDGE = 20
 
+# Enable bench: a conductance holds the disabled output at a rail, lets go and the enabling ramp follows
+PULL_CONDUCTANCE = 1e-3
+RELEASE = 10e-12
+ENABLE_WAIT = 40e-12
+
+# Disable end point: the share of the held source's enabled current left
+DISABLE_SHARE = 0.1
+
+# Window after the input ramp of a pin-charge point
+CHARGE_SETTLE = 50e-12
+
+# Output loads of each harness variant: a capacitor, a capacitor under an ideal source, or none
+LOADS = {"cell": "cload {output} 0 1f", "stage": "cload {output} 0 1f",
+         "hold": "cload {output} 0 1f\nvhold {output} 0 dc 0",
+         "enable": "cload {output} 0 1f\nvpull pull 0 pwl(0 0 1 0)\nvrail rail 0 dc 0\n"
+                   "bpull {output} 0 i=v(pull)*(v({output})-v(rail))",
+         "drive": ""}
+
 
 @dataclass(frozen=True)
 class Edge:
@@ -40,6 +58,16 @@ class Edge:
     stage_node: str | None
     delay_estimate: float
     slew_estimate: float
+    offset: float = 0.0
+
+    @property
+    def external_load(self) -> float:
+        """Capacitor in the deck: the index load less the output pin's own capacitance that it holds."""
+        load = self.load - self.offset
+        if not load > 0:
+            raise ValueError(f"{self.related_pin}-{self.output_pin}: load {self.load:.4g} F does not exceed the "
+                             f"pin's own {self.offset:.4g} F")
+        return load
 
 
 def node(pin: str) -> str:
@@ -68,12 +96,15 @@ def render_harness(cell: str, corner, netlist: Path, ports: list[str], inputs: l
                         f"{mirror(pin)} 0 {charge_node(pin)} {source(pin)} {MIRROR_GAIN:g}\n"
                         f"cq_{pin.lower()} {charge_node(pin)} 0 {MIRROR_CAPACITANCE:g}\n"
                         f"rq_{pin.lower()} {charge_node(pin)} 0 {MIRROR_SHUNT:g}" for pin in inputs)
+    if variant not in LOADS:
+        raise ValueError(f"unknown harness variant {variant!r}; known: {', '.join(LOADS)}")
     text = template.substitute(
         cell=subckt or cell, corner=corner.name, vdd=f"{corner.vdd:g}", temperature=f"{corner.temperature:g}",
         model_library=corner.model_library, section=corner.section, netlist=netlist.resolve(),
-        options=OPTIONS, sources=sources, output=node(output),
+        options=OPTIONS, sources=sources, load=LOADS[variant].format(output=node(output)),
         ports=" ".join(supplies.get(port, node(port)) for port in ports))
-    key = harness_key(text, netlist.parent, [kit.models_dir, netlist.parent], kit.spiceinit, environment, ngspice)
+    key = harness_key(text, netlist.parent, [kit.models_dir, netlist.parent], kit.spiceinit, environment, ngspice,
+                      moved=netlist.parent.resolve())
     return Harness(cell, corner.name, text, key, variant)
 
 
@@ -96,7 +127,7 @@ def edge_point(harness: Harness, edge: Edge, thresholds, vdd: float) -> Point:
     for pin, level in edge.levels:
         value = vdd if level else 0.0
         alters.append(f"alter @{source(pin)}[pwl] = [ 0 {value:g} 1 {value:g} ]")
-    alters.append(f"alter cload = {edge.load:.6g}")
+    alters.append(f"alter cload = {edge.external_load:.6g}")
 
     # Size the window from the estimate; a missed crossing doubles it
     settle = 2.0 * (edge.delay_estimate + edge.slew_estimate) + 20e-12
@@ -137,3 +168,135 @@ def edge_point(harness: Harness, edge: Edge, thresholds, vdd: float) -> Point:
     key = point_key(harness.key, point.commands())
     return Point(point.label, point.alters, point.saves, point.step, point.stop, point.max_step,
                  point.measures, key)
+
+
+def keyed(harness: Harness, point: Point) -> Point:
+    return Point(point.label, point.alters, point.saves, point.step, point.stop, point.max_step, point.measures,
+                 point_key(harness.key, point.commands()))
+
+
+def ramp_of(slew: float, rises: bool, thresholds, vdd: float) -> tuple[float, float, float, float]:
+    """Full ramp time, start and end levels and the delay threshold of an input edge."""
+    if rises:
+        lower, upper, threshold = thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.input_rise
+        return slew * thresholds.slew_derate / (upper - lower), 0.0, vdd, threshold * vdd
+    lower, upper, threshold = thresholds.slew_lower_fall, thresholds.slew_upper_fall, thresholds.input_fall
+    return slew * thresholds.slew_derate / (upper - lower), vdd, 0.0, threshold * vdd
+
+
+def pwl(pin: str, corners: list[tuple[float, float]]) -> str:
+    values = " ".join(f"{time:.6g} {level:g}" for time, level in corners)
+    return f"alter @{source(pin)}[pwl] = [ {values} ]"
+
+
+def charge_measures(pin: str, start: float, end: float) -> list[tuple[str, str]]:
+    return [("charge", f"integ i({source(pin)}) from={start:.6g} to={end:.6g}"),
+            ("mirror_start", f"find v({charge_node(pin)}) at={start:.6g}"),
+            ("mirror_end", f"find v({charge_node(pin)}) at={end:.6g}")]
+
+
+def output_measures(edge: Edge, thresholds, vdd: float, after: float) -> list[tuple[str, str]]:
+    """Output crossings at the delay and slew thresholds, counted after a given time."""
+    output = node(edge.output_pin)
+    sense = "rise" if edge.output_rises else "fall"
+    if edge.output_rises:
+        threshold, first, second = thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise
+    else:
+        threshold, first, second = thresholds.output_fall, thresholds.slew_upper_fall, thresholds.slew_lower_fall
+    return [(name, f"when v({output})={fraction * vdd:.6g} {sense}=1 td={after:.6g}")
+            for name, fraction in (("t_output", threshold), ("t_first", first), ("t_second", second))]
+
+
+def enable_point(harness: Harness, edge: Edge, thresholds, vdd: float) -> Point:
+    """Hold the disabled output at the other rail with a conductance, let go, then enable with the index ramp.
+
+    The side pins sit at their final levels throughout, so internal nodes settle against the held output
+    as they would behind a bus driven by another cell.
+    """
+    ramp, disabled_level, enabled_level, threshold = ramp_of(edge.slew, edge.input_rises, thresholds, vdd)
+    released = LEAD + RELEASE
+    enabling = released + ENABLE_WAIT
+    enabled = enabling + ramp
+    alters = [pwl(edge.related_pin, [(0, disabled_level), (enabling, disabled_level), (enabled, enabled_level)])]
+    for pin, level in edge.levels:
+        value = vdd if level else 0.0
+        alters.append(pwl(pin, [(0, value), (1, value)]))
+    alters += [f"alter @vpull[pwl] = [ 0 {PULL_CONDUCTANCE:g} {LEAD:.6g} {PULL_CONDUCTANCE:g} {released:.6g} 0 ]",
+               f"alter @vrail[dc] = {0.0 if edge.output_rises else vdd:g}",
+               f"alter cload = {edge.external_load:.6g}"]
+
+    # Size the window from the estimate; a missed crossing doubles it
+    stop = enabled + 2.0 * (edge.delay_estimate + edge.slew_estimate) + 20e-12
+    max_step = min(stop / STEPS_PER_WINDOW, min(ramp, max(edge.slew_estimate, 1e-12)) / STEPS_PER_EDGE)
+    related = node(edge.related_pin)
+    measures = [("t_input", f"when v({related})={threshold:.6g} {'rise' if edge.input_rises else 'fall'}=1"),
+                *output_measures(edge, thresholds, vdd, enabling),
+                *charge_measures(edge.related_pin, enabling, enabled)]
+    saves = [f"v({related})", f"v({node(edge.output_pin)})", f"i({source(edge.related_pin)})",
+             f"v({charge_node(edge.related_pin)})"]
+    sense = "rise" if edge.output_rises else "fall"
+    point = Point(f"{edge.related_pin}-{edge.output_pin} enable/{sense} slew {edge.slew * 1e12:.4g} ps "
+                  f"load {edge.load * 1e15:.4g} fF", tuple(alters), tuple(saves), max_step, stop, max_step,
+                  tuple(measures))
+    return keyed(harness, point)
+
+
+def disable_point(harness: Harness, edge: Edge, hold_level: float, thresholds, vdd: float,
+                  channel: str | None = None) -> Point:
+    """Hold the output at a rail with an ideal source and disable; the arc ends when that source's current has
+    fallen to DISABLE_SHARE of its enabled value, and its transition runs between the library's slew
+    thresholds of that current. channel names a device current to read the same way."""
+    ramp, start, end, threshold = ramp_of(edge.slew, edge.input_rises, thresholds, vdd)
+    ramp_end = LEAD + ramp
+    alters = [pwl(edge.related_pin, [(0, start), (LEAD, start), (ramp_end, end)])]
+    for pin, level in edge.levels:
+        value = vdd if level else 0.0
+        alters.append(pwl(pin, [(0, value), (1, value)]))
+    alters += [f"alter cload = {edge.external_load:.6g}", f"alter @vhold[dc] = {hold_level:g}"]
+
+    # Size the window from the estimate; a missed end point doubles it
+    stop = ramp_end + 2.0 * edge.delay_estimate + 20e-12
+    max_step = min(stop / STEPS_PER_WINDOW, ramp / STEPS_PER_EDGE)
+    related = node(edge.related_pin)
+    upper, lower = (thresholds.slew_upper_rise, thresholds.slew_lower_rise) if edge.output_rises else \
+        (thresholds.slew_upper_fall, thresholds.slew_lower_fall)
+    measures = [("t_input", f"when v({related})={threshold:.6g} {'rise' if edge.input_rises else 'fall'}=1"),
+                ("i_enabled", f"find i(vhold) at={LEAD:.6g}"),
+                ("let", f"disable_target = {DISABLE_SHARE:g} * i_enabled"),
+                ("t_end", f"when i(vhold)=$&disable_target cross=1 td={LEAD:.6g}"),
+                ("let", f"upper_target = {upper:g} * i_enabled"),
+                ("t_upper", f"when i(vhold)=$&upper_target cross=1 td={LEAD:.6g}"),
+                ("let", f"lower_target = {lower:g} * i_enabled"),
+                ("t_lower", f"when i(vhold)=$&lower_target cross=1 td={LEAD:.6g}"),
+                *charge_measures(edge.related_pin, LEAD, ramp_end)]
+    saves = [f"v({related})", "i(vhold)", f"i({source(edge.related_pin)})", f"v({charge_node(edge.related_pin)})"]
+    if channel:
+        saves.append(channel)
+        measures += [("let", f"channel_current = {channel}"),
+                     ("i_channel", f"find channel_current at={LEAD:.6g}"),
+                     ("let", f"channel_target = {DISABLE_SHARE:g} * i_channel"),
+                     ("t_channel", f"when channel_current=$&channel_target cross=1 td={LEAD:.6g}")]
+    sense = "rise" if edge.output_rises else "fall"
+    point = Point(f"{edge.related_pin}-{edge.output_pin} disable/{sense} slew {edge.slew * 1e12:.4g} ps "
+                  f"load {edge.load * 1e15:.4g} fF", tuple(alters), tuple(saves), max_step, stop, max_step,
+                  tuple(measures))
+    return keyed(harness, point)
+
+
+def charge_point(harness: Harness, pin: str, rises: bool, levels: tuple[tuple[str, int], ...], slew: float,
+                 thresholds, vdd: float) -> Point:
+    """Ramp one pin with the others held and read the charge its source delivers over the ramp."""
+    ramp, start, end, threshold = ramp_of(slew, rises, thresholds, vdd)
+    ramp_end = LEAD + ramp
+    alters = [pwl(pin, [(0, start), (LEAD, start), (ramp_end, end)])]
+    for other, level in levels:
+        value = vdd if level else 0.0
+        alters.append(pwl(other, [(0, value), (1, value)]))
+    stop = ramp_end + CHARGE_SETTLE
+    max_step = min(stop / STEPS_PER_WINDOW, ramp / STEPS_PER_EDGE)
+    measures = [("t_input", f"when v({node(pin)})={threshold:.6g} {'rise' if rises else 'fall'}=1"),
+                *charge_measures(pin, LEAD, ramp_end)]
+    saves = [f"v({node(pin)})", f"i({source(pin)})", f"v({charge_node(pin)})"]
+    point = Point(f"{pin} charge/{'rise' if rises else 'fall'} slew {slew * 1e12:.4g} ps", tuple(alters),
+                  tuple(saves), max_step, stop, max_step, tuple(measures))
+    return keyed(harness, point)

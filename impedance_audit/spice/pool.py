@@ -104,8 +104,11 @@ class Lane:
 class Pool:
     """Run harness points through worker processes, reading the cache first."""
 
-    def __init__(self, run_root: Path, spiceinit: Path, environment: dict, cache: Cache, jobs: int | None = None):
+    def __init__(self, run_root: Path, spiceinit: Path, environment: dict, cache: Cache, jobs: int | None = None,
+                 persistent: bool = False):
         self.run_root = run_root
+        self.persistent = persistent
+        self.lanes: list[Lane] = []
         self.spiceinit = spiceinit
         self.environment = environment
         self.cache = cache
@@ -145,7 +148,11 @@ class Pool:
         attempts = {item.number: 0 for item in items}
         queue = deque(items)
         started = time.monotonic()
-        lanes = [Lane(self) for _ in range(min(self.jobs, len(items)))]
+
+        # Keep workers from earlier stages when persistent, so each start and harness load is paid once
+        while len(self.lanes) < min(self.jobs, len(items)):
+            self.lanes.append(Lane(self))
+        lanes = self.lanes
         running = {}
         try:
             while queue or running:
@@ -174,9 +181,24 @@ class Pool:
                         continue
                     self.record(item, outcome, results)
                     print(f"{stage}: {len(results)}/{total} points, {time.monotonic() - started:.0f} s", flush=True)
+        except BaseException:
+            self.close()
+            raise
         finally:
-            for lane in lanes:
-                lane.close()
+            if not self.persistent:
+                self.close()
+
+    def close(self) -> None:
+        """End every worker; a running item finishes first."""
+        for lane in self.lanes:
+            lane.close()
+        self.lanes = []
+
+    def __enter__(self) -> "Pool":
+        return self
+
+    def __exit__(self, *exception) -> None:
+        self.close()
 
     def unfinished(self, item: Item, results: dict) -> Item:
         """Take points that finished before a failure from the cache; return the rest."""

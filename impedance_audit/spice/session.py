@@ -67,8 +67,14 @@ class Point:
         lines = list(self.alters)
         lines.append("save " + " ".join(self.saves))
         lines.append(f"tran {self.step:.6g} {stop:.6g} 0 {self.max_step:.6g}")
-        lines.extend(f"meas tran {name} {expression}" for name, expression in self.measures)
+        lines.extend(f"let {expression}" if name == "let" else f"meas tran {name} {expression}"
+                     for name, expression in self.measures)
         return lines
+
+    @property
+    def names(self) -> list[str]:
+        """Measured names, leaving out the helper vectors that let defines."""
+        return [name for name, _ in self.measures if name != "let"]
 
 
 class Session:
@@ -129,7 +135,7 @@ class Session:
         """Run one point, doubling the stop time after a missed crossing."""
         self.load(harness)
         self.restart_log(f"{POINT_MARK}{point.label}")
-        names = [name for name, _ in point.measures]
+        names = point.names
         misses = []
         for stretch in range(STRETCH_LIMIT + 1):
             try:

@@ -2,7 +2,7 @@
 
 ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads the kit where it is installed (`$PDK_ROOT/ihp-sg13g2`) and copies no table from the shipped Liberty: every number in its output comes from its own ngspice runs on the kit's transistor netlists and models.
 
-This release characterises sg13g2_nor3_2 and sg13g2_buf_8 at the typical corner and runs the textbook study of the method. The other four cells of the plan, the ss and ff corners, the interconnect and effective-capacitance stages and the findings list are not built yet; `signoff/pending` lists each of them.
+This release characterises sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1 and sg13g2_ebufn_4 at the typical corner and runs the textbook study of the method. sg13g2_mux4_1, the ss and ff corners, the interconnect and effective-capacitance stages and the findings list are not built yet; `signoff/pending` lists each of them.
 
 ## Design
 
@@ -17,11 +17,16 @@ The tool is a chain of stages, each reading and writing files.
 | characterise | `characterise.py` | arcs, shipped index | `build/characterise/CORNER/CELL.json` |
 | Liberty | `liberty/write.py` | cell records, shipped header, kit LEF areas | `build/lib/CORNER/sg13g2_impedance_CORNER.lib` |
 | switch resistance | `switchres.py`, `smallsignal.py` | cell records | `build/reports/switchres_CORNER.md` |
-| textbook study | `parasitics.py`, `textbook.py` | `decks/textbook_inverter.sp`, `decks/textbook_op.sp` | `build/reports/textbook.md` |
+| textbook study | `parasitics.py`, `textbook.py` | `decks/textbook_inverter.sp`, `decks/textbook_op.sp` | `build/reports/screening_tt.md` | the screen set of every arc that allows more than one side state, with the delays at the five screen points; `reports/screening_tt.md` is its committed copy |
+| `build/reports/textbook.md` |
 
 Each worker process holds one libngspice instance (InSpice `NgSpiceShared`) in its own run folder, with `OMP_NUM_THREADS=1` and `OMP_THREAD_LIMIT=1`. A worker loads one harness deck for each cell and corner, then runs every point as an `alter` of the sources and the load, a `tran` and `meas` commands inside ngspice. A cache entry is keyed by the deck, the point's commands, the netlist, every model file reached through `.lib` and `.include`, the OSDI binaries, `.spiceinit` and the libngspice binary.
 
 Thresholds, slew derate and units come from the shipped header. The input is a straight ramp whose time between the slew thresholds equals the index slew times the derate. Delay runs from the input's threshold crossing to the output's, and the table slew is the time between the output's slew thresholds divided by the derate.
+
+Arcs and side states come from the Liberty `function` by the Boolean difference. Each related pin and sense gets one arc without `when`. Where the sense depends on the side state, as on sg13g2_xnor2_1, the arc without `when` is `non_unate`, and each sense also gets one arc per cube of a minimal cover of its side states, whose `when` and `sdf_cond` name only the deciding pins, such as `B` and `(B == 1'b1)`. Every arc carries, at each index point, the slowest side state that it allows, with that state's delay and slew.
+
+Side states are screened before the full grid. Every state is simulated at the four corners and the centre of its grid, and a state gets the full grid only if its delay comes within 2 % of the slowest state of one of its arcs at one of those points. The screen sets are written to `build/reports/screening_CORNER.md`.
 
 Each table starts on the shipped index of its own arc. Second differences along each axis predict where bilinear interpolation misses. Those midpoints are simulated, and a midpoint that interpolation misses by more than 1 % or 0.5 ps, whichever is larger, joins that table's index, up to 13 points an axis. Delay and transition of one output edge share one index, because one transient gives both.
 
@@ -35,7 +40,17 @@ Input pin capacitance is the charge the driving source delivers over the input r
 
 A current-controlled source in the harness mirrors the pin current into a capacitor, so ngspice integrates the same charge a second time. At the slew and side state behind each written value, the two readings must agree within 3 % or 0.1 fF, whichever is larger, or the stage fails.
 
-Where the output transistors share one internal gate net, as `net1` of sg13g2_buf_8 does, the tool cuts the output stage out of the kit netlist. The stage holds every device on a source-drain path from the output to a rail, with any other gate held at its side-state level. A harness of its own drives that net alone with the smallest index slew over the arc's loads, and the switch-resistance fit takes R, t0 and Cp from that sweep. The report keeps the fit from the net's crossing inside the whole cell and the fit of the whole delay beside it.
+The three-state output of sg13g2_ebufn_4 is measured with three benches of its own.
+
+| arc | bench | end point |
+|---|---|---|
+| `three_state_enable` (TE_B falling, `negative_unate`) | A at its final level throughout; a conductance holds the disabled Z at the other rail, lets go, and TE_B then enables with the index ramp | Z crossing the delay and slew thresholds, so the edge is a full swing |
+| `three_state_disable` (TE_B rising, `positive_unate`) | an ideal source holds Z at the rail opposite to the one the driver holds | the source's current falls to 10 % of its enabled value; the transition runs from 80 % to 20 % of it |
+| pin capacitance of Z | TE_B high, Z driven like an input, A at either level | charge over the ramp, as for an input pin |
+
+Liberty reads a disable arc's rise tables as the output leaving 0 and its fall tables as it leaving 1. Z holds its own capacitance, which the Liberty writes as it does for an input, and the load index is the total on the net, as OpenSTA uses it: the shipped external loads plus the measured capacitance of Z for the edge. Each deck's capacitor is the index less that capacitance.
+
+Where the output transistors share one internal gate net, as `net1` of sg13g2_buf_8 does, the tool cuts the output stage out of the kit netlist. The stage holds every device on a source-drain path from the output to a rail, with any other gate held at its side-state level, an internal one such as `net21` of sg13g2_ebufn_4 at the level that the whole cell settles to, found switch by switch. A harness of its own drives that net alone with the smallest index slew over the arc's loads, and the switch-resistance fit takes R, t0 and Cp from that sweep. The report keeps the fit from the net's crossing inside the whole cell and the fit of the whole delay beside it.
 
 The textbook study checks the method on the 0.6 um inverter of Application-Specific Integrated Circuit Design, Figure 2.1.3 and Section 2.2, before it is trusted on the kit. `parasitics.py` holds the junction, overlap and gate capacitance formulas of Table 2.2.2 and the Level 3 cards of Table 2.1.1 as the parameter set `TEXTBOOK_LEVEL3`, with the reading of the garbled conversion written beside it. The inverter is rebuilt as an ngspice Level 3 deck, its load sweep goes through the same switch-resistance fit as the kit cells, and its R, t0 and Cp stand beside the text's 817 ohm and 1281 ohm as a comparison. ngspice's operating-point capacitances of both transistors are set against the formulas. Junction and overlap capacitances must agree within 1 % or the command fails, and gate capacitances are compared region by region with the cause of each difference.
 
@@ -48,14 +63,15 @@ You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (defau
 | `make run` | installs the virtual environment and runs the default job |
 | `make check` | installs the virtual environment, then runs the unit tests, builds the tt library from a cold cache, runs the textbook study and runs `signoff run signoff/sg13g2.toml` |
 
-`make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step, and fails if an accuracy figure stands on the pending list.
+`make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step, and fails if an accuracy figure stands on the pending list. A `tool:` row may stand on an accuracy item, because there signoff cannot judge it and the project's own check that the row names gates it instead.
 
 The command `impedance-audit` has these sub-commands.
 
 | sub-command | what it does |
 |---|---|
 | `run` | characterise, write the Liberty and fit the switch resistance for the job |
-| `characterise [--cell CELL]` | simulate the job's cells (or only the named ones) and write the Liberty from every job cell's record |
+| `characterise [--cell CELL]` | simulate the job's cells (or only the named ones) and write the Liberty and the screening report from every job cell's record |
+| `liberty` | rewrite the Liberty and the screening report from the records, without simulating |
 | `switchres` | fit R, t0 and Cp of every arc from the records and write the report |
 | `textbook` | run the textbook study and write its report; it reads no kit file |
 
@@ -69,14 +85,28 @@ Each worker process takes one work item at a time and writes ngspice's output to
 |---|---|
 | `build/lib/tt/sg13g2_impedance_tt.lib` | the Liberty of the job's cells; `lib/sg13g2_impedance_tt.lib` is its committed copy |
 | `build/reports/switchres_tt.md` | R, t0 and Cp of every arc, and R and t0 at every index slew; `reports/switchres_tt.md` is its committed copy |
+| `build/reports/screening_tt.md` | the screen set of every arc that allows more than one side state, with the delays at the five screen points; `reports/screening_tt.md` is its committed copy |
 | `build/reports/textbook.md` | the textbook inverter's R, t0 and Cp beside the text's, and the formulas beside ngspice's operating point; `reports/textbook.md` is its committed copy |
 | `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, and the output-stage sweep |
 
 Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/` and `cp build/reports/*.md reports/` after a run that changes them. The sign-off run holds each committed copy equal to the built one.
 
+## Cost
+
+`scripts/benchmark` sets the harness against one ngspice process a point, on the same decks and the same points, 14 of each of sg13g2_nor3_2 and sg13g2_mux4_1 drawn with a fixed seed, with one job. It checks that both ways give the same delay and slew, and prints core-seconds a point. It is a measurement, not a test, and `make check` does not run it.
+
+| figure | goal of the plan | measured | run |
+|---|---|---|---|
+| core-seconds a point, sg13g2_nor3_2 | 5 times fewer than one process a point | 0.084 against 0.223, 2.65 times fewer | `scripts/benchmark` |
+| core-seconds a point, sg13g2_mux4_1 | 5 times fewer than one process a point | 0.261 against 0.560, 2.15 times fewer | `scripts/benchmark` |
+| tt library from a cold cache, 8 cores | 10 minutes | 4 min 17 s, 10,526 points in 1,663 core-seconds | `impedance-audit run` on this machine |
+| peak memory a worker | 1 GB | 90 MiB | the same run |
+
+Both ratios miss the plan's goal, and `signoff/pending` lists that. The library times on 2 cores come from CI, which prints the time of each step. The five cells built so far hold 10,526 points; sg13g2_mux4_1 is not among them.
+
 ## Sign-off
 
-The project needs the `signoff` command of this machine; it judges what the project built and builds nothing. `signoff run signoff/sg13g2.toml` simulates the Liberty again in ngspice, reads it with OpenSTA and Yosys, compares it with the kit's tables and plants the faults of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures and of parts not built yet. A row whose reason starts with `tool:` marks an item where the command cannot judge the design, with what was seen.
+The project needs the `signoff` command of this machine; it judges what the project built and builds nothing. `signoff run signoff/sg13g2.toml` simulates the Liberty again in ngspice, reads it with OpenSTA and Yosys, compares it with the kit's tables and plants the faults of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures and of parts not built yet. A row whose reason starts with `tool:` marks an item where the command cannot judge the design, with what was seen. The ebufn_4 items stand on such a row: signoff's arcs check puts the whole load index into the capacitor on Z, where the Liberty's index holds Z's own capacitance too, and `tests/test_dcalc.py` checks OpenSTA's delay calculation against ngspice in their place.
 
 `signoff/sg13g2.limits.toml` is an equal copy of the locked limits, so `signoff lock` passes. Do not edit it.
 
