@@ -17,8 +17,7 @@ The tool is a chain of stages, each reading and writing files.
 | characterise | `characterise.py` | arcs, shipped index | `build/characterise/CORNER/CELL.json` |
 | Liberty | `liberty/write.py` | cell records, shipped header, kit LEF areas | `build/lib/CORNER/sg13g2_impedance_CORNER.lib` |
 | switch resistance | `switchres.py`, `smallsignal.py` | cell records | `build/reports/switchres_CORNER.md` |
-| textbook study | `parasitics.py`, `textbook.py` | `decks/textbook_inverter.sp`, `decks/textbook_op.sp` | `build/reports/screening_tt.md` | the screen set of every arc that allows more than one side state, with the delays at the five screen points; `reports/screening_tt.md` is its committed copy |
-| `build/reports/textbook.md` |
+| textbook study | `parasitics.py`, `textbook.py` | `decks/textbook_inverter.sp`, `decks/textbook_op.sp` | `build/reports/textbook.md` |
 
 Each worker process holds one libngspice instance (InSpice `NgSpiceShared`) in its own run folder, with `OMP_NUM_THREADS=1` and `OMP_THREAD_LIMIT=1`. A worker loads one harness deck for each cell and corner, then runs every point as an `alter` of the sources and the load, a `tran` and `meas` commands inside ngspice. A cache entry is keyed by the deck, the point's commands, the netlist, every model file reached through `.lib` and `.include`, the OSDI binaries, `.spiceinit` and the libngspice binary.
 
