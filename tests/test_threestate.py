@@ -7,7 +7,8 @@ import pytest
 
 from impedance_audit import cells as cell_logic
 from impedance_audit import kit as kit_module
-from impedance_audit.characterise import CharacterisationError, Context, edge_group, grids_of, held_levels
+from impedance_audit.characterise import (CharacterisationError, Context, disable_figures, edge_group, grids_of,
+                                          held_levels)
 from impedance_audit.liberty.read import read_library
 from impedance_audit.spice.cache import Cache, ngspice_library, point_key
 from impedance_audit.spice.deck import LEAD, RELEASE, ENABLE_WAIT, Edge, disable_point, edge_point, enable_point
@@ -195,3 +196,38 @@ def test_stage_output_reaches_both_rails(bench):
               f"{measures['v_after']:.4f} V")
         assert measures["v_before"] == approx(start, abs=0.01 * corner.vdd)
         assert measures["v_after"] == approx(end, abs=0.01 * corner.vdd)
+
+
+# Disable figures by hand
+
+
+def hand_disable(**changes) -> dict:
+    # TE_B crosses at 40 ps; the held source's current falls to 80, 20 and 10 % at 45, 65 and 70 ps
+    measures = {"t_input": 40 * PICO, "t_upper": 45 * PICO, "t_lower": 65 * PICO, "t_end": 70 * PICO,
+                "charge": -6.0 * FEMTO, "mirror_start": 0.0, "mirror_end": -6.0, "i_enabled": 4e-4}
+    return {**measures, **changes}
+
+
+DISABLE_EDGE = Edge("TE_B", "Z", True, False, (("A", 1),), 18.6 * PICO, 20 * FEMTO, None, 30 * PICO, 30 * PICO)
+
+
+@pytest.mark.parametrize("derate, transition", [(1.0, 20 * PICO), (0.5, 40 * PICO)])
+def test_disable_figures_by_hand(derate, transition):
+    result = disable_figures(hand_disable(), DISABLE_EDGE, 1.2, derate)
+    assert result["delay"] == approx(30 * PICO, rel=1e-12)
+    assert result["transition"] == approx(transition, rel=1e-12)
+    assert result["capacitance"] == approx(5 * FEMTO, rel=1e-12)
+    assert result["mirror_capacitance"] == approx(5 * FEMTO, rel=1e-12)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"t_end": 40 * PICO}, "falls to its end point"),
+    ({"t_lower": 45 * PICO}, "between the slew thresholds"),
+    ({"t_upper": 70 * PICO}, "between the slew thresholds"),
+    ({"charge": 6.0 * FEMTO}, "capacitance of -"),
+    ({"t_end": None}, "measure t_end is None"),
+], ids=["end at the input", "no transition", "swapped thresholds", "charge of the wrong sign", "missing end"])
+def test_disable_figures_refuse_broken_readings(changes, message):
+    measures = {key: value for key, value in hand_disable(**changes).items() if value is not None}
+    with pytest.raises(CharacterisationError, match=message):
+        disable_figures(measures, DISABLE_EDGE, 1.2, 1.0)
