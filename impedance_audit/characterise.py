@@ -114,15 +114,8 @@ def measure_of(measures: dict, name: str, edge: Edge) -> float:
     return value
 
 
-def figures(measures: dict, edge: Edge, thresholds, vdd: float) -> dict:
-    """Turn crossing times and charge into delay, slew, stage delay and capacitance."""
-    delay = measures["t_output"] - measures["t_input"]
-    transition = (measures["t_second"] - measures["t_first"]) / thresholds.slew_derate
-    if not transition > 0 or not math.isfinite(delay):
-        raise CharacterisationError(f"{edge.related_pin}-{edge.output_pin} at slew {edge.slew:.4g} s, "
-                                    f"load {edge.load:.4g} F: transition {transition:.4g} s, delay {delay:.4g} s")
-
-    # Convert both charge readings
+def charge_readings(measures: dict, edge: Edge, vdd: float) -> tuple[float, float]:
+    """Turn the source's charge over the ramp and the integrator's voltages into two capacitances."""
     swing = vdd if edge.input_rises else -vdd
     capacitance = -measure_of(measures, "charge", edge) / swing
     mirrored = (measure_of(measures, "mirror_end", edge) - measure_of(measures, "mirror_start", edge)) \
@@ -132,8 +125,19 @@ def figures(measures: dict, edge: Edge, thresholds, vdd: float) -> dict:
     if not capacitance > 0:
         raise CharacterisationError(f"{edge.related_pin} at slew {edge.slew:.4g} s, load {edge.load:.4g} F: "
                                     f"pin charge gives a capacitance of {capacitance:.4g} F")
-    result = {"delay": delay, "transition": transition, "capacitance": capacitance,
-              "mirror_capacitance": -mirrored / swing}
+    return capacitance, -mirrored / swing
+
+
+def figures(measures: dict, edge: Edge, thresholds, vdd: float) -> dict:
+    """Turn crossing times and charge into delay, slew, stage delay and capacitance."""
+    delay = measures["t_output"] - measures["t_input"]
+    transition = (measures["t_second"] - measures["t_first"]) / thresholds.slew_derate
+    if not transition > 0 or not math.isfinite(delay):
+        raise CharacterisationError(f"{edge.related_pin}-{edge.output_pin} at slew {edge.slew:.4g} s, "
+                                    f"load {edge.load:.4g} F: transition {transition:.4g} s, delay {delay:.4g} s")
+
+    capacitance, mirrored = charge_readings(measures, edge, vdd)
+    result = {"delay": delay, "transition": transition, "capacitance": capacitance, "mirror_capacitance": mirrored}
     if "t_stage" in measures:
         result["stage_delay"] = measures["t_output"] - measures["t_stage"]
     return result
@@ -167,19 +171,12 @@ def disable_figures(measures: dict, edge: Edge, vdd: float, derate: float) -> di
     if not delay > 0:
         raise CharacterisationError(f"{edge.related_pin}-{edge.output_pin} disable at slew {edge.slew:.4g} s: "
                                     f"the held source's current falls to its end point {delay:.4g} s after the input")
-    swing = vdd if edge.input_rises else -vdd
-    capacitance = -measure_of(measures, "charge", edge) / swing
-    mirrored = (measure_of(measures, "mirror_end", edge) - measure_of(measures, "mirror_start", edge)) \
-        * MIRROR_CAPACITANCE / MIRROR_GAIN
-    if not capacitance > 0:
-        raise CharacterisationError(f"{edge.related_pin} at slew {edge.slew:.4g} s: pin charge gives a capacitance "
-                                    f"of {capacitance:.4g} F")
+    capacitance, mirrored = charge_readings(measures, edge, vdd)
     transition = (measure_of(measures, "t_lower", edge) - measure_of(measures, "t_upper", edge)) / derate
     if not transition > 0:
         raise CharacterisationError(f"{edge.related_pin}-{edge.output_pin} disable at slew {edge.slew:.4g} s: "
                                     f"the held source's current falls between the slew thresholds in {transition:.4g} s")
-    return {"delay": delay, "transition": transition, "capacitance": capacitance,
-            "mirror_capacitance": -mirrored / swing}
+    return {"delay": delay, "transition": transition, "capacitance": capacitance, "mirror_capacitance": mirrored}
 
 
 @dataclass(frozen=True)
@@ -458,11 +455,8 @@ class Characteriser:
         readings: dict[str, list[ChargeReading]] = {}
         for cell_name, output, rises, levels, slew, point in lookup:
             measures = results[point.key]["measures"]
-            edge = Edge(output, output, rises, rises, levels, slew, 1.0, None, 0.0, 0.0)
-            swing = vdd if rises else -vdd
-            value = -measure_of(measures, "charge", edge) / swing
-            mirrored = (measure_of(measures, "mirror_end", edge) - measure_of(measures, "mirror_start", edge)) \
-                * MIRROR_CAPACITANCE / MIRROR_GAIN / -swing
+            edge = Edge(output, output, rises, rises, levels, slew, 0.0, None, 0.0, 0.0)
+            value, mirrored = charge_readings(measures, edge, vdd)
             readings.setdefault(cell_name, []).append(
                 ChargeReading("rise" if rises else "fall", slew, levels, value, mirrored))
         for cell_name, items in readings.items():
