@@ -99,9 +99,10 @@ Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/`
 | core-seconds a point, sg13g2_nor3_2 | 5 times fewer than one process a point | 0.084 against 0.223, 2.65 times fewer | `scripts/benchmark` |
 | core-seconds a point, sg13g2_mux4_1 | 5 times fewer than one process a point | 0.261 against 0.560, 2.15 times fewer | `scripts/benchmark` |
 | tt library from a cold cache, 8 cores | 10 minutes | 4 min 17 s, 10,526 points in 1,663 core-seconds | `impedance-audit run` on this machine |
-| peak memory a worker | 1 GB | 90 MiB | the same run |
+| tt library from a cold cache, 2 cores | 25 minutes | 15 min 44 s, the same points in 1,782 core-seconds | the same command pinned with `taskset -c 0,1`, beside a CI run on two other cores |
+| peak memory a worker | 1 GB | 91 MiB | the 2-core run |
 
-Both ratios miss the plan's goal, and `signoff/pending` lists that. The library times on 2 cores come from CI, which prints the time of each step. The five cells built so far hold 10,526 points; sg13g2_mux4_1 is not among them.
+Both ratios miss the plan's goal, and `signoff/pending` lists that. CI prints the time of each of its steps as well. The five cells built so far hold 10,526 points; sg13g2_mux4_1 is not among them.
 
 ## Sign-off
 
