@@ -15,6 +15,7 @@ from . import kit as kit_module
 from .liberty import read as liberty_read
 from .liberty import write as liberty_write
 from .spice.cache import Cache, CacheError, digest, ngspice_library
+from .spice.deck import DeckError
 from .spice.pool import Pool, StageError
 from .parasitics import FormulaError
 from .switchres import FitError, command_switchres
@@ -171,7 +172,7 @@ def main(argv: list[str] | None = None) -> int:
             command_switchres(project)
     except (JobError, kit_module.KitError, liberty_read.LibertyError, liberty_write.WriteError,
             characterisation.CharacterisationError, cell_logic.FunctionError, cell_logic.NetlistError,
-            CacheError, StageError, FitError, FormulaError, TextbookError) as error:
+            CacheError, StageError, FitError, FormulaError, TextbookError, DeckError) as error:
         print(f"impedance-audit: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -11,7 +11,8 @@ from impedance_audit.characterise import (CharacterisationError, Context, disabl
                                           held_levels)
 from impedance_audit.liberty.read import read_library
 from impedance_audit.spice.cache import Cache, ngspice_library, point_key
-from impedance_audit.spice.deck import LEAD, RELEASE, ENABLE_WAIT, Edge, disable_point, edge_point, enable_point
+from impedance_audit.spice.deck import (ENABLE_WAIT, LEAD, RELEASE, DeckError, Edge, disable_point, edge_point,
+                                        enable_point)
 from impedance_audit.spice.pool import Pool
 
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default
@@ -231,3 +232,13 @@ def test_disable_figures_refuse_broken_readings(changes, message):
     measures = {key: value for key, value in hand_disable(**changes).items() if value is not None}
     with pytest.raises(CharacterisationError, match=message):
         disable_figures(measures, DISABLE_EDGE, 1.2, 1.0)
+
+
+# Loads that no deck can hold
+
+
+def test_load_just_above_the_pins_own_capacitance_is_taken_and_one_at_it_refused():
+    edge = dataclasses.replace(DISABLE_EDGE, load=10 * FEMTO, offset=10 * FEMTO * (1 - 1e-6))
+    assert edge.external_load == approx(1e-20, rel=1e-3)
+    with pytest.raises(DeckError, match="does not exceed the pin's own"):
+        dataclasses.replace(DISABLE_EDGE, load=10 * FEMTO, offset=10 * FEMTO).external_load

@@ -45,6 +45,10 @@ LOADS = {"cell": "cload {output} 0 1f", "stage": "cload {output} 0 1f",
          "drive": ""}
 
 
+class DeckError(ValueError):
+    """A point or harness asks for something no deck can hold."""
+
+
 @dataclass(frozen=True)
 class Edge:
     """One edge measurement: a ramp on the related pin, the others held."""
@@ -65,7 +69,7 @@ class Edge:
         """Capacitor in the deck: the index load less the output pin's own capacitance that it holds."""
         load = self.load - self.offset
         if not load > 0:
-            raise ValueError(f"{self.related_pin}-{self.output_pin}: load {self.load:.4g} F does not exceed the "
+            raise DeckError(f"{self.related_pin}-{self.output_pin}: load {self.load:.4g} F does not exceed the "
                              f"pin's own {self.offset:.4g} F")
         return load
 
@@ -97,7 +101,7 @@ def render_harness(cell: str, corner, netlist: Path, ports: list[str], inputs: l
                         f"cq_{pin.lower()} {charge_node(pin)} 0 {MIRROR_CAPACITANCE:g}\n"
                         f"rq_{pin.lower()} {charge_node(pin)} 0 {MIRROR_SHUNT:g}" for pin in inputs)
     if variant not in LOADS:
-        raise ValueError(f"unknown harness variant {variant!r}; known: {', '.join(LOADS)}")
+        raise DeckError(f"unknown harness variant {variant!r}; known: {', '.join(LOADS)}")
     text = template.substitute(
         cell=subckt or cell, corner=corner.name, vdd=f"{corner.vdd:g}", temperature=f"{corner.temperature:g}",
         model_library=corner.model_library, section=corner.section, netlist=netlist.resolve(),
@@ -110,15 +114,7 @@ def render_harness(cell: str, corner, netlist: Path, ports: list[str], inputs: l
 
 def edge_point(harness: Harness, edge: Edge, thresholds, vdd: float) -> Point:
     """Build the alters, window and measures of one edge."""
-    if edge.input_rises:
-        lower, upper = thresholds.slew_lower_rise, thresholds.slew_upper_rise
-        start_level, end_level, input_threshold = 0.0, vdd, thresholds.input_rise
-    else:
-        lower, upper = thresholds.slew_lower_fall, thresholds.slew_upper_fall
-        start_level, end_level, input_threshold = vdd, 0.0, thresholds.input_fall
-
-    # Stretch the ramp so its threshold-to-threshold time is the index slew times the derate
-    ramp = edge.slew * thresholds.slew_derate / (upper - lower)
+    ramp, start_level, end_level, input_level = ramp_of(edge.slew, edge.input_rises, thresholds, vdd)
     ramp_end = LEAD + ramp
 
     # Alter the related pin, the side pins and the load
@@ -146,13 +142,11 @@ def edge_point(harness: Harness, edge: Edge, thresholds, vdd: float) -> Point:
         output_threshold = thresholds.output_fall
         first, second = thresholds.slew_upper_fall, thresholds.slew_lower_fall
     measures = [
-        ("t_input", f"when v({related})={input_threshold * vdd:.6g} {'rise' if edge.input_rises else 'fall'}=1"),
+        ("t_input", f"when v({related})={input_level:.6g} {'rise' if edge.input_rises else 'fall'}=1"),
         ("t_output", f"when v({output})={output_threshold * vdd:.6g} {sense}=1"),
         ("t_first", f"when v({output})={first * vdd:.6g} {sense}=1"),
         ("t_second", f"when v({output})={second * vdd:.6g} {sense}=1"),
-        ("charge", f"integ i({source(edge.related_pin)}) from={LEAD:.6g} to={ramp_end:.6g}"),
-        ("mirror_start", f"find v({charge_node(edge.related_pin)}) at={LEAD:.6g}"),
-        ("mirror_end", f"find v({charge_node(edge.related_pin)}) at={ramp_end:.6g}"),
+        *charge_measures(edge.related_pin, LEAD, ramp_end),
     ]
     saves = [f"v({related})", f"v({output})", f"i({source(edge.related_pin)})",
              f"v({charge_node(edge.related_pin)})"]
@@ -176,7 +170,10 @@ def keyed(harness: Harness, point: Point) -> Point:
 
 
 def ramp_of(slew: float, rises: bool, thresholds, vdd: float) -> tuple[float, float, float, float]:
-    """Full ramp time, start and end levels and the delay threshold of an input edge."""
+    """Full ramp time, start and end levels and the delay threshold of an input edge.
+
+    The ramp is stretched so that its time between the slew thresholds is the index slew times the derate.
+    """
     if rises:
         lower, upper, threshold = thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.input_rise
         return slew * thresholds.slew_derate / (upper - lower), 0.0, vdd, threshold * vdd
