@@ -63,8 +63,8 @@ First review
    * - 10
      - Every cell was budgeted at sg13g2_nor3_2's time per point, while sg13g2_mux4_1 holds 64 of the 98 side states at up to four times the cost.
      - high
-     - Every side state is screened at the four corners and the centre of its grid, and only states within 2 % of the slowest state of one of their arcs get the full grid. ``characterise`` prints each cell's points and core-seconds, and ``make check`` each step's time. The screen keeps every side state of sg13g2_mux4_1, which is therefore not built yet.
-     - ``tests/test_refinement.py`` (screen points, the 2 % bound just within and just past, the slower state in both orders, each arc's own slowest, full grids for kept states only); ``reports/screening_tt.md``; pending row ``sg13g2:liberty:sg13g2_mux4_1/tt/present``.
+     - Every side state is screened at the four corners and the centre of its grid, and only states within 2 % of the slowest state of one of their arcs get a full grid. The screen keeps every side state of sg13g2_mux4_1, so a near state whose delay and transition agree with a slower near state of the same arcs within 0.1 % or 0.1 ps at all five points is carried by that state's grid, and a candidate midpoint of refinement is simulated for the states slowest at its interval's ends, every state once it joins the index. Two runs of ``impedance-audit characterise`` on a job of sg13g2_mux4_1 alone, outside ``make check`` and with 20 time points an edge, set the two against each other. A full grid for every near state, with every state at every candidate, took 20,884 points, and carriers with candidates for the deciding states took 8,778. The two runs ended with equal indexes, and over their 5,576 table entries the written delays differ by 0.0074 % at most and the transitions by 0.066 %. ``characterise`` prints each cell's points and core-seconds, and ``make check`` each step's time.
+     - ``tests/test_refinement.py`` (screen points, the 2 % bound just within and just past, the slower state in both orders, each arc's own slowest, full grids for kept states only, the matching bound in percent and in seconds just within and just past, the slower carrier in both orders, no carrier across arcs, a missing transition, candidates for the deciding states in both orders); ``reports/screening_tt.md``.
    * - 11
      - A shared 13 by 13 index grew every table to 169 points when any side state missed.
      - high

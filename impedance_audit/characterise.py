@@ -32,6 +32,10 @@ QUANTITIES = ("delay", "transition")
 # Screening: states within this percentage of the slowest at a screen point get the full grid
 SCREEN_PERCENT = 2.0
 
+# Matching states: delay and transition agree within this percentage or these seconds, whichever is larger
+MATCH_PERCENT = 0.1
+MATCH_SECONDS = 0.1e-12
+
 
 class CharacterisationError(RuntimeError):
     """A measured figure is not physical or a shipped arc to size windows is missing."""
@@ -348,6 +352,23 @@ def edge_of(grid: Grid, state: cell_logic.SideState, slew: float, load: float, s
                 grid.load_offset)
 
 
+def draw_points(setup: CellSetup, generator, count: int, thresholds, vdd: float) -> list:
+    """Share the points over the cell's combinational grids, each drawn over its side states and shipped index."""
+    combinational = [grid for grid in setup.grids if grid.group.timing_type == cell_logic.COMBINATIONAL]
+    grids = generator.sample(combinational, len(combinational))
+    drawn = []
+    for position, grid in enumerate(grids):
+        share = count // len(grids) + (position < count % len(grids))
+        candidates = [(state, slew, load) for state in grid.group.states for slew in grid.slews
+                      for load in grid.loads]
+        if share > len(candidates):
+            raise CharacterisationError(f"{grid.name}: cannot draw {share} of {len(candidates)} points")
+        for state, slew, load in generator.sample(candidates, share):
+            edge = edge_of(grid, state, slew, load, setup.stage_node)
+            drawn.append((edge, edge_point(setup.harness, edge, thresholds, vdd)))
+    return drawn
+
+
 class Characteriser:
     """Simulate grids through the pool and refine their indexes."""
 
@@ -371,15 +392,19 @@ class Characteriser:
         self.inputs[cell_name] = setup.inputs
         self.grids.extend(setup.grids)
 
-    def measure(self, requests: list[tuple[Grid, float, float]], stage_name: str, every_state: bool = False) -> None:
-        """Simulate the screened side states, or every one, at the requested points of their grids."""
+    def measure(self, requests: list[tuple], stage_name: str, every_state: bool = False) -> None:
+        """Simulate the screened side states, or every one, at the requested points of their grids; a request
+        (grid, slew, load, levels) limits the point to the states with those levels."""
         work = {}
         lookup = []
         thresholds = self.context.header.thresholds
         vdd = self.context.corner.vdd
         requested = set()
-        for grid, slew, load in requests:
-            for state in grid.group.states if every_state else grid.active:
+        for grid, slew, load, *only in requests:
+            states = grid.group.states if every_state else grid.active
+            if only:
+                states = [state for state in states if state.levels in only[0]]
+            for state in states:
                 if (state.levels, slew, load) in grid.measured or (id(grid), state.levels, slew, load) in requested:
                     continue
                 requested.add((id(grid), state.levels, slew, load))
@@ -482,8 +507,10 @@ class Characteriser:
                      "characterise: screen", every_state=True)
         for grid in screened:
             grid.kept, grid.screen = screened_states(grid)
-            print(f"characterise: {grid.name}: {len(grid.kept)} of {len(grid.group.states)} side states kept",
-                  flush=True)
+            near = {tuple(sorted(levels.items())) for record in grid.screen
+                    for levels, kept in zip(record["states"], record["kept"]) if kept}
+            print(f"characterise: {grid.name}: {len(near)} of {len(grid.group.states)} side states near the slowest, "
+                  f"{len(grid.kept)} carry full grids", flush=True)
 
     def measure_stages(self) -> None:
         """Drive each output stage alone at the smallest index slew over its grid's loads."""
@@ -528,7 +555,7 @@ class Characteriser:
             if not candidates:
                 continue
             self.measure([request for grid, midpoint, lines in candidates
-                          for request in line_points(grid, axis, midpoint, lines)],
+                          for request in candidate_points(grid, axis, midpoint, lines)],
                          f"characterise: refine {self.rounds} {axis}")
             filled = []
             for grid in self.grids:
@@ -614,9 +641,10 @@ def screen_points(grid: Grid) -> list[tuple[float, float]]:
 
 
 def screened_states(grid: Grid) -> tuple[frozenset, list[dict]]:
-    """Keep, for each arc, the states within SCREEN_PERCENT of its slowest at one of the screen points."""
+    """Find, for each arc, the states within SCREEN_PERCENT of its slowest at one of the screen points, and let
+    one state carry the full grid for every near state that it matches."""
     arcs = grid.arcs or [None]
-    kept = set()
+    near = set()
     records = []
     for arc in arcs:
         states = list(arc.states) if arc else list(grid.group.states)
@@ -627,11 +655,57 @@ def screened_states(grid: Grid) -> tuple[frozenset, list[dict]]:
             slowest = max(delays.values())
             keep |= {levels for levels, delay in delays.items() if delay >= slowest * (1 - SCREEN_PERCENT / 100)}
             rows.append({"slew": slew, "load": load, "delays": [delays[state.levels] for state in states]})
-        kept |= keep
+        near |= keep
         records.append({"sense": arc.sense if arc else grid.group.sense, "when": arc.when if arc else None,
                         "states": [dict(state.levels) for state in states],
                         "kept": [state.levels in keep for state in states], "points": rows})
-    return frozenset(kept), records
+
+    # Record the carrier of each near state in every arc's screen set
+    carriers = carriers_of(grid, near)
+    for record, arc in zip(records, arcs):
+        states = list(arc.states) if arc else list(grid.group.states)
+        record["carrier"] = [dict(carriers[state.levels]) if state.levels in carriers else None for state in states]
+    return frozenset(carriers.values()), records
+
+
+def matches(first: dict, second: dict) -> bool:
+    """Tell whether two points agree in delay and transition within the matching bound."""
+    for quantity in QUANTITIES:
+        one, other = first.get(quantity), second.get(quantity)
+        if one is None or other is None or not (math.isfinite(one) and math.isfinite(other)):
+            raise CharacterisationError(f"{quantity} missing or not finite at a screen point: {one}, {other}")
+        allowed = max(max(abs(one), abs(other)) * MATCH_PERCENT / 100.0, MATCH_SECONDS)
+        if abs(one - other) > allowed:
+            return False
+    return True
+
+
+def carriers_of(grid: Grid, near: set) -> dict:
+    """Map each near state to the state whose full grid stands for it: itself, or a slower state of the same
+    arcs that it matches at every screen point."""
+    points = screen_points(grid)
+    arcs = grid.arcs or []
+
+    def membership(state: cell_logic.SideState) -> frozenset:
+        return frozenset(number for number, arc in enumerate(arcs)
+                         if state.levels in {member.levels for member in arc.states})
+
+    def summed(state: cell_logic.SideState) -> float:
+        return sum(grid.measured[(state.levels, slew, load)]["delay"] for slew, load in points)
+
+    # Visit the slowest first, ties in group order, so a carrier is never faster than what it carries
+    candidates = sorted((state for state in grid.group.states if state.levels in near), key=lambda state: -summed(state))
+    carriers = {}
+    chosen: list[cell_logic.SideState] = []
+    for state in candidates:
+        carrier = next((other for other in chosen if membership(other) == membership(state) and
+                        all(matches(grid.measured[(other.levels, slew, load)],
+                                    grid.measured[(state.levels, slew, load)]) for slew, load in points)), None)
+        if carrier is None:
+            chosen.append(state)
+            carrier = state
+        carriers[state.levels] = carrier.levels
+    return carriers
 
 
 def lines_of(grid: Grid, axis: str, quantity: str, states=None) -> list[list[float]]:
@@ -665,20 +739,51 @@ def line_points(grid: Grid, axis: str, midpoint: float, others: list[float]) -> 
     return [(grid, midpoint, load) for load in others]
 
 
-def misses(grid: Grid, axis: str, midpoint: float, others: list[float]) -> bool:
-    """Compare a simulated midpoint with interpolation between its neighbours, on the given lines."""
+def interval_of(grid: Grid, axis: str, midpoint: float) -> tuple[float, float]:
     x = grid.loads if axis == "load" else grid.slews
     upper = next(position for position, value in enumerate(x) if value > midpoint)
-    low, high = x[upper - 1], x[upper]
+    return x[upper - 1], x[upper]
+
+
+def deciding_states(grid: Grid, axis: str, midpoint: float, other: float,
+                    states: list[cell_logic.SideState]) -> list[cell_logic.SideState]:
+    """The states of one arc that are slowest at either end of a midpoint's interval on one line."""
+    chosen = []
+    for at in interval_of(grid, axis, midpoint):
+        slew, load = (other, at) if axis == "load" else (at, other)
+        state = grid.worst(slew, load, states)[0]
+        if state not in chosen:
+            chosen.append(state)
+    return chosen
+
+
+def candidate_points(grid: Grid, axis: str, midpoint: float, others: list[float]) -> list[tuple]:
+    """Request a candidate midpoint on each line for the states that decide each arc's table there."""
+    requests = []
+    for (_, slew, load), other in zip(line_points(grid, axis, midpoint, others), others):
+        levels = frozenset(state.levels for states in grid.views()
+                           for state in deciding_states(grid, axis, midpoint, other, states))
+        requests.append((grid, slew, load, levels))
+    return requests
+
+
+def misses(grid: Grid, axis: str, midpoint: float, others: list[float]) -> bool:
+    """Compare a simulated midpoint with interpolation between its neighbours, on the given lines.
+
+    The midpoint is read from the states that are slowest at either end of its interval, which are the ones
+    simulated there; a midpoint that joins the index gets every state before its table is written.
+    """
+    low, high = interval_of(grid, axis, midpoint)
     share = (midpoint - low) / (high - low)
     for states in grid.views():
         for other in others:
+            deciding = deciding_states(grid, axis, midpoint, other, states)
             for quantity in QUANTITIES:
-                def value(at):
+                def value(at, among):
                     slew, load = (other, at) if axis == "load" else (at, other)
-                    return grid.worst(slew, load, states)[1][quantity]
-                interpolated = value(low) + share * (value(high) - value(low))
-                simulated = value(midpoint)
+                    return grid.worst(slew, load, among)[1][quantity]
+                interpolated = value(low, states) + share * (value(high, states) - value(low, states))
+                simulated = value(midpoint, deciding)
                 if abs(simulated - interpolated) > bound(simulated):
                     return True
     return False
@@ -783,8 +888,11 @@ def screening_report(records: list[dict], corner, run: str, command: str) -> str
         "Do not edit; run the command again.",
         "",
         "Every side state of an arc is simulated at the four corners and the centre of its grid. A state whose "
-        f"delay comes within {SCREEN_PERCENT:g} % of the arc's slowest at one of those points gets the full grid; "
-        "the others keep only these readings. Delays are in ps, at the slew (ps) and load (fF) in each column head.",
+        f"delay comes within {SCREEN_PERCENT:g} % of the arc's slowest at one of those points is near the slowest; "
+        "the others keep only these readings. A near state whose delay and transition agree with a slower near "
+        f"state of the same arcs within {MATCH_PERCENT:g} % or {MATCH_SECONDS * 1e12:g} ps, whichever is larger, "
+        "at all five points is carried by that state's full grid; every other near state gets a full grid of its "
+        "own. Delays are in ps, at the slew (ps) and load (fF) in each column head.",
     ]
     for record in records:
         for grid in record["grids"]:
@@ -796,9 +904,18 @@ def screening_report(records: list[dict], corner, run: str, command: str) -> str
                     arc += f" when {screen['when']}"
                 heads = [f"{point['slew'] * 1e12:.4g} ps, {point['load'] * 1e15:.4g} fF" for point in screen["points"]]
                 lines += ["", f"## {record['cell']} {arc}, output {grid['output_edge']}, {screen['sense']}", "",
-                          "| state | " + " | ".join(heads) + " | kept |", "|---|" + "---|" * (len(heads) + 1)]
+                          "| state | " + " | ".join(heads) + " | near | full grid |",
+                          "|---|" + "---|" * (len(heads) + 2)]
+                carriers = screen.get("carrier") or [None] * len(screen["states"])
                 for number, levels in enumerate(screen["states"]):
                     delays = [f"{point['delays'][number] * 1e12:.2f}" for point in screen["points"]]
+                    carrier = carriers[number]
+                    if carrier is None:
+                        grid_text = "no"
+                    elif carrier == levels:
+                        grid_text = "own"
+                    else:
+                        grid_text = f"carried by {state_label(carrier)}"
                     lines.append(f"| {state_label(levels)} | " + " | ".join(delays) +
-                                 f" | {'yes' if screen['kept'][number] else 'no'} |")
+                                 f" | {'yes' if screen['kept'][number] else 'no'} | {grid_text} |")
     return "\n".join(lines) + "\n"

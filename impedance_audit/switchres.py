@@ -287,6 +287,14 @@ def femtofarads(value: float | None) -> str:
     return "none" if value is None else f"{value * 1e15:.2f}"
 
 
+def arc_label(item: ArcFit) -> str:
+    """Name the arc by its related pin, and by the stage input the fit starts from where it has one."""
+    label = f"{item.related_pin} to {item.output_pin}"
+    if item.start_node != item.related_pin:
+        label += f" through {item.start_node.split('.', 1)[-1]}"
+    return label
+
+
 def report(fits: list[ArcFit], corner, run: str, command: str) -> str:
     """Write the committed Markdown report of R, t0 and Cp."""
     lines = [
@@ -312,7 +320,7 @@ def report(fits: list[ArcFit], corner, run: str, command: str) -> str:
         loads = f"{fit.fit_loads[0] * 1e15:.3g} to {fit.fit_loads[-1] * 1e15:.3g}"
         holds = "" if fit.linear_range is None else \
             f"{fit.linear_range[0] * 1e15:.3g} to {fit.linear_range[1] * 1e15:.3g}"
-        lines.append(f"| {item.cell} | {item.start_node} to {item.output_pin} | {item.output_edge} | {kind} | "
+        lines.append(f"| {item.cell} | {arc_label(item)} | {item.output_edge} | {kind} | "
                      f"{ohms(fit.R)} | {picoseconds(fit.t0)} | {femtofarads(fit.Cp)} | {loads} | "
                      f"{'yes' if fit.linear else 'no'} | {holds} |")
 
@@ -328,13 +336,14 @@ def report(fits: list[ArcFit], corner, run: str, command: str) -> str:
             "cell keeps that node's own slew in t0, and the fit of the whole delay from the related pin also "
             "counts the first stage's delay.",
             "",
-            "| cell | output | Cp, stage alone (fF) | R, in the cell (ohm) | t0, in the cell (ps) "
+            "| cell | arc | output | Cp, stage alone (fF) | R, in the cell (ohm) | t0, in the cell (ps) "
             "| Cp, in the cell (fF) | R, whole (ohm) | t0, whole (ps) | Cp, whole (fF) |",
-            "|---|---|---|---|---|---|---|---|---|",
+            "|---|---|---|---|---|---|---|---|---|---|",
         ]
         for item in staged:
             inside, whole = item.in_cell, item.from_related_pin
-            lines.append(f"| {item.cell} | {item.output_edge} | {femtofarads(item.fit.Cp)} | {ohms(inside.R)} | "
+            lines.append(f"| {item.cell} | {arc_label(item)} | {item.output_edge} | {femtofarads(item.fit.Cp)} | "
+                         f"{ohms(inside.R)} | "
                          f"{picoseconds(inside.t0)} | {femtofarads(inside.Cp)} | {ohms(whole.R)} | "
                          f"{picoseconds(whole.t0)} | {femtofarads(whole.Cp)} |")
 
@@ -351,7 +360,7 @@ def report(fits: list[ArcFit], corner, run: str, command: str) -> str:
     ]
     for item in fits:
         for slew, resistance, intercept in item.slew_rows:
-            lines.append(f"| {item.cell} | {item.start_node} to {item.output_pin} | {item.output_edge} | "
+            lines.append(f"| {item.cell} | {arc_label(item)} | {item.output_edge} | "
                          f"{slew * 1e12:.4g} | {ohms(resistance)} | {picoseconds(intercept)} |")
     return "\n".join(lines) + "\n"
 
@@ -376,7 +385,7 @@ def command_switchres(project) -> None:
     for item in fits:
         fit = item.fit
         flag = "" if fit.linear else "  departs from the linear model"
-        print(f"switchres: {item.cell} {item.start_node}-{item.output_pin} {item.output_edge}: "
+        print(f"switchres: {item.cell} {arc_label(item)} {item.output_edge}: "
               f"R {ohms(fit.R)} ohm, t0 {picoseconds(fit.t0)} ps, Cp {femtofarads(fit.Cp)} fF{flag}", flush=True)
     print(f"switchres: wrote {path}", flush=True)
     print(f"stage switchres: {time.monotonic() - started:.1f} s", flush=True)

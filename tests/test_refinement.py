@@ -8,10 +8,11 @@ import pytest
 
 from impedance_audit import kit as kit_module
 from impedance_audit.cells import Arc, ArcGroup, SideState
-from impedance_audit.characterise import (AXIS_LIMIT, REFINE_PERCENT, REFINE_SECONDS, SCREEN_PERCENT, SCREEN_SHARE,
-                                          CharacterisationError, Characteriser, Context, Grid, bound, figures,
-                                          grids_of, insert_points, misses, predicted_ratios, screened_midpoints,
-                                          screen_points, screened_states, second_difference)
+from impedance_audit.characterise import (AXIS_LIMIT, MATCH_PERCENT, MATCH_SECONDS, REFINE_PERCENT, REFINE_SECONDS,
+                                          SCREEN_PERCENT, SCREEN_SHARE, CharacterisationError, Characteriser,
+                                          Context, Grid, bound, figures, grids_of, insert_points, misses,
+                                          predicted_ratios, screened_midpoints, screen_points, screened_states,
+                                          screening_report, second_difference, candidate_points)
 from impedance_audit.liberty.read import Thresholds, Timing, read_library
 from impedance_audit.spice.cache import ngspice_library
 from impedance_audit.spice.deck import MIRROR_CAPACITANCE, MIRROR_GAIN, Edge
@@ -49,8 +50,10 @@ class AnalyticCharacteriser(Characteriser):
         self.points = 0
 
     def measure(self, requests, stage_name, every_state=False):
-        for grid, slew, load in requests:
+        for grid, slew, load, *only in requests:
             for state in grid.group.states if every_state else grid.active:
+                if only and state.levels not in only[0]:
+                    continue
                 key = (state.levels, slew, load)
                 if key not in grid.measured:
                     grid.measured[key] = self.law(grid, state, slew, load)
@@ -628,3 +631,156 @@ def test_full_grid_runs_only_for_kept_states():
     assert dropped == points
     assert grid.active == [STATE_ONE]
     assert all((STATE_ONE.levels, slew, load) in grid.measured for slew in grid.slews for load in grid.loads)
+
+
+# States that match a slower state share its full grid
+
+
+def offset_law(shifts: dict, quantity: str = "delay"):
+    """Add a fixed time to one quantity of each state, on a smooth law."""
+    def law(grid, state, slew, load) -> dict:
+        figures = smooth_law(grid, state, slew, load)
+        figures[quantity] += shifts[state.levels]
+        return figures
+    return law
+
+
+def screened_by(law, arcs=()) -> Grid:
+    grid = make_grid(SLEWS, LOADS, (STATE_ONE, STATE_TWO))
+    grid.arcs = list(arcs)
+    characteriser = AnalyticCharacteriser([grid], law)
+    characteriser.measure([(grid, slew, load) for slew, load in screen_points(grid)], "screen", every_state=True)
+    grid.kept, grid.screen = screened_states(grid)
+    return grid
+
+
+def test_smallest_screen_delay_lies_under_the_seconds_bound():
+    # The seconds bound must decide at one screen point at least, or the tests below would not reach it
+    grid = make_grid(SLEWS, LOADS)
+    smallest = min(smooth_law(grid, STATE_ONE, slew, load)["delay"] for slew, load in screen_points(grid))
+    print(f"smallest screen delay {smallest / PICO:.2f} ps")
+    assert smallest * MATCH_PERCENT / 100 < MATCH_SECONDS
+
+
+@pytest.mark.parametrize("order", ["first slower", "second slower"])
+def test_the_slower_of_two_matching_states_carries_the_grid(order):
+    faster = -0.5 * MATCH_SECONDS
+    shifts = {STATE_ONE.levels: 0.0, STATE_TWO.levels: faster} if order == "first slower" else \
+        {STATE_ONE.levels: faster, STATE_TWO.levels: 0.0}
+    grid = screened_by(offset_law(shifts))
+    slower = STATE_ONE if order == "first slower" else STATE_TWO
+    print(grid.screen[0]["carrier"])
+    assert grid.kept == frozenset({slower.levels})
+    assert grid.screen[0]["carrier"] == [dict(slower.levels), dict(slower.levels)]
+    assert grid.screen[0]["kept"] == [True, True]
+
+
+@pytest.mark.parametrize("quantity", ["delay", "transition"])
+@pytest.mark.parametrize("shift, shared", [(MATCH_SECONDS * (1 - NUDGE), True), (MATCH_SECONDS * (1 + NUDGE), False)],
+                         ids=["just within", "just past"])
+def test_match_bound_in_seconds(quantity, shift, shared):
+    grid = screened_by(offset_law({STATE_ONE.levels: shift, STATE_TWO.levels: 0.0}, quantity))
+    expected = {STATE_ONE.levels} if shared else {STATE_ONE.levels, STATE_TWO.levels}
+    assert grid.kept == frozenset(expected)
+
+
+@pytest.mark.parametrize("share, shared", [(1 - MATCH_PERCENT / 100 * (1 - NUDGE), True),
+                                           (1 - MATCH_PERCENT / 100 * (1 + NUDGE), False)],
+                         ids=["just within", "just past"])
+def test_match_bound_in_percent(share, shared):
+    # Scale the whole law up a thousandfold so that the percentage decides at every screen point
+    def law(grid, state, slew, load):
+        figures = {quantity: value * 1000 for quantity, value in smooth_law(grid, state, slew, load).items()}
+        if state.levels == STATE_TWO.levels:
+            figures["delay"] *= share
+        return figures
+    grid = screened_by(law)
+    expected = {STATE_ONE.levels} if shared else {STATE_ONE.levels, STATE_TWO.levels}
+    assert grid.kept == frozenset(expected)
+
+
+def test_states_of_different_arcs_never_share_a_grid():
+    arcs = [Arc("A", "Y", "combinational", "non_unate", None, None, (STATE_ONE, STATE_TWO)),
+            Arc("A", "Y", "combinational", "positive_unate", "B", "(B == 1'b1)", (STATE_TWO,))]
+    grid = screened_by(offset_law({STATE_ONE.levels: 0.0, STATE_TWO.levels: 0.0}), arcs=arcs)
+    assert grid.kept == frozenset({STATE_ONE.levels, STATE_TWO.levels})
+    assert grid.views() == [[STATE_ONE, STATE_TWO], [STATE_TWO]]
+
+
+def test_a_match_fails_on_a_missing_transition():
+    def law(grid, state, slew, load):
+        figures = smooth_law(grid, state, slew, load)
+        if state.levels == STATE_TWO.levels:
+            del figures["transition"]
+        return figures
+    with pytest.raises(CharacterisationError, match="transition missing"):
+        screened_by(law)
+
+
+def test_a_carried_state_gets_no_full_grid_and_the_report_names_its_carrier():
+    grid = make_grid(SLEWS, LOADS, (STATE_ONE, STATE_TWO))
+    characteriser = AnalyticCharacteriser([grid], offset_law({STATE_ONE.levels: 0.0,
+                                                              STATE_TWO.levels: -0.5 * MATCH_SECONDS}))
+    points = set(screen_points(grid))
+    characteriser.run()
+    carried = {(slew, load) for levels, slew, load in grid.measured if levels == STATE_TWO.levels}
+    assert carried == points
+    assert grid.active == [STATE_ONE]
+    record = {"cell": "made_up_cell", "grids": [{"related_pin": "A", "output_pin": "Y", "output_edge": "rise",
+                                                 "screen": grid.screen}]}
+    corner = type("Corner", (), {"name": "tt"})()
+    report = screening_report([record], corner, "run", "command")
+    print(report)
+    assert "| B=1 |" in report and "| yes | carried by B=0 |" in report
+    assert "| B=0 |" in report and "| yes | own |" in report
+
+
+# Candidate midpoints are read from the states that decide their interval
+
+STATE_THREE = SideState("A", "Y", (("B", 1), ("C", 1)), "positive_unate", "combinational")
+
+
+def late_crossing_law(first_slower_at_large_loads: bool):
+    """Two states whose delays cross at half the largest load, and a third that is always faster."""
+    def law(grid, state, slew, load) -> dict:
+        figures = smooth_law(grid, state, slew, load)
+        rising = 0.9 + 0.2 * load / LOADS[-1]
+        shares = {STATE_ONE.levels: 1.0, STATE_TWO.levels: rising, STATE_THREE.levels: 0.5}
+        if first_slower_at_large_loads:
+            shares[STATE_ONE.levels], shares[STATE_TWO.levels] = rising, 1.0
+        figures["delay"] *= shares[state.levels]
+        return figures
+    return law
+
+
+def crossing_grid(first_slower_at_large_loads: bool) -> tuple[Grid, AnalyticCharacteriser]:
+    grid = make_grid(SLEWS, LOADS, (STATE_ONE, STATE_TWO, STATE_THREE))
+    characteriser = AnalyticCharacteriser([grid], late_crossing_law(first_slower_at_large_loads))
+    characteriser.measure([(grid, slew, load) for slew in SLEWS for load in LOADS], "grid")
+    return grid, characteriser
+
+
+@pytest.mark.parametrize("first_slower_at_large_loads", [False, True], ids=["second slower late", "first slower late"])
+def test_a_candidate_is_simulated_for_the_states_slowest_at_its_ends(first_slower_at_large_loads):
+    grid, _ = crossing_grid(first_slower_at_large_loads)
+    small, large = STATE_ONE, STATE_TWO
+    if first_slower_at_large_loads:
+        small, large = large, small
+
+    # Across the crossing both states decide; below it only the one slower at small loads
+    crossing = candidate_points(grid, "load", (LOADS[2] + LOADS[3]) / 2, [SLEWS[0]])
+    below = candidate_points(grid, "load", (LOADS[0] + LOADS[1]) / 2, [SLEWS[0]])
+    print(crossing, below)
+    assert crossing == [(grid, SLEWS[0], (LOADS[2] + LOADS[3]) / 2, frozenset({small.levels, large.levels}))]
+    assert below == [(grid, SLEWS[0], (LOADS[0] + LOADS[1]) / 2, frozenset({small.levels}))]
+
+
+def test_a_candidate_that_joins_the_index_gets_every_state():
+    grid, characteriser = crossing_grid(False)
+    midpoint = (LOADS[2] + LOADS[3]) / 2
+    characteriser.measure(candidate_points(grid, "load", midpoint, [SLEWS[0]]), "candidates")
+    assert (STATE_THREE.levels, SLEWS[0], midpoint) not in grid.measured
+    assert misses(grid, "load", midpoint, [SLEWS[0]])
+    insert_points(grid, "load", [midpoint])
+    characteriser.measure([(grid, slew, midpoint) for slew in grid.slews], "fill")
+    assert all((state.levels, slew, midpoint) in grid.measured for state in grid.group.states for slew in grid.slews)

@@ -24,7 +24,7 @@ MIRROR_SHUNT = 1e6
 STEPS_PER_WINDOW = 200
 
 # Time points the largest step allows over the faster of input ramp and output edge
-STEPS_PER_EDGE = 20
+STEPS_PER_EDGE = 10
 
 # Enable bench: a conductance holds the disabled output at a rail, lets go and the enabling ramp follows
 PULL_CONDUCTANCE = 1e-3

@@ -2,7 +2,7 @@
 
 ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads the kit where it is installed (`$PDK_ROOT/ihp-sg13g2`) and copies no table from the shipped Liberty: every number in its output comes from its own ngspice runs on the kit's transistor netlists and models.
 
-This release characterises sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1 and sg13g2_ebufn_4 at the typical corner and runs the textbook study of the method. sg13g2_mux4_1, the ss and ff corners, the interconnect and effective-capacitance stages and the findings list are not built yet; `signoff/pending` lists each of them.
+This release characterises sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4 at the typical corner and runs the textbook study of the method. The ss and ff corners, the interconnect and effective-capacitance stages and the findings list are not built yet, and `signoff/pending` lists each of them.
 
 ## Design
 
@@ -25,9 +25,9 @@ Thresholds, slew derate and units come from the shipped header. The input is a s
 
 Arcs and side states come from the Liberty `function` by the Boolean difference. Each related pin and sense gets one arc without `when`. Where the sense depends on the side state, as on sg13g2_xnor2_1, the arc without `when` is `non_unate`, and each sense also gets one arc per cube of a minimal cover of its side states, whose `when` and `sdf_cond` name only the deciding pins, such as `B` and `(B == 1'b1)`. Every arc carries, at each index point, the slowest side state that it allows, with that state's delay and slew.
 
-Side states are screened before the full grid. Every state is simulated at the four corners and the centre of its grid, and a state gets the full grid only if its delay comes within 2 % of the slowest state of one of its arcs at one of those points. The screen sets are written to `build/reports/screening_CORNER.md`.
+Side states are screened before the full grid. Every state is simulated at the four corners and the centre of its grid, and a state is near the slowest if its delay comes within 2 % of the slowest state of one of its arcs at one of those points. Only near states get a full grid. A near state whose delay and transition agree with those of a slower near state of the same arcs within 0.1 % or 0.1 ps, whichever is larger, at all five points needs no grid of its own, because that slower state's grid carries it. Such states differ only in inputs that the switching path never reaches, such as the unselected data inputs of sg13g2_mux4_1. The screen sets, with the carrier of each state, are written to `build/reports/screening_CORNER.md`.
 
-Each table starts on the shipped index of its own arc. Second differences along each axis predict where bilinear interpolation misses. Those midpoints are simulated, and a midpoint that interpolation misses by more than 1 % or 0.5 ps, whichever is larger, joins that table's index, up to 13 points an axis. Delay and transition of one output edge share one index, because one transient gives both.
+Each table starts on the shipped index of its own arc. Second differences along each axis predict where bilinear interpolation misses. Those midpoints are simulated for the side states that are slowest at either end of their interval, and a midpoint that interpolation misses by more than 1 % or 0.5 ps, whichever is larger, joins that table's index, up to 13 points an axis. A midpoint that joins the index is then simulated for every state with a full grid. Delay and transition of one output edge share one index, because one transient gives both.
 
 Input pin capacitance is the charge the driving source delivers over the input ramp, divided by the swing. It is read at the smallest index load, for every index slew and side state, and for a rising and a falling input apart. It grows with the input slew, because a slow ramp is still moving when the cell's internal nodes switch and pull their Miller charge through the pin. The Liberty gets these attributes for each input pin.
 
@@ -92,17 +92,26 @@ Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/`
 
 ## Cost
 
-`scripts/benchmark` sets the harness against one ngspice process a point, on the same decks and the same points, 14 of each of sg13g2_nor3_2 and sg13g2_mux4_1 drawn with a fixed seed, with one job. It checks that both ways give the same delay and slew, and prints core-seconds a point. It is a measurement, not a test, and `make check` does not run it.
+A point's largest time step is the smaller of a 200th of its window and a tenth of the faster of the input ramp and the output edge. `scripts/steps` runs 20 points of each of sg13g2_nor3_2 and sg13g2_mux4_1, drawn with a fixed seed, at these steps and at twice as many, and prints the largest difference of each figure. It is a measurement, not a test, and `make check` does not run it.
+
+| cell | delay | transition | pin charge |
+|---|---|---|---|
+| sg13g2_nor3_2 | 0.024 %, 0.43 ps | 0.150 %, 0.66 ps | 0.017 %, 0.001 fF |
+| sg13g2_mux4_1 | 0.011 %, 0.06 ps | 0.457 %, 0.66 ps | 0.019 %, 0.001 fF |
+
+`scripts/benchmark` sets the harness against one ngspice process a point, on the same decks and the same points, 14 of each of sg13g2_nor3_2 and sg13g2_mux4_1 drawn with a fixed seed, with one job. It checks that both ways give the same delay and slew, and prints core-seconds a point. It is a measurement too.
+
+The library figures below come from `impedance-audit run` from a cold cache on this machine, with no other work on it for the 8-core figure. The 2-core run was pinned with `taskset -c 6,7` while other runs used the remaining cores.
 
 | figure | goal of the plan | measured | run |
 |---|---|---|---|
-| core-seconds a point, sg13g2_nor3_2 | 5 times fewer than one process a point | 0.084 against 0.223, 2.65 times fewer | `scripts/benchmark` |
-| core-seconds a point, sg13g2_mux4_1 | 5 times fewer than one process a point | 0.261 against 0.560, 2.15 times fewer | `scripts/benchmark` |
-| tt library from a cold cache, 8 cores | 10 minutes | 4 min 17 s, 10,526 points in 1,663 core-seconds | `impedance-audit run` on this machine |
-| tt library from a cold cache, 2 cores | 25 minutes | 15 min 44 s, the same points in 1,782 core-seconds | the same command pinned with `taskset -c 0,1`, beside a CI run on two other cores |
-| peak memory a worker | 1 GB | 91 MiB | the 2-core run |
+| core-seconds a point, sg13g2_nor3_2 | 5 times fewer than one process a point | 0.117 against 0.298, 2.55 times fewer | `scripts/benchmark` |
+| core-seconds a point, sg13g2_mux4_1 | 5 times fewer than one process a point | 0.335 against 0.673, 2.01 times fewer | `scripts/benchmark` |
+| tt library from a cold cache, 8 cores | 10 minutes | 10 min 18 s, 17,802 points in 4,655 core-seconds | `impedance-audit run` |
+| tt library from a cold cache, 2 cores | 25 minutes | 42 min 15 s, the same points in 5,002 core-seconds | `impedance-audit run`, pinned |
+| peak memory a worker | 1 GB | 93 MiB | the 2-core run |
 
-Both ratios miss the plan's goal, and `signoff/pending` lists that. CI prints the time of each of its steps as well. The five cells built so far hold 10,526 points; sg13g2_mux4_1 is not among them.
+sg13g2_mux4_1 takes 8,783 of these points and three quarters of the core-seconds, at 0.40 s a point. Its select arcs grow to 13 by 13 points, and the 16 side states of S0 differ enough to need a grid each. Both ratios and both library times miss the plan's goals, and `signoff/pending` lists that. CI prints the time of each of its steps as well.
 
 ## Sign-off
 
