@@ -18,8 +18,8 @@ First review
    * - 1
      - Pi near and far capacitances swapped on a 2 mm Metal2 net, while the direct run used the same pi model, so the fault could not be caught.
      - high
-     - Not built yet. Direct runs will load the network written from the SPEF, never the pi model.
-     - Pending rows ``brief:interconnect`` and ``brief:faults:pi_near_far_swap``.
+     - Direct runs load the network written from the SPEF by ``interconnect/netdeck.py``, one resistor per SPEF resistor and one capacitor per node, never through ``interconnect/pimodel.py``. The Ceff check and the fault are not built yet.
+     - ``tests/test_netdeck.py`` (a hand-written two-resistor net against its written deck, line by line, and that deck in ngspice against the Elmore delay); pending rows ``brief:interconnect`` and ``brief:faults:pi_near_far_swap``.
    * - 2
      - sg13g2_ebufn_4 enable arcs started from a floating Z, and disable arcs into a capacitor never crossed 50 %.
      - high

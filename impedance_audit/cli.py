@@ -12,6 +12,8 @@ from pathlib import Path
 from . import cells as cell_logic
 from . import characterise as characterisation
 from . import kit as kit_module
+from .interconnect import testnets
+from .interconnect.spef import SpefError
 from .liberty import read as liberty_read
 from .liberty import write as liberty_write
 from .spice.cache import Cache, CacheError, digest, ngspice_library
@@ -148,6 +150,13 @@ def parser() -> argparse.ArgumentParser:
         command.add_argument("-j", "--jobs", type=int, help="worker processes (default: the cores this process may use)")
         if name == "characterise":
             command.add_argument("--cell", action="append", help="characterise only this cell (repeatable)")
+
+    # Add the test-net generator, which reads neither job nor kit
+    command = commands.add_parser("nets", help="regenerate the test nets as SPEF, with a Verilog netlist each")
+    command.add_argument("--out", type=Path, default=Path("tests/cases/nets"),
+                         help="SPEF folder (default: tests/cases/nets)")
+    command.add_argument("--verilog", type=Path, default=Path("sta/nets"),
+                         help="Verilog folder (default: sta/nets)")
     return top
 
 
@@ -157,6 +166,9 @@ def main(argv: list[str] | None = None) -> int:
         # Run the textbook study without the kit, which it does not read
         if arguments.command == "textbook":
             command_textbook(Path(arguments.build))
+            return 0
+        if arguments.command == "nets":
+            testnets.write_nets(arguments.out, arguments.verilog)
             return 0
         project = Project(arguments)
         if arguments.command == "characterise":
@@ -172,7 +184,8 @@ def main(argv: list[str] | None = None) -> int:
             command_switchres(project)
     except (JobError, kit_module.KitError, liberty_read.LibertyError, liberty_write.WriteError,
             characterisation.CharacterisationError, cell_logic.FunctionError, cell_logic.NetlistError,
-            CacheError, StageError, FitError, FormulaError, TextbookError, DeckError) as error:
+            CacheError, StageError, FitError, FormulaError, TextbookError, DeckError, testnets.NetsError,
+            SpefError) as error:
         print(f"impedance-audit: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,32 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "two_cells"
+*DATE "0"
+*VENDOR "ImpedanceAudit"
+*PROGRAM "hand-written test case"
+*VERSION "1"
+*DESIGN_FLOW "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET victim 25
+
+*CONN
+*I driver:X O *D sg13g2_buf_8
+*I sink1:A I *D sg13g2_buf_8
+
+*CAP
+1 driver:X 5
+2 victim:1 10
+3 sink1:A 2
+4 victim:1 aggressor:2 6
+5 aggressor:1 sink1:A 2
+
+*RES
+1 driver:X victim:1 100
+2 victim:1 sink1:A 100
+*END

@@ -18,6 +18,9 @@ The tool is a chain of stages, each reading and writing files.
 | Liberty | `liberty/write.py` | cell records, shipped header, kit LEF areas | `build/lib/CORNER/sg13g2_impedance_CORNER.lib` |
 | switch resistance | `switchres.py`, `smallsignal.py` | cell records | `build/reports/switchres_CORNER.md` |
 | textbook study | `parasitics.py`, `textbook.py` | `decks/textbook_inverter.sp`, `decks/textbook_op.sp` | `build/reports/textbook.md` |
+| test nets | `interconnect/testnets.py`, `interconnect/spef.py` | the flow's `platforms/ihp-sg13g2/setRC.tcl`, the own Liberty | `tests/cases/nets/NET.spef`, `sta/nets/NET.v` |
+| pi model | `interconnect/pimodel.py`, `interconnect/acmoments.py` | SPEF nets | C1, R and C2 of each net |
+| network decks | `interconnect/netdeck.py` | SPEF nets, sink pin capacitance | SPICE lines of the whole network with a probe a sink |
 
 Each worker process holds one libngspice instance (InSpice `NgSpiceShared`) in its own run folder, with `OMP_NUM_THREADS=1` and `OMP_THREAD_LIMIT=1`. A worker loads one harness deck for each cell and corner, then runs every point as an `alter` of the sources and the load, a `tran` and `meas` commands inside ngspice. A cache entry is keyed by the deck, the point's commands, the netlist, every model file reached through `.lib` and `.include`, the OSDI binaries, `.spiceinit` and the libngspice binary.
 
@@ -53,6 +56,24 @@ Where the output transistors share one internal gate net, as `net1` of sg13g2_bu
 
 The textbook study checks the method on the 0.6 um inverter of Application-Specific Integrated Circuit Design, Figure 2.1.3 and Section 2.2, before it is trusted on the kit. `parasitics.py` holds the junction, overlap and gate capacitance formulas of Table 2.2.2 and the Level 3 cards of Table 2.1.1 as the parameter set `TEXTBOOK_LEVEL3`, with the reading of the garbled conversion written beside it. The inverter is rebuilt as an ngspice Level 3 deck, its load sweep goes through the same switch-resistance fit as the kit cells, and its R, t0 and Cp stand beside the text's 817 ohm and 1281 ohm as a comparison. ngspice's operating-point capacitances of both transistors are set against the formulas. Junction and overlap capacitances must agree within 1 % or the command fails, and gate capacitances are compared region by region with the cause of each difference.
 
+### Test nets and pi models
+
+Nets are RC trees read from SPEF. `interconnect/spef.py` reads and writes IEEE 1481 SPEF with its units, name map, `*CONN`, `*CAP` and `*RES`, and roots each net's resistors at its driver. A garbled, truncated or unit-less file fails with the file and line, and a net whose resistors do not form a tree from its driver fails with the net's name. A coupling capacitor is grounded at its full value on this net's node and counted, never dropped.
+
+`impedance-audit nets` generates the project's test nets with a fixed seed from the per-micron wire resistance and capacitance of Metal2 to Metal4 in the flow's sg13g2 platform, from 10 um to 2 mm, with one to eight sinks. Each of the six cells drives two nets, and every sink is an input pin of one of the six. The SPEF holds only the wire, as a router writes it, and each sink takes the pin capacitance of the own Liberty for the edge. Three nets have names of their own, because the checks that follow always use them.
+
+| net | wire | driver |
+|---|---|---|
+| `pi_single` | one resistor between two capacitors | sg13g2_xnor2_1 |
+| `m2_line_2mm` | 2 mm of Metal2 in 20 sections, about 5 kohm and 340 fF | sg13g2_nor3_2 |
+| `tree_8sinks` | 1 mm of Metal3 branching to eight sinks | sg13g2_buf_8 |
+
+`interconnect/pimodel.py` computes the first three moments y1, y2 and y3 of each tree's driving-point admittance in one pass from the sinks to the driver, and reduces them to a pi model with C1 at the driver: C2 = y2^2 / y3, C1 = y1 - C2 and R = -y3^2 / y2^3. A net with no resistance reduces to C1 alone. It also gives the Elmore delay and the second moment of each sink. `interconnect/acmoments.py` reads the same three moments a second time from an ngspice AC analysis of the whole network at low frequency, and the unit tests hold the two within 1 % on the three named nets.
+
+`interconnect/netdeck.py` writes the whole network of a SPEF net into a deck, one resistor per SPEF resistor and one capacitor per node with the sink's pin capacitance added, and names one probe per sink. Direct ngspice runs load a cell with these lines, never with the pi model.
+
+`scripts/sta_nets` runs `sta/read_nets.tcl` in OpenSTA. It reads the own Liberty, links each net's Verilog, reads its SPEF and reports the driver arc with `report_dcalc`. Any warning or error, or a missing report, fails the step.
+
 ## Set-up and use
 
 You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (default `/opt/pdk`), Python 3.12 and the `signoff` command. Two commands do all set-up from a fresh clone.
@@ -60,7 +81,7 @@ You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (defau
 | command | what it does |
 |---|---|
 | `make run` | installs the virtual environment and runs the default job |
-| `make check` | installs the virtual environment, then runs the unit tests, builds the tt library from a cold cache, runs the textbook study and runs `signoff run signoff/sg13g2.toml` |
+| `make check` | installs the virtual environment, then runs the unit tests, reads the test nets in OpenSTA, builds the tt library from a cold cache, runs the textbook study and runs `signoff run signoff/sg13g2.toml` |
 
 `make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step, and fails if an accuracy figure stands on the pending list. A `tool:` row may stand on an accuracy item, because there signoff cannot judge it and the project's own check that the row names gates it instead.
 
@@ -73,6 +94,7 @@ The command `impedance-audit` has these sub-commands.
 | `liberty` | rewrite the Liberty and the screening report from the records, without simulating |
 | `switchres` | fit R, t0 and Cp of every arc from the records and write the report |
 | `textbook` | run the textbook study and write its report; it reads no kit file |
+| `nets [--out DIR] [--verilog DIR]` | regenerate the test nets as SPEF (default `tests/cases/nets`) with a Verilog netlist each (default `sta/nets`) |
 
 Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the cores the process may use). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
 
@@ -86,6 +108,7 @@ Each worker process takes one work item at a time and writes ngspice's output to
 | `build/reports/switchres_tt.md` | R, t0 and Cp of every arc, and R and t0 at every index slew; `reports/switchres_tt.md` is its committed copy |
 | `build/reports/screening_tt.md` | the screen set of every arc that allows more than one side state, with the delays at the five screen points; `reports/screening_tt.md` is its committed copy |
 | `build/reports/textbook.md` | the textbook inverter's R, t0 and Cp beside the text's, and the formulas beside ngspice's operating point; `reports/textbook.md` is its committed copy |
+| `tests/cases/nets/NET.spef`, `sta/nets/NET.v`, `sta/nets/arcs.tcl` | the test nets, their Verilog netlists and the driver arc of each, written by `impedance-audit nets` and committed |
 | `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, and the output-stage sweep |
 
 Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/` and `cp build/reports/*.md reports/` after a run that changes them. The sign-off run holds each committed copy equal to the built one.
