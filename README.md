@@ -124,15 +124,15 @@ A point's largest time step is the smaller of a 200th of its window and a tenth 
 
 `scripts/benchmark` sets the harness against one ngspice process a point, on the same decks and the same points, 14 of each of sg13g2_nor3_2 and sg13g2_mux4_1 drawn with a fixed seed, with one job. It checks that both ways give the same delay and slew, and prints core-seconds a point. It is a measurement too.
 
-The library figures below come from `impedance-audit run` from a cold cache on this machine, with no other work on it for the 8-core figure. The 2-core run was pinned with `taskset -c 6,7` while other runs used the remaining cores.
+The library figures below come from `impedance-audit run` from a cold cache on this machine. The 8-core run had the machine to itself. The 2-core figure is the tt library step of a CI run on a clean clone at commit d8a2e91, pinned with `taskset -c 6,7` while other work used the remaining cores.
 
 | figure | goal of the plan | measured | run |
 |---|---|---|---|
 | core-seconds a point, sg13g2_nor3_2 | 5 times fewer than one process a point | 0.117 against 0.298, 2.55 times fewer | `scripts/benchmark` |
 | core-seconds a point, sg13g2_mux4_1 | 5 times fewer than one process a point | 0.335 against 0.673, 2.01 times fewer | `scripts/benchmark` |
 | tt library from a cold cache, 8 cores | 10 minutes | 10 min 18 s, 17,802 points in 4,655 core-seconds | `impedance-audit run` |
-| tt library from a cold cache, 2 cores | 25 minutes | 42 min 15 s, the same points in 5,002 core-seconds | `impedance-audit run`, pinned |
-| peak memory a worker | 1 GB | 93 MiB | the 2-core run |
+| tt library from a cold cache, 2 cores | 25 minutes | 31 min 32 s, the same points in 3,729 core-seconds | the CI run |
+| peak memory a worker | 1 GB | 93 MiB | the CI run |
 
 sg13g2_mux4_1 takes 8,783 of these points and three quarters of the core-seconds, at 0.40 s a point. Its select arcs grow to 13 by 13 points, and the 16 side states of S0 differ enough to need a grid each. Both ratios and both library times miss the plan's goals, and `signoff/pending` lists that. CI prints the time of each of its steps as well.
 
