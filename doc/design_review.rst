@@ -73,8 +73,8 @@ First review
    * - 12
      - A table-driven ramp into the 2 mm Metal2 net missed ngspice by 12.7 %.
      - high
-     - Not built yet. The default driver will be the switch-resistance model of ``switchres.py``, in closed form.
-     - Pending row ``brief:interconnect``.
+     - The default driver is the switch-resistance model of ``switchres.py``, a ramp behind R, whose waveform into the pi model ``interconnect/ceff.py`` computes in closed form. ``impedance-audit ceff`` sets the delay at Ceff against ngspice with the whole network, but it is not a gate yet, because this driver does not meet the bound on the named net either.
+     - ``tests/test_ceff.py`` (the closed form against ngspice on the hand circuit); pending row ``brief:interconnect``.
    * - 13
      - The sign-off run, the faults and validation had no budget, and a fault without a build never reached the built Liberty.
      - medium
@@ -105,9 +105,9 @@ Second review
      - ``tests/test_threestate.py``; pending row ``brief:disable-second-reading``.
    * - 3
      - Slew looked up at the delay's Ceff is far too fast on a resistive net, and no check compares it.
-     - not built yet
-     - Driver slew will come from the closed-form waveform of the switch-resistance driver into the pi model, and the Ceff check will compare driver and sink slew with ngspice.
-     - Pending row ``brief:interconnect``.
+     - built, not a gate yet
+     - Driver slew is read from the closed-form waveform of the switch-resistance driver into the pi model, and ``impedance-audit ceff`` prints driver and sink slew against ngspice. The check is not a gate yet.
+     - ``tests/test_ceff.py`` (the 20 % to 80 % time of the hand circuit against ngspice); pending row ``brief:interconnect``.
    * - 4
      - The plan let a class of arcs take a bound up to twice the original.
      - fixed
@@ -115,9 +115,9 @@ Second review
      - ``tests/test_configuration.py``.
    * - 5
      - The Ceff lookup of sg13g2_ebufn_4 would leave out Z's own capacitance, which its load index includes.
-     - not built yet
-     - The driver pin's Liberty capacitance for the edge will be added to C1 before Ceff is computed and looked up, and not to the ngspice deck.
-     - Pending row ``brief:interconnect``.
+     - fixed, not a gate yet
+     - The driver pin's Liberty capacitance for the edge is added to C1 before Ceff is computed and looked up, and not to the ngspice deck.
+     - ``tests/test_ceff_check.py`` (Z's capacitance on C1 by hand); pending row ``brief:interconnect``.
    * - 6
      - Cp = t0 / R counted the internal stage of sg13g2_buf_8 as output capacitance.
      - fixed, with a listed miss
@@ -148,9 +148,9 @@ Review of the revised plan
      - Pending row ``brief:disable-second-reading``.
    * - 16
      - Driver slew from a second Ceff matched between the slew thresholds was fast or left the interval from C1 to C1 + C2.
-     - not built yet
+     - built, not a gate yet
      - Driver slew from the closed-form waveform of the driver model into the pi model, as in row 3 above.
-     - Pending row ``brief:interconnect``.
+     - ``tests/test_ceff.py``; pending row ``brief:interconnect``.
    * - 17
      - Pin-capacitance findings compared the largest measured value with the shipped nominal, which lies inside the shipped range.
      - not built yet

@@ -92,20 +92,25 @@ def charge_node(pin: str) -> str:
 
 def render_harness(cell: str, corner, netlist: Path, ports: list[str], inputs: list[str], output: str,
                    kit, environment: dict, ngspice: Path, subckt: str | None = None,
-                   variant: str = "cell") -> Harness:
-    """Fill the harness template and key it; subckt names another subcircuit of the netlist, such as a stage."""
+                   variant: str = "cell", network: str | None = None) -> Harness:
+    """Fill the harness template and key it; subckt names another subcircuit of the netlist, such as a stage.
+
+    network gives element lines that load the output in place of the variant's load; variant then only names
+    the harness.
+    """
     template = Template((DECKS / "harness.sp").read_text())
     supplies = {"VDD": "vdd", "VSS": "vss"}
     sources = "\n".join(f"{source(pin)} {node(pin)} 0 pwl(0 0 1 0)\n"
                         f"{mirror(pin)} 0 {charge_node(pin)} {source(pin)} {MIRROR_GAIN:g}\n"
                         f"cq_{pin.lower()} {charge_node(pin)} 0 {MIRROR_CAPACITANCE:g}\n"
                         f"rq_{pin.lower()} {charge_node(pin)} 0 {MIRROR_SHUNT:g}" for pin in inputs)
-    if variant not in LOADS:
+    if network is None and variant not in LOADS:
         raise DeckError(f"unknown harness variant {variant!r}; known: {', '.join(LOADS)}")
+    load = network.rstrip("\n") if network is not None else LOADS[variant].format(output=node(output))
     text = template.substitute(
         cell=subckt or cell, corner=corner.name, vdd=f"{corner.vdd:g}", temperature=f"{corner.temperature:g}",
         model_library=corner.model_library, section=corner.section, netlist=netlist.resolve(),
-        options=OPTIONS, sources=sources, load=LOADS[variant].format(output=node(output)),
+        options=OPTIONS, sources=sources, load=load,
         ports=" ".join(supplies.get(port, node(port)) for port in ports))
     key = harness_key(text, netlist.parent, [kit.models_dir, netlist.parent], kit.spiceinit, environment, ngspice,
                       moved=netlist.parent.resolve())
@@ -296,4 +301,46 @@ def charge_point(harness: Harness, pin: str, rises: bool, levels: tuple[tuple[st
     saves = [f"v({node(pin)})", f"i({source(pin)})", f"v({charge_node(pin)})"]
     point = Point(f"{pin} charge/{'rise' if rises else 'fall'} slew {slew * 1e12:.4g} ps", tuple(alters),
                   tuple(saves), max_step, stop, max_step, tuple(measures))
+    return keyed(harness, point)
+
+
+def network_point(harness: Harness, edge: Edge, elements: list[tuple[str, float]], probes: list[str],
+                  thresholds, vdd: float) -> Point:
+    """Ramp the related pin into a cell loaded by a network, and time the output and every sink probe.
+
+    elements gives each network element's value for this point, applied by alter; the sink measures are
+    t_sinkN, t_sinkN_first and t_sinkN_second in the order of probes.
+    """
+    ramp, start_level, end_level, input_level = ramp_of(edge.slew, edge.input_rises, thresholds, vdd)
+    ramp_end = LEAD + ramp
+
+    # Alter the related pin, the side pins and every network element
+    alters = [pwl(edge.related_pin, [(0, start_level), (LEAD, start_level), (ramp_end, end_level)])]
+    for pin, level in edge.levels:
+        value = vdd if level else 0.0
+        alters.append(pwl(pin, [(0, value), (1, value)]))
+    alters += [f"alter {element} = {value:.9g}" for element, value in elements]
+
+    # Size the window from the estimate; a missed crossing doubles it
+    stop = ramp_end + 2.0 * (edge.delay_estimate + edge.slew_estimate) + 20e-12
+    max_step = min(stop / STEPS_PER_WINDOW, min(ramp, max(edge.slew_estimate, 1e-12)) / STEPS_PER_EDGE)
+
+    # Time the input, the output and each probe at the library's thresholds
+    sense = "rise" if edge.output_rises else "fall"
+    if edge.output_rises:
+        levels = (thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise)
+    else:
+        levels = (thresholds.output_fall, thresholds.slew_upper_fall, thresholds.slew_lower_fall)
+    related = node(edge.related_pin)
+    measures = [("t_input", f"when v({related})={input_level:.6g} {'rise' if edge.input_rises else 'fall'}=1")]
+    targets = [("t_output", "t_first", "t_second", node(edge.output_pin))]
+    targets += [(f"t_sink{number}", f"t_sink{number}_first", f"t_sink{number}_second", probe)
+                for number, probe in enumerate(probes, start=1)]
+    for *names, probe in targets:
+        for name, fraction in zip(names, levels):
+            measures.append((name, f"when v({probe})={fraction * vdd:.6g} {sense}=1"))
+    saves = [f"v({related})", f"v({node(edge.output_pin)})", *(f"v({probe})" for probe in probes)]
+    point = Point(f"{edge.related_pin}-{edge.output_pin}/{sense} slew {edge.slew * 1e12:.4g} ps "
+                  f"load {edge.load * 1e15:.4g} fF on {harness.variant}", tuple(alters), tuple(saves), max_step,
+                  stop, max_step, tuple(measures))
     return keyed(harness, point)

@@ -1,0 +1,262 @@
+"""Tests of the Ceff accuracy check: the unseen draw, the judge, its inputs and one direct run."""
+
+import math
+import random
+from functools import partial
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from impedance_audit import cells as cell_logic
+from impedance_audit import kit as kit_module
+from impedance_audit.interconnect import check
+from impedance_audit.interconnect.ceff import Driver, effective_capacitance
+from impedance_audit.interconnect.pimodel import PiModel
+from impedance_audit.interconnect.spef import Connection, Net, SpefError, read_spef
+from impedance_audit.liberty.read import read_library
+from impedance_audit.spice.cache import ngspice_library
+from impedance_audit.table import lookup_table
+
+# Compare with no absolute tolerance; pytest.approx allows 1e-12 by default
+approx = partial(pytest.approx, abs=0)
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBERTY = ROOT / "lib" / "sg13g2_impedance_tt.lib"
+NETS = ROOT / "tests" / "cases" / "nets"
+
+FEMTO = 1e-15
+PICO = 1e-12
+
+# An index of slews and one of loads, as the own Liberty holds them
+SLEWS = (18.6e-12, 57.6e-12, 174e-12, 485.1e-12, 2507.4e-12)
+LOADS = (1e-15, 6.73e-15, 23.9e-15, 129.6e-15, 600e-15)
+
+# Draws by count for the spread of the unseen points
+DRAWS = 200
+
+# Switch resistance of the arcs built here; only Ceff depends on it
+RESISTANCE = 2000.0
+
+# The single pi by hand, from tests/cases/nets/pi_single.spef: a wire capacitor at either end and 253.519 ohm
+PI_WIRE_END = 8.45605 * FEMTO
+PI_RESISTANCE = 253.519
+
+# Rise capacitance of sg13g2_nor3_2 pin A and of sg13g2_ebufn_4 pin Z in lib/sg13g2_impedance_tt.lib
+NOR3_A_RISE = 6.40758 * FEMTO
+EBUFN_Z_RISE = 10.6907 * FEMTO
+
+# Agreement of the direct run into an almost lumped net with the Liberty written from the lumped harness
+DIRECT_PERCENT = 2.0
+
+
+@pytest.fixture(scope="module")
+def library():
+    header, cells = read_library(LIBERTY, ["sg13g2_nor3_2", "sg13g2_ebufn_4"])
+    return header, cells
+
+
+def plain_arc(cells: dict, cell: str, related: str, output: str, levels: tuple, output_capacitance: float):
+    """An arc of the committed Liberty for a rising output, with one side state at every index point."""
+    timing = check.timing_of(cells[cell], related, output, LIBERTY)
+    table = timing.tables["cell_rise"]
+    rows = tuple(tuple(levels for _ in table.index_2) for _ in table.index_1)
+    inputs = tuple(name for name, pin in cells[cell].pins.items() if pin.direction == "input")
+    function = cell_logic.parse_function(cells[cell].pins[output].function)
+    return check.Arc(cell, related, output, "rise", timing, timing, rows, function, (SLEWS[0], SLEWS[-1]),
+                     (RESISTANCE, RESISTANCE), output_capacitance, inputs)
+
+
+def pi_single() -> Net:
+    return read_spef(NETS / "pi_single.spef").nets[0]
+
+
+class Replay(random.Random):
+    """A generator whose uniform draws are given in turn."""
+
+    def __init__(self, values):
+        super().__init__(0)
+        self.values = list(values)
+
+    def uniform(self, low, high):
+        return self.values.pop(0)
+
+
+def outcome(delay_error: float, sink_error: float = 0.0, table_error: float = 0.0, name: str = "net"):
+    """A judged point whose Ceff delay, sink delay and table driver delay miss a 100 ps ngspice delay."""
+    draw = SimpleNamespace(label=name, named=False)
+    measured = check.Measured(100 * PICO, 50 * PICO, (120 * PICO,), (60 * PICO,))
+    predicted = check.Prediction(PiModel(1 * FEMTO, 100.0, 2 * FEMTO), Driver(RESISTANCE, 0.0), 2 * FEMTO,
+                                 (100 + delay_error) * PICO, 50 * PICO, 50 * PICO, 100 * PICO, 50 * PICO,
+                                 2 * FEMTO, (100 + table_error) * PICO, None, ("sink1:A",),
+                                 ((120 + sink_error) * PICO,), (60 * PICO,))
+    return check.Outcome(draw, predicted, measured)
+
+
+def test_unseen_draw_repeats_with_the_seed_and_stays_inside_both_indexes():
+    first = check.generator_of("sg13g2_nor3_2", "A", "Y", "rise", "pi_single")
+    second = check.generator_of("sg13g2_nor3_2", "A", "Y", "rise", "pi_single")
+    pairs = [(check.draw_unseen(first, SLEWS), check.draw_unseen(first, LOADS, 3 * FEMTO)) for _ in range(DRAWS)]
+    again = [(check.draw_unseen(second, SLEWS), check.draw_unseen(second, LOADS, 3 * FEMTO)) for _ in range(DRAWS)]
+    print(f"\nfirst draws: {[(f'{slew / PICO:.4g} ps', f'{load / FEMTO:.4g} fF') for slew, load in pairs[:3]]}")
+    assert pairs == again
+    for slew, load in pairs:
+        assert SLEWS[0] < slew < SLEWS[-1] and not check.on_index(slew, SLEWS)
+        assert 3 * FEMTO < load < LOADS[-1] and not check.on_index(load, LOADS)
+
+    # Check that both halves of the range are reached, as a uniform draw in the logarithm does
+    middle = math.sqrt(SLEWS[0] * SLEWS[-1])
+    assert any(slew < middle for slew, _ in pairs) and any(slew > middle for slew, _ in pairs)
+
+
+@pytest.mark.parametrize("index", [SLEWS, LOADS], ids=["slew", "load"])
+def test_unseen_draw_passes_over_an_index_value(index):
+    on_point = math.log(index[2])
+    between = (math.log(index[2]) + math.log(index[3])) / 2
+    drawn = check.draw_unseen(Replay([on_point, between]), index)
+    print(f"\ndrawn {drawn:.6g} after {math.exp(on_point):.6g} on the index")
+    assert drawn == approx(math.exp(between), rel=1e-12)
+
+
+def test_unseen_draw_that_never_leaves_the_index_fails():
+    with pytest.raises(check.CheckError, match="all fell on an index value"):
+        check.draw_unseen(Replay([math.log(LOADS[1])] * check.DRAW_LIMIT), LOADS)
+
+
+def test_unseen_draw_with_pins_above_the_index_fails():
+    with pytest.raises(check.CheckError, match="not below the index's last value"):
+        check.draw_unseen(random.Random(1), LOADS, 700 * FEMTO)
+
+
+def test_drawn_net_size_puts_wire_and_pins_at_the_load(library):
+    _, cells = library
+    arc = plain_arc(cells, "sg13g2_nor3_2", "A", "Y", (("B", 0), ("C", 0)), 0.0)
+    nets = {"pi_single": pi_single(), "m2_line_2mm": read_spef(NETS / "m2_line_2mm.spef").nets[0]}
+    draws = check.draw_points([arc], nets, LIBERTY)
+    assert check.draw_points([arc], nets, LIBERTY) == draws
+    assert [(draw.net.name, draw.named) for draw in draws] == [("pi_single", False), ("m2_line_2mm", False),
+                                                               ("m2_line_2mm", True)]
+    assert draws[2].scale == 1.0
+    draw = draws[0]
+    scaled = check.scaled(draw.net, draw.scale)
+    print(f"\n{draw.label}")
+    assert check.wire_capacitance(scaled) + NOR3_A_RISE == approx(draw.load, rel=1e-9)
+    assert scaled.resistors[0][2] == approx(PI_RESISTANCE * draw.scale, rel=1e-9)
+    assert not check.on_index(draw.slew, arc.slews) and not check.on_index(draw.load, arc.loads)
+
+
+@pytest.mark.parametrize("predicted, reference, passes", [
+    (104.99, 100.0, True), (105.01, 100.0, False), (95.01, 100.0, True), (94.99, 100.0, False),
+    (21.99, 20.0, True), (22.01, 20.0, False), (18.01, 20.0, True), (17.99, 20.0, False),
+])
+def test_bound_is_five_percent_or_two_picoseconds(predicted, reference, passes):
+    ratio = check.error_ratio(predicted * PICO, reference * PICO)
+    print(f"\n{predicted} ps against {reference} ps: ratio {ratio:.4f}")
+    assert (ratio <= 1.0) is passes
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["rising", "falling"])
+def test_worst_is_picked_in_either_order(order):
+    points = [outcome(2.0, sink_error=9.0, table_error=-12.0, name="small"),
+              outcome(-8.0, sink_error=-3.0, table_error=4.0, name="large")]
+    summary = check.summarise([points[position] for position in order])
+    print(f"\n{summary.figures}")
+    assert summary.worst_delay.draw.label == "large"
+    assert summary.figures["worst_delay_ratio"] == approx(8.0 / 5.0, rel=1e-9)
+    assert summary.figures["worst_delay_error_pct"] == approx(8.0, rel=1e-9)
+    assert summary.figures["worst_sink_delay_error_pct"] == approx(9.0 / 1.2, rel=1e-9)
+    assert summary.worst_table_delay.draw.label == "small"
+    assert summary.figures["table_driver_worst_delay_error_pct"] == approx(12.0, rel=1e-9)
+    assert summary.figures["points"] == 2
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="sg13g2_nor3_2.json missing"):
+        check.read_records(tmp_path, ["sg13g2_nor3_2"])
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "sg13g2_nor3_2.json").write_text('{"cell": "sg13g2_nor3_2", ')
+    with pytest.raises(check.CheckError, match="not readable JSON"):
+        check.read_records(tmp_path, ["sg13g2_nor3_2"])
+
+
+def test_missing_named_net_fails(tmp_path):
+    (tmp_path / "pi_single.spef").write_text((NETS / "pi_single.spef").read_text())
+    with pytest.raises(check.CheckError, match="m2_line_2mm.spef missing"):
+        check.read_nets(tmp_path)
+
+
+def test_garbled_net_fails(tmp_path):
+    (tmp_path / "m2_line_2mm.spef").write_text((NETS / "m2_line_2mm.spef").read_text().replace("*END", ""))
+    with pytest.raises(SpefError, match="truncated"):
+        check.read_nets(tmp_path)
+
+
+def test_three_state_output_capacitance_goes_to_c1_only(library, tmp_path):
+    header, cells = library
+    kit = kit_module.open_kit()
+    corner = kit_module.corner(kit, "tt")
+    z_rise = cells["sg13g2_ebufn_4"].pins["Z"].rise_capacitance
+    assert z_rise == approx(EBUFN_Z_RISE, rel=1e-9)
+    arc = plain_arc(cells, "sg13g2_ebufn_4", "A", "Z", (("TE_B", 0),), z_rise)
+    net = pi_single()
+    load = 2 * PI_WIRE_END + NOR3_A_RISE + EBUFN_Z_RISE
+    draw = check.Draw(arc, net, 96.6 * PICO, load, 1.0)
+    predicted = check.predict(draw, header.thresholds, corner.vdd, LIBERTY)
+
+    # Build the pi by hand: C1 the driver-end wire and Z, C2 the far wire and the nor3_2 pin
+    near = PI_WIRE_END + EBUFN_Z_RISE
+    far = PI_WIRE_END + NOR3_A_RISE
+    print(f"\npi {predicted.pi.c1 / FEMTO:.5f} fF, {predicted.pi.r:.3f} ohm, {predicted.pi.c2 / FEMTO:.5f} fF "
+          f"against {near / FEMTO:.5f}, {PI_RESISTANCE}, {far / FEMTO:.5f}; Ceff {predicted.ceff / FEMTO:.4f} fF")
+    assert predicted.pi.c1 == approx(near, rel=1e-6)
+    assert predicted.pi.c2 == approx(far, rel=1e-6)
+    assert predicted.pi.r == approx(PI_RESISTANCE, rel=1e-6)
+    ramp = 96.6 * PICO / 0.6
+    expected = effective_capacitance(Driver(RESISTANCE, ramp), PiModel(near, PI_RESISTANCE, far))
+    assert predicted.ceff == approx(expected.capacitance, rel=1e-6)
+    assert predicted.delay == approx(lookup_table(arc.own.tables["cell_rise"], 96.6 * PICO, expected.capacitance),
+                                     rel=1e-9)
+
+    # Check the sink by hand: one pole, so T = R C2, sigma = T and the slew adds ln 4 T in quadrature
+    elmore = PI_RESISTANCE * far
+    assert predicted.sink_delays[0] == approx(predicted.delay + elmore, rel=1e-6)
+    assert predicted.sink_slews[0] == approx(math.hypot(predicted.driver_slew, math.log(4) * elmore), rel=1e-6)
+
+    # Check that the deck carries the wire and the sink pin but not Z
+    simulator = check.Simulator(kit, corner, header.thresholds, tmp_path, kit_module.simulation_environment(),
+                                ngspice_library(), LIBERTY)
+    _, point, _ = simulator.point(draw, {})
+    capacitors = [float(line.split()[-1]) for line in point.alters if line.startswith("alter c_")]
+    print(f"deck capacitors {[value / FEMTO for value in capacitors]} fF")
+    assert sum(capacitors) == approx(2 * PI_WIRE_END + NOR3_A_RISE, rel=1e-6)
+
+
+def test_direct_run_into_an_almost_lumped_net_matches_the_liberty(library, tmp_path):
+    header, cells = library
+    kit = kit_module.open_kit()
+    corner = kit_module.corner(kit, "tt")
+    arc = plain_arc(cells, "sg13g2_nor3_2", "A", "Y", (("B", 0), ("C", 0)), 0.0)
+
+    # Put 40 fF behind one ohm, which shields nothing
+    net = Net("lumped", 40 * FEMTO, [Connection("driver:Y", "I", "O", "sg13g2_nor3_2"),
+                                      Connection("sink1:A", "I", "I", "sg13g2_nor3_2")],
+              [("driver:Y", 10 * FEMTO), ("sink1:A", 30 * FEMTO)], [], [("driver:Y", "sink1:A", 1.0)])
+    slew = 96.6 * PICO
+    draw = check.Draw(arc, net, slew, 40 * FEMTO + NOR3_A_RISE, 1.0)
+    predicted = check.predict(draw, header.thresholds, corner.vdd, LIBERTY)
+    project = SimpleNamespace(kit=kit, corner=corner, corner_name="tt", build=tmp_path, jobs=1, liberty=LIBERTY)
+    measured = check.direct_runs(project, header.thresholds, [draw], [predicted])[0].measured
+
+    # Compare with the Liberty at the whole load, written from the lumped harness
+    delay = lookup_table(arc.own.tables["cell_rise"], slew, draw.load)
+    transition = lookup_table(arc.own.tables["rise_transition"], slew, draw.load)
+    print(f"\ndirect run {measured.delay / PICO:.3f} ps, {measured.slew / PICO:.3f} ps; Liberty {delay / PICO:.3f} ps, "
+          f"{transition / PICO:.3f} ps; sink {measured.sink_delays[0] / PICO:.3f} ps; Ceff "
+          f"{predicted.ceff / FEMTO:.3f} fF of {draw.load / FEMTO:.3f} fF")
+    assert measured.delay == approx(delay, rel=DIRECT_PERCENT / 100)
+    assert measured.slew == approx(transition, rel=DIRECT_PERCENT / 100)
+    assert measured.sink_delays[0] == approx(measured.delay, rel=DIRECT_PERCENT / 100)
+    assert measured.sink_slews[0] == approx(measured.slew, rel=DIRECT_PERCENT / 100)
+    assert predicted.delay == approx(delay, rel=DIRECT_PERCENT / 100)

@@ -2,7 +2,7 @@
 
 ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads the kit where it is installed (`$PDK_ROOT/ihp-sg13g2`) and copies no table from the shipped Liberty: every number in its output comes from its own ngspice runs on the kit's transistor netlists and models.
 
-This release characterises sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4 at the typical corner and runs the textbook study of the method. The ss and ff corners, the interconnect and effective-capacitance stages and the findings list are not built yet, and `signoff/pending` lists each of them.
+This release characterises sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4 at the typical corner and runs the textbook study of the method. The ss and ff corners, the effective-capacitance gate and the findings list are not built yet, and `signoff/pending` lists each of them.
 
 ## Design
 
@@ -21,6 +21,7 @@ The tool is a chain of stages, each reading and writing files.
 | test nets | `interconnect/testnets.py`, `interconnect/spef.py` | the flow's `platforms/ihp-sg13g2/setRC.tcl`, the own Liberty | `tests/cases/nets/NET.spef`, `sta/nets/NET.v` |
 | pi model | `interconnect/pimodel.py`, `interconnect/acmoments.py` | SPEF nets | C1, R and C2 of each net |
 | network decks | `interconnect/netdeck.py` | SPEF nets, sink pin capacitance | SPICE lines of the whole network with a probe a sink |
+| effective capacitance | `interconnect/ceff.py`, `interconnect/check.py` | pi models, switch resistance, own and shipped Liberty | `build/reports/ceff_CORNER.md` |
 
 Each worker process holds one libngspice instance (InSpice `NgSpiceShared`) in its own run folder, with `OMP_NUM_THREADS=1` and `OMP_THREAD_LIMIT=1`. A worker loads one harness deck for each cell and corner, then runs every point as an `alter` of the sources and the load, a `tran` and `meas` commands inside ngspice. A cache entry is keyed by the deck, the point's commands, the netlist, every model file reached through `.lib` and `.include`, the OSDI binaries, `.spiceinit` and the libngspice binary.
 
@@ -74,6 +75,14 @@ Nets are RC trees read from SPEF. `interconnect/spef.py` reads and writes IEEE 1
 
 `scripts/sta_nets` runs `sta/read_nets.tcl` in OpenSTA. It reads the own Liberty, links each net's Verilog, reads its SPEF and reports the driver arc with `report_dcalc`. Any warning or error, or a missing report, fails the step.
 
+### Effective capacitance
+
+`interconnect/ceff.py` models the driver of an arc as a voltage ramp behind its switch resistance R and computes the waveform of that driver into a pi model in closed form, from the two poles of the circuit. The effective capacitance is the single capacitor that holds, at the delay threshold, the charge that the pi has drawn when its near node reaches that threshold. The iteration starts at C1 + C2 and stops when Ceff moves by less than 0.1 %. It fails with its last steps in the message after 30 steps or when Ceff leaves the interval from C1 to C1 + C2. The driver slew is read from the closed-form waveform at the near node, between the slew thresholds. A table driver, whose ramp and resistance are refitted to the Liberty's delay and slew at each Ceff, is computed beside it.
+
+For a step behind 200 ohm into C1 = 50 fF, R = 500 ohm and C2 = 250 fF, the closed form gives a 20 % to 80 % time of 75.6 ps at the near node and a Ceff of 59.9 fF. With a 1 ps ramp and with a 100 ps ramp in place of the step, ngspice runs of the same circuit give the closed form's 50 % delay and 20 % to 80 % time within 0.01 % (tests/test_ceff.py).
+
+`impedance-audit ceff` looks the driver delay up at Ceff in the own Liberty for every combinational arc of the built cells and every test net, at one point each drawn with a fixed seed off the index, and sets it against an ngspice run of the cell loaded with the whole network from the SPEF. It prints the worst errors as `name = number` lines and writes `build/reports/ceff_CORNER.md`. It is not yet part of `signoff run`, because the driver model does not yet meet the bound of 5 % or 2 ps, and `signoff/pending` says so.
+
 ## Set-up and use
 
 You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (default `/opt/pdk`), Python 3.12 and the `signoff` command. Two commands do all set-up from a fresh clone.
@@ -94,6 +103,7 @@ The command `impedance-audit` has these sub-commands.
 | `liberty` | rewrite the Liberty and the screening report from the records, without simulating |
 | `switchres` | fit R, t0 and Cp of every arc from the records and write the report |
 | `textbook` | run the textbook study and write its report; it reads no kit file |
+| `ceff` | the effective-capacitance check of the built cells on the test nets, against ngspice with the whole network |
 | `nets [--out DIR] [--verilog DIR]` | regenerate the test nets as SPEF (default `tests/cases/nets`) with a Verilog netlist each (default `sta/nets`) |
 
 Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the cores the process may use). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
