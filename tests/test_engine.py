@@ -673,3 +673,52 @@ def test_report_of_an_empty_log(tmp_path):
 def test_report_of_an_unreadable_netlist(tmp_path):
     report = failure_report("stdout: Parameter L is out of bounds!\n", "deck.sp", DECK)
     assert "ngspice named no line" in report and "Parameter L is out of bounds!" in report
+
+
+# A worker ends with its parent
+
+PARENT_SCRIPT = """
+import multiprocessing, os, sys, time
+from concurrent.futures import ProcessPoolExecutor
+from impedance_audit.spice.pool import start_worker
+if __name__ == "__main__":
+    executor = ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"), initializer=start_worker,
+                                   initargs=(sys.argv[1], sys.argv[2], {}, sys.argv[3]))
+    print(executor.submit(os.getpid).result(), flush=True)
+    time.sleep(600)
+"""
+
+# Checks of the orphaned worker, a quarter second apart
+ORPHAN_CHECKS = 40
+
+
+def alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    # Count a zombie as gone; only its parent could reap it
+    status = Path(f"/proc/{pid}/stat")
+    return status.exists() and status.read_text().split()[2] != "Z"
+
+
+def test_worker_ends_when_its_parent_is_killed(tmp_path, kit):
+    script = tmp_path / "parent.py"
+    script.write_text(PARENT_SCRIPT)
+    parent = subprocess.Popen([sys.executable, str(script), str(tmp_path / "worker"), str(kit.spiceinit),
+                               str(tmp_path / "cache")], stdout=subprocess.PIPE, text=True)
+    try:
+        worker = int(parent.stdout.readline())
+        print(f"parent {parent.pid}, worker {worker}")
+        assert alive(worker)
+    finally:
+        parent.send_signal(signal.SIGKILL)
+        parent.wait()
+
+    # Wait for the worker to notice, by count
+    for check in range(ORPHAN_CHECKS):
+        if not alive(worker):
+            print(f"worker gone after {check} checks")
+            break
+        time.sleep(0.25)
+    assert not alive(worker), f"worker {worker} still runs {ORPHAN_CHECKS} checks after its parent was killed"

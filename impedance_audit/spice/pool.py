@@ -4,6 +4,7 @@ import multiprocessing
 import os
 import shutil
 import sys
+import threading
 import time
 from collections import deque
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
@@ -20,6 +21,9 @@ ITEM_POINTS = 7
 # Retries a work item may take in a new worker
 RETRY_LIMIT = 1
 
+# Seconds between a worker's checks that its parent still runs
+PARENT_POLL = 1.0
+
 SESSION: Session | None = None
 CACHE: Cache | None = None
 
@@ -35,9 +39,20 @@ class Item:
     points: tuple[Point, ...]
 
 
+def watch_parent(parent: int) -> None:
+    """End this worker once its parent is gone.
+
+    A parent killed from outside never shuts its executors down, and their workers would wait for work forever.
+    """
+    while os.getppid() == parent:
+        time.sleep(PARENT_POLL)
+    os._exit(1)
+
+
 def start_worker(folder: str, spiceinit: str, environment: dict, cache_folder: str) -> None:
-    """Give this worker its run folder and its ngspice session."""
+    """Give this worker its run folder and its ngspice session, and end it with its parent."""
     global SESSION, CACHE
+    threading.Thread(target=watch_parent, args=(os.getppid(),), daemon=True).start()
     CACHE = Cache(Path(cache_folder).resolve())
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
