@@ -4,7 +4,7 @@ import re
 from collections.abc import Iterable
 from dataclasses import dataclass
 
-from .spef import Net, SpefError, check_value, driver_of
+from .spef import Net, SpefError, checked_net
 
 # Prefix of every network node, which keeps them apart from the harness's own nodes
 NODE_PREFIX = "wire_"
@@ -71,21 +71,7 @@ def network_deck(net: Net, pin_capacitance: dict[str, float], output: str) -> Ne
     """
     if not SPICE_NODE.fullmatch(output.lower()):
         raise SpefError(f"net {net.name}: output node {output!r} is no plain SPICE node name")
-    driver = driver_of(net).node
-    sinks = [connection.node for connection in net.connections if connection.node != driver]
-    unknown = sorted(set(pin_capacitance) - set(sinks))
-    if unknown:
-        raise SpefError(f"net {net.name}: pin capacitance given for {', '.join(unknown)}, which is no sink")
-
-    # Check every element value
-    for node, value in net.grounded:
-        check_value(net, f"capacitor at {node}", value)
-    for node, other, value in net.coupled:
-        check_value(net, f"coupling capacitor {node} to {other}", value)
-    for node, other, value in net.resistors:
-        check_value(net, f"resistor {node} to {other}", value, positive=True)
-    for node, value in pin_capacitance.items():
-        check_value(net, f"pin capacitance of {node}", value)
+    driver, sinks = checked_net(net, pin_capacitance)
 
     # Name the nodes, driver first
     known = {driver, *sinks, *(node for node, _ in net.grounded),

@@ -112,22 +112,8 @@ def tree_of(net: Net, pin_capacitance: dict[str, float] | None = None) -> Tree:
     A coupling capacitor is grounded at its full value on this net's node and counted in Tree.coupled. A net with
     no resistor is lumped on the driver. pin_capacitance adds each named sink pin's own capacitance.
     """
-    root = driver_of(net).node
-    sinks = [connection.node for connection in net.connections if connection.node != root]
     extra = dict(pin_capacitance or {})
-    unknown = sorted(set(extra) - set(sinks))
-    if unknown:
-        raise SpefError(f"net {net.name}: pin capacitance given for {', '.join(unknown)}, which is no sink")
-
-    # Check every element value
-    for node, value in net.grounded:
-        check_value(net, f"capacitor at {node}", value)
-    for node, other, value in net.coupled:
-        check_value(net, f"coupling capacitor {node} to {other}", value)
-    for node, other, value in net.resistors:
-        check_value(net, f"resistor {node} to {other}", value, positive=True)
-    for node, value in extra.items():
-        check_value(net, f"pin capacitance of {node}", value)
+    root, sinks = checked_net(net, extra)
 
     # Walk the resistors out from the driver
     neighbours: dict[str, list[tuple[str, float, int]]] = {}
@@ -174,6 +160,26 @@ def tree_of(net: Net, pin_capacitance: dict[str, float] | None = None) -> Tree:
     for node, value in extra.items():
         capacitance[root if lumped else node] += value
     return Tree(net.name, root, parent, children, capacitance, coupled, sinks)
+
+
+def checked_net(net: Net, pin_capacitance: dict[str, float]) -> tuple[str, list[str]]:
+    """Check every element value and the pins given, and return the driver's node and the sinks'."""
+    root = driver_of(net).node
+    sinks = [connection.node for connection in net.connections if connection.node != root]
+    unknown = sorted(set(pin_capacitance) - set(sinks))
+    if unknown:
+        raise SpefError(f"net {net.name}: pin capacitance given for {', '.join(unknown)}, which is no sink")
+
+    # Check every element value
+    for node, value in net.grounded:
+        check_value(net, f"capacitor at {node}", value)
+    for node, other, value in net.coupled:
+        check_value(net, f"coupling capacitor {node} to {other}", value)
+    for node, other, value in net.resistors:
+        check_value(net, f"resistor {node} to {other}", value, positive=True)
+    for node, value in pin_capacitance.items():
+        check_value(net, f"pin capacitance of {node}", value)
+    return root, sinks
 
 
 def check_value(net: Net, what: str, value: float, positive: bool = False) -> None:
