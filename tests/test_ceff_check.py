@@ -12,6 +12,7 @@ from impedance_audit import cells as cell_logic
 from impedance_audit import kit as kit_module
 from impedance_audit.interconnect import check
 from impedance_audit.interconnect.ceff import Driver, effective_capacitance
+from impedance_audit.interconnect.currentdriver import OutputCurrent, current_driver_ceff
 from impedance_audit.interconnect.pimodel import PiModel
 from impedance_audit.interconnect.spef import Connection, Net, SpefError, read_spef
 from impedance_audit.liberty.read import read_library
@@ -49,6 +50,16 @@ EBUFN_Z_RISE = 10.6907 * FEMTO
 # Agreement of the direct run into an almost lumped net with the Liberty written from the lumped harness
 DIRECT_PERCENT = 2.0
 
+# Supply of the corner, and the biases of a made-up output current
+VDD = 1.2
+BIASES = 48
+
+
+def resistor_current(resistance: float) -> OutputCurrent:
+    """The output current of a plain resistor to the rail, in biases like the sweep's."""
+    shares = tuple(index / BIASES for index in range(BIASES + 1))
+    return OutputCurrent(shares, tuple(VDD * (1 - share) / resistance for share in shares), VDD)
+
 
 @pytest.fixture(scope="module")
 def library():
@@ -82,14 +93,16 @@ class Replay(random.Random):
         return self.values.pop(0)
 
 
-def outcome(delay_error: float, sink_error: float = 0.0, table_error: float = 0.0, name: str = "net"):
-    """A judged point whose Ceff delay, sink delay and table driver delay miss a 100 ps ngspice delay."""
-    draw = SimpleNamespace(label=name, named=False)
+def outcome(delay_error: float, sink_error: float = 0.0, table_error: float = 0.0, name: str = "net",
+            switch_error: float = 0.0, judged: bool = True, named: bool = True):
+    """A point whose Ceff delay, sink delay and switch and table driver delays miss a 100 ps ngspice delay."""
+    draw = SimpleNamespace(label=name, named=named, judged=judged)
     measured = check.Measured(100 * PICO, 50 * PICO, (120 * PICO,), (60 * PICO,))
-    predicted = check.Prediction(PiModel(1 * FEMTO, 100.0, 2 * FEMTO), Driver(RESISTANCE, 0.0), 2 * FEMTO,
-                                 (100 + delay_error) * PICO, 50 * PICO, 50 * PICO, 100 * PICO, 50 * PICO,
-                                 2 * FEMTO, (100 + table_error) * PICO, None, ("sink1:A",),
-                                 ((120 + sink_error) * PICO,), (60 * PICO,))
+    predicted = check.Prediction(PiModel(1 * FEMTO, 100.0, 2 * FEMTO), 2 * FEMTO, (100 + delay_error) * PICO,
+                                 50 * PICO, 50 * PICO, 1 * FEMTO, 10 * PICO, 0.01, Driver(RESISTANCE, 0.0),
+                                 2 * FEMTO, (100 + switch_error) * PICO, 100 * PICO, 50 * PICO, 2 * FEMTO,
+                                 (100 + table_error) * PICO, None, ("sink1:A",), ((120 + sink_error) * PICO,),
+                                 (60 * PICO,))
     return check.Outcome(draw, predicted, measured)
 
 
@@ -131,12 +144,13 @@ def test_unseen_draw_with_pins_above_the_index_fails():
 def test_drawn_net_size_puts_wire_and_pins_at_the_load(library):
     _, cells = library
     arc = plain_arc(cells, "sg13g2_nor3_2", "A", "Y", (("B", 0), ("C", 0)), 0.0)
-    nets = {"pi_single": pi_single(), "m2_line_2mm": read_spef(NETS / "m2_line_2mm.spef").nets[0]}
+    nets = {"pi_single": (pi_single(), 100.0), "m2_line_2mm": (read_spef(NETS / "m2_line_2mm.spef").nets[0], 2000.0)}
     draws = check.draw_points([arc], nets, LIBERTY)
     assert check.draw_points([arc], nets, LIBERTY) == draws
     assert [(draw.net.name, draw.named) for draw in draws] == [("pi_single", False), ("m2_line_2mm", False),
                                                                ("m2_line_2mm", True)]
-    assert draws[2].scale == 1.0
+    assert draws[2].scale == 1.0 and draws[2].length == 2000.0 and draws[2].judged
+    assert draws[0].length == approx(100.0 * draws[0].scale, rel=1e-12)
     draw = draws[0]
     scaled = check.scaled(draw.net, draw.scale)
     print(f"\n{draw.label}")
@@ -157,17 +171,74 @@ def test_bound_is_five_percent_or_two_picoseconds(predicted, reference, passes):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["rising", "falling"])
 def test_worst_is_picked_in_either_order(order):
-    points = [outcome(2.0, sink_error=9.0, table_error=-12.0, name="small"),
-              outcome(-8.0, sink_error=-3.0, table_error=4.0, name="large")]
+    points = [outcome(2.0, sink_error=9.0, table_error=-12.0, switch_error=6.0, name="small"),
+              outcome(-8.0, sink_error=-3.0, table_error=4.0, switch_error=-3.0, name="large")]
     summary = check.summarise([points[position] for position in order])
     print(f"\n{summary.figures}")
     assert summary.worst_delay.draw.label == "large"
     assert summary.figures["worst_delay_ratio"] == approx(8.0 / 5.0, rel=1e-9)
     assert summary.figures["worst_delay_error_pct"] == approx(8.0, rel=1e-9)
     assert summary.figures["worst_sink_delay_error_pct"] == approx(9.0 / 1.2, rel=1e-9)
+    assert summary.worst_switch_delay.draw.label == "small"
+    assert summary.figures["switch_driver_worst_delay_error_pct"] == approx(6.0, rel=1e-9)
     assert summary.worst_table_delay.draw.label == "small"
     assert summary.figures["table_driver_worst_delay_error_pct"] == approx(12.0, rel=1e-9)
     assert summary.figures["points"] == 2
+    assert summary.figures["beyond_points"] == 0 and summary.beyond is None
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["named first", "named last"])
+def test_named_case_is_judged_apart(order):
+    points = [outcome(3.0, name="named"), outcome(-9.0, name="other", named=False)]
+    summary = check.summarise([points[position] for position in order])
+    assert summary.figures["named_worst_delay_ratio"] == approx(3.0 / 5.0, rel=1e-9)
+    assert summary.figures["worst_delay_ratio"] == approx(9.0 / 5.0, rel=1e-9)
+
+
+def test_summary_without_the_named_case_fails():
+    with pytest.raises(check.CheckError, match="no judged point of the named case"):
+        check.summarise([outcome(3.0, named=False)])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["judged first", "judged last"])
+def test_points_past_the_longest_net_are_given_apart(order):
+    points = [outcome(3.0, name="judged"), outcome(40.0, name="beyond", judged=False)]
+    summary = check.summarise([points[position] for position in order])
+    print(f"\n{summary.figures}")
+    assert summary.worst_delay.draw.label == "judged"
+    assert summary.figures["worst_delay_error_pct"] == approx(3.0, rel=1e-9)
+    assert summary.figures["points"] == 1 and summary.figures["beyond_points"] == 1
+    assert summary.figures["beyond_worst_delay_error_pct"] == approx(40.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("length, judged", [(2000.0, True), (2000.0 * (1 + 2e-4), False)],
+                         ids=["at the longest net", "just past it"])
+def test_judged_up_to_the_longest_test_net(library, length, judged):
+    _, cells = library
+    arc = plain_arc(cells, "sg13g2_nor3_2", "A", "Y", (("B", 0), ("C", 0)), 0.0)
+    draw = check.Draw(arc, pi_single(), 96.6 * PICO, 40 * FEMTO, 1.0, length=length)
+    assert draw.judged is judged
+
+
+def test_net_without_a_wire_length_fails(tmp_path):
+    for name in ("pi_single", "m2_line_2mm"):
+        text = (NETS / f"{name}.spef").read_text()
+        if name == "pi_single":
+            text = "\n".join(line for line in text.splitlines() if not line.startswith("// Net ")) + "\n"
+        (tmp_path / f"{name}.spef").write_text(text)
+    with pytest.raises(check.CheckError, match="pi_single.spef: the header gives no wire length"):
+        check.read_net_lengths(tmp_path)
+
+
+def test_output_current_with_a_missing_bias_fails(library):
+    _, cells = library
+    arc = plain_arc(cells, "sg13g2_nor3_2", "A", "Y", (("B", 0), ("C", 0)), 0.0)
+    draw = check.Draw(arc, pi_single(), 96.6 * PICO, 40 * FEMTO, 1.0, length=100.0)
+    measures = {f"i_{index}": 1e-4 * (1 - index / check.BIASES) for index in range(check.BIASES + 1)}
+    assert check.output_current_of(draw, measures, VDD).current(0.0) == approx(1e-4, rel=1e-12)
+    del measures["i_7"]
+    with pytest.raises(check.CheckError, match="i_7 is None"):
+        check.output_current_of(draw, measures, VDD)
 
 
 def test_missing_record_fails(tmp_path):
@@ -202,8 +273,9 @@ def test_three_state_output_capacitance_goes_to_c1_only(library, tmp_path):
     arc = plain_arc(cells, "sg13g2_ebufn_4", "A", "Z", (("TE_B", 0),), z_rise)
     net = pi_single()
     load = 2 * PI_WIRE_END + NOR3_A_RISE + EBUFN_Z_RISE
-    draw = check.Draw(arc, net, 96.6 * PICO, load, 1.0)
-    predicted = check.predict(draw, header.thresholds, corner.vdd, LIBERTY)
+    draw = check.Draw(arc, net, 96.6 * PICO, load, 1.0, length=100.0)
+    current = resistor_current(RESISTANCE)
+    predicted = check.predict(draw, header.thresholds, corner.vdd, LIBERTY, current)
 
     # Build the pi by hand: C1 the driver-end wire and Z, C2 the far wire and the nor3_2 pin
     near = PI_WIRE_END + EBUFN_Z_RISE
@@ -214,10 +286,14 @@ def test_three_state_output_capacitance_goes_to_c1_only(library, tmp_path):
     assert predicted.pi.c2 == approx(far, rel=1e-6)
     assert predicted.pi.r == approx(PI_RESISTANCE, rel=1e-6)
     ramp = 96.6 * PICO / 0.6
-    expected = effective_capacitance(Driver(RESISTANCE, ramp), PiModel(near, PI_RESISTANCE, far))
+    switched = effective_capacitance(Driver(RESISTANCE, ramp), PiModel(near, PI_RESISTANCE, far))
+    assert predicted.switch_ceff == approx(switched.capacitance, rel=1e-6)
+    own = (lambda load: (lookup_table(arc.own.tables["cell_rise"], 96.6 * PICO, load),
+                         lookup_table(arc.own.tables["rise_transition"], 96.6 * PICO, load)))
+    expected = current_driver_ceff(PiModel(near, PI_RESISTANCE, far), current, own, arc.loads)
     assert predicted.ceff == approx(expected.capacitance, rel=1e-6)
-    assert predicted.delay == approx(lookup_table(arc.own.tables["cell_rise"], 96.6 * PICO, expected.capacitance),
-                                     rel=1e-9)
+    assert predicted.delay == approx(lookup_table(arc.own.tables["cell_rise"], 96.6 * PICO, predicted.ceff),
+                                     rel=1e-12)
 
     # Check the sink by hand: one pole, so T = R C2, sigma = T and the slew adds ln 4 T in quadrature
     elmore = PI_RESISTANCE * far
@@ -244,8 +320,8 @@ def test_direct_run_into_an_almost_lumped_net_matches_the_liberty(library, tmp_p
                                       Connection("sink1:A", "I", "I", "sg13g2_nor3_2")],
               [("driver:Y", 10 * FEMTO), ("sink1:A", 30 * FEMTO)], [], [("driver:Y", "sink1:A", 1.0)])
     slew = 96.6 * PICO
-    draw = check.Draw(arc, net, slew, 40 * FEMTO + NOR3_A_RISE, 1.0)
-    predicted = check.predict(draw, header.thresholds, corner.vdd, LIBERTY)
+    draw = check.Draw(arc, net, slew, 40 * FEMTO + NOR3_A_RISE, 1.0, length=10.0)
+    predicted = check.predict(draw, header.thresholds, corner.vdd, LIBERTY, resistor_current(RESISTANCE))
     project = SimpleNamespace(kit=kit, corner=corner, corner_name="tt", build=tmp_path, jobs=1, liberty=LIBERTY)
     measured = check.direct_runs(project, header.thresholds, [draw], [predicted])[0].measured
 

@@ -104,7 +104,7 @@ class CeffStep:
     capacitance: float
     time: float
     charge: float
-    driver: Driver
+    driver: object
 
 
 @dataclass(frozen=True)
@@ -256,16 +256,27 @@ def listing(steps: list[CeffStep], threshold: float) -> str:
                      f"next {step.charge / threshold * 1e15:.6g} fF" for step in steps[-STEPS_SHOWN:])
 
 
-def iterate(pi: PiModel, driver_at: Callable[[float], Driver], threshold: float,
+def driven(pi: PiModel, driver_at: Callable[[float], Driver], threshold: float) -> Callable:
+    """A step function for iterate from a closed-form driver at each Ceff."""
+    def step_at(capacitance: float) -> tuple[float, float, Driver]:
+        driver = driver_at(capacitance)
+        return (*update(driver, pi, capacitance, threshold), driver)
+    return step_at
+
+
+def iterate(pi: PiModel, step_at: Callable[[float], tuple], threshold: float,
             net: str) -> tuple[float, tuple[CeffStep, ...]]:
-    """Match the pi's charge at the threshold time with a single capacitor's, from C1 + C2 down."""
+    """Match the pi's charge at the threshold time with a single capacitor's, from C1 + C2 down.
+
+    step_at(Ceff) gives the time the driver at that Ceff brings the pi's near node to the threshold, the charge
+    on C1 and C2 then, and the driver.
+    """
     least, greatest = pi.c1, pi.c1 + pi.c2
     slack = ROUNDING * greatest
     capacitance = greatest
     steps: list[CeffStep] = []
     for _ in range(STEP_LIMIT):
-        driver = driver_at(capacitance)
-        time, charge = update(driver, pi, capacitance, threshold)
+        time, charge, driver = step_at(capacitance)
         steps.append(CeffStep(capacitance, time, charge, driver))
         following = charge / threshold
 
@@ -300,7 +311,7 @@ def effective_capacitance(driver: Driver, pi: PiModel, threshold: float = 0.5,
     if pi.r == 0 or pi.c2 == 0:
         capacitance, steps = pi.c1 + pi.c2, ()
     else:
-        capacitance, steps = iterate(pi, lambda load: driver, threshold, net)
+        capacitance, steps = iterate(pi, driven(pi, lambda load: driver, threshold), threshold, net)
     time = crossing(capacitor_waveform(driver, capacitance), threshold)
     return CeffResult(capacitance, steps, time, driver_slew(driver, pi, slew_thresholds, slew_derate), driver)
 
@@ -367,7 +378,7 @@ def table_driver_ceff(pi: PiModel, table: Table, threshold: float = 0.5,
     if pi.r == 0 or pi.c2 == 0:
         capacitance, steps = pi.c1 + pi.c2, ()
     else:
-        capacitance, steps = iterate(pi, driver_at, threshold, net)
+        capacitance, steps = iterate(pi, driven(pi, driver_at, threshold), threshold, net)
     driver = driver_at(capacitance)
     time = crossing(capacitor_waveform(driver, capacitance), threshold)
     return CeffResult(capacitance, steps, time, driver_slew(driver, pi, slew_thresholds, slew_derate), driver)

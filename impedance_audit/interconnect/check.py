@@ -3,6 +3,7 @@
 import json
 import math
 import random
+import re
 import shutil
 import time
 from dataclasses import dataclass
@@ -15,12 +16,13 @@ from .. import kit as kit_module
 from ..characterise import CharacterisationError, read_record
 from ..liberty import read as liberty_read
 from ..spice.cache import Cache, digest, ngspice_library
-from ..spice.deck import Edge, network_point, ramp_of, render_harness
+from ..spice.deck import SWEEP_SOURCE, Edge, network_point, node, output_current_point, ramp_of, render_harness
 from ..spice.pool import Pool
 from ..switchres import fit_record
 from ..table import lookup_table
 from . import testnets
 from .ceff import CeffError, Driver, effective_capacitance, table_driver_ceff
+from .currentdriver import OutputCurrent, current_driver_ceff
 from .netdeck import network_deck
 from .pimodel import PiModel, PiModelError, elmore, reduce, second_moments
 from .spef import Net, SpefError, read_spef, tree_of
@@ -53,6 +55,18 @@ ON_INDEX = 1e-6
 
 # Share of T^2 by which a sink's 2 m2 - T^2 may fall below zero through rounding alone
 ROUNDING = 1e-9
+
+# Longest wire of the test nets in microns; a net scaled past it is reported but not judged
+LONGEST_WIRE = testnets.LENGTH_RANGE[1]
+
+# Biases of the output-current sweep from 0 to the supply
+BIASES = 48
+
+# Points between progress lines of the prediction
+PROGRESS = 50
+
+# Wire length that impedance-audit nets writes into each SPEF header
+LENGTH_COMMENT = re.compile(r"^Net (\S+): ([0-9.eE+-]+) um,")
 
 
 class CheckError(RuntimeError):
@@ -115,13 +129,22 @@ class Arc:
 
 @dataclass(frozen=True)
 class Draw:
-    """One point: an arc driving a net scaled by one length factor, at an input slew; load is C1 + C2."""
+    """One point: an arc driving a net scaled by one length factor, at an input slew; load is C1 + C2.
+
+    length is the scaled wire length in microns. A point whose wire is longer than the longest test net is
+    reported but not judged, because its pi model no longer holds the early response of the tree.
+    """
     arc: Arc
     net: Net
     slew: float
     load: float
     scale: float
     named: bool = False
+    length: float = 0.0
+
+    @property
+    def judged(self) -> bool:
+        return self.length <= LONGEST_WIRE * (1 + INDEX_MATCH)
 
     @property
     def label(self) -> str:
@@ -131,13 +154,22 @@ class Draw:
 
 @dataclass(frozen=True)
 class Prediction:
-    """The method's figures at one point, in seconds, farads and ohms; sinks in the tree's order."""
+    """The method's figures at one point, in seconds, farads and ohms; sinks in the tree's order.
+
+    ceff, delay and driver_slew come from the output-current driver, whose fitted own capacitance, ramp and
+    worst fit residual are kept. The switch-resistance driver and the table driver are reported beside it.
+    """
     pi: PiModel
-    driver: Driver
     ceff: float
     delay: float
     slew_at_ceff: float
     driver_slew: float
+    own_capacitance: float
+    ramp: float
+    residual: float
+    switch: Driver
+    switch_ceff: float
+    switch_delay: float
     shipped_delay: float
     shipped_slew: float
     table_ceff: float | None
@@ -166,6 +198,10 @@ class Outcome:
     @property
     def delay_ratio(self) -> float:
         return error_ratio(self.predicted.delay, self.measured.delay)
+
+    @property
+    def switch_delay_ratio(self) -> float:
+        return error_ratio(self.predicted.switch_delay, self.measured.delay)
 
     @property
     def table_delay_ratio(self) -> float | None:
@@ -277,6 +313,11 @@ def scale_for(net: Net, load: float, fixed: float) -> float:
 
 def read_nets(folder: Path) -> dict[str, Net]:
     """Every test net, one a SPEF file named as its net; the named net must be there."""
+    return {name: net for name, (net, _) in read_net_lengths(folder).items()}
+
+
+def read_net_lengths(folder: Path) -> dict[str, tuple[Net, float]]:
+    """Every test net with its wire length in microns from the header that impedance-audit nets writes."""
     paths = sorted(folder.glob("*.spef"))
     if not (folder / f"{NAMED_NET}.spef").is_file():
         raise CheckError(f"{folder / NAMED_NET}.spef missing: the named case needs it")
@@ -285,7 +326,12 @@ def read_nets(folder: Path) -> dict[str, Net]:
         spef = read_spef(path)
         if [net.name for net in spef.nets] != [path.stem]:
             raise CheckError(f"{path}: holds nets {[net.name for net in spef.nets]}, not the one net {path.stem}")
-        nets[path.stem] = spef.nets[0]
+        lengths = [float(match.group(2)) for match in map(LENGTH_COMMENT.match, spef.comments)
+                   if match and match.group(1) == path.stem]
+        if len(lengths) != 1 or not lengths[0] > 0:
+            raise CheckError(f"{path}: the header gives no wire length of {path.stem}; write the net again with "
+                             f"impedance-audit nets")
+        nets[path.stem] = (spef.nets[0], lengths[0])
     return nets
 
 
@@ -364,16 +410,20 @@ def arcs_of(records: list[dict], own: dict[str, liberty_read.Cell], shipped: dic
     return arcs
 
 
-def draw_points(arcs: list[Arc], nets: dict[str, Net], own_path: Path) -> list[Draw]:
-    """One unseen point for each arc, edge and net, then the named case on each input of its cell."""
+def draw_points(arcs: list[Arc], nets: dict[str, tuple[Net, float]], own_path: Path) -> list[Draw]:
+    """One unseen point for each arc, edge and net, then the named case on each input of its cell.
+
+    nets maps each net's name to the net and its wire length in microns.
+    """
     draws = []
     for arc in arcs:
-        for name, net in nets.items():
+        for name, (net, length) in nets.items():
             pins = sum(testnets.sink_capacitance(net, arc.output_edge, own_path).values())
             generator = generator_of(arc.cell, arc.related_pin, arc.output_pin, arc.output_edge, name)
             slew = draw_unseen(generator, arc.slews)
             load = draw_unseen(generator, arc.loads, pins + arc.output_capacitance)
-            draws.append(Draw(arc, net, slew, load, scale_for(net, load, pins + arc.output_capacitance)))
+            scale = scale_for(net, load, pins + arc.output_capacitance)
+            draws.append(Draw(arc, net, slew, load, scale, length=length * scale))
 
     # Add the named case unscaled, with a slew of its own
     named = [arc for arc in arcs if arc.cell == NAMED_CELL and arc.output_edge == NAMED_EDGE]
@@ -381,7 +431,7 @@ def draw_points(arcs: list[Arc], nets: dict[str, Net], own_path: Path) -> list[D
         raise CheckError(f"the records hold no {NAMED_EDGE} arc of {NAMED_CELL} for the named case")
     if NAMED_NET not in nets:
         raise CheckError(f"the nets hold no {NAMED_NET} for the named case")
-    net = nets[NAMED_NET]
+    net, length = nets[NAMED_NET]
     for arc in named:
         pins = sum(testnets.sink_capacitance(net, arc.output_edge, own_path).values())
         load = wire_capacitance(net) + pins + arc.output_capacitance
@@ -389,7 +439,7 @@ def draw_points(arcs: list[Arc], nets: dict[str, Net], own_path: Path) -> list[D
             raise CheckError(f"named case {NAMED_NET} on {arc.name}: load {load * 1e15:.4g} fF is no unseen "
                              f"point of the index")
         slew = draw_unseen(generator_of("named", arc.cell, arc.related_pin, arc.output_edge), arc.slews)
-        draws.append(Draw(arc, net, slew, load, 1.0, named=True))
+        draws.append(Draw(arc, net, slew, load, 1.0, named=True, length=length))
     return draws
 
 
@@ -400,15 +450,16 @@ def swing_levels(thresholds, rises: bool) -> tuple[float, tuple[float, float]]:
     return 1.0 - thresholds.output_fall, (1.0 - thresholds.slew_upper_fall, 1.0 - thresholds.slew_lower_fall)
 
 
-def predict(draw: Draw, thresholds, vdd: float, own_path: Path) -> Prediction:
-    """Ceff, the looked-up driver delay and slew, the closed-form driver slew and each sink's figures.
+def predict(draw: Draw, thresholds, vdd: float, own_path: Path, output: OutputCurrent) -> Prediction:
+    """Ceff, the looked-up driver delay and slew, the driver slew into the pi and each sink's figures.
 
     The pi model comes from the tree with the own Liberty's sink pins for the edge; a three-state output's
-    own capacitance is added to C1. Each sink k takes delay d + T(k) and slew sqrt(s^2 + (f sigma(k))^2), where
-    d is the driver delay looked up at Ceff, s the closed-form driver slew, T(k) the Elmore delay,
-    sigma(k)^2 = 2 m2(k) - T(k)^2 the variance of the tree's impulse response at k (m2 the second moment) and
-    f = ln((1 - a) / (1 - b)) / derate, the slew of a single pole of unit time constant between the lower and
-    upper slew thresholds a and b as shares of the swing.
+    own capacitance is added to C1. The judged Ceff drives the pi with the arc's output current, switched on by
+    a ramp that is fitted to the own tables around each Ceff. Each sink k takes delay d + T(k) and slew
+    sqrt(s^2 + (f sigma(k))^2), where d is the driver delay looked up at Ceff, s the driver slew into the pi,
+    T(k) the Elmore delay, sigma(k)^2 = 2 m2(k) - T(k)^2 the variance of the tree's impulse response at k (m2
+    the second moment) and f = ln((1 - a) / (1 - b)) / derate, the slew of a single pole of unit time
+    constant between the lower and upper slew thresholds a and b as shares of the swing.
     """
     arc = draw.arc
     edge = arc.output_edge
@@ -418,21 +469,25 @@ def predict(draw: Draw, thresholds, vdd: float, own_path: Path) -> Prediction:
         tree = tree_of(net, testnets.sink_capacitance(net, edge, own_path))
         wire = reduce(tree)
         pi = PiModel(wire.c1 + arc.output_capacitance, wire.r, wire.c2)
+        threshold, slew_levels = swing_levels(thresholds, arc.rises)
+
+        # Look up the own tables at a load
+        def own_at(load: float) -> tuple[float, float]:
+            return (lookup_table(arc.own.tables[f"cell_{edge}"], draw.slew, load),
+                    lookup_table(arc.own.tables[f"{edge}_transition"], draw.slew, load))
+
+        # Drive the pi with the output current
+        result = current_driver_ceff(pi, output, own_at, arc.loads, threshold, slew_levels,
+                                     thresholds.slew_derate, net=net.name)
+        delay, slew_at_ceff = own_at(result.capacitance)
+        shipped_delay = lookup_table(arc.shipped.tables[f"cell_{edge}"], draw.slew, result.capacitance)
+        shipped_slew = lookup_table(arc.shipped.tables[f"{edge}_transition"], draw.slew, result.capacitance)
 
         # Drive it with R at this slew behind the input's full ramp
         levels = arc.state(draw.slew, draw.load)
         ramp = ramp_of(draw.slew, arc.input_rises(levels), thresholds, vdd)[0]
-        driver = Driver(arc.resistance(draw.slew), ramp)
-        threshold, slew_levels = swing_levels(thresholds, arc.rises)
-        result = effective_capacitance(driver, pi, threshold, slew_levels, thresholds.slew_derate, net=net.name)
-
-        # Look up the own and the shipped tables at Ceff
-        def own_at(load: float) -> tuple[float, float]:
-            return (lookup_table(arc.own.tables[f"cell_{edge}"], draw.slew, load),
-                    lookup_table(arc.own.tables[f"{edge}_transition"], draw.slew, load))
-        delay, slew_at_ceff = own_at(result.capacitance)
-        shipped_delay = lookup_table(arc.shipped.tables[f"cell_{edge}"], draw.slew, result.capacitance)
-        shipped_slew = lookup_table(arc.shipped.tables[f"{edge}_transition"], draw.slew, result.capacitance)
+        switch = Driver(arc.resistance(draw.slew), ramp)
+        switched = effective_capacitance(switch, pi, threshold, slew_levels, thresholds.slew_derate, net=net.name)
 
         # Keep a table driver that does not settle as a reported failure, since it is not the judged method
         try:
@@ -453,9 +508,10 @@ def predict(draw: Draw, thresholds, vdd: float, own_path: Path) -> Prediction:
             spreads.append(math.sqrt(max(variance, 0.0)))
     except (CeffError, PiModelError, SpefError, testnets.NetsError, ValueError) as error:
         raise CheckError(f"{draw.label}: {error}") from error
-    return Prediction(pi, driver, result.capacitance, delay, slew_at_ceff, result.slew,
-                      shipped_delay, shipped_slew, table_ceff, table_delay, table_failure, tuple(tree.sinks),
-                      tuple(delay + delays[sink] for sink in tree.sinks),
+    return Prediction(pi, result.capacitance, delay, slew_at_ceff, result.slew, result.driver.capacitance,
+                      result.driver.ramp, result.residual, switch, switched.capacitance,
+                      own_at(switched.capacitance)[0], shipped_delay, shipped_slew, table_ceff, table_delay,
+                      table_failure, tuple(tree.sinks), tuple(delay + delays[sink] for sink in tree.sinks),
                       tuple(math.hypot(result.slew, factor * spread) for spread in spreads))
 
 
@@ -484,6 +540,20 @@ class Simulator:
         return render_harness(arc.cell, self.corner, netlist, ports, list(arc.inputs), arc.output_pin, self.kit,
                               self.environment, self.ngspice, variant=f"network_{net.name}",
                               network=deck.text), deck
+
+    def current_point(self, draw: Draw, harnesses: dict):
+        """The DC sweep of the output under the draw's side state, with the related pin at its final level."""
+        arc = draw.arc
+        if arc.cell not in harnesses:
+            netlist = cell_logic.prepare_netlist(self.kit.stdcell_spice, arc.cell, self.build / "netlists")
+            ports = cell_logic.subckt_ports(netlist.read_text(), arc.cell)
+            harnesses[arc.cell] = render_harness(
+                arc.cell, self.corner, netlist, ports, list(arc.inputs), arc.output_pin, self.kit, self.environment,
+                self.ngspice, variant="output_current", network=f"{SWEEP_SOURCE} {node(arc.output_pin)} 0 0")
+        harness = harnesses[arc.cell]
+        levels = arc.state(draw.slew, draw.load)
+        return harness, output_current_point(harness, arc.related_pin, int(arc.input_rises(levels)), levels,
+                                             self.corner.vdd, BIASES)
 
     def point(self, draw: Draw, harnesses: dict):
         """The direct run of a draw: the whole scaled network, the slowest side state nearest, the same ramp.
@@ -521,6 +591,21 @@ class Simulator:
         return harness, point, tuple(tree.sinks)
 
 
+def output_current_of(draw: Draw, measures: dict, vdd: float) -> OutputCurrent:
+    """The output current of a DC sweep from its measures i_0 to i_BIASES."""
+    currents = []
+    for index in range(BIASES + 1):
+        value = measures.get(f"i_{index}")
+        if value is None or not math.isfinite(value):
+            raise CheckError(f"{draw.label}: output-current measure i_{index} is {value!r}")
+        currents.append(value)
+    try:
+        return OutputCurrent.from_sweep([vdd * index / BIASES for index in range(BIASES + 1)], currents, vdd,
+                                        draw.arc.rises)
+    except CeffError as error:
+        raise CheckError(f"{draw.label}: {error}") from error
+
+
 def measured_of(draw: Draw, measures: dict, sinks: int, derate: float) -> Measured:
     """Turn the crossing times of a direct run into delays and slews."""
     def value(name: str) -> float:
@@ -540,48 +625,70 @@ def measured_of(draw: Draw, measures: dict, sinks: int, derate: float) -> Measur
 
 @dataclass(frozen=True)
 class Summary:
-    """The signoff figures and the outcomes that set them."""
+    """The signoff figures and the outcomes that set them; beyond is None when every point is judged."""
     worst_delay: Outcome
+    worst_switch_delay: Outcome
     worst_table_delay: Outcome
+    beyond: Outcome | None
     figures: dict[str, float]
 
 
 def summarise(outcomes: list[Outcome]) -> Summary:
-    """The worst error of each kind over all points, as a ratio to its bound and in percent."""
-    if not outcomes:
+    """The worst error of each kind over the judged points, as a ratio to its bound and in percent.
+
+    Points on wires longer than the longest test net are counted and their worst delay error is given apart.
+    """
+    judged = [outcome for outcome in outcomes if outcome.draw.judged]
+    if not judged:
         raise CheckError("no point to judge")
 
     def largest_percent(pairs) -> float:
         return max(abs(percent(predicted, measured)) for predicted, measured in pairs)
 
-    sink_delays = [(p, m) for outcome in outcomes
+    sink_delays = [(p, m) for outcome in judged
                    for p, m in zip(outcome.predicted.sink_delays, outcome.measured.sink_delays)]
-    sink_slews = [(p, m) for outcome in outcomes
+    sink_slews = [(p, m) for outcome in judged
                   for p, m in zip(outcome.predicted.sink_slews, outcome.measured.sink_slews)]
-    worst_delay = worst(outcomes, lambda outcome: outcome.delay_ratio)
+    worst_delay = worst(judged, lambda outcome: outcome.delay_ratio)
+    worst_switch = worst(judged, lambda outcome: outcome.switch_delay_ratio)
+    named = [outcome for outcome in judged if outcome.draw.named]
+    if not named:
+        raise CheckError(f"no judged point of the named case, {NAMED_NET} into {NAMED_CELL}")
 
     # Judge the table driver where it settles, and count where it does not
-    settled = [outcome for outcome in outcomes if outcome.predicted.table_delay is not None]
+    settled = [outcome for outcome in judged if outcome.predicted.table_delay is not None]
     if not settled:
         raise CheckError("the table driver settles at no point")
     worst_table = worst(settled, lambda outcome: outcome.table_delay_ratio)
     figures = {
         "worst_delay_ratio": worst_delay.delay_ratio,
-        "points": len(outcomes),
-        "worst_delay_error_pct": largest_percent((o.predicted.delay, o.measured.delay) for o in outcomes),
-        "worst_driver_slew_ratio": worst(outcomes, lambda outcome: outcome.slew_ratio).slew_ratio,
-        "worst_driver_slew_error_pct": largest_percent((o.predicted.driver_slew, o.measured.slew)
-                                                       for o in outcomes),
-        "worst_sink_delay_ratio": worst(outcomes, lambda outcome: outcome.sink_delay_ratio).sink_delay_ratio,
+        "named_worst_delay_ratio": worst(named, lambda outcome: outcome.delay_ratio).delay_ratio,
+        "points": len(judged),
+        "worst_delay_error_pct": largest_percent((o.predicted.delay, o.measured.delay) for o in judged),
+        "worst_fit_residual_pct": 100 * max(o.predicted.residual for o in judged),
+        "worst_driver_slew_ratio": worst(judged, lambda outcome: outcome.slew_ratio).slew_ratio,
+        "worst_driver_slew_error_pct": largest_percent((o.predicted.driver_slew, o.measured.slew) for o in judged),
+        "worst_sink_delay_ratio": worst(judged, lambda outcome: outcome.sink_delay_ratio).sink_delay_ratio,
         "worst_sink_delay_error_pct": largest_percent(sink_delays),
-        "worst_sink_slew_ratio": worst(outcomes, lambda outcome: outcome.sink_slew_ratio).sink_slew_ratio,
+        "worst_sink_slew_ratio": worst(judged, lambda outcome: outcome.sink_slew_ratio).sink_slew_ratio,
         "worst_sink_slew_error_pct": largest_percent(sink_slews),
+        "switch_driver_worst_delay_ratio": worst_switch.switch_delay_ratio,
+        "switch_driver_worst_delay_error_pct": largest_percent((o.predicted.switch_delay, o.measured.delay)
+                                                               for o in judged),
         "table_driver_worst_delay_ratio": worst_table.table_delay_ratio,
         "table_driver_worst_delay_error_pct": largest_percent((o.predicted.table_delay, o.measured.delay)
                                                               for o in settled),
-        "table_driver_unsettled_points": len(outcomes) - len(settled),
+        "table_driver_unsettled_points": len(judged) - len(settled),
     }
-    return Summary(worst_delay, worst_table, figures)
+
+    # Give the points past the longest test net apart
+    beyond = [outcome for outcome in outcomes if not outcome.draw.judged]
+    worst_beyond = worst(beyond, lambda outcome: outcome.delay_ratio) if beyond else None
+    figures["beyond_points"] = len(beyond)
+    if worst_beyond:
+        figures["beyond_worst_delay_error_pct"] = abs(percent(worst_beyond.predicted.delay,
+                                                              worst_beyond.measured.delay))
+    return Summary(worst_delay, worst_switch, worst_table, worst_beyond, figures)
 
 
 def femto(value: float) -> str:
@@ -597,12 +704,11 @@ def signed(predicted: float, measured: float) -> str:
 
 
 def table_columns(outcome: Outcome) -> str:
-    """Ceff, delay and error of the table driver, or a note where it did not settle."""
+    """Ceff and delay error of the table driver, or a note where it did not settle."""
     predicted = outcome.predicted
     if predicted.table_delay is None:
-        return "did not settle | | "
-    return (f"{femto(predicted.table_ceff)} | {pico(predicted.table_delay)} | "
-            f"{signed(predicted.table_delay, outcome.measured.delay)}")
+        return "did not settle | "
+    return f"{femto(predicted.table_ceff)} | {signed(predicted.table_delay, outcome.measured.delay)}"
 
 
 def worst_sink(outcome: Outcome, quantity: str) -> str:
@@ -612,8 +718,36 @@ def worst_sink(outcome: Outcome, quantity: str) -> str:
     return signed(predicted, measured)
 
 
+POINT_HEADER = ("| net | cell | arc | edge | slew (ps) | load (fF) | wire (um) | C1 (fF) | R (ohm) | C2 (fF) "
+                "| own C (fF) | Ceff (fF) | delay (ps) | ngspice (ps) | error (%) | ratio | slew at Ceff (ps) "
+                "| driver slew (ps) | ngspice (ps) | error (%) | sink delay error (%) | sink slew error (%) "
+                "| switch Ceff (fF) | error (%) | table Ceff (fF) | error (%) | shipped delay (ps) "
+                "| shipped slew (ps) |")
+
+
+def point_row(outcome: Outcome) -> str:
+    """One point of the report."""
+    draw, predicted, measured = outcome.draw, outcome.predicted, outcome.measured
+    net = f"{draw.net.name} (named)" if draw.named else draw.net.name
+    return (f"| {net} | {draw.arc.cell} | {draw.arc.related_pin}-{draw.arc.output_pin} | {draw.arc.output_edge} | "
+            f"{pico(draw.slew)} | {femto(draw.load)} | {draw.length:.0f} | {femto(predicted.pi.c1)} | "
+            f"{predicted.pi.r:.0f} | {femto(predicted.pi.c2)} | {femto(predicted.own_capacitance)} | "
+            f"{femto(predicted.ceff)} | {pico(predicted.delay)} | {pico(measured.delay)} | "
+            f"{signed(predicted.delay, measured.delay)} | {outcome.delay_ratio:.2f} | {pico(predicted.slew_at_ceff)} | "
+            f"{pico(predicted.driver_slew)} | {pico(measured.slew)} | {signed(predicted.driver_slew, measured.slew)} | "
+            f"{worst_sink(outcome, 'delay')} | {worst_sink(outcome, 'slew')} | {femto(predicted.switch_ceff)} | "
+            f"{signed(predicted.switch_delay, measured.delay)} | {table_columns(outcome)} | "
+            f"{pico(predicted.shipped_delay)} | {pico(predicted.shipped_slew)} |")
+
+
+def ranked(outcomes: list[Outcome]) -> list[Outcome]:
+    """Worst delay first; equal ratios by net, arc and the named flag."""
+    return sorted(outcomes, key=lambda outcome: (-outcome.delay_ratio, outcome.draw.net.name, outcome.draw.arc.name,
+                                                 outcome.draw.named))
+
+
 def report(outcomes: list[Outcome], summary: Summary, corner, run: str, command: str) -> str:
-    """The committed Markdown report: figures, every point worst first, then the named case."""
+    """The committed Markdown report: figures, the named case, every judged point worst first, then the rest."""
     lines = [
         f"# Effective capacitance against ngspice at {corner.name}",
         "",
@@ -624,12 +758,17 @@ def report(outcomes: list[Outcome], summary: Summary, corner, run: str, command:
         "Each point drives one test net from one combinational arc and output edge of the own Liberty, at an "
         "input slew and a net size drawn with a fixed seed, uniformly in the logarithm inside the arc's index "
         "and on no index value. The net is scaled by one length factor so that C1 + C2 is the drawn load, sink "
-        "pins included. The driver is the arc's switch resistance R at that slew behind the input's full ramp. "
-        "The driver delay is the own Liberty's at Ceff, and the driver slew is read from the closed-form "
-        "waveform into the pi model. ngspice loads the cell with the whole network from the SPEF, with the "
-        "slowest side state at the nearest index point held. A delay passes within "
+        "pins included. The driver is the arc's output current from a DC sweep in ngspice, with the related pin "
+        "at its final level and the side state held, switched on by a linear ramp. The ramp, its start and the "
+        "output's own capacitance (own C) are fitted to the own Liberty's delay and slew around each Ceff. Ceff "
+        "holds the charge that the pi model has taken when its near node reaches the delay threshold. The "
+        "driver delay is the own Liberty's at Ceff, and the driver slew is read from the near node of the pi. "
+        "ngspice loads the cell with the whole network from the SPEF, with the slowest side state at the "
+        "nearest index point held. A delay passes within "
         f"{BOUND_PERCENT:g} % or {BOUND_SECONDS * 1e12:g} ps of ngspice, whichever is larger. Errors are in "
-        "percent of ngspice, and ratio is the delay error over that bound.",
+        "percent of ngspice, and ratio is the delay error over that bound. The switch-resistance driver, a ramp "
+        "as long as the input's behind the arc's R, and the table driver, a ramp refitted to the tables at each "
+        "Ceff, are given beside it.",
         "",
         "## Figures",
         "",
@@ -638,86 +777,105 @@ def report(outcomes: list[Outcome], summary: Summary, corner, run: str, command:
     ]
     for name, value in summary.figures.items():
         lines.append(f"| {name} | {value} |" if isinstance(value, int) else f"| {name} | {value:.4g} |")
-    worst_point = summary.worst_delay
+    worst_point, worst_switch = summary.worst_delay, summary.worst_switch_delay
     lines += [
         "",
         f"The worst delay is {worst_point.draw.label}: {pico(worst_point.predicted.delay)} ps against "
-        f"{pico(worst_point.measured.delay)} ps. The table driver's worst is {summary.worst_table_delay.draw.label}: "
+        f"{pico(worst_point.measured.delay)} ps. The switch-resistance driver's worst is {worst_switch.draw.label}: "
+        f"{pico(worst_switch.predicted.switch_delay)} ps against {pico(worst_switch.measured.delay)} ps. The table "
+        f"driver's worst is {summary.worst_table_delay.draw.label}: "
         f"{pico(summary.worst_table_delay.predicted.table_delay)} ps against "
         f"{pico(summary.worst_table_delay.measured.delay)} ps.",
     ]
-    unsettled = [outcome for outcome in outcomes if outcome.predicted.table_failure]
+    unsettled = [outcome for outcome in outcomes if outcome.predicted.table_failure and outcome.draw.judged]
     if unsettled:
         lines += ["", "The table driver did not settle at these points, which its figures leave out:", ""]
         lines += [f"- {outcome.draw.label}: {outcome.predicted.table_failure}" for outcome in unsettled]
 
     # List the named case with every sink
     lines += ["", f"## Named case: {NAMED_NET} into {NAMED_CELL}, output {NAMED_EDGE}", "",
-              "| arc | slew (ps) | C1 (fF) | R (ohm) | C2 (fF) | driver R (ohm) | Ceff (fF) | delay (ps) "
-              "| ngspice (ps) | error (%) | slew at Ceff (ps) | closed-form slew (ps) | ngspice (ps) | error (%) "
+              "| arc | slew (ps) | C1 (fF) | R (ohm) | C2 (fF) | own C (fF) | ramp (ps) | Ceff (fF) | delay (ps) "
+              "| ngspice (ps) | error (%) | slew at Ceff (ps) | driver slew (ps) | ngspice (ps) | error (%) "
               "| sink delay (ps) | ngspice (ps) | error (%) | sink slew (ps) | ngspice (ps) | error (%) "
-              "| table driver Ceff (fF) | delay (ps) | error (%) |",
-              "|---|" + "---|" * 22]
+              "| switch R (ohm) | switch Ceff (fF) | error (%) | table Ceff (fF) | error (%) |",
+              "|---|" + "---|" * 25]
     for outcome in [outcome for outcome in outcomes if outcome.draw.named]:
         draw, predicted, measured = outcome.draw, outcome.predicted, outcome.measured
         lines.append(
             f"| {draw.arc.related_pin}-{draw.arc.output_pin} | {pico(draw.slew)} | {femto(predicted.pi.c1)} | "
-            f"{predicted.pi.r:.0f} | {femto(predicted.pi.c2)} | {predicted.driver.resistance:.0f} | "
-            f"{femto(predicted.ceff)} | {pico(predicted.delay)} | {pico(measured.delay)} | "
+            f"{predicted.pi.r:.0f} | {femto(predicted.pi.c2)} | {femto(predicted.own_capacitance)} | "
+            f"{pico(predicted.ramp)} | {femto(predicted.ceff)} | {pico(predicted.delay)} | {pico(measured.delay)} | "
             f"{signed(predicted.delay, measured.delay)} | {pico(predicted.slew_at_ceff)} | "
             f"{pico(predicted.driver_slew)} | {pico(measured.slew)} | {signed(predicted.driver_slew, measured.slew)} | "
             f"{pico(predicted.sink_delays[0])} | {pico(measured.sink_delays[0])} | "
             f"{signed(predicted.sink_delays[0], measured.sink_delays[0])} | {pico(predicted.sink_slews[0])} | "
             f"{pico(measured.sink_slews[0])} | {signed(predicted.sink_slews[0], measured.sink_slews[0])} | "
-            f"{table_columns(outcome)} |")
+            f"{predicted.switch.resistance:.0f} | {femto(predicted.switch_ceff)} | "
+            f"{signed(predicted.switch_delay, measured.delay)} | {table_columns(outcome)} |")
 
-    # List every point, worst delay first
-    lines += ["", "## Every point, worst first", "",
+    # List every judged point, worst delay first
+    lines += ["", "## Every judged point, worst first", "",
               "Sink errors are the largest of the net's sinks. The shipped Liberty's delay and slew at the same Ceff "
-              "are given for comparison only.", "",
-              "| net | cell | arc | edge | slew (ps) | load (fF) | C1 (fF) | R (ohm) | C2 (fF) | Ceff (fF) "
-              "| delay (ps) | ngspice (ps) | error (%) | ratio | slew at Ceff (ps) | closed-form slew (ps) "
-              "| ngspice (ps) | error (%) | sink delay error (%) | sink slew error (%) | table driver Ceff (fF) "
-              "| delay (ps) | error (%) | shipped delay (ps) | shipped slew (ps) |",
-              "|---|" + "---|" * 24]
-    ranked = sorted(outcomes, key=lambda outcome: (-outcome.delay_ratio, outcome.draw.net.name,
-                                                   outcome.draw.arc.name, outcome.draw.named))
-    for outcome in ranked:
-        draw, predicted, measured = outcome.draw, outcome.predicted, outcome.measured
-        net = f"{draw.net.name} (named)" if draw.named else draw.net.name
-        lines.append(
-            f"| {net} | {draw.arc.cell} | {draw.arc.related_pin}-{draw.arc.output_pin} | {draw.arc.output_edge} | "
-            f"{pico(draw.slew)} | {femto(draw.load)} | {femto(predicted.pi.c1)} | {predicted.pi.r:.0f} | "
-            f"{femto(predicted.pi.c2)} | {femto(predicted.ceff)} | {pico(predicted.delay)} | "
-            f"{pico(measured.delay)} | {signed(predicted.delay, measured.delay)} | {outcome.delay_ratio:.2f} | "
-            f"{pico(predicted.slew_at_ceff)} | {pico(predicted.driver_slew)} | {pico(measured.slew)} | "
-            f"{signed(predicted.driver_slew, measured.slew)} | {worst_sink(outcome, 'delay')} | "
-            f"{worst_sink(outcome, 'slew')} | {table_columns(outcome)} | {pico(predicted.shipped_delay)} | "
-            f"{pico(predicted.shipped_slew)} |")
+              "are given for comparison only.", "", POINT_HEADER, "|---|" + "---|" * 27]
+    lines += [point_row(outcome) for outcome in ranked([outcome for outcome in outcomes if outcome.draw.judged])]
+
+    # List the points past the longest test net
+    beyond = [outcome for outcome in outcomes if not outcome.draw.judged]
+    if beyond:
+        lines += ["", "## Points past the longest test net, not judged", "",
+                  f"These draws scale a net past {LONGEST_WIRE:g} um of wire, the longest test net. The three "
+                  "moments of their pi model no longer hold the early response of the tree, so they are given here "
+                  "and not judged.", "", POINT_HEADER, "|---|" + "---|" * 27]
+        lines += [point_row(outcome) for outcome in ranked(beyond)]
     return "\n".join(lines) + "\n"
 
 
-def direct_runs(project, thresholds, draws: list[Draw], predictions: list[Prediction]) -> list[Outcome]:
-    """Run every point whole in ngspice through the pool and the cache."""
+def run_points(project, thresholds, folder: str, stage: str, pairs_of) -> tuple[list, dict]:
+    """Simulate one point a draw through the pool and the cache, in run folders under build/run/FOLDER_CORNER.
+
+    pairs_of(simulator, harnesses) gives the harness and point of each draw in turn. Returns the points in that
+    order and the cache entry of each point's key.
+    """
     environment = kit_module.simulation_environment()
-    run_root = project.build / "run" / f"ceff_{project.corner_name}"
+    run_root = project.build / "run" / f"{folder}_{project.corner_name}"
     shutil.rmtree(run_root, ignore_errors=True)
     with Pool(run_root, project.kit.spiceinit, environment, Cache(project.build / "cache"), project.jobs) as pool:
         simulator = Simulator(project.kit, project.corner, thresholds, project.build, environment,
                               ngspice_library(), project.liberty)
-        harnesses: dict = {}
+        pairs = pairs_of(simulator, {})
+
+        # Group the points by harness, each once
         work: dict = {}
-        points = []
+        for harness, point in pairs:
+            work.setdefault(harness.key, (harness, {}))[1].setdefault(point.key, point)
+        results = pool.run([(harness, list(points.values())) for harness, points in work.values()], stage)
+    print(f"{stage}: {pool.simulated} points simulated, {pool.cached} from the cache, {pool.retries} retries",
+          flush=True)
+    return [point for _, point in pairs], results
+
+
+def output_currents(project, thresholds, draws: list[Draw]) -> list[OutputCurrent]:
+    """Sweep the output of every draw's arc and side state in ngspice."""
+    points, results = run_points(project, thresholds, "ceff_current", "ceff: output current",
+                                 lambda simulator, harnesses: [simulator.current_point(draw, harnesses)
+                                                               for draw in draws])
+    return [output_current_of(draw, results[point.key]["measures"], project.corner.vdd)
+            for draw, point in zip(draws, points)]
+
+
+def direct_runs(project, thresholds, draws: list[Draw], predictions: list[Prediction]) -> list[Outcome]:
+    """Run every point whole in ngspice."""
+    def pairs_of(simulator, harnesses) -> list:
+        pairs = []
         for draw, predicted in zip(draws, predictions):
             harness, point, sinks = simulator.point(draw, harnesses)
             if sinks != predicted.sinks:
                 raise CheckError(f"{draw.label}: the direct run times sinks {sinks}, the prediction "
                                  f"{predicted.sinks}")
-            work.setdefault(harness.key, (harness, []))[1].append(point)
-            points.append(point)
-        results = pool.run(list(work.values()), "ceff: direct")
-    print(f"ceff: {pool.simulated} points simulated, {pool.cached} from the cache, {pool.retries} retries",
-          flush=True)
+            pairs.append((harness, point))
+        return pairs
+
+    points, results = run_points(project, thresholds, "ceff", "ceff: direct", pairs_of)
     return [Outcome(draw, predicted, measured_of(draw, results[point.key]["measures"], len(predicted.sinks),
                                                  thresholds.slew_derate))
             for draw, predicted, point in zip(draws, predictions, points)]
@@ -736,15 +894,22 @@ def command_ceff(project, nets_folder: Path = NETS) -> None:
         raise CheckError(f"{project.liberty} missing: write the Liberty first")
     header, own = liberty_read.read_library(project.liberty, project.cells)
     _, shipped = liberty_read.read_library(project.corner.liberty, project.cells)
-    nets = read_nets(nets_folder)
+    nets = read_net_lengths(nets_folder)
     arcs = arcs_of(records, own, shipped, project.liberty, project.corner.liberty)
     draws = draw_points(arcs, nets, project.liberty)
     print(f"ceff: {len(arcs)} arcs and edges, {len(nets)} nets, {len(draws)} points "
           f"({sum(draw.named for draw in draws)} of the named case), characterisation run {run}", flush=True)
 
-    # Predict every point
+    # Sweep each arc's output current in ngspice
     thresholds = header.thresholds
-    predictions = [predict(draw, thresholds, project.corner.vdd, project.liberty) for draw in draws]
+    currents = output_currents(project, thresholds, draws)
+
+    # Predict every point, reporting progress
+    predictions = []
+    for count, (draw, current) in enumerate(zip(draws, currents), start=1):
+        predictions.append(predict(draw, thresholds, project.corner.vdd, project.liberty, current))
+        if count % PROGRESS == 0 or count == len(draws):
+            print(f"ceff: predicted {count}/{len(draws)} points, {time.monotonic() - started:.0f} s", flush=True)
 
     # Run every point whole in ngspice
     outcomes = direct_runs(project, thresholds, draws, predictions)

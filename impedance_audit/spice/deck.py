@@ -1,6 +1,6 @@
 """Harness decks and point commands from the templates in decks/."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from string import Template
 
@@ -43,6 +43,9 @@ LOADS = {"cell": "cload {output} 0 1f", "stage": "cload {output} 0 1f",
          "enable": "cload {output} 0 1f\nvpull pull 0 pwl(0 0 1 0)\nvrail rail 0 dc 0\n"
                    "bpull {output} 0 i=v(pull)*(v({output})-v(rail))",
          "drive": ""}
+
+# Source that holds the output of an output-current harness at each bias of its sweep
+SWEEP_SOURCE = "vsweep"
 
 
 class DeckError(ValueError):
@@ -170,8 +173,7 @@ def edge_point(harness: Harness, edge: Edge, thresholds, vdd: float) -> Point:
 
 
 def keyed(harness: Harness, point: Point) -> Point:
-    return Point(point.label, point.alters, point.saves, point.step, point.stop, point.max_step, point.measures,
-                 point_key(harness.key, point.commands()))
+    return replace(point, key=point_key(harness.key, point.commands()))
 
 
 def ramp_of(slew: float, rises: bool, thresholds, vdd: float) -> tuple[float, float, float, float]:
@@ -343,4 +345,24 @@ def network_point(harness: Harness, edge: Edge, elements: list[tuple[str, float]
     point = Point(f"{edge.related_pin}-{edge.output_pin}/{sense} slew {edge.slew * 1e12:.4g} ps "
                   f"load {edge.load * 1e15:.4g} fF on {harness.variant}", tuple(alters), tuple(saves), max_step,
                   stop, max_step, tuple(measures))
+    return keyed(harness, point)
+
+
+def output_current_point(harness: Harness, related_pin: str, input_level: int, levels: tuple[tuple[str, int], ...],
+                         vdd: float, biases: int) -> Point:
+    """Hold every input at its level and sweep the output from 0 to vdd, reading the current at each bias.
+
+    The harness loads the output with SWEEP_SOURCE alone. Measure i_K is ngspice's current through that source
+    at bias K of biases + 1 evenly spaced ones, positive where the cell pulls the output up and negative where it
+    pulls it down.
+    """
+    alters = [pwl(pin, [(0, vdd if level else 0.0), (1, vdd if level else 0.0)])
+              for pin, level in ((related_pin, input_level), *levels)]
+    # Sweep one bias past vdd, because a measure at the last bias of a sweep finds nothing
+    step = vdd / biases
+    measures = tuple((f"i_{index}", f"find i({SWEEP_SOURCE}) at={index * step:.9g}")
+                     for index in range(biases + 1))
+    point = Point(f"{related_pin}={input_level} output current, {biases + 1} biases", tuple(alters),
+                  (f"i({SWEEP_SOURCE})",), 0.0, 0.0, 0.0, measures,
+                  sweep=f"{SWEEP_SOURCE} 0 {vdd + 1.5 * step:.9g} {step:.9g}")
     return keyed(harness, point)

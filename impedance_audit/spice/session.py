@@ -60,14 +60,21 @@ class Point:
     measures: tuple[tuple[str, str], ...]
     key: str = ""
     notes: dict = field(default_factory=dict, compare=False, hash=False)
+    sweep: str = ""
 
     def commands(self, stretch: int = 0) -> list[str]:
-        """Render the point's control commands with the stop time doubled `stretch` times."""
-        stop = self.stop * 2 ** stretch
+        """Render the point's control commands with the stop time doubled `stretch` times.
+
+        A point with a sweep runs that DC sweep in place of the transient, and its measures read the sweep.
+        """
         lines = list(self.alters)
         lines.append("save " + " ".join(self.saves))
-        lines.append(f"tran {self.step:.6g} {stop:.6g} 0 {self.max_step:.6g}")
-        lines.extend(f"let {expression}" if name == "let" else f"meas tran {name} {expression}"
+        if self.sweep:
+            lines.append(f"dc {self.sweep}")
+        else:
+            lines.append(f"tran {self.step:.6g} {self.stop * 2 ** stretch:.6g} 0 {self.max_step:.6g}")
+        analysis = "dc" if self.sweep else "tran"
+        lines.extend(f"let {expression}" if name == "let" else f"meas {analysis} {name} {expression}"
                      for name, expression in self.measures)
         return lines
 

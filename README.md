@@ -2,7 +2,7 @@
 
 ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads the kit where it is installed (`$PDK_ROOT/ihp-sg13g2`) and copies no table from the shipped Liberty: every number in its output comes from its own ngspice runs on the kit's transistor netlists and models.
 
-This release characterises sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4 at the typical corner and runs the textbook study of the method. The ss and ff corners, the effective-capacitance gate and the findings list are not built yet, and `signoff/pending` lists each of them.
+This release characterises sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4 at the typical corner and runs the textbook study of the method. It also checks the driver delay at the effective capacitance of each test net against ngspice with the whole network. The ss and ff corners and the findings list are not built yet, and `signoff/pending` lists each of them.
 
 ## Design
 
@@ -77,11 +77,25 @@ Nets are RC trees read from SPEF. `interconnect/spef.py` reads and writes IEEE 1
 
 ### Effective capacitance
 
-`interconnect/ceff.py` models the driver of an arc as a voltage ramp behind its switch resistance R and computes the waveform of that driver into a pi model in closed form, from the two poles of the circuit. The effective capacitance is the single capacitor that holds, at the delay threshold, the charge that the pi has drawn when its near node reaches that threshold. The iteration starts at C1 + C2 and stops when Ceff moves by less than 0.1 %. It fails with its last steps in the message after 30 steps or when Ceff leaves the interval from C1 to C1 + C2. The driver slew is read from the closed-form waveform at the near node, between the slew thresholds. A table driver, whose ramp and resistance are refitted to the Liberty's delay and slew at each Ceff, is computed beside it.
+`impedance-audit ceff` sets the delay that the own Liberty gives at the effective capacitance of a net against an ngspice run of the cell loaded with the whole network from the SPEF. It takes every combinational arc and output edge of the built cells with every test net, at one point each drawn with a fixed seed off the index, and adds the named case, 2 mm of Metal2 unscaled into the rising output of sg13g2_nor3_2 from each of its inputs. A draw picks the input slew and the net size uniformly in the logarithm inside the arc's index, and scales every resistance and capacitance of the net by one length factor so that C1 + C2 is the drawn load, sink pins included.
 
-For a step behind 200 ohm into C1 = 50 fF, R = 500 ohm and C2 = 250 fF, the closed form gives a 20 % to 80 % time of 75.6 ps at the near node and a Ceff of 59.9 fF. With a 1 ps ramp and with a 100 ps ramp in place of the step, ngspice runs of the same circuit give the closed form's 50 % delay and 20 % to 80 % time within 0.01 % (tests/test_ceff.py).
+The driver is the arc's output current. `interconnect/currentdriver.py` reads it from a DC sweep of the output in ngspice, with the related pin at its final level and the side state of the direct run held, at 49 biases from 0 to the supply. The current switches on along a linear ramp, and the output's own capacitance sits beside the load. The ramp's length, its start and that capacitance are fitted by least squares to the own Liberty's delay and slew at six loads around the current Ceff, and the driver into a capacitor has a closed form. Into the pi model the two node equations are integrated. Ceff is the single capacitor that holds, at the delay threshold, the charge that C1 and C2 have taken when the near node reaches it. The own capacitance holds the same charge on both sides and drops out. The iteration starts at C1 + C2, refits the driver at each step and stops when Ceff moves by less than 0.1 %. It fails with its last steps in the message after 30 steps or when Ceff leaves the interval from C1 to C1 + C2. A three-state output's own Liberty capacitance for the edge is added to C1, because its load index includes it, and not to the ngspice deck.
 
-`impedance-audit ceff` looks the driver delay up at Ceff in the own Liberty for every combinational arc of the built cells and every test net, at one point each drawn with a fixed seed off the index, and sets it against an ngspice run of the cell loaded with the whole network from the SPEF. It prints the worst errors as `name = number` lines and writes `build/reports/ceff_CORNER.md`. It is not yet part of `signoff run`, because the driver model does not yet meet the bound of 5 % or 2 ps, and `signoff/pending` says so.
+| figure | how it is found |
+|---|---|
+| driver delay | the own Liberty at the drawn slew and Ceff |
+| driver slew | the near node of the pi model between the slew thresholds, under the fitted driver |
+| slew at Ceff | the own Liberty at Ceff, printed beside the driver slew |
+| sink delay | the driver delay plus the tree's Elmore delay to the sink |
+| sink slew | the driver slew and the tree's spread from its second moment, added in quadrature |
+
+A driver delay passes within 5 % or 2 ps of ngspice, whichever is larger. Two spec rows of `signoff run` judge the largest error over its bound: `ceff_delay` over every judged point, and `ceff_named` over the named case. The slews and the sink figures are printed with their worst errors and judge nothing. A point whose scaled wire is longer than 2 mm, the longest test net, is reported apart and not judged, because the pi model's three moments no longer hold the early response of such a tree. The report gives each of those points and their worst error.
+
+Two other drivers stand beside the judged one in the report. The switch-resistance driver is a voltage ramp as long as the input's behind the arc's R from `switchres.py`, and its waveform into the pi model has a closed form from the two poles of the circuit (`interconnect/ceff.py`). For a step behind 200 ohm into C1 = 50 fF, R = 500 ohm and C2 = 250 fF it gives a 20 % to 80 % time of 75.6 ps at the near node and a Ceff of 59.9 fF, and ngspice runs of the same circuit with a 1 ps and a 100 ps ramp agree with its delay and slew within 0.01 % (tests/test_ceff.py). A resistor's current fed through the node equations gives the same times within 0.1 % (tests/test_currentdriver.py). The table driver refits a ramp and a resistance to the Liberty's delay and slew at each Ceff.
+
+The DC sweep is read a second time by a transient of sg13g2_nor3_2 into 5 pF for each output edge. Its 20 % to 80 % time agrees with the sweep's current integrated over the same part of the swing within 1 % (tests/test_currentdriver.py).
+
+The command prints the figures as `name = number` lines and writes `build/reports/ceff_CORNER.md`, whose committed copy is `reports/ceff_tt.md`.
 
 ## Set-up and use
 
@@ -90,7 +104,7 @@ You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (defau
 | command | what it does |
 |---|---|
 | `make run` | installs the virtual environment and runs the default job |
-| `make check` | installs the virtual environment, then runs the unit tests, reads the test nets in OpenSTA, builds the tt library from a cold cache, runs the textbook study and runs `signoff run signoff/sg13g2.toml` |
+| `make check` | installs the virtual environment, then runs the unit tests, reads the test nets in OpenSTA, builds the tt library from a cold cache, runs the textbook study and the Ceff check, and runs `signoff run signoff/sg13g2.toml` |
 
 `make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step, and fails if an accuracy figure stands on the pending list. A `tool:` row may stand on an accuracy item, because there signoff cannot judge it and the project's own check that the row names gates it instead.
 
@@ -103,7 +117,7 @@ The command `impedance-audit` has these sub-commands.
 | `liberty` | rewrite the Liberty and the screening report from the records, without simulating |
 | `switchres` | fit R, t0 and Cp of every arc from the records and write the report |
 | `textbook` | run the textbook study and write its report; it reads no kit file |
-| `ceff` | the effective-capacitance check of the built cells on the test nets, against ngspice with the whole network |
+| `ceff` | the effective-capacitance check of the built cells on the test nets, against ngspice with the whole network; signoff runs it as a bench |
 | `nets [--out DIR] [--verilog DIR]` | regenerate the test nets as SPEF (default `tests/cases/nets`) with a Verilog netlist each (default `sta/nets`) |
 
 Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the cores the process may use). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
@@ -118,6 +132,7 @@ Each worker process takes one work item at a time and writes ngspice's output to
 | `build/reports/switchres_tt.md` | R, t0 and Cp of every arc, and R and t0 at every index slew; `reports/switchres_tt.md` is its committed copy |
 | `build/reports/screening_tt.md` | the screen set of every arc that allows more than one side state, with the delays at the five screen points; `reports/screening_tt.md` is its committed copy |
 | `build/reports/textbook.md` | the textbook inverter's R, t0 and Cp beside the text's, and the formulas beside ngspice's operating point; `reports/textbook.md` is its committed copy |
+| `build/reports/ceff_tt.md` | every point of the Ceff check with C1, R, C2, Ceff, the looked-up and ngspice delay and slew and their errors, the named case and the points past 2 mm; `reports/ceff_tt.md` is its committed copy |
 | `tests/cases/nets/NET.spef`, `sta/nets/NET.v`, `sta/nets/arcs.tcl` | the test nets, their Verilog netlists and the driver arc of each, written by `impedance-audit nets` and committed |
 | `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, and the output-stage sweep |
 
@@ -148,7 +163,7 @@ sg13g2_mux4_1 takes 8,783 of these points and three quarters of the core-seconds
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine; it judges what the project built and builds nothing. `signoff run signoff/sg13g2.toml` simulates the Liberty again in ngspice, reads it with OpenSTA and Yosys, compares it with the kit's tables and plants the faults of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures and of parts not built yet. A row whose reason starts with `tool:` marks an item where the command cannot judge the design, with what was seen. The ebufn_4 items stand on such a row: signoff's arcs check puts the whole load index into the capacitor on Z, where the Liberty's index holds Z's own capacitance too, and `tests/test_dcalc.py` checks OpenSTA's delay calculation against ngspice in their place.
+The project needs the `signoff` command of this machine; it judges what the project built and builds nothing. `signoff run signoff/sg13g2.toml` simulates the Liberty again in ngspice, reads it with OpenSTA and Yosys, compares it with the kit's tables, runs `impedance-audit ceff` as the bench `ceff` for its spec rows and plants the faults of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures and of parts not built yet. A row whose reason starts with `tool:` marks an item where the command cannot judge the design, with what was seen. The ebufn_4 items stand on such a row: signoff's arcs check puts the whole load index into the capacitor on Z, where the Liberty's index holds Z's own capacitance too, and `tests/test_dcalc.py` checks OpenSTA's delay calculation against ngspice in their place.
 
 `signoff/sg13g2.limits.toml` is an equal copy of the locked limits, so `signoff lock` passes. Do not edit it.
 
