@@ -95,9 +95,9 @@ Second review
      - covered by
    * - 1
      - Findings would blame shipped tables and pin capacitances for layout parasitics that plain netlists leave out.
-     - not built yet
-     - Findings will report a difference as unresolved, with no replacement value, until the cell has a netlist extracted from the kit's layout.
-     - Pending rows ``brief:findings`` and ``brief:extraction``.
+     - fixed; extraction not built yet
+     - ``impedance-audit findings`` reports every table and capacitance difference as unresolved, with the measured difference and no replacement value, and the report says why above its tables. A replacement value waits for netlists extracted from the kit's layout.
+     - ``tests/test_findings.py`` (a table finding by hand, unresolved, with no value); ``reports/findings_tt.md``; pending row ``brief:extraction``.
    * - 2
      - A disable delay into a pull resistor measures the bench's resistor and load, 32 ps at 300 fF with 1 kohm.
      - fixed, with a listed miss
@@ -153,9 +153,9 @@ Review of the revised plan
      - ``tests/test_ceff.py``; ``tests/test_currentdriver.py``; ``reports/ceff_tt.md``.
    * - 17
      - Pin-capacitance findings compared the largest measured value with the shipped nominal, which lies inside the shipped range.
-     - not built yet
-     - The largest measured value will be compared with the top of the shipped range and the least with its bottom. The written Liberty now carries both ranges, and the reader reads the shipped ones.
-     - ``tests/test_liberty_read.py`` (shipped ranges of sg13g2_buf_8 pin A); pending row ``brief:findings``.
+     - fixed
+     - The largest reading of each edge is compared with the top of the shipped range and the least with its bottom, past 3 % and 0.1 fF. A pin with no shipped range is compared at the smallest index slew, and one shipped value for both edges is a finding of its own where the readings differ.
+     - ``tests/test_liberty_read.py`` (shipped ranges of sg13g2_buf_8 pin A); ``tests/test_findings.py`` (each bound just past, a pin without a range); ``reports/findings_tt.md``.
    * - 18
      - Magic's extraction renames devices and splits fingers, so measurements that name devices inside the cell find none.
      - not built yet

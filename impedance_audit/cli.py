@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import cells as cell_logic
 from . import characterise as characterisation
+from . import findings
 from . import kit as kit_module
 from .interconnect import check as ceff_check
 from .interconnect import testnets
@@ -144,6 +145,7 @@ def parser() -> argparse.ArgumentParser:
                        ("liberty", "rewrite the Liberty and the screening report from the characterised records"),
                        ("switchres", "switch resistance of every arc from the characterised tables"),
                        ("ceff", "Ceff delay and slew of every test net against ngspice with the whole network"),
+                       ("findings", "findings for the kit maintainers, ranked worst first, with error histograms"),
                        ("textbook", "the 0.6 um Level 3 inverter of the reference text and its capacitances")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--job", type=Path, help="job file (default: the embedded default job)")
@@ -186,10 +188,12 @@ def main(argv: list[str] | None = None) -> int:
             command_switchres(project)
         elif arguments.command == "ceff":
             ceff_check.command_ceff(project)
+        elif arguments.command == "findings":
+            findings.command_findings(project)
     except (JobError, kit_module.KitError, liberty_read.LibertyError, liberty_write.WriteError,
             characterisation.CharacterisationError, cell_logic.FunctionError, cell_logic.NetlistError,
             CacheError, StageError, FitError, FormulaError, TextbookError, DeckError, testnets.NetsError,
-            SpefError, ceff_check.CheckError) as error:
+            SpefError, ceff_check.CheckError, findings.FindingsError) as error:
         print(f"impedance-audit: error: {error}", file=sys.stderr)
         return 1
     return 0

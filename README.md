@@ -2,7 +2,7 @@
 
 ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads the kit where it is installed (`$PDK_ROOT/ihp-sg13g2`) and copies no table from the shipped Liberty: every number in its output comes from its own ngspice runs on the kit's transistor netlists and models.
 
-This release characterises sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4 at the typical corner and runs the textbook study of the method. It also checks the driver delay at the effective capacitance of each test net against ngspice with the whole network. The ss and ff corners and the findings list are not built yet, and `signoff/pending` lists each of them.
+This release characterises sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4 at the typical corner and runs the textbook study of the method. It also checks the driver delay at the effective capacitance of each test net against ngspice with the whole network, and lists findings on the shipped Liberty for the kit's maintainers. The ss and ff corners and netlists extracted from the kit's layout are not built yet, and `signoff/pending` lists each of them.
 
 ## Design
 
@@ -97,6 +97,31 @@ The DC sweep is read a second time by a transient of sg13g2_nor3_2 into 5 pF for
 
 The command prints the figures as `name = number` lines and writes `build/reports/ceff_CORNER.md`, whose committed copy is `reports/ceff_tt.md`.
 
+### Findings
+
+`impedance-audit findings` sets the shipped Liberty of the corner against the project's own simulation of the built cells and lists what a kit maintainer should look at. Each finding names the cell, the arc (related pin, output pin, timing type and `when`), the table, the index point, the shipped and the simulated figure, the error and what to change.
+
+| kind | raised when | what to change |
+|---|---|---|
+| `table` | a shipped entry differs from the own table at the same index point by more than 5 % of the simulated value and by more than 2 ps | unresolved until extracted; the difference is given and no replacement value |
+| `ceff_index` | the Ceff of a test net, for an arc of its driver at the first or last shipped index slew, lies outside the arc's shipped load index | extend `index_2` to cover it, or drive the net with a stronger cell |
+| `monotonic` | a delay or slew table, shipped or own, falls as load rises, or a slew table falls as input slew rises | recharacterise; every falling pair is listed |
+| `pin_capacitance` | the largest rise or fall reading differs from the top of the shipped range, or the least from its bottom, by more than 3 % and 0.1 fF; a pin with no shipped range is compared with its reading at the smallest index slew | unresolved until extracted |
+| `single_capacitance` | the shipped file gives one value for a pin whose largest rise and fall readings differ by more than 3 % and 0.1 fF | unresolved until extracted; give rise and fall apart |
+| `nonlinear_delay` | the switch-resistance fit of an arc departs from the line | the load range where a single R holds |
+| `three_state_capacitance` | the capacitance of a disabled three-state output, per edge, differs from the shipped value by more than 3 % and 0.1 fF | unresolved until extracted |
+| `transition_equals_delay` | a shipped transition table equals the delay table of the same arc and edge, entry for entry | recharacterise the transition table |
+
+The cells are simulated from plain netlists, and the shipped tables were characterised with layout parasitics. A table or capacitance difference is therefore reported as unresolved, with the measured difference and no replacement value, until the cell is simulated from a netlist extracted from the kit's layout. A three-state output's load index holds the pin's own capacitance, so its tables are matched at the same external load, the shipped index less the shipped capacitance and the own index less the measured one. A disable table is flat over load by definition, so flatness alone is no finding there. A `transition_equals_delay` finding has no measure of its own, so its severity is 1.
+
+Severity is the error over its bound: 5 % or 2 ps for tables, 3 % or 0.1 fF for capacitances, the end value of the index for a Ceff outside it, the table bound at the larger entry for a falling pair, and the fit's own bound for a non-linear delay. Findings come worst first, and equal severities are ordered by cell, arc, table and index point, so that the order never depends on the input order. The own Liberty writes each arc without `when` and one `when` for each cube of a minimal cover of the side states that set its sense. A shipped `when` group with another condition has no simulated table to compare, and the report lists it.
+
+| output | content |
+|---|---|
+| `build/findings/findings_CORNER.csv` | every finding, worst first, for tools |
+| `build/reports/findings_CORNER.md` | counts by kind and cell, the worst 30, the groups not compared, the error medians by arc class; `reports/findings_tt.md` is its committed copy |
+| `build/reports/findings_CORNER_delay.png`, `findings_CORNER_slew.png` | histograms of shipped less simulated, in percent, at every compared index point, one panel per arc class (positive unate, negative unate, non-unate, three-state enable, three-state disable); the committed copies are in `reports/` |
+
 ## Set-up and use
 
 You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (default `/opt/pdk`), Python 3.12 and the `signoff` command. Two commands do all set-up from a fresh clone.
@@ -104,7 +129,7 @@ You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (defau
 | command | what it does |
 |---|---|
 | `make run` | installs the virtual environment and runs the default job |
-| `make check` | installs the virtual environment, then runs the unit tests, reads the test nets in OpenSTA, builds the tt library from a cold cache, runs the textbook study and the Ceff check, and runs `signoff run signoff/sg13g2.toml` |
+| `make check` | installs the virtual environment, then runs the unit tests, reads the test nets in OpenSTA, builds the tt library from a cold cache, runs the textbook study, the Ceff check and the findings, and runs `signoff run signoff/sg13g2.toml` |
 
 `make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step, and fails if an accuracy figure stands on the pending list. A `tool:` row may stand on an accuracy item, because there signoff cannot judge it and the project's own check that the row names gates it instead.
 
@@ -118,6 +143,7 @@ The command `impedance-audit` has these sub-commands.
 | `switchres` | fit R, t0 and Cp of every arc from the records and write the report |
 | `textbook` | run the textbook study and write its report; it reads no kit file |
 | `ceff` | the effective-capacitance check of the built cells on the test nets, against ngspice with the whole network; signoff runs it as a bench |
+| `findings` | the findings on the shipped Liberty, ranked worst first, with the CSV, the report and the histograms |
 | `nets [--out DIR] [--verilog DIR]` | regenerate the test nets as SPEF (default `tests/cases/nets`) with a Verilog netlist each (default `sta/nets`) |
 
 Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the cores the process may use). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
@@ -133,10 +159,11 @@ Each worker process takes one work item at a time and writes ngspice's output to
 | `build/reports/screening_tt.md` | the screen set of every arc that allows more than one side state, with the delays at the five screen points; `reports/screening_tt.md` is its committed copy |
 | `build/reports/textbook.md` | the textbook inverter's R, t0 and Cp beside the text's, and the formulas beside ngspice's operating point; `reports/textbook.md` is its committed copy |
 | `build/reports/ceff_tt.md` | every point of the Ceff check with C1, R, C2, Ceff, the looked-up and ngspice delay and slew and their errors, the named case and the points past 2 mm; `reports/ceff_tt.md` is its committed copy |
+| `build/reports/findings_tt.md` | the findings report with its histograms; `reports/findings_tt.md` and `reports/findings_tt_*.png` are its committed copies |
 | `tests/cases/nets/NET.spef`, `sta/nets/NET.v`, `sta/nets/arcs.tcl` | the test nets, their Verilog netlists and the driver arc of each, written by `impedance-audit nets` and committed |
 | `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, and the output-stage sweep |
 
-Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/` and `cp build/reports/*.md reports/` after a run that changes them. The sign-off run holds each committed copy equal to the built one.
+Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/` and `cp build/reports/*.md build/reports/*.png reports/` after a run that changes them. The sign-off run holds each committed copy equal to the built one.
 
 ## Cost
 
