@@ -490,15 +490,15 @@ def collect(project, records: list[dict], own: dict, shipped: dict, header, erro
     return findings
 
 
-def write_csv(findings: list[Finding], path: Path) -> None:
+def write_csv(findings: list[Finding], path: Path, corner: str) -> None:
     """Every finding, worst first, for tools."""
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["rank", "kind", "status", "cell", "arc", "table", "index", "shipped", "simulated", "unit",
-                         "error", "bound", "severity", "change"])
+        writer.writerow(["rank", "kind", "status", "cell", "arc", "table", "corner", "index", "shipped", "simulated",
+                         "unit", "error", "bound", "severity", "change"])
         for rank, finding in enumerate(ranked(findings), start=1):
-            writer.writerow([rank, finding.kind, finding.status, finding.cell, finding.arc, finding.table,
+            writer.writerow([rank, finding.kind, finding.status, finding.cell, finding.arc, finding.table, corner,
                              finding.index, number(finding.shipped), number(finding.simulated), finding.unit,
                              f"{finding.error:.6g}", f"{finding.bound:.6g}", f"{finding.severity:.6g}",
                              finding.change])
@@ -563,11 +563,11 @@ def report(findings: list[Finding], errors: dict, corner, run: str, command: str
     lines.append("| all | " + " | ".join(str(count) for count in totals) + f" | {len(findings)} |")
     lines += ["", f"## Worst {WORST_SHOWN}", "",
               "Severity is the error over its bound. Figures are in the unit given.", "",
-              "| rank | kind | status | cell | arc | table | index | shipped | simulated | unit | error | severity "
-              "| what to change |", "|---|" + "---|" * 12]
+              "| rank | kind | status | cell | arc | table | corner | index | shipped | simulated | unit | error "
+              "| severity | what to change |", "|---|" + "---|" * 13]
     for rank, finding in enumerate(order[:WORST_SHOWN], start=1):
         lines.append(f"| {rank} | {finding.kind} | {finding.status} | {finding.cell} | {finding.arc} | "
-                     f"{finding.table} | {finding.index} | {number(finding.shipped)} | {number(finding.simulated)} | "
+                     f"{finding.table} | {corner.name} | {finding.index} | {number(finding.shipped)} | {number(finding.simulated)} | "
                      f"{finding.unit} | {finding.error:+.4g} | {finding.severity:.3g} | {finding.change} |")
     if uncompared:
         lines += ["", "## Shipped groups not compared", "",
@@ -609,7 +609,7 @@ def command_findings(project) -> None:
     # Write the CSV, the histograms and the report
     folder = project.build / "reports"
     folder.mkdir(parents=True, exist_ok=True)
-    write_csv(findings, project.build / "findings" / f"findings_{project.corner_name}.csv")
+    write_csv(findings, project.build / "findings" / f"findings_{project.corner_name}.csv", project.corner_name)
     pictures = histograms(errors, folder, project.corner_name)
     path = folder / f"findings_{project.corner_name}.md"
     path.write_text(report(findings, errors, project.corner, run, command, pictures, project.cells, uncompared))

@@ -22,38 +22,38 @@ The cells are simulated from plain netlists, without the layout parasitics that 
 
 Severity is the error over its bound. Figures are in the unit given.
 
-| rank | kind | status | cell | arc | table | index | shipped | simulated | unit | error | severity | what to change |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | table | unresolved | sg13g2_xnor2_1 | A-Y combinational | rise_transition | 2507 ps, 1 fF | 248.331 | 72.682 | ps | +175.6 | 48.3 | unresolved until extracted: shipped 248.33 ps against 72.68 ps on the plain netlist (+241.7 %); recharacterise the table once the extracted netlist confirms it |
-| 2 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_enable | cell_rise | 1263 ps, 9.841 fF | 74.757 | -21.087 | ps | +95.84 | 47.9 | unresolved until extracted: shipped 74.76 ps against -21.09 ps on the plain netlist (+454.5 %); recharacterise the table once the extracted netlist confirms it |
-| 3 | table | unresolved | sg13g2_xnor2_1 | B-Y combinational | rise_transition | 2507 ps, 1 fF | 264.852 | 80.242 | ps | +184.6 | 46 | unresolved until extracted: shipped 264.85 ps against 80.24 ps on the plain netlist (+230.1 %); recharacterise the table once the extracted netlist confirms it |
-| 4 | table | unresolved | sg13g2_xnor2_1 | A-Y combinational | fall_transition | 2507 ps, 1 fF | 233.714 | 72.294 | ps | +161.4 | 44.7 | unresolved until extracted: shipped 233.71 ps against 72.29 ps on the plain netlist (+223.3 %); recharacterise the table once the extracted netlist confirms it |
-| 5 | table | unresolved | sg13g2_xnor2_1 | A-Y combinational | rise_transition | 1263 ps, 1 fF | 166.213 | 52.335 | ps | +113.9 | 43.5 | unresolved until extracted: shipped 166.21 ps against 52.34 ps on the plain netlist (+217.6 %); recharacterise the table once the extracted netlist confirms it |
-| 6 | table | unresolved | sg13g2_xnor2_1 | B-Y combinational | rise_transition | 1263 ps, 1 fF | 179.862 | 57.422 | ps | +122.4 | 42.6 | unresolved until extracted: shipped 179.86 ps against 57.42 ps on the plain netlist (+213.2 %); recharacterise the table once the extracted netlist confirms it |
-| 7 | table | unresolved | sg13g2_xnor2_1 | B-Y combinational | fall_transition | 2507 ps, 1 fF | 228.882 | 75.781 | ps | +153.1 | 40.4 | unresolved until extracted: shipped 228.88 ps against 75.78 ps on the plain netlist (+202.0 %); recharacterise the table once the extracted netlist confirms it |
-| 8 | table | unresolved | sg13g2_xnor2_1 | B-Y combinational | rise_transition | 640.8 ps, 1 fF | 125.487 | 42.1121 | ps | +83.37 | 39.6 | unresolved until extracted: shipped 125.49 ps against 42.11 ps on the plain netlist (+198.0 %); recharacterise the table once the extracted netlist confirms it |
-| 9 | table | unresolved | sg13g2_xnor2_1 | A-Y combinational | rise_transition | 640.8 ps, 1 fF | 110.33 | 37.9976 | ps | +72.33 | 36.2 | unresolved until extracted: shipped 110.33 ps against 38.00 ps on the plain netlist (+190.4 %); recharacterise the table once the extracted netlist confirms it |
-| 10 | table | unresolved | sg13g2_xnor2_1 | A-Y combinational | fall_transition | 1263 ps, 1 fF | 149.357 | 53.215 | ps | +96.14 | 36.1 | unresolved until extracted: shipped 149.36 ps against 53.22 ps on the plain netlist (+180.7 %); recharacterise the table once the extracted netlist confirms it |
-| 11 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 174 ps, 1209 fF | 103.829 | 33.7276 | ps | +70.1 | 35.1 | unresolved until extracted: shipped 103.83 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
-| 12 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 174 ps, 728.8 fF | 103.828 | 33.7276 | ps | +70.1 | 35.1 | unresolved until extracted: shipped 103.83 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
-| 13 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 174 ps, 440.8 fF | 103.827 | 33.7276 | ps | +70.1 | 35 | unresolved until extracted: shipped 103.83 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
-| 14 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 174 ps, 268 fF | 103.826 | 33.7276 | ps | +70.1 | 35 | unresolved until extracted: shipped 103.83 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
-| 15 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 174 ps, 164.8 fF | 103.825 | 33.7275 | ps | +70.1 | 35 | unresolved until extracted: shipped 103.83 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
-| 16 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 174 ps, 102.4 fF | 103.824 | 33.7275 | ps | +70.1 | 35 | unresolved until extracted: shipped 103.82 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
-| 17 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 174 ps, 9.841 fF | 103.823 | 33.7275 | ps | +70.1 | 35 | unresolved until extracted: shipped 103.82 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
-| 18 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 329.4 ps, 1209 fF | 131.669 | 51.0459 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.67 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
-| 19 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 329.4 ps, 728.8 fF | 131.668 | 51.046 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.67 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
-| 20 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 329.4 ps, 440.8 fF | 131.667 | 51.046 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.67 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
-| 21 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 329.4 ps, 268 fF | 131.666 | 51.046 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.67 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
-| 22 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 329.4 ps, 164.8 fF | 131.665 | 51.046 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.66 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
-| 23 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 329.4 ps, 102.4 fF | 131.664 | 51.0461 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.66 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
-| 24 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 329.4 ps, 9.841 fF | 131.663 | 51.0461 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.66 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
-| 25 | table | unresolved | sg13g2_xnor2_1 | B-Y combinational | fall_transition | 1263 ps, 1 fF | 141.111 | 54.961 | ps | +86.15 | 31.3 | unresolved until extracted: shipped 141.11 ps against 54.96 ps on the plain netlist (+156.7 %); recharacterise the table once the extracted netlist confirms it |
-| 26 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 96.6 ps, 1209 fF | 85.1096 | 23.307 | ps | +61.8 | 30.9 | unresolved until extracted: shipped 85.11 ps against 23.31 ps on the plain netlist (+265.2 %); recharacterise the table once the extracted netlist confirms it |
-| 27 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 96.6 ps, 728.8 fF | 85.1086 | 23.307 | ps | +61.8 | 30.9 | unresolved until extracted: shipped 85.11 ps against 23.31 ps on the plain netlist (+265.2 %); recharacterise the table once the extracted netlist confirms it |
-| 28 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 96.6 ps, 440.8 fF | 85.1076 | 23.307 | ps | +61.8 | 30.9 | unresolved until extracted: shipped 85.11 ps against 23.31 ps on the plain netlist (+265.2 %); recharacterise the table once the extracted netlist confirms it |
-| 29 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 96.6 ps, 268 fF | 85.1066 | 23.307 | ps | +61.8 | 30.9 | unresolved until extracted: shipped 85.11 ps against 23.31 ps on the plain netlist (+265.2 %); recharacterise the table once the extracted netlist confirms it |
-| 30 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | 96.6 ps, 164.8 fF | 85.1056 | 23.307 | ps | +61.8 | 30.9 | unresolved until extracted: shipped 85.11 ps against 23.31 ps on the plain netlist (+265.2 %); recharacterise the table once the extracted netlist confirms it |
+| rank | kind | status | cell | arc | table | corner | index | shipped | simulated | unit | error | severity | what to change |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | table | unresolved | sg13g2_xnor2_1 | A-Y combinational | rise_transition | tt | 2507 ps, 1 fF | 248.331 | 72.682 | ps | +175.6 | 48.3 | unresolved until extracted: shipped 248.33 ps against 72.68 ps on the plain netlist (+241.7 %); recharacterise the table once the extracted netlist confirms it |
+| 2 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_enable | cell_rise | tt | 1263 ps, 9.841 fF | 74.757 | -21.087 | ps | +95.84 | 47.9 | unresolved until extracted: shipped 74.76 ps against -21.09 ps on the plain netlist (+454.5 %); recharacterise the table once the extracted netlist confirms it |
+| 3 | table | unresolved | sg13g2_xnor2_1 | B-Y combinational | rise_transition | tt | 2507 ps, 1 fF | 264.852 | 80.242 | ps | +184.6 | 46 | unresolved until extracted: shipped 264.85 ps against 80.24 ps on the plain netlist (+230.1 %); recharacterise the table once the extracted netlist confirms it |
+| 4 | table | unresolved | sg13g2_xnor2_1 | A-Y combinational | fall_transition | tt | 2507 ps, 1 fF | 233.714 | 72.294 | ps | +161.4 | 44.7 | unresolved until extracted: shipped 233.71 ps against 72.29 ps on the plain netlist (+223.3 %); recharacterise the table once the extracted netlist confirms it |
+| 5 | table | unresolved | sg13g2_xnor2_1 | A-Y combinational | rise_transition | tt | 1263 ps, 1 fF | 166.213 | 52.335 | ps | +113.9 | 43.5 | unresolved until extracted: shipped 166.21 ps against 52.34 ps on the plain netlist (+217.6 %); recharacterise the table once the extracted netlist confirms it |
+| 6 | table | unresolved | sg13g2_xnor2_1 | B-Y combinational | rise_transition | tt | 1263 ps, 1 fF | 179.862 | 57.422 | ps | +122.4 | 42.6 | unresolved until extracted: shipped 179.86 ps against 57.42 ps on the plain netlist (+213.2 %); recharacterise the table once the extracted netlist confirms it |
+| 7 | table | unresolved | sg13g2_xnor2_1 | B-Y combinational | fall_transition | tt | 2507 ps, 1 fF | 228.882 | 75.781 | ps | +153.1 | 40.4 | unresolved until extracted: shipped 228.88 ps against 75.78 ps on the plain netlist (+202.0 %); recharacterise the table once the extracted netlist confirms it |
+| 8 | table | unresolved | sg13g2_xnor2_1 | B-Y combinational | rise_transition | tt | 640.8 ps, 1 fF | 125.487 | 42.1121 | ps | +83.37 | 39.6 | unresolved until extracted: shipped 125.49 ps against 42.11 ps on the plain netlist (+198.0 %); recharacterise the table once the extracted netlist confirms it |
+| 9 | table | unresolved | sg13g2_xnor2_1 | A-Y combinational | rise_transition | tt | 640.8 ps, 1 fF | 110.33 | 37.9976 | ps | +72.33 | 36.2 | unresolved until extracted: shipped 110.33 ps against 38.00 ps on the plain netlist (+190.4 %); recharacterise the table once the extracted netlist confirms it |
+| 10 | table | unresolved | sg13g2_xnor2_1 | A-Y combinational | fall_transition | tt | 1263 ps, 1 fF | 149.357 | 53.215 | ps | +96.14 | 36.1 | unresolved until extracted: shipped 149.36 ps against 53.22 ps on the plain netlist (+180.7 %); recharacterise the table once the extracted netlist confirms it |
+| 11 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 174 ps, 1209 fF | 103.829 | 33.7276 | ps | +70.1 | 35.1 | unresolved until extracted: shipped 103.83 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
+| 12 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 174 ps, 728.8 fF | 103.828 | 33.7276 | ps | +70.1 | 35.1 | unresolved until extracted: shipped 103.83 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
+| 13 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 174 ps, 440.8 fF | 103.827 | 33.7276 | ps | +70.1 | 35 | unresolved until extracted: shipped 103.83 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
+| 14 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 174 ps, 268 fF | 103.826 | 33.7276 | ps | +70.1 | 35 | unresolved until extracted: shipped 103.83 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
+| 15 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 174 ps, 164.8 fF | 103.825 | 33.7275 | ps | +70.1 | 35 | unresolved until extracted: shipped 103.83 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
+| 16 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 174 ps, 102.4 fF | 103.824 | 33.7275 | ps | +70.1 | 35 | unresolved until extracted: shipped 103.82 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
+| 17 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 174 ps, 9.841 fF | 103.823 | 33.7275 | ps | +70.1 | 35 | unresolved until extracted: shipped 103.82 ps against 33.73 ps on the plain netlist (+207.8 %); recharacterise the table once the extracted netlist confirms it |
+| 18 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 329.4 ps, 1209 fF | 131.669 | 51.0459 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.67 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
+| 19 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 329.4 ps, 728.8 fF | 131.668 | 51.046 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.67 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
+| 20 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 329.4 ps, 440.8 fF | 131.667 | 51.046 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.67 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
+| 21 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 329.4 ps, 268 fF | 131.666 | 51.046 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.67 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
+| 22 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 329.4 ps, 164.8 fF | 131.665 | 51.046 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.66 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
+| 23 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 329.4 ps, 102.4 fF | 131.664 | 51.0461 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.66 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
+| 24 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 329.4 ps, 9.841 fF | 131.663 | 51.0461 | ps | +80.62 | 31.6 | unresolved until extracted: shipped 131.66 ps against 51.05 ps on the plain netlist (+157.9 %); recharacterise the table once the extracted netlist confirms it |
+| 25 | table | unresolved | sg13g2_xnor2_1 | B-Y combinational | fall_transition | tt | 1263 ps, 1 fF | 141.111 | 54.961 | ps | +86.15 | 31.3 | unresolved until extracted: shipped 141.11 ps against 54.96 ps on the plain netlist (+156.7 %); recharacterise the table once the extracted netlist confirms it |
+| 26 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 96.6 ps, 1209 fF | 85.1096 | 23.307 | ps | +61.8 | 30.9 | unresolved until extracted: shipped 85.11 ps against 23.31 ps on the plain netlist (+265.2 %); recharacterise the table once the extracted netlist confirms it |
+| 27 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 96.6 ps, 728.8 fF | 85.1086 | 23.307 | ps | +61.8 | 30.9 | unresolved until extracted: shipped 85.11 ps against 23.31 ps on the plain netlist (+265.2 %); recharacterise the table once the extracted netlist confirms it |
+| 28 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 96.6 ps, 440.8 fF | 85.1076 | 23.307 | ps | +61.8 | 30.9 | unresolved until extracted: shipped 85.11 ps against 23.31 ps on the plain netlist (+265.2 %); recharacterise the table once the extracted netlist confirms it |
+| 29 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 96.6 ps, 268 fF | 85.1066 | 23.307 | ps | +61.8 | 30.9 | unresolved until extracted: shipped 85.11 ps against 23.31 ps on the plain netlist (+265.2 %); recharacterise the table once the extracted netlist confirms it |
+| 30 | table | unresolved | sg13g2_ebufn_4 | TE_B-Z three_state_disable | rise_transition | tt | 96.6 ps, 164.8 fF | 85.1056 | 23.307 | ps | +61.8 | 30.9 | unresolved until extracted: shipped 85.11 ps against 23.31 ps on the plain netlist (+265.2 %); recharacterise the table once the extracted netlist confirms it |
 
 ## Shipped groups not compared
 
