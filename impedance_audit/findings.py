@@ -218,7 +218,8 @@ def compare_tables(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell
                             "table", cell, arc, name, point_label(slew, load), listed * 1e12, simulated * 1e12, "ps",
                             difference * 1e12, table_bound(simulated) * 1e12,
                             f"unresolved until extracted: shipped {listed * 1e12:.2f} ps against "
-                            f"{simulated * 1e12:.2f} ps on the plain netlist ({100 * difference / abs(simulated):+.1f} %); "
+                            f"{simulated * 1e12:.2f} ps on the plain netlist "
+                            f"({100 * difference / abs(simulated):+.1f} %); "
                             f"recharacterise the table once the extracted netlist confirms it",
                             (slew, load)))
     return findings
@@ -567,7 +568,8 @@ def report(findings: list[Finding], errors: dict, corner, run: str, command: str
               "| severity | what to change |", "|---|" + "---|" * 13]
     for rank, finding in enumerate(order[:WORST_SHOWN], start=1):
         lines.append(f"| {rank} | {finding.kind} | {finding.status} | {finding.cell} | {finding.arc} | "
-                     f"{finding.table} | {corner.name} | {finding.index} | {number(finding.shipped)} | {number(finding.simulated)} | "
+                     f"{finding.table} | {corner.name} | {finding.index} | {number(finding.shipped)} | "
+                     f"{number(finding.simulated)} | "
                      f"{finding.unit} | {finding.error:+.4g} | {finding.severity:.3g} | {finding.change} |")
     if uncompared:
         lines += ["", "## Shipped groups not compared", "",

@@ -65,12 +65,33 @@ def test_time_per_farad_by_hand():
     source = constant_current(1e-3)
     assert source.time_per_farad(0.5) == approx(VDD * 0.5 / 1e-3, rel=1e-12)
 
-    # Check a resistor: R ln(1 / (1 - x)), to the trapezoid rule's error on 48 biases
+    # Check a resistor: R ln(1 / (1 - x)), exact for a current linear between biases
     resistor = resistor_current(2000.0)
-    for level in (0.2, 0.5, 0.8):
+    for level in (0.2, 0.5, 0.8, 0.95):
         by_hand = 2000.0 * math.log(1 / (1 - level))
-        print(f"\nlevel {level}: {resistor.time_per_farad(level):.6g} against {by_hand:.6g} s/F")
-        assert resistor.time_per_farad(level) == approx(by_hand, rel=2e-3)
+        print(f"\nlevel {level}: {resistor.time_per_farad(level):.9g} against {by_hand:.9g} s/F")
+        assert resistor.time_per_farad(level) == approx(by_hand, rel=1e-9)
+
+
+def test_current_between_biases_and_in_the_last_interval():
+    # Take unequal steps, so that every interval has a slope of its own
+    output = OutputCurrent((0.0, 0.3, 0.7, 1.0), (4e-3, 3e-3, 1e-3, 0.0), VDD)
+    assert output.current(0.15) == approx(3.5e-3, rel=1e-12)
+    assert output.current(0.6) == approx(1.5e-3, rel=1e-12)
+    assert output.current(0.9) == approx(1e-3 / 3, rel=1e-12)
+    assert output.current(1.2) == 0.0
+
+    # Integrate 1 / current exactly: over a linear span from a to b of length L, L ln(b / a) / (b - a)
+    to_first = VDD * 0.3 * math.log(3 / 4) / (3e-3 - 4e-3)
+    to_middle = to_first + VDD * 0.2 * math.log(2 / 3) / (2e-3 - 3e-3)
+    assert output.time_per_farad(0.3) == approx(to_first, rel=1e-12)
+    assert output.time_per_farad(0.5) == approx(to_middle, rel=1e-12)
+
+    # Check the last interval, whose current reaches nothing at the rail: from 0.7 to 0.95 it runs 1 to 1/6 mA
+    sixth = 1e-3 / 6
+    to_last = (to_first + VDD * 0.4 * math.log(1 / 3) / (1e-3 - 3e-3)
+               + VDD * 0.25 * math.log(sixth / 1e-3) / (sixth - 1e-3))
+    assert output.time_per_farad(0.95) == approx(to_last, rel=1e-12)
 
 
 def test_crossing_into_a_capacitor_by_hand():

@@ -91,13 +91,18 @@ class OutputCurrent:
 
     @cached_property
     def grid(self) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-        """Shares up to REACH, the currents there and the running time per farad, by the trapezoid rule."""
+        """Shares, currents and the running integral of 1 / current at each bias while the current stays
+        positive, infinite past that."""
         shares = np.array(self.shares)
         currents = np.array(self.currents)
-        inside = shares <= REACH
-        inverse = self.swing / currents[inside]
-        running = np.concatenate([[0.0], np.cumsum((inverse[1:] + inverse[:-1]) / 2 * np.diff(shares[inside]))])
-        return shares, currents, np.interp(shares, shares[inside], running)
+        running = np.full(len(shares), np.inf)
+        running[0] = 0.0
+        for place in range(len(shares) - 1):
+            if not (currents[place] > 0 and currents[place + 1] > 0):
+                break
+            running[place + 1] = running[place] + span_integral(shares[place], shares[place + 1], currents[place],
+                                                                currents[place + 1])
+        return shares, currents, running
 
     def current(self, share: float) -> float:
         """Drive current at a share of the swing, linear between biases and held past the ends."""
@@ -105,12 +110,26 @@ class OutputCurrent:
         return float(np.interp(share, shares, currents))
 
     def time_per_farad(self, level: float) -> float:
-        """swing times the integral of 1 / current from 0 to level: the time to reach level per farad."""
+        """swing times the integral of 1 / current from 0 to level: the time to reach level per farad.
+
+        The current is linear between biases, so each interval integrates exactly to a logarithm.
+        """
         check_share("level", level)
         if level > REACH:
             raise CeffError(f"output current: level {level:g} lies past {REACH:g} of the swing")
-        shares, _, running = self.grid
-        return float(np.interp(level, shares, running))
+        shares, currents, running = self.grid
+        place = int(np.searchsorted(shares, level, side="right")) - 1
+        partial = span_integral(shares[place], level, currents[place], self.current(level))
+        return self.swing * float(running[place] + partial)
+
+
+def span_integral(start: float, end: float, first: float, last: float) -> float:
+    """The integral of 1 / current over a span where the current runs linearly from first to last."""
+    if end == start:
+        return 0.0
+    if math.isclose(first, last, rel_tol=1e-12):
+        return (end - start) / first
+    return (end - start) * math.log(last / first) / (last - first)
 
 
 @dataclass(frozen=True)
