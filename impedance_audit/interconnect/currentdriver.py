@@ -34,8 +34,8 @@ OWN_STARTS = 10
 # Relative tolerances of the fit and of the node equations
 FIT_TOLERANCE = 1e-10
 FIT_EVALUATIONS = 2000
-NODE_TOLERANCE = 1e-8
-NODE_ABSOLUTE = 1e-12
+NODE_TOLERANCE = 1e-6
+NODE_ABSOLUTE = 1e-9
 
 # Node steps the integration takes at least over the drive's own time scale
 NODE_STEPS = 20
