@@ -29,12 +29,16 @@ INDEX_MATCH = 1e-4
 # Relative difference under which two table entries count as equal
 EQUAL_SHARE = 1e-9
 
+# Stuck entries: this many neighbours or more holding one value within this share of it
+STUCK_RUN = 3
+STUCK_SHARE = 1e-4
+
 # Findings listed in the Markdown report
 WORST_SHOWN = 30
 
 # Kinds of finding, in the order of the report
 KINDS = ("table", "ceff_index", "monotonic", "pin_capacitance", "single_capacitance", "nonlinear_delay",
-         "three_state_capacitance", "transition_equals_delay")
+         "three_state_capacitance", "transition_equals_delay", "stuck_entries")
 
 # Kinds whose difference stays unresolved until the cell is simulated from its extracted netlist
 UNRESOLVED = frozenset({"table", "pin_capacitance", "single_capacitance", "three_state_capacitance"})
@@ -202,6 +206,7 @@ def compare_tables(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell
             own_slews, own_loads, own_first = axes(mine.tables[name])
             quantity = "delay" if name in DELAY_TABLES else "slew"
             shift = own_shift(cell, pin, name, shipped, own)
+            pairs = [[(0.0, 0.0)] * len(loads) for _ in slews]
             for slew_place, slew in enumerate(slews):
                 for load_place, load in enumerate(loads):
                     listed = entry(table, slew_place, load_place, slew_first)
@@ -210,6 +215,7 @@ def compare_tables(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell
                     if not (math.isfinite(listed) and math.isfinite(simulated) and simulated != 0):
                         raise FindingsError(f"{cell} {arc} {name} at {point_label(slew, load)}: shipped "
                                             f"{listed!r} s, simulated {simulated!r} s")
+                    pairs[slew_place][load_place] = (listed, simulated)
                     errors.setdefault((arc_class(timing), quantity), []).append(
                         100 * (listed - simulated) / abs(simulated))
                     difference = listed - simulated
@@ -222,6 +228,47 @@ def compare_tables(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell
                             f"({100 * difference / abs(simulated):+.1f} %); "
                             f"recharacterise the table once the extracted netlist confirms it",
                             (slew, load)))
+            along = [("input slew", True)] + ([] if timing.timing_type == "three_state_disable" else [("load", False)])
+            for axis, along_slew in along:
+                findings += stuck_entries(cell, arc, name, slews, loads, pairs, axis, along_slew)
+    return findings
+
+
+def stuck_entries(cell: str, arc: str, name: str, slews: tuple[float, ...], loads: tuple[float, ...],
+                  pairs: list[list[tuple[float, float]]], axis: str, along_slew: bool) -> list[Finding]:
+    """Runs of STUCK_RUN or more neighbouring shipped entries along one axis that hold one value, within
+    STUCK_SHARE, while the simulated entries at the same points spread past the table bound of their largest.
+
+    pairs holds (shipped, simulated) in seconds, rows of slew. The error is the simulated spread.
+    """
+    findings = []
+    lines = range(len(loads)) if along_slew else range(len(slews))
+    for line in lines:
+        cells = [(place, line) for place in range(len(slews))] if along_slew else \
+            [(line, place) for place in range(len(loads))]
+        start = 0
+        while start < len(cells):
+            # Grow the run while the shipped entries stay within the share of their first
+            end = start + 1
+            first = pairs[cells[start][0]][cells[start][1]][0]
+            while end < len(cells) and abs(pairs[cells[end][0]][cells[end][1]][0] - first) <= \
+                    STUCK_SHARE * abs(first):
+                end += 1
+            run = cells[start:end]
+            if len(run) >= STUCK_RUN:
+                simulated = [pairs[row][column][1] for row, column in run]
+                spread = max(simulated) - min(simulated)
+                bound = table_bound(max(abs(value) for value in simulated))
+                if spread > bound:
+                    low, high = run[0], run[-1]
+                    findings.append(Finding(
+                        "stuck_entries", cell, arc, name,
+                        f"{point_label(slews[low[0]], loads[low[1]])} to {point_label(slews[high[0]], loads[high[1]])}",
+                        first * 1e12, None, "ps", spread * 1e12, bound * 1e12,
+                        f"recharacterise; {len(run)} entries along {axis} hold {first * 1e12:.4g} ps while the "
+                        f"simulation runs from {simulated[0] * 1e12:.4g} to {simulated[-1] * 1e12:.4g} ps",
+                        (slews[low[0]], loads[low[1]])))
+            start = end
     return findings
 
 

@@ -288,3 +288,51 @@ def test_histograms_draw_one_panel_a_class(tmp_path):
     for path in paths:
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert 1000 < path.stat().st_size < 100000
+
+
+def test_stuck_entries_by_hand(libraries):
+    # Take the enable arc of sg13g2_ebufn_4: the kit holds 74.76 ps from 329.4 ps on at the first load, while the
+    # own table runs from 60.755 ps to -226.042 ps over the same slews
+    shipped, own = libraries
+    found = findings.compare_tables("sg13g2_ebufn_4", shipped["sg13g2_ebufn_4"], own["sg13g2_ebufn_4"],
+                                    ["A", "TE_B"], {}, [])
+    stuck = [item for item in found if item.kind == "stuck_entries" and item.table == "cell_rise"]
+    print(f"\n{stuck}")
+    assert len(stuck) == 1
+    assert stuck[0].arc == "TE_B-Z three_state_enable"
+    assert stuck[0].error == approx(60.755 + 226.042, rel=1e-4)
+    assert stuck[0].severity == approx((60.755 + 226.042) / (0.05 * 226.042), rel=1e-4)
+
+
+@pytest.mark.parametrize("spread, raised", [(5.27, True), (5.26, False)])
+def test_stuck_entries_just_past_the_bound(spread, raised):
+    # Hold three shipped entries at 100 ps while the simulated ones run up by the spread; the bound is 5 % of
+    # the largest, 100 ps plus the spread, so the spread passes it just above 5.263 ps
+    simulated = [100.0, 100.0 + spread / 2, 100.0 + spread]
+    pairs = [[(100 * PICO, value * PICO)] for value in simulated]
+    found = findings.stuck_entries("made_up", "A-Y", "cell_rise", (1e-11, 2e-11, 3e-11), (1e-15,), pairs,
+                                   "input slew", True)
+    assert (len(found) == 1) is raised
+    if raised:
+        assert found[0].severity == approx(spread / (0.05 * (100.0 + spread)), rel=1e-9)
+
+
+def test_two_equal_entries_are_no_stuck_run():
+    pairs = [[(100 * PICO, 100 * PICO)], [(100 * PICO, 200 * PICO)], [(150 * PICO, 300 * PICO)]]
+    assert findings.stuck_entries("made_up", "A-Y", "cell_rise", (1e-11, 2e-11, 3e-11), (1e-15,), pairs,
+                                  "input slew", True) == []
+
+
+def test_disable_table_flat_over_load_is_no_finding():
+    flat = table([[30 * PICO, 30 * PICO], [40 * PICO, 40 * PICO]], loads=(1 * FEMTO, 10 * FEMTO))
+    listed = Cell("made_up", 1.0, {"Z": Pin("Z", "output", "A", "TE_B", None, None, None, None, None, None,
+                                            (Timing("TE_B", "positive_unate", "three_state_disable", None, None,
+                                                    {"cell_rise": flat}),)),
+                                   "TE_B": Pin("TE_B", "input", None, None, None, None, None, None, None, None, ())}, 1)
+    mine = Cell("made_up", 1.0, {"Z": Pin("Z", "output", "A", "TE_B", None, 1 * FEMTO, 1 * FEMTO, None, None, None,
+                                          (Timing("TE_B", "positive_unate", "three_state_disable", None, None,
+                                                  {"cell_rise": flat}),)),
+                                 "TE_B": listed.pins["TE_B"]}, 1)
+    shipped_z = Pin("Z", "output", "A", "TE_B", None, 1 * FEMTO, 1 * FEMTO, None, None, None, listed.pins["Z"].timings)
+    listed = Cell("made_up", 1.0, {"Z": shipped_z, "TE_B": listed.pins["TE_B"]}, 1)
+    assert findings.compare_tables("made_up", listed, mine, ["TE_B"], {}, []) == []

@@ -111,10 +111,11 @@ The command prints the figures as `name = number` lines and writes `build/report
 | `nonlinear_delay` | the switch-resistance fit of an arc departs from the line | the load range where a single R holds |
 | `three_state_capacitance` | the capacitance of a disabled three-state output, per edge, differs from the shipped value by more than 3 % and 0.1 fF | unresolved until extracted |
 | `transition_equals_delay` | a shipped transition table equals the delay table of the same arc and edge, entry for entry | recharacterise the transition table |
+| `stuck_entries` | three or more neighbouring shipped entries along input slew, or along load outside a disable table, hold one value within 0.01 %, while the simulated entries at the same points spread by more than 5 % of their largest and 2 ps | recharacterise; the run and the simulated values are given |
 
 The cells are simulated from plain netlists, and the shipped tables were characterised with layout parasitics. A table or capacitance difference is therefore reported as unresolved, with the measured difference and no replacement value, until the cell is simulated from a netlist extracted from the kit's layout. A three-state output's load index holds the pin's own capacitance, so its tables are matched at the same external load, the shipped index less the shipped capacitance and the own index less the measured one. A disable table is flat over load by definition, so flatness alone is no finding there. A `transition_equals_delay` finding has no measure of its own, so its severity is 1.
 
-Severity is the error over its bound: 5 % or 2 ps for tables, 3 % or 0.1 fF for capacitances, the end value of the index for a Ceff outside it, the table bound at the larger entry for a falling pair, and the fit's own bound for a non-linear delay. Findings come worst first, and equal severities are ordered by cell, arc, table and index point, so that the order never depends on the input order. The own Liberty writes each arc without `when` and one `when` for each cube of a minimal cover of the side states that set its sense. A shipped `when` group with another condition has no simulated table to compare, and the report lists it.
+Severity is the error over its bound: 5 % or 2 ps for tables and for the simulated spread under stuck entries, 3 % or 0.1 fF for capacitances, the end value of the index for a Ceff outside it, the table bound at the larger entry for a falling pair, and the fit's own bound for a non-linear delay. Findings come worst first, and equal severities are ordered by cell, arc, table and index point, so that the order never depends on the input order. The own Liberty writes each arc without `when` and one `when` for each cube of a minimal cover of the side states that set its sense. A shipped `when` group with another condition has no simulated table to compare, and the report lists it.
 
 | output | content |
 |---|---|

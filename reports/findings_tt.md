@@ -16,7 +16,8 @@ The cells are simulated from plain netlists, without the layout parasitics that 
 | nonlinear_delay | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | three_state_capacitance | 0 | 0 | 2 | 0 | 0 | 0 | 2 |
 | transition_equals_delay | 0 | 0 | 2 | 0 | 0 | 0 | 2 |
-| all | 355 | 111 | 356 | 210 | 265 | 298 | 1595 |
+| stuck_entries | 0 | 0 | 8 | 0 | 0 | 0 | 8 |
+| all | 355 | 111 | 364 | 210 | 265 | 298 | 1603 |
 
 ## Worst 30
 
