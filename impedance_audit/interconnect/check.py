@@ -544,13 +544,15 @@ class Simulator:
     def current_point(self, draw: Draw, harnesses: dict):
         """The DC sweep of the output under the draw's side state, with the related pin at its final level."""
         arc = draw.arc
-        if arc.cell not in harnesses:
+        key = (arc.cell, arc.output_pin)
+        if key not in harnesses:
             netlist = cell_logic.prepare_netlist(self.kit.stdcell_spice, arc.cell, self.build / "netlists")
             ports = cell_logic.subckt_ports(netlist.read_text(), arc.cell)
-            harnesses[arc.cell] = render_harness(
+            harnesses[key] = render_harness(
                 arc.cell, self.corner, netlist, ports, list(arc.inputs), arc.output_pin, self.kit, self.environment,
-                self.ngspice, variant="output_current", network=f"{SWEEP_SOURCE} {node(arc.output_pin)} 0 0")
-        harness = harnesses[arc.cell]
+                self.ngspice, variant=f"output_current_{arc.output_pin.lower()}",
+                network=f"{SWEEP_SOURCE} {node(arc.output_pin)} 0 0")
+        harness = harnesses[key]
         levels = arc.state(draw.slew, draw.load)
         return harness, output_current_point(harness, arc.related_pin, int(arc.input_rises(levels)), levels,
                                              self.corner.vdd, BIASES)

@@ -26,8 +26,9 @@ FIT_POINTS = 6
 RAMP_BOUNDS = (1e-15, 1e-7)
 OWN_BOUNDS = (0.0, 1e-11)
 
-# Start grid of the fit: ramps of the first load's slew times 2^-K to 2^K, and no own capacitance or the
-# first load times 2^-K to 2^2; a slow input lets ramp and own capacitance trade places, so one start can stall
+# Start grid of the fit: the first load's slew times each power of 2 from -RAMP_STARTS to RAMP_STARTS as the
+# ramp, and no own capacitance or the first load times OWN_STARTS powers of 2 up to 4. A slow input lets ramp and
+# own capacitance trade places, so a single start can stall in the wrong one.
 RAMP_STARTS = 6
 OWN_STARTS = 10
 
@@ -243,10 +244,11 @@ def best_start(rows: list[tuple[float, float, float]], ramp: float, own: float, 
 
 
 def near_crossings(driver: CurrentDriver, pi: PiModel, levels: tuple[float, ...]) -> tuple[list[float], float]:
-    """Times from the drive's start at which the near node of the pi reaches each level, and v2 at the last.
+    """Times from the drive's start at which the near node of the pi reaches each level, and the far node's
+    voltage when the near node crosses the middle level.
 
     The two node equations are integrated, since the current depends on the near node's voltage. levels must
-    rise; the far node's voltage is returned at the crossing of the middle level.
+    rise.
     """
     near = max(pi.c1 + driver.capacitance, NEAR_FLOOR)
     swing = driver.output.swing
