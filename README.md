@@ -91,7 +91,7 @@ The driver is the arc's output current. `interconnect/currentdriver.py` reads it
 
 A driver delay passes within 5 % or 2 ps of ngspice, whichever is larger. Two spec rows of `signoff run` judge the largest error over its bound: `ceff_delay` over every judged point, and `ceff_named` over the named case. The slews and the sink figures are printed with their worst errors and judge nothing. A point whose scaled wire is longer than 2 mm, the longest test net, is reported apart and not judged, because the pi model's three moments no longer hold the early response of such a tree. The report gives each of those points and their worst error.
 
-Two other drivers stand beside the judged one in the report. The switch-resistance driver is a voltage ramp as long as the input's behind the arc's R from `switchres.py`, and its waveform into the pi model has a closed form from the two poles of the circuit (`interconnect/ceff.py`). For a step behind 200 ohm into C1 = 50 fF, R = 500 ohm and C2 = 250 fF it gives a 20 % to 80 % time of 75.6 ps at the near node and a Ceff of 59.9 fF, and ngspice runs of the same circuit with a 1 ps and a 100 ps ramp agree with its delay and slew within 0.01 % (tests/test_ceff.py). A resistor's current fed through the node equations gives the same times within 0.1 % (tests/test_currentdriver.py). The table driver refits a ramp and a resistance to the Liberty's delay and slew at each Ceff.
+Two other drivers stand beside the judged one in the report. The switch-resistance driver is the plan's default, and in `reports/ceff_tt.md` it lies 13 % above ngspice on the named case, because a linear resistance does not saturate as the output transistors do (doc/design_review.rst, departure D1). It is a voltage ramp as long as the input's behind the arc's R from `switchres.py`, and its waveform into the pi model has a closed form from the two poles of the circuit (`interconnect/ceff.py`). For a step behind 200 ohm into C1 = 50 fF, R = 500 ohm and C2 = 250 fF it gives a 20 % to 80 % time of 75.6 ps at the near node and a Ceff of 59.9 fF, and ngspice runs of the same circuit with a 1 ps and a 100 ps ramp agree with its delay and slew within 0.01 % (tests/test_ceff.py). A resistor's current fed through the node equations gives the same times within 0.1 % (tests/test_currentdriver.py). The table driver refits a ramp and a resistance to the Liberty's delay and slew at each Ceff.
 
 The DC sweep is read a second time by a transient of sg13g2_nor3_2 into 5 pF for each output edge. Its 20 % to 80 % time agrees with the sweep's current integrated over the same part of the swing within 1 % (tests/test_currentdriver.py).
 
