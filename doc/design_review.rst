@@ -18,7 +18,7 @@ First review
    * - 1
      - Pi near and far capacitances swapped on a 2 mm Metal2 net, while the direct run used the same pi model, so the fault could not be caught.
      - high
-     - Direct runs load the network written from the SPEF by ``interconnect/netdeck.py``, one resistor per SPEF resistor and one capacitor per node, never through ``interconnect/pimodel.py``. The fault ``pi_near_far_swap`` swaps C1 and C2 in ``pimodel.py``, and ``signoff run`` reruns the Ceff check on the patched copy, which finds the direct runs in the cache unchanged. ``impedance-audit ceff`` on such a copy, from the cache of the run that made ``reports/ceff_tt.md``, put the named case 50 % above ngspice and the worst point at 40 times its bound.
+     - Direct runs load the network written from the SPEF by ``interconnect/netdeck.py``, one resistor per SPEF resistor and one capacitor per node, never through ``interconnect/pimodel.py``. The fault ``pi_near_far_swap`` swaps C1 and C2 in ``pimodel.py``, and ``signoff run`` reruns the Ceff check on the patched copy, which finds the direct runs in the cache unchanged. In ``signoff run`` of this tree (its ``report.json``), the patched copy put the named case at 10.37 times its bound, about 52 % above ngspice, and the worst point at 40.17 times.
      - ``tests/test_netdeck.py`` (a hand-written two-resistor net against its written deck, line by line, and that deck in ngspice against the Elmore delay); ``tests/test_pimodel.py``; ``signoff run`` faults ``pi_near_far_swap`` (spec row ``ceff_delay``) and ``pi_near_far_swap_named`` (spec row ``ceff_named``).
    * - 2
      - sg13g2_ebufn_4 enable arcs started from a floating Z, and disable arcs into a capacitor never crossed 50 %.
@@ -73,7 +73,7 @@ First review
    * - 12
      - A table-driven ramp into the 2 mm Metal2 net missed ngspice by 12.7 %.
      - high
-     - The switch-resistance driver of the plan, a ramp behind R in closed form, misses the named net by 13 % as well, so the judged Ceff comes from the arc's measured output current instead (departure D1 below). The named case is judged on its own spec row and is within 1.3 % of ngspice on all three inputs. The switch-resistance and table drivers are reported beside it.
+     - The switch-resistance driver of the plan, a ramp behind R in closed form, misses the named net by 13 % as well (``reports/ceff_tt.md``), so the judged Ceff comes from the arc's measured output current instead (departure D1 below). The named case is judged on its own spec row and is within 1.3 % of ngspice on all three inputs in ``reports/ceff_tt.md``. The switch-resistance and table drivers are reported beside it.
      - ``tests/test_ceff.py`` (the closed form against ngspice on the hand circuit); ``tests/test_currentdriver.py``; ``signoff run`` spec rows ``ceff_delay`` and ``ceff_named``; ``reports/ceff_tt.md``.
    * - 13
      - The sign-off run, the faults and validation had no budget, and a fault without a build never reached the built Liberty.
@@ -175,9 +175,9 @@ Departures from the plan
      - covered by
    * - D1
      - The Ceff of the accuracy figure comes from the arc's switch-resistance model, a ramp behind R.
-     - A linear R charges a capacitor with a 20 % to 80 % time of twice its delay slope, while the own tables of sg13g2_nor3_2's rising output give 1.38 times between the index loads 216 and 360 fF at an input slew of 110 ps. The driver saturates, so a resistor overstates how much of the far capacitance it charges before the threshold. On the named net that driver gave Ceff 252.5 fF and a delay 13 % above ngspice. The judged driver is the arc's DC output current from ngspice, switched on by a linear ramp whose length, start and the output's own capacitance are fitted to the own Liberty around each Ceff. Ceff still matches the pi model's charge at the delay threshold, and the iteration keeps the plan's start, stops and interval. The switch-resistance driver and the table driver stay in the report beside it.
+     - A linear R charges a capacitor with a 20 % to 80 % time of twice its delay slope, while the own tables of sg13g2_nor3_2's rising output give 1.38 times between the index loads 216 and 360 fF at an input slew of 110 ps. The driver saturates, so a resistor overstates how much of the far capacitance it charges before the threshold. On the named net that driver gives Ceff 252.5 fF and a delay 13 % above ngspice (``reports/ceff_tt.md``). The judged driver is the arc's DC output current from ngspice, switched on by a linear ramp whose length, start and the output's own capacitance are fitted to the own Liberty around each Ceff. Ceff still matches the pi model's charge at the delay threshold, and the iteration keeps the plan's start, stops and interval. The switch-resistance driver and the table driver stay in the report beside it.
      - ``tests/test_currentdriver.py`` (closed forms by hand, the fit given back, the node equations against the closed form of a step behind R, the sweep against a transient into 5 pF, both edges); ``signoff run`` spec rows ``ceff_delay`` and ``ceff_named``.
    * - D2
      - Unseen points are drawn uniformly in the logarithm of net size inside the index.
-     - A draw still covers the whole index, but a point whose scaled wire is longer than 2 mm, the longest test net, is reported apart and not judged. The three moments of the pi model do not hold the early response of such a tree. In the run that made ``reports/ceff_tt.md``, 31 of 435 points lay past 2 mm and the worst of them missed by 58.8 % (``random_tree_4`` scaled to 10.6 mm on sg13g2_buf_8). Driving the whole tree instead of its pi model in an ad-hoc run, not committed, kept every one of those 31 points within 5.7 %.
+     - A draw still covers the whole index, but a point whose scaled wire is longer than 2 mm, the longest test net, is reported apart and not judged. The three moments of the pi model do not hold the early response of such a tree. In the run that made ``reports/ceff_tt.md``, 31 of 435 points lay past 2 mm and the worst of them missed by 58.8 % (``random_tree_4`` scaled to 10.6 mm on sg13g2_buf_8). Driving the whole tree instead of its pi model in an ad-hoc run, not committed, kept every point that it finished, 434 of 435, within 5.7 %.
      - ``tests/test_ceff_check.py`` (a wire at 2 mm judged and one just past it not); the section of ``reports/ceff_tt.md`` for points past the longest test net.

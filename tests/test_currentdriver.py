@@ -1,6 +1,7 @@
 """Tests of the output-current driver: its closed forms, its fit, the pi's node equations and the DC sweep."""
 
 import math
+from dataclasses import replace
 from functools import partial
 
 import pytest
@@ -14,8 +15,9 @@ from impedance_audit.interconnect.currentdriver import (CurrentDriver, OutputCur
 from impedance_audit.interconnect.pimodel import PiModel
 from impedance_audit.liberty.read import read_library
 from impedance_audit.spice.cache import Cache, ngspice_library
-from impedance_audit.spice.deck import SWEEP_SOURCE, Edge, edge_point, node, output_current_point, render_harness
-from impedance_audit.spice.pool import Pool
+from impedance_audit.spice.deck import (SWEEP_SOURCE, Edge, edge_point, keyed, node, output_current_point,
+                                        render_harness)
+from impedance_audit.spice.pool import Pool, StageError
 
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default
 approx = partial(pytest.approx, abs=0)
@@ -252,3 +254,21 @@ def test_output_current_against_a_transient_into_a_large_capacitor(tmp_path, rel
     print(f"\n20 % to 80 %: {predicted / PICO:.1f} ps from the sweep against {measured / PICO:.1f} ps from the "
           f"transient")
     assert predicted == approx(measured, rel=SECOND_READING_PERCENT / 100)
+
+
+def test_sweep_measure_past_the_last_bias_fails_at_once(tmp_path):
+    """A measure outside the sweep is no missed crossing: the point fails without doubling any stop time."""
+    kit = kit_module.open_kit()
+    corner = kit_module.corner(kit, "tt")
+    environment = kit_module.simulation_environment()
+    netlist = cell_logic.prepare_netlist(kit.stdcell_spice, "sg13g2_nor3_2", tmp_path / "netlists")
+    ports = cell_logic.subckt_ports(netlist.read_text(), "sg13g2_nor3_2")
+    harness = render_harness("sg13g2_nor3_2", corner, netlist, ports, ["A", "B", "C"], "Y", kit, environment,
+                             ngspice_library(), variant="output_current", network=f"{SWEEP_SOURCE} {node('Y')} 0 0")
+    point = output_current_point(harness, "A", 1, (("B", 0), ("C", 0)), corner.vdd, 4)
+    point = keyed(harness, replace(point, measures=point.measures + (("i_past", f"find i({SWEEP_SOURCE}) at=5"),)))
+    with Pool(tmp_path / "run", kit.spiceinit, environment, Cache(tmp_path / "cache"), 1) as pool:
+        with pytest.raises(StageError, match="a measure of the DC sweep found nothing") as caught:
+            pool.run([(harness, [point])], "past the sweep")
+    print(f"\n{caught.value}")
+    assert "doublings" not in str(caught.value)

@@ -139,12 +139,13 @@ class Session:
         self.loaded = harness.key
 
     def measure(self, harness: Harness, point: Point) -> dict:
-        """Run one point, doubling the stop time after a missed crossing."""
+        """Run one point, doubling the stop time after a missed crossing; a DC sweep has no stop time to double."""
         self.load(harness)
         self.restart_log(f"{POINT_MARK}{point.label}")
         names = point.names
         misses = []
-        for stretch in range(STRETCH_LIMIT + 1):
+        limit = 0 if point.sweep else STRETCH_LIMIT
+        for stretch in range(limit + 1):
             try:
                 for line in point.commands(stretch):
                     if line.startswith("meas "):
@@ -158,8 +159,11 @@ class Session:
             finally:
                 self.command("destroy all")
             return {"measures": values, "stretch": stretch}
-        raise SimulationError(f"{harness.cell} {point.label} (deck {harness.key[:12]}, point {point.key[:12]}): "
-                              f"crossing missed after {STRETCH_LIMIT} doublings of the stop time: {misses[-1]}")
+        where = f"{harness.cell} {point.label} (deck {harness.key[:12]}, point {point.key[:12]})"
+        if point.sweep:
+            raise SimulationError(f"{where}: a measure of the DC sweep found nothing: {misses[-1]}")
+        raise SimulationError(f"{where}: crossing missed after {STRETCH_LIMIT} doublings of the stop time: "
+                              f"{misses[-1]}")
 
     def measure_line(self, line: str) -> None:
         try:
