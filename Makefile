@@ -1,5 +1,6 @@
 # Set-up, the default job and the test command
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: run check
 

@@ -24,7 +24,7 @@ First review
      - sg13g2_ebufn_4 enable arcs started from a floating Z, and disable arcs into a capacitor never crossed 50 %.
      - high
      - Enable holds the disabled Z at the other rail with a conductance, lets go and then enables, with A at its final level throughout; switching A while disabled was tried first and left Z short of the rail, because ``net24`` shares its charge with Z. Disable holds Z with an ideal source at the opposite rail and ends when that source's current falls to 10 % of its enabled value.
-     - ``tests/test_threestate.py`` (Z at the rail when enabling and at the other at the end, the held source's end point and its second readings); ebufn_4 arcs in the tt library; pending rows ``sg13g2:arcs:sg13g2_ebufn_4/tt/*`` and ``brief:disable-second-reading``.
+     - ``tests/test_threestate.py`` (Z at the rail when enabling and at the other at the end, the held source's end point and its second readings); ebufn_4 arcs in the tt library; pending rows ``sg13g2:arcs:sg13g2_ebufn_4/tt/*`` and ``project:disable-second-reading``.
    * - 3
      - One libngspice abort broke the whole pool and dropped cells quietly; whole point lists were lost with a crash.
      - high
@@ -34,7 +34,7 @@ First review
      - Bench rows at ss and ff would fail before those corners exist, and three full corners do not fit 60 minutes on 2 cores.
      - high
      - The project has no bench row yet. The ss and ff corners are not built; each stands on the pending list, and CI prints each step's time.
-     - Pending rows ``sg13g2:liberty:ss/present``, ``sg13g2:liberty:ff/present`` and ``brief:corner-samples``.
+     - Pending rows ``sg13g2:liberty:ss/present``, ``sg13g2:liberty:ff/present`` and ``project:corner-samples``.
    * - 5
      - A rise and fall swap on an xnor2_1 arc where the two differ by 1.5 ps could slip through.
      - medium
@@ -97,12 +97,12 @@ Second review
      - Findings would blame shipped tables and pin capacitances for layout parasitics that plain netlists leave out.
      - fixed; extraction not built yet
      - ``impedance-audit findings`` reports every table and capacitance difference as unresolved, with the measured difference and no replacement value, and the report says why above its tables. A replacement value waits for netlists extracted from the kit's layout.
-     - ``tests/test_findings.py`` (a table finding by hand, unresolved, with no value); ``reports/findings_tt.md``; pending row ``brief:extraction``.
+     - ``tests/test_findings.py`` (a table finding by hand, unresolved, with no value); ``reports/findings_tt.md``; pending row ``project:extraction``.
    * - 2
      - A disable delay into a pull resistor measures the bench's resistor and load, 32 ps at 300 fF with 1 kohm.
      - fixed, with a listed miss
      - Every disable point holds Z with an ideal source at the opposite rail and ends when that source's current falls to 10 % of its enabled value, so nothing of the bench enters the end point. The output transistor's channel current reads the same end point within 2 ps at the smallest and the largest index slew. The enabling transistor's current, the second reading that the plan names, turns off before the stack's inner node stops feeding Z and misses by 10 to 24 ps.
-     - ``tests/test_threestate.py``; pending row ``brief:disable-second-reading``.
+     - ``tests/test_threestate.py``; pending row ``project:disable-second-reading``.
    * - 3
      - Slew looked up at the delay's Ceff is far too fast on a resistive net, and no check compares it.
      - fixed
@@ -122,7 +122,7 @@ Second review
      - Cp = t0 / R counted the internal stage of sg13g2_buf_8 as output capacitance.
      - fixed, with a listed miss
      - The output stage is cut from the kit netlist (every device on a source-drain path from the output to a rail) and ``net1`` is driven alone with the smallest index slew; R, t0 and Cp come from that sweep. Where the output stage has no single input net, R is reported without Cp. The report keeps the fit from ``net1``'s crossing inside the whole cell and the fit of the whole delay beside it. A small-signal run of the same stage gives its charge over the swing as a second figure for Cp, and Cp is about twice that figure, because t0 still holds the delay of the input ramp itself.
-     - ``reports/switchres_tt.md``; ``tests/test_cells.py`` (the cut stage of sg13g2_buf_8 and sg13g2_ebufn_4); ``tests/test_output_stage.py`` (the stage output reaches both rails, the small-signal figure by hand, Cp against it); pending row ``brief:switchres-cp-small-signal``.
+     - ``reports/switchres_tt.md``; ``tests/test_cells.py`` (the cut stage of sg13g2_buf_8 and sg13g2_ebufn_4); ``tests/test_output_stage.py`` (the stage output reaches both rails, the small-signal figure by hand, Cp against it); pending row ``project:switchres-cp-small-signal``.
 
 Review of the revised plan
 --------------------------
@@ -145,7 +145,7 @@ Review of the revised plan
      - A disable end point read from the channel current moved with the pull resistor.
      - fixed, with a listed miss
      - Z held by an ideal source at the opposite rail, as in row 2 above; the pull-up disable at 18.6 ps takes 24.10 ps and the pull-down 42.14 ps in ``tests/test_threestate.py``.
-     - Pending row ``brief:disable-second-reading``.
+     - Pending row ``project:disable-second-reading``.
    * - 16
      - Driver slew from a second Ceff matched between the slew thresholds was fast or left the interval from C1 to C1 + C2.
      - fixed
@@ -160,7 +160,7 @@ Review of the revised plan
      - Magic's extraction renames devices and splits fingers, so measurements that name devices inside the cell find none.
      - not built yet
      - Ports will be written in the kit's order and the netlist matched by netgen; every measurement on an extracted netlist will be made at the ports.
-     - Pending row ``brief:extraction``.
+     - Pending row ``project:extraction``.
 
 Departures from the plan
 ------------------------

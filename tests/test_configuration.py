@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIGURATION = ROOT / "signoff" / "sg13g2.toml"
 PENDING = ROOT / "signoff" / "pending"
 
+# Keys of the pending list: signoff's items of a configuration, and the project's own rows
+KEY_PREFIXES = ("sg13g2:", "sky130hd:", "project:")
+
 
 def configuration() -> dict:
     return tomllib.loads(CONFIGURATION.read_text())
@@ -61,8 +64,9 @@ def test_pending_rows_have_reasons():
         if not line.strip() or line.startswith("#"):
             continue
         key, _, reason = line.partition(" ")
+        print(f"pending line {number}: {key}")
         assert reason.strip(), f"pending line {number}: {key} has no reason"
-        assert key.startswith(("sg13g2:", "brief:")), f"pending line {number}: unknown key {key}"
+        assert key.startswith(KEY_PREFIXES), f"pending line {number}: unknown key {key}"
 
 
 def test_every_listed_miss_of_the_tests_stands_on_the_pending_list():

@@ -157,7 +157,7 @@ def test_small_signal_charge_is_in_the_range_of_the_devices(compared, edge):
     assert 5 * FEMTO < charge.figure < 50 * FEMTO
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss brief:switchres-cp-small-signal: Cp at the smallest index "
+@pytest.mark.xfail(strict=True, reason="listed miss project:switchres-cp-small-signal: Cp at the smallest index "
                                        "slew holds the input ramp's delay")
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_cp_agrees_with_the_small_signal_charge(compared, edge):

@@ -149,7 +149,7 @@ def test_disable_second_reading_from_the_output_transistor(disable_readings):
         assert abs(output - source) <= max(source * PERCENT / 100, FLOOR)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss brief:disable-second-reading: the enabling transistor turns "
+@pytest.mark.xfail(strict=True, reason="listed miss project:disable-second-reading: the enabling transistor turns "
                                        "off before the stack's inner node stops feeding the held output")
 def test_disable_second_reading_from_the_enabling_transistor(disable_readings):
     misses = []
