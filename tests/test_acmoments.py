@@ -111,3 +111,51 @@ def test_network_drawing_no_current_fails():
     omega = np.geomspace(1e6, 1e8, 10)
     with pytest.raises(AcMomentError, match="net empty: the network draws no AC current"):
         fit_moments("empty", omega, np.zeros(omega.size, dtype=complex), 1e-9)
+
+
+def test_pi_of_the_named_line_is_the_uniform_line(tmp_path):
+    # Sum the 2 mm Metal2 line's wire; its moments tend to C/6, 12R/25 and 5C/6 as its sections grow
+    tree = named_tree("m2_line_2mm")
+    capacitance = sum(tree.capacitance.values())
+    resistance = sum(value for _, value in tree.parent.values())
+    reduced = acmoments.ac_pi(tree, tmp_path)
+    expected = (capacitance / 6, 12 * resistance / 25, 5 * capacitance / 6)
+    print(f"\nline {resistance:.1f} ohm, {capacitance / FEMTO:.3f} fF in {len(tree.parent)} sections: "
+          f"C1 {reduced.near / FEMTO:.4f} fF, R {reduced.resistance:.2f} ohm, C2 {reduced.far / FEMTO:.4f} fF "
+          f"against {expected[0] / FEMTO:.4f}, {expected[1]:.2f}, {expected[2] / FEMTO:.4f}")
+    for value, hand in zip((reduced.near, reduced.resistance, reduced.far), expected):
+        assert value == approx(hand, rel=0.01)
+
+
+def test_pi_of_moments_of_a_single_pi_by_hand():
+    near, resistance, far = 20 * FEMTO, 1000.0, 80 * FEMTO
+    reduced = acmoments.pi_of_moments("hand", near + far, -resistance * far ** 2, resistance ** 2 * far ** 3)
+    print(f"\n{reduced}")
+    assert (reduced.near, reduced.resistance, reduced.far) == (approx(near, rel=1e-12), approx(resistance, rel=1e-12),
+                                                                approx(far, rel=1e-12))
+
+
+def test_pi_of_moments_does_not_use_the_pi_model_of_the_prediction(monkeypatch, tmp_path):
+    # Break the project's own reduction; the reference pi must not move
+    from impedance_audit.interconnect import pimodel
+
+    def broken(*arguments, **keywords):
+        raise AssertionError("pimodel.pi_model was called")
+
+    monkeypatch.setattr(pimodel, "pi_model", broken)
+    tree = named_tree("pi_single")
+    reduced = acmoments.ac_pi(tree, tmp_path)
+    print(f"\npi_single from AC: {reduced}")
+    assert reduced.near == approx(8.45605 * FEMTO, rel=1e-3) and reduced.far == approx(8.45605 * FEMTO, rel=1e-3)
+
+
+@pytest.mark.parametrize("moments, message", [
+    ((100 * FEMTO, 1e-24, 1e-35), "need the signs"),
+    ((100 * FEMTO, -1e-24, -1e-35), "need the signs"),
+    ((-100 * FEMTO, -1e-24, 1e-35), "need the signs"),
+    ((100 * FEMTO, -1e-24, float("nan")), "not finite"),
+    ((10 * FEMTO, -1000.0 * (80 * FEMTO) ** 2, 1000.0 ** 2 * (80 * FEMTO) ** 3), "near capacitance .* is negative"),
+], ids=["y2 positive", "y3 negative", "y1 negative", "y3 not finite", "near below zero"])
+def test_moments_that_give_no_passive_pi_fail(moments, message):
+    with pytest.raises(AcMomentError, match=message):
+        acmoments.pi_of_moments("bad", *moments)

@@ -1,7 +1,11 @@
-"""Tests of the Ceff accuracy check: the unseen draw, the judge, its inputs and one direct run."""
+"""Tests of the Ceff accuracy check: the unseen draw, the judge, its inputs, the report and the direct runs."""
 
 import math
+import os
+import pickle
 import random
+import subprocess
+import sys
 from functools import partial
 from pathlib import Path
 from types import SimpleNamespace
@@ -11,6 +15,7 @@ import pytest
 from impedance_audit import cells as cell_logic
 from impedance_audit import kit as kit_module
 from impedance_audit.interconnect import check
+from impedance_audit.interconnect.acmoments import AcPi
 from impedance_audit.interconnect.ceff import Driver, effective_capacitance
 from impedance_audit.interconnect.currentdriver import OutputCurrent, current_driver_ceff
 from impedance_audit.interconnect.pimodel import PiModel
@@ -94,16 +99,102 @@ class Replay(random.Random):
 
 
 def outcome(delay_error: float, sink_error: float = 0.0, table_error: float = 0.0, name: str = "net",
-            switch_error: float = 0.0, judged: bool = True, named: bool = True):
-    """A point whose Ceff delay, sink delay and switch and table driver delays miss a 100 ps ngspice delay."""
-    draw = SimpleNamespace(label=name, named=named, judged=judged)
-    measured = check.Measured(100 * PICO, 50 * PICO, (120 * PICO,), (60 * PICO,))
+            switch_error: float = 0.0, named: bool = False, whole: float = 100.0, arc: str = "arc"):
+    """A point whose Ceff delay, sink delay and switch and table driver delays miss a 100 ps pi delay.
+
+    whole is the delay of the whole network in picoseconds, which the named case and the reduction error use.
+    """
+    draw = SimpleNamespace(label=name, named=named, net=SimpleNamespace(name=name), slew=50 * PICO, load=3 * FEMTO,
+                           length=100.0, arc=SimpleNamespace(name=arc, cell="cell", related_pin="A", output_pin="Y",
+                                                             output_edge="rise"))
+    loaded = check.Measured(100 * PICO, 50 * PICO, (), ())
+    network = check.Measured(whole * PICO, 50 * PICO, (120 * PICO,), (60 * PICO,))
     predicted = check.Prediction(PiModel(1 * FEMTO, 100.0, 2 * FEMTO), 2 * FEMTO, (100 + delay_error) * PICO,
                                  50 * PICO, 50 * PICO, 1 * FEMTO, 10 * PICO, 0.01, Driver(RESISTANCE, 0.0),
                                  2 * FEMTO, (100 + switch_error) * PICO, 100 * PICO, 50 * PICO, 2 * FEMTO,
                                  (100 + table_error) * PICO, None, ("sink1:A",), ((120 + sink_error) * PICO,),
                                  (60 * PICO,))
-    return check.Outcome(draw, predicted, measured)
+    return check.Outcome(draw, predicted, AcPi(1 * FEMTO, 100.0, 2 * FEMTO), loaded, network)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["rising", "falling"])
+def test_worst_is_picked_in_either_order(order):
+    points = [outcome(2.0, sink_error=9.0, table_error=-12.0, switch_error=6.0, name="small"),
+              outcome(-8.0, sink_error=-3.0, table_error=4.0, switch_error=-3.0, name="large"),
+              outcome(1.0, name="named", named=True)]
+    summary = check.summarise([points[position] for position in order] + points[2:])
+    print(f"\n{summary.figures}")
+    assert summary.worst_delay.draw.label == "large"
+    assert summary.figures["worst_delay_ratio"] == approx(8.0 / 5.0, rel=1e-9)
+    assert summary.figures["worst_delay_error_pct"] == approx(8.0, rel=1e-9)
+    assert summary.figures["worst_sink_delay_error_pct"] == approx(9.0 / 1.2, rel=1e-9)
+    assert summary.worst_switch_delay.draw.label == "small"
+    assert summary.figures["switch_driver_worst_delay_error_pct"] == approx(6.0, rel=1e-9)
+    assert summary.worst_table_delay.draw.label == "small"
+    assert summary.figures["table_driver_worst_delay_error_pct"] == approx(12.0, rel=1e-9)
+    assert summary.figures["points"] == 2 and summary.figures["named_points"] == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["named first", "named last"])
+def test_drawn_points_judge_the_pi_and_the_named_case_the_whole_network(order):
+    # Give each reference a delay of its own, so that a swapped reference moves both ratios
+    points = [outcome(3.0, name="named", named=True, whole=110.0), outcome(9.0, name="other", whole=120.0)]
+    summary = check.summarise([points[position] for position in order])
+    print(f"\nnamed {summary.figures['named_worst_delay_ratio']:.4f}, drawn {summary.figures['worst_delay_ratio']:.4f}")
+    assert summary.figures["named_worst_delay_ratio"] == approx(7.0 / 5.5, rel=1e-9)
+    assert summary.figures["named_worst_delay_error_pct"] == approx(700.0 / 110.0, rel=1e-9)
+    assert summary.figures["worst_delay_ratio"] == approx(9.0 / 5.0, rel=1e-9)
+    assert summary.worst_named.draw.label == "named" and summary.worst_delay.draw.label == "other"
+
+
+def test_summary_without_the_named_case_fails():
+    with pytest.raises(check.CheckError, match="no point of the named case"):
+        check.summarise([outcome(3.0)])
+
+
+def test_summary_without_a_drawn_point_fails():
+    with pytest.raises(check.CheckError, match="no drawn point to judge"):
+        check.summarise([outcome(3.0, named=True)])
+
+
+@pytest.mark.parametrize("whole, past", [(95.3, 0), (95.2, 1)], ids=["inside the bound", "just past it"])
+def test_reduction_error_counts_points_past_the_bound(whole, past):
+    # The pi runs at 100 ps; 5 % of the whole network's delay is the bound
+    summary = check.summarise([outcome(0.0, whole=whole), outcome(0.0, name="named", named=True)])
+    ratio = (100.0 - whole) / (0.05 * whole)
+    print(f"\nwhole {whole} ps: reduction ratio {summary.figures['worst_reduction_ratio']:.4f}")
+    assert summary.figures["worst_reduction_ratio"] == approx(ratio, rel=1e-9)
+    assert summary.figures["reduction_points_past_bound"] == past
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)], ids=["worst last", "worst first"])
+def test_reduction_rows_give_the_worst_point_of_each_arc(order):
+    points = [outcome(0.0, name="mild", whole=98.0, arc="one"), outcome(0.0, name="worst", whole=80.0, arc="one"),
+              outcome(0.0, name="other", whole=99.0, arc="two")]
+    rows = check.reduction_rows([points[position] for position in order])
+    print("\n" + "\n".join(rows))
+    assert len(rows) == 2
+    assert "| worst |" in rows[0] and "| 2 | 1 |" in rows[0]
+    assert "| other |" in rows[1] and "| 1 | 0 |" in rows[1]
+
+
+@pytest.mark.parametrize("value, text", [(2028.4, "2030"), (59.37, "59.4"), (0.5326, "0.533"), (999.7, "1000"),
+                                         (-18.62, "-18.6"), (0.0, "0")])
+def test_figures_are_printed_to_three_significant_digits(value, text):
+    assert check.significant(value) == text
+
+
+def test_report_lists_every_point_and_the_reduction(tmp_path):
+    points = [outcome(2.0, name="drawn", whole=90.0), outcome(1.0, name="named", named=True)]
+    summary = check.summarise(points)
+    corner = SimpleNamespace(name="tt", section="mos_tt", vdd=1.2, temperature=25.0)
+    text = check.report(points, summary, corner, "0123456789abcdef", "impedance-audit ceff --corner tt")
+    print(f"\n{text}")
+    rows = [line for line in text.splitlines() if line.startswith("| drawn |") or line.startswith("| named (named) |")]
+    assert len(rows) == 2
+    assert all(row.count("|") == check.POINT_COLUMNS + 1 for row in rows)
+    assert "| reduction_points_past_bound | 1 |" in text
+    assert "## Reduction error of the pi, worst point per arc" in text
 
 
 def test_unseen_draw_repeats_with_the_seed_and_stays_inside_both_indexes():
@@ -149,7 +240,7 @@ def test_drawn_net_size_puts_wire_and_pins_at_the_load(library):
     assert check.draw_points([arc], nets, LIBERTY) == draws
     assert [(draw.net.name, draw.named) for draw in draws] == [("pi_single", False), ("m2_line_2mm", False),
                                                                ("m2_line_2mm", True)]
-    assert draws[2].scale == 1.0 and draws[2].length == 2000.0 and draws[2].judged
+    assert draws[2].scale == 1.0 and draws[2].length == 2000.0
     assert draws[0].length == approx(100.0 * draws[0].scale, rel=1e-12)
     draw = draws[0]
     scaled = check.scaled(draw.net, draw.scale)
@@ -167,57 +258,6 @@ def test_bound_is_five_percent_or_two_picoseconds(predicted, reference, passes):
     ratio = check.error_ratio(predicted * PICO, reference * PICO)
     print(f"\n{predicted} ps against {reference} ps: ratio {ratio:.4f}")
     assert (ratio <= 1.0) is passes
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["rising", "falling"])
-def test_worst_is_picked_in_either_order(order):
-    points = [outcome(2.0, sink_error=9.0, table_error=-12.0, switch_error=6.0, name="small"),
-              outcome(-8.0, sink_error=-3.0, table_error=4.0, switch_error=-3.0, name="large")]
-    summary = check.summarise([points[position] for position in order])
-    print(f"\n{summary.figures}")
-    assert summary.worst_delay.draw.label == "large"
-    assert summary.figures["worst_delay_ratio"] == approx(8.0 / 5.0, rel=1e-9)
-    assert summary.figures["worst_delay_error_pct"] == approx(8.0, rel=1e-9)
-    assert summary.figures["worst_sink_delay_error_pct"] == approx(9.0 / 1.2, rel=1e-9)
-    assert summary.worst_switch_delay.draw.label == "small"
-    assert summary.figures["switch_driver_worst_delay_error_pct"] == approx(6.0, rel=1e-9)
-    assert summary.worst_table_delay.draw.label == "small"
-    assert summary.figures["table_driver_worst_delay_error_pct"] == approx(12.0, rel=1e-9)
-    assert summary.figures["points"] == 2
-    assert summary.figures["beyond_points"] == 0 and summary.beyond is None
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["named first", "named last"])
-def test_named_case_is_judged_apart(order):
-    points = [outcome(3.0, name="named"), outcome(-9.0, name="other", named=False)]
-    summary = check.summarise([points[position] for position in order])
-    assert summary.figures["named_worst_delay_ratio"] == approx(3.0 / 5.0, rel=1e-9)
-    assert summary.figures["worst_delay_ratio"] == approx(9.0 / 5.0, rel=1e-9)
-
-
-def test_summary_without_the_named_case_fails():
-    with pytest.raises(check.CheckError, match="no judged point of the named case"):
-        check.summarise([outcome(3.0, named=False)])
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["judged first", "judged last"])
-def test_points_past_the_longest_net_are_given_apart(order):
-    points = [outcome(3.0, name="judged"), outcome(40.0, name="beyond", judged=False)]
-    summary = check.summarise([points[position] for position in order])
-    print(f"\n{summary.figures}")
-    assert summary.worst_delay.draw.label == "judged"
-    assert summary.figures["worst_delay_error_pct"] == approx(3.0, rel=1e-9)
-    assert summary.figures["points"] == 1 and summary.figures["beyond_points"] == 1
-    assert summary.figures["beyond_worst_delay_error_pct"] == approx(40.0, rel=1e-9)
-
-
-@pytest.mark.parametrize("length, judged", [(2000.0, True), (2000.0 * (1 + 2e-4), False)],
-                         ids=["at the longest net", "just past it"])
-def test_judged_up_to_the_longest_test_net(library, length, judged):
-    _, cells = library
-    arc = plain_arc(cells, "sg13g2_nor3_2", "A", "Y", (("B", 0), ("C", 0)), 0.0)
-    draw = check.Draw(arc, pi_single(), 96.6 * PICO, 40 * FEMTO, 1.0, length=length)
-    assert draw.judged is judged
 
 
 def test_net_without_a_wire_length_fails(tmp_path):
@@ -290,7 +330,7 @@ def test_three_state_output_capacitance_goes_to_c1_only(library, tmp_path):
     assert predicted.switch_ceff == approx(switched.capacitance, rel=1e-6)
     own = (lambda load: (lookup_table(arc.own.tables["cell_rise"], 96.6 * PICO, load),
                          lookup_table(arc.own.tables["rise_transition"], 96.6 * PICO, load)))
-    expected = current_driver_ceff(PiModel(near, PI_RESISTANCE, far), current, own, arc.loads)
+    expected = current_driver_ceff(PiModel(near, PI_RESISTANCE, far), current, own, arc.loads, ramp)
     assert predicted.ceff == approx(expected.capacitance, rel=1e-6)
     assert predicted.delay == approx(lookup_table(arc.own.tables["cell_rise"], 96.6 * PICO, predicted.ceff),
                                      rel=1e-12)
@@ -308,6 +348,14 @@ def test_three_state_output_capacitance_goes_to_c1_only(library, tmp_path):
     print(f"deck capacitors {[value / FEMTO for value in capacitors]} fF")
     assert sum(capacitors) == approx(2 * PI_WIRE_END + NOR3_A_RISE, rel=1e-6)
 
+    # Check that the pi reference deck carries the AC pi as given and not Z
+    _, pi_point = simulator.pi_point(draw, AcPi(PI_WIRE_END, PI_RESISTANCE, far), {})
+    elements = {words[1]: float(words[3]) for words in (line.split() for line in pi_point.alters)
+                if words[1] in (check.PI_NEAR, check.PI_RESISTOR, check.PI_FAR)}
+    print(f"pi deck {elements}")
+    assert elements == {check.PI_NEAR: approx(PI_WIRE_END, rel=1e-8), check.PI_RESISTOR: approx(PI_RESISTANCE, rel=1e-8),
+                        check.PI_FAR: approx(far, rel=1e-8)}
+
 
 def test_direct_run_into_an_almost_lumped_net_matches_the_liberty(library, tmp_path):
     header, cells = library
@@ -323,7 +371,9 @@ def test_direct_run_into_an_almost_lumped_net_matches_the_liberty(library, tmp_p
     draw = check.Draw(arc, net, slew, 40 * FEMTO + NOR3_A_RISE, 1.0, length=10.0)
     predicted = check.predict(draw, header.thresholds, corner.vdd, LIBERTY, resistor_current(RESISTANCE))
     project = SimpleNamespace(kit=kit, corner=corner, corner_name="tt", build=tmp_path, jobs=1, liberty=LIBERTY)
-    measured = check.direct_runs(project, header.thresholds, [draw], [predicted])[0].measured
+    reference = AcPi(10 * FEMTO, 1.0, 30 * FEMTO + NOR3_A_RISE)
+    result = check.direct_runs(project, header.thresholds, [draw], [predicted], [reference])[0]
+    measured, loaded = result.network, result.loaded
 
     # Compare with the Liberty at the whole load, written from the lumped harness
     delay = lookup_table(arc.own.tables["cell_rise"], slew, draw.load)
@@ -336,3 +386,42 @@ def test_direct_run_into_an_almost_lumped_net_matches_the_liberty(library, tmp_p
     assert measured.sink_delays[0] == approx(measured.delay, rel=DIRECT_PERCENT / 100)
     assert measured.sink_slews[0] == approx(measured.slew, rel=DIRECT_PERCENT / 100)
     assert predicted.delay == approx(delay, rel=DIRECT_PERCENT / 100)
+    print(f"pi run {loaded.delay / PICO:.3f} ps, {loaded.slew / PICO:.3f} ps")
+    assert loaded.delay == approx(delay, rel=DIRECT_PERCENT / 100)
+    assert loaded.slew == approx(transition, rel=DIRECT_PERCENT / 100)
+
+
+# OpenBLAS kernels and thread counts under which the report must read the same
+KERNELS = [("Haswell", "1"), ("Prescott", "1"), ("Haswell", "2"), ("SkylakeX", "2")]
+
+
+def test_report_lines_are_the_same_under_other_blas_kernels(library, tmp_path):
+    # Draw the named case and one point of each test net on the rising arcs of sg13g2_nor3_2
+    header, cells = library
+    kit = kit_module.open_kit()
+    corner = kit_module.corner(kit, "tt")
+    arcs = [plain_arc(cells, "sg13g2_nor3_2", pin, "Y", tuple((other, 0) for other in "ABC" if other != pin), 0.0)
+            for pin in "ABC"]
+    nets = {name: (read_spef(NETS / f"{name}.spef").nets[0], length)
+            for name, length in (("m2_line_2mm", 2000.0), ("tree_8sinks", 1000.0))}
+    draws = [draw for draw in check.draw_points(arcs, nets, LIBERTY) if draw.named or draw.arc.related_pin == "A"]
+    print(f"\n{len(draws)} points: " + "; ".join(draw.label for draw in draws))
+
+    # Sweep each output current once in ngspice, then predict in fresh processes
+    project = SimpleNamespace(kit=kit, corner=corner, corner_name="tt", build=tmp_path, jobs=1, liberty=LIBERTY)
+    currents = check.output_currents(project, header.thresholds, draws)
+    points = tmp_path / "points.pickle"
+    points.write_bytes(pickle.dumps((header.thresholds, corner.vdd, str(LIBERTY), draws, currents)))
+    outputs = {}
+    for kernel, threads in KERNELS:
+        environment = {**os.environ, "OPENBLAS_CORETYPE": kernel, "OPENBLAS_NUM_THREADS": threads}
+        result = subprocess.run([sys.executable, str(ROOT / "tests" / "ceff_kernel_lines.py"), str(points)],
+                                env=environment, capture_output=True, text=True, cwd=ROOT)
+        assert result.returncode == 0, result.stderr[-2000:]
+        outputs[(kernel, threads)] = result.stdout
+        print(f"{kernel}, {threads} threads: {len(result.stdout.splitlines())} lines")
+    lines = outputs[KERNELS[0]].splitlines()
+    assert len(lines) == 2 * len(draws)
+    print("\n".join(lines))
+    for setting, output in outputs.items():
+        assert output == outputs[KERNELS[0]], f"{setting} differs from {KERNELS[0]}"

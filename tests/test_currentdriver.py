@@ -9,9 +9,11 @@ import pytest
 from impedance_audit import cells as cell_logic
 from impedance_audit import kit as kit_module
 from impedance_audit.interconnect import ceff as ceff_module
+from impedance_audit.interconnect import currentdriver
 from impedance_audit.interconnect.ceff import CeffError, Driver, crossing, effective_capacitance, pi_waveforms
 from impedance_audit.interconnect.currentdriver import (CurrentDriver, OutputCurrent, current_driver_ceff,
-                                                        fit_driver, fit_window, near_crossings, turn_on_time)
+                                                        fit_driver, fit_window, near_crossings, solve_small,
+                                                        turn_on_time)
 from impedance_audit.interconnect.pimodel import PiModel
 from impedance_audit.liberty.read import read_library
 from impedance_audit.spice.cache import Cache, ngspice_library
@@ -137,10 +139,13 @@ def test_level_past_the_reach_fails():
         resistor_current(1000.0).time_per_farad(0.96)
 
 
-def test_fit_gives_back_a_known_driver():
+@pytest.mark.parametrize("prior", [KNOWN_RAMP, 3 * KNOWN_RAMP, KNOWN_RAMP / 3],
+                         ids=["prior at the ramp", "prior three times it", "prior a third of it"])
+def test_fit_gives_back_a_known_driver(prior):
+    # Check that the pull towards the input's ramp is too weak to move a ramp that the small loads fix
     known = CurrentDriver(resistor_current(3000.0), KNOWN_RAMP, KNOWN_DELAY, KNOWN_OWN)
-    driver, residual = fit_driver(known.output, table_of(known), list(LOADS), 0.5, (0.2, 0.8), 1.0)
-    print(f"\nramp {driver.ramp / PICO:.6g} ps, delay {driver.delay / PICO:.6g} ps, own "
+    driver, residual = fit_driver(known.output, table_of(known), list(LOADS), 0.5, (0.2, 0.8), 1.0, prior)
+    print(f"\nprior {prior / PICO:.4g} ps: ramp {driver.ramp / PICO:.6g} ps, delay {driver.delay / PICO:.6g} ps, own "
           f"{driver.capacitance / FEMTO:.6g} fF, residual {residual:.3g}")
     assert driver.ramp == approx(KNOWN_RAMP, rel=1e-4)
     assert driver.delay == approx(KNOWN_DELAY, rel=1e-4)
@@ -148,9 +153,45 @@ def test_fit_gives_back_a_known_driver():
     assert residual < 1e-6
 
 
+@pytest.mark.parametrize("prior", [8 * PICO, 30 * PICO], ids=["short prior", "long prior"])
+def test_fit_takes_the_prior_where_the_tables_leave_the_ramp_free(prior):
+    # Load so heavily that every crossing lies past the ramp; the tables then fix only start plus half the ramp
+    known = CurrentDriver(resistor_current(3000.0), 16 * PICO, KNOWN_DELAY, KNOWN_OWN)
+    loads = [64e-15 * 1.5 ** step for step in range(6)]
+    assert known.capacitance + loads[0] > 16 * PICO / known.output.time_per_farad(0.2)
+    driver, residual = fit_driver(known.output, table_of(known), loads, 0.5, (0.2, 0.8), 1.0, prior)
+    print(f"\nprior {prior / PICO:.4g} ps: ramp {driver.ramp / PICO:.9g} ps, start plus half the ramp "
+          f"{(driver.delay + driver.ramp / 2) / PICO:.9g} ps, residual {residual:.3g}")
+    assert driver.ramp == approx(prior, rel=1e-6)
+    assert driver.delay + driver.ramp / 2 == approx(KNOWN_DELAY + 8 * PICO, rel=1e-9)
+    assert driver.capacitance == approx(KNOWN_OWN, rel=1e-9)
+
+
+@pytest.mark.parametrize("prior", [0.0, -1e-12, float("nan")], ids=["zero", "negative", "not a number"])
+def test_fit_with_a_bad_input_ramp_fails(prior):
+    known = CurrentDriver(resistor_current(3000.0), KNOWN_RAMP, KNOWN_DELAY, KNOWN_OWN)
+    with pytest.raises(CeffError, match="is not a positive time"):
+        fit_driver(known.output, table_of(known), list(LOADS), 0.5, (0.2, 0.8), 1.0, prior)
+
+
+def test_fit_that_does_not_settle_fails(monkeypatch):
+    monkeypatch.setattr(currentdriver, "FIT_STEPS", 1)
+    known = CurrentDriver(resistor_current(3000.0), KNOWN_RAMP, KNOWN_DELAY, KNOWN_OWN)
+    with pytest.raises(CeffError, match="driver fit over 1 to 1024 fF failed: not settled after 1 steps"):
+        fit_driver(known.output, table_of(known), list(LOADS), 0.5, (0.2, 0.8), 1.0, 3 * KNOWN_RAMP)
+
+
+def test_small_solve_by_hand():
+    # Pivot past a zero on the diagonal: x + 2 y = 5, 3 x = 3
+    assert solve_small([[0.0, 3.0], [2.0, 1.0]], [3.0, 5.0]) == [approx(2.0, rel=1e-15), approx(1.0, rel=1e-15)]
+    with pytest.raises(CeffError, match="undetermined"):
+        solve_small([[1.0, 2.0], [2.0, 4.0]], [1.0, 2.0])
+
+
 def test_fit_of_a_garbled_table_fails():
     with pytest.raises(CeffError, match="give no driver"):
-        fit_driver(resistor_current(3000.0), lambda load: (float("nan"), 1e-11), list(LOADS), 0.5, (0.2, 0.8), 1.0)
+        fit_driver(resistor_current(3000.0), lambda load: (float("nan"), 1e-11), list(LOADS), 0.5, (0.2, 0.8), 1.0,
+                   KNOWN_RAMP)
 
 
 def test_fit_window_stays_inside_the_index():
@@ -183,7 +224,7 @@ def test_resistor_driver_gives_the_switch_resistance_ceff():
     # Tables of a resistor switched on at once, fitted back, must give the closed-form Ceff of a step behind R
     stepped = CurrentDriver(resistor_current(HAND_RESISTANCE, 960), 1e-15, 0.0, 0.0)
     index = (1e-15, 4e-13)
-    result = current_driver_ceff(HAND_PI, stepped.output, table_of(stepped), index)
+    result = current_driver_ceff(HAND_PI, stepped.output, table_of(stepped), index, 1e-12)
     closed = effective_capacitance(Driver(HAND_RESISTANCE, 0.0), HAND_PI)
     print(f"\nCeff {result.capacitance / FEMTO:.4f} fF against {closed.capacitance / FEMTO:.4f} fF in "
           f"{len(result.steps)} steps; slew {result.slew / PICO:.3f} ps against {closed.slew / PICO:.3f} ps")
@@ -197,7 +238,7 @@ def test_resistor_driver_gives_the_switch_resistance_ceff():
                                                                        "no far capacitance"])
 def test_pi_with_nothing_behind_a_resistance_lumps_at_once(pi):
     known = CurrentDriver(resistor_current(3000.0), KNOWN_RAMP, KNOWN_DELAY, KNOWN_OWN)
-    result = current_driver_ceff(pi, known.output, table_of(known), LOADS)
+    result = current_driver_ceff(pi, known.output, table_of(known), LOADS, KNOWN_RAMP)
     assert result.capacitance == approx(pi.c1 + pi.c2, rel=1e-12)
     assert result.steps == ()
 
@@ -206,13 +247,13 @@ def test_ceff_that_does_not_settle_fails_with_its_steps(monkeypatch):
     monkeypatch.setattr(ceff_module, "STEP_LIMIT", 1)
     known = CurrentDriver(resistor_current(3000.0), KNOWN_RAMP, KNOWN_DELAY, KNOWN_OWN)
     with pytest.raises(CeffError, match=r"net hand: Ceff does not settle within 1 steps.*300 fF reaches 0.5"):
-        current_driver_ceff(HAND_PI, known.output, table_of(known), LOADS, net="hand")
+        current_driver_ceff(HAND_PI, known.output, table_of(known), LOADS, KNOWN_RAMP, net="hand")
 
 
 def test_threshold_outside_the_slew_thresholds_fails():
     known = CurrentDriver(resistor_current(3000.0), KNOWN_RAMP, KNOWN_DELAY, KNOWN_OWN)
     with pytest.raises(CeffError, match="does not lie between the slew thresholds"):
-        current_driver_ceff(HAND_PI, known.output, table_of(known), LOADS, threshold=0.9)
+        current_driver_ceff(HAND_PI, known.output, table_of(known), LOADS, KNOWN_RAMP, threshold=0.9)
 
 
 @pytest.mark.parametrize("related_level, output_rises", [(1, False), (0, True)],

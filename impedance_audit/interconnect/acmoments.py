@@ -1,9 +1,10 @@
-"""Driving-point admittance moments of an RC tree from an ngspice AC run, the second figure for pimodel."""
+"""Driving-point admittance moments of an RC tree from an ngspice AC run, and the pi model they give."""
 
 import math
 import os
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +35,15 @@ SOURCE = "vdrive"
 
 
 class AcMomentError(RuntimeError):
-    """The AC run failed, or its admittance does not fit the moment series."""
+    """The AC run failed, its admittance does not fit the moment series, or the moments give no pi."""
+
+
+@dataclass(frozen=True)
+class AcPi:
+    """The pi load of the Ceff check's reference runs: near at the driver, resistance, far behind it."""
+    near: float
+    resistance: float
+    far: float
 
 
 def time_scale(tree: Tree) -> float:
@@ -127,3 +136,26 @@ def fit_moments(net: str, omega: np.ndarray, admittance: np.ndarray, scale: floa
         raise AcMomentError(f"net {net}: the moment series misses the AC admittance by {miss:.3g} of |Y|, "
                             f"more than {FIT_LIMIT:g}")
     return float(imaginary[0]), float(-real[0]), float(-imaginary[1] * scale ** 2)
+
+
+def pi_of_moments(net: str, y1: float, y2: float, y3: float) -> AcPi:
+    """Reduce three admittance moments to the pi with far = y2^2 / y3, near = y1 - far, R = -y3^2 / y2^3.
+
+    This reduction is written apart from pimodel's, so that a fault there moves only the Ceff prediction and
+    never its reference. Only a passive pi with a positive resistance serves as a load.
+    """
+    if not all(math.isfinite(value) for value in (y1, y2, y3)):
+        raise AcMomentError(f"net {net}: moments not finite: y1 {y1!r}, y2 {y2!r}, y3 {y3!r}")
+    if not (y1 > 0 and y2 < 0 and y3 > 0):
+        raise AcMomentError(f"net {net}: moments y1 {y1:.6g}, y2 {y2:.6g}, y3 {y3:.6g} need the signs +, -, + "
+                            f"of an RC tree with resistance")
+    far = y2 * y2 / y3
+    near = y1 - far
+    if near < 0:
+        raise AcMomentError(f"net {net}: near capacitance y1 - y2^2 / y3 = {near:.6g} F is negative")
+    return AcPi(near, -y3 * y3 / (y2 * y2 * y2), far)
+
+
+def ac_pi(tree: Tree, folder: Path) -> AcPi:
+    """The pi model of a tree from the moments of its ngspice AC run."""
+    return pi_of_moments(tree.net, *ac_moments(tree, folder))

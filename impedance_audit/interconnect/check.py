@@ -1,11 +1,13 @@
-"""Ceff accuracy check against ngspice with the whole network."""
+"""Ceff accuracy check against ngspice with the pi load from AC moments and with the whole network."""
 
 import json
 import math
+import os
 import random
 import re
 import shutil
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,6 +23,7 @@ from ..spice.pool import Pool
 from ..switchres import fit_record
 from ..table import lookup_table
 from . import testnets
+from .acmoments import AcMomentError, AcPi, ac_pi
 from .ceff import CeffError, Driver, effective_capacitance, table_driver_ceff
 from .currentdriver import OutputCurrent, current_driver_ceff
 from .netdeck import network_deck
@@ -56,9 +59,6 @@ ON_INDEX = 1e-6
 # Share of T^2 by which a sink's 2 m2 - T^2 may fall below zero through rounding alone
 ROUNDING = 1e-9
 
-# Longest wire of the test nets in microns; a net scaled past it is reported but not judged
-LONGEST_WIRE = testnets.LENGTH_RANGE[1]
-
 # Biases of the output-current sweep from 0 to the supply
 BIASES = 48
 
@@ -67,6 +67,15 @@ PROGRESS = 50
 
 # Wire length that impedance-audit nets writes into each SPEF header
 LENGTH_COMMENT = re.compile(r"^Net (\S+): ([0-9.eE+-]+) um,")
+
+# Elements of the pi load in the reference harness, and its far node
+PI_NEAR = "c_pi_near"
+PI_RESISTOR = "r_pi"
+PI_FAR = "c_pi_far"
+PI_FAR_NODE = "pi_far"
+
+# Significant digits of every printed time and capacitance; Ceff settles to 0.1 %, which leaves three
+DIGITS = 3
 
 
 class CheckError(RuntimeError):
@@ -131,8 +140,7 @@ class Arc:
 class Draw:
     """One point: an arc driving a net scaled by one length factor, at an input slew; load is C1 + C2.
 
-    length is the scaled wire length in microns. A point whose wire is longer than the longest test net is
-    reported but not judged, because its pi model no longer holds the early response of the tree.
+    length is the scaled wire length in microns, which the report prints.
     """
     arc: Arc
     net: Net
@@ -141,10 +149,6 @@ class Draw:
     scale: float
     named: bool = False
     length: float = 0.0
-
-    @property
-    def judged(self) -> bool:
-        return self.length <= LONGEST_WIRE * (1 + INDEX_MATCH)
 
     @property
     def label(self) -> str:
@@ -182,7 +186,7 @@ class Prediction:
 
 @dataclass(frozen=True)
 class Measured:
-    """ngspice with the whole network: driver output and each sink, timed from the input's threshold."""
+    """A direct ngspice run: driver output and each sink, timed from the input's threshold."""
     delay: float
     slew: float
     sink_delays: tuple[float, ...]
@@ -191,37 +195,53 @@ class Measured:
 
 @dataclass(frozen=True)
 class Outcome:
+    """A point's prediction and its two direct runs.
+
+    loaded is ngspice with the pi that the AC moments of the whole network give, the Ceff check's reference.
+    network is ngspice with the whole network, which times the sinks, judges the named case and shows how far
+    the pi reduction moves the driver delay.
+    """
     draw: Draw
     predicted: Prediction
-    measured: Measured
+    reference: AcPi
+    loaded: Measured
+    network: Measured
 
     @property
     def delay_ratio(self) -> float:
-        return error_ratio(self.predicted.delay, self.measured.delay)
+        return error_ratio(self.predicted.delay, self.loaded.delay)
+
+    @property
+    def network_delay_ratio(self) -> float:
+        return error_ratio(self.predicted.delay, self.network.delay)
+
+    @property
+    def reduction_ratio(self) -> float:
+        return error_ratio(self.loaded.delay, self.network.delay)
 
     @property
     def switch_delay_ratio(self) -> float:
-        return error_ratio(self.predicted.switch_delay, self.measured.delay)
+        return error_ratio(self.predicted.switch_delay, self.loaded.delay)
 
     @property
     def table_delay_ratio(self) -> float | None:
         if self.predicted.table_delay is None:
             return None
-        return error_ratio(self.predicted.table_delay, self.measured.delay)
+        return error_ratio(self.predicted.table_delay, self.loaded.delay)
 
     @property
     def slew_ratio(self) -> float:
-        return error_ratio(self.predicted.driver_slew, self.measured.slew)
+        return error_ratio(self.predicted.driver_slew, self.loaded.slew)
 
     @property
     def sink_delay_ratio(self) -> float:
         return max(error_ratio(predicted, measured) for predicted, measured
-                   in zip(self.predicted.sink_delays, self.measured.sink_delays))
+                   in zip(self.predicted.sink_delays, self.network.sink_delays))
 
     @property
     def sink_slew_ratio(self) -> float:
         return max(error_ratio(predicted, measured) for predicted, measured
-                   in zip(self.predicted.sink_slews, self.measured.sink_slews))
+                   in zip(self.predicted.sink_slews, self.network.sink_slews))
 
 
 def axis_of(table: liberty_read.Table, variables: frozenset) -> tuple[float, ...]:
@@ -476,16 +496,16 @@ def predict(draw: Draw, thresholds, vdd: float, own_path: Path, output: OutputCu
             return (lookup_table(arc.own.tables[f"cell_{edge}"], draw.slew, load),
                     lookup_table(arc.own.tables[f"{edge}_transition"], draw.slew, load))
 
-        # Drive the pi with the output current
-        result = current_driver_ceff(pi, output, own_at, arc.loads, threshold, slew_levels,
+        # Drive the pi with the output current, its ramp leaning on the input's
+        levels = arc.state(draw.slew, draw.load)
+        ramp = ramp_of(draw.slew, arc.input_rises(levels), thresholds, vdd)[0]
+        result = current_driver_ceff(pi, output, own_at, arc.loads, ramp, threshold, slew_levels,
                                      thresholds.slew_derate, net=net.name)
         delay, slew_at_ceff = own_at(result.capacitance)
         shipped_delay = lookup_table(arc.shipped.tables[f"cell_{edge}"], draw.slew, result.capacitance)
         shipped_slew = lookup_table(arc.shipped.tables[f"{edge}_transition"], draw.slew, result.capacitance)
 
         # Drive it with R at this slew behind the input's full ramp
-        levels = arc.state(draw.slew, draw.load)
-        ramp = ramp_of(draw.slew, arc.input_rises(levels), thresholds, vdd)[0]
         switch = Driver(arc.resistance(draw.slew), ramp)
         switched = effective_capacitance(switch, pi, threshold, slew_levels, thresholds.slew_derate, net=net.name)
 
@@ -557,8 +577,38 @@ class Simulator:
         return harness, output_current_point(harness, arc.related_pin, int(arc.input_rises(levels)), levels,
                                              self.corner.vdd, BIASES)
 
+    def pi_harness(self, arc: Arc):
+        """The cell's harness with a pi load of placeholder values on its output."""
+        netlist = cell_logic.prepare_netlist(self.kit.stdcell_spice, arc.cell, self.build / "netlists")
+        ports = cell_logic.subckt_ports(netlist.read_text(), arc.cell)
+        output = node(arc.output_pin)
+        lines = (f"{PI_NEAR} {output} 0 1e-15", f"{PI_RESISTOR} {output} {PI_FAR_NODE} 1",
+                 f"{PI_FAR} {PI_FAR_NODE} 0 1e-15")
+        return render_harness(arc.cell, self.corner, netlist, ports, list(arc.inputs), arc.output_pin, self.kit,
+                              self.environment, self.ngspice, variant=f"pi_{arc.output_pin.lower()}",
+                              network="\n".join(lines))
+
+    def edge(self, draw: Draw, near: float, wire: float) -> Edge:
+        """The draw's edge, its window sized from the tables at the load and at the near capacitance.
+
+        wire is the load's longest time constant behind its resistance, so that no pi model of the project
+        sizes a direct run.
+        """
+        arc = draw.arc
+        edge_name = arc.output_edge
+        try:
+            delay = lookup_table(arc.own.tables[f"cell_{edge_name}"], draw.slew, draw.load)
+            slew = lookup_table(arc.own.tables[f"{edge_name}_transition"], draw.slew, draw.load)
+            fastest = lookup_table(arc.own.tables[f"{edge_name}_transition"], draw.slew,
+                                   max(near + arc.output_capacitance, arc.loads[0]))
+        except ValueError as error:
+            raise CheckError(f"{draw.label}: {error}") from error
+        levels = arc.state(draw.slew, draw.load)
+        return Edge(arc.related_pin, arc.output_pin, arc.input_rises(levels), arc.rises, levels, draw.slew,
+                    draw.load, None, max(delay + slew + 2 * wire, 1e-12), max(fastest, 1e-12))
+
     def point(self, draw: Draw, harnesses: dict):
-        """The direct run of a draw: the whole scaled network, the slowest side state nearest, the same ramp.
+        """The whole-network run of a draw: the scaled network, the slowest side state nearest, the same ramp.
 
         Returns the harness, the point and the sinks in the order of the point's sink measures.
         """
@@ -574,23 +624,27 @@ class Simulator:
         if [name for name, _ in elements] != [name for name, _ in elements_of(base.lines)]:
             raise CheckError(f"{draw.label}: the scaled network has other elements than the harness")
 
-        # Size the window and the step from the tables and the tree alone, so that no pi model enters the run
+        # Size the window from the tables and the tree alone
         tree = tree_of(net, pins)
-        edge_name = arc.output_edge
         try:
-            delay = lookup_table(arc.own.tables[f"cell_{edge_name}"], draw.slew, draw.load)
-            slew = lookup_table(arc.own.tables[f"{edge_name}_transition"], draw.slew, draw.load)
-            near = max(tree.capacitance[tree.root] + arc.output_capacitance, arc.loads[0])
-            fastest = lookup_table(arc.own.tables[f"{edge_name}_transition"], draw.slew, near)
             wire = max(elmore(tree).values())
-        except (ValueError, PiModelError) as error:
+        except PiModelError as error:
             raise CheckError(f"{draw.label}: {error}") from error
-        levels = arc.state(draw.slew, draw.load)
-        edge = Edge(arc.related_pin, arc.output_pin, arc.input_rises(levels), arc.rises, levels, draw.slew,
-                    draw.load, None, max(delay + slew + 2 * wire, 1e-12), max(fastest, 1e-12))
+        edge = self.edge(draw, tree.capacitance[tree.root], wire)
         point = network_point(harness, edge, elements, [deck.probes[sink] for sink in tree.sinks],
                               self.thresholds, self.corner.vdd)
         return harness, point, tuple(tree.sinks)
+
+    def pi_point(self, draw: Draw, reference: AcPi, harnesses: dict):
+        """The reference run of a draw: the pi from the AC moments on the output, the same state and ramp."""
+        arc = draw.arc
+        key = (arc.cell, "pi", arc.output_pin)
+        if key not in harnesses:
+            harnesses[key] = self.pi_harness(arc)
+        harness = harnesses[key]
+        elements = [(PI_NEAR, reference.near), (PI_RESISTOR, reference.resistance), (PI_FAR, reference.far)]
+        edge = self.edge(draw, reference.near, reference.resistance * reference.far)
+        return harness, network_point(harness, edge, elements, [], self.thresholds, self.corner.vdd)
 
 
 def output_current_of(draw: Draw, measures: dict, vdd: float) -> OutputCurrent:
@@ -627,82 +681,101 @@ def measured_of(draw: Draw, measures: dict, sinks: int, derate: float) -> Measur
 
 @dataclass(frozen=True)
 class Summary:
-    """The signoff figures and the outcomes that set them; beyond is None when every point is judged."""
+    """The signoff figures and the outcomes that set them."""
     worst_delay: Outcome
+    worst_named: Outcome
     worst_switch_delay: Outcome
     worst_table_delay: Outcome
-    beyond: Outcome | None
+    worst_reduction: Outcome
     figures: dict[str, float]
 
 
 def summarise(outcomes: list[Outcome]) -> Summary:
-    """The worst error of each kind over the judged points, as a ratio to its bound and in percent.
+    """The worst error of each kind as a ratio to its bound and in percent.
 
-    Points on wires longer than the longest test net are counted and their worst delay error is given apart.
+    The drawn points are judged against the pi from the AC moments, the named case against the whole network.
+    Slews, sinks and the pi's reduction error are given over every point and judge nothing.
     """
-    judged = [outcome for outcome in outcomes if outcome.draw.judged]
-    if not judged:
-        raise CheckError("no point to judge")
+    drawn = [outcome for outcome in outcomes if not outcome.draw.named]
+    named = [outcome for outcome in outcomes if outcome.draw.named]
+    if not drawn:
+        raise CheckError("no drawn point to judge")
+    if not named:
+        raise CheckError(f"no point of the named case, {NAMED_NET} into {NAMED_CELL}")
 
     def largest_percent(pairs) -> float:
         return max(abs(percent(predicted, measured)) for predicted, measured in pairs)
 
-    sink_delays = [(p, m) for outcome in judged
-                   for p, m in zip(outcome.predicted.sink_delays, outcome.measured.sink_delays)]
-    sink_slews = [(p, m) for outcome in judged
-                  for p, m in zip(outcome.predicted.sink_slews, outcome.measured.sink_slews)]
-    worst_delay = worst(judged, lambda outcome: outcome.delay_ratio)
-    worst_switch = worst(judged, lambda outcome: outcome.switch_delay_ratio)
-    named = [outcome for outcome in judged if outcome.draw.named]
-    if not named:
-        raise CheckError(f"no judged point of the named case, {NAMED_NET} into {NAMED_CELL}")
+    sink_delays = [(p, m) for outcome in outcomes
+                   for p, m in zip(outcome.predicted.sink_delays, outcome.network.sink_delays)]
+    sink_slews = [(p, m) for outcome in outcomes
+                  for p, m in zip(outcome.predicted.sink_slews, outcome.network.sink_slews)]
+    worst_delay = worst(drawn, lambda outcome: outcome.delay_ratio)
+    worst_named = worst(named, lambda outcome: outcome.network_delay_ratio)
+    worst_switch = worst(drawn, lambda outcome: outcome.switch_delay_ratio)
+    worst_reduction = worst(outcomes, lambda outcome: outcome.reduction_ratio)
 
     # Judge the table driver where it settles, and count where it does not
-    settled = [outcome for outcome in judged if outcome.predicted.table_delay is not None]
+    settled = [outcome for outcome in drawn if outcome.predicted.table_delay is not None]
     if not settled:
-        raise CheckError("the table driver settles at no point")
+        raise CheckError("the table driver settles at no drawn point")
     worst_table = worst(settled, lambda outcome: outcome.table_delay_ratio)
     figures = {
         "worst_delay_ratio": worst_delay.delay_ratio,
-        "named_worst_delay_ratio": worst(named, lambda outcome: outcome.delay_ratio).delay_ratio,
-        "points": len(judged),
-        "worst_delay_error_pct": largest_percent((o.predicted.delay, o.measured.delay) for o in judged),
-        "worst_fit_residual_pct": 100 * max(o.predicted.residual for o in judged),
-        "worst_driver_slew_ratio": worst(judged, lambda outcome: outcome.slew_ratio).slew_ratio,
-        "worst_driver_slew_error_pct": largest_percent((o.predicted.driver_slew, o.measured.slew) for o in judged),
-        "worst_sink_delay_ratio": worst(judged, lambda outcome: outcome.sink_delay_ratio).sink_delay_ratio,
+        "named_worst_delay_ratio": worst_named.network_delay_ratio,
+        "points": len(drawn),
+        "named_points": len(named),
+        "worst_delay_error_pct": largest_percent((o.predicted.delay, o.loaded.delay) for o in drawn),
+        "named_worst_delay_error_pct": largest_percent((o.predicted.delay, o.network.delay) for o in named),
+        "worst_whole_network_delay_ratio": worst(outcomes, lambda o: o.network_delay_ratio).network_delay_ratio,
+        "reduction_points_past_bound": sum(outcome.reduction_ratio > 1 for outcome in outcomes),
+        "worst_reduction_ratio": worst_reduction.reduction_ratio,
+        "worst_reduction_error_pct": largest_percent((o.loaded.delay, o.network.delay) for o in outcomes),
+        "worst_fit_residual_pct": 100 * max(o.predicted.residual for o in outcomes),
+        "worst_driver_slew_ratio": worst(outcomes, lambda outcome: outcome.slew_ratio).slew_ratio,
+        "worst_driver_slew_error_pct": largest_percent((o.predicted.driver_slew, o.loaded.slew) for o in outcomes),
+        "worst_sink_delay_ratio": worst(outcomes, lambda outcome: outcome.sink_delay_ratio).sink_delay_ratio,
         "worst_sink_delay_error_pct": largest_percent(sink_delays),
-        "worst_sink_slew_ratio": worst(judged, lambda outcome: outcome.sink_slew_ratio).sink_slew_ratio,
+        "worst_sink_slew_ratio": worst(outcomes, lambda outcome: outcome.sink_slew_ratio).sink_slew_ratio,
         "worst_sink_slew_error_pct": largest_percent(sink_slews),
         "switch_driver_worst_delay_ratio": worst_switch.switch_delay_ratio,
-        "switch_driver_worst_delay_error_pct": largest_percent((o.predicted.switch_delay, o.measured.delay)
-                                                               for o in judged),
+        "switch_driver_worst_delay_error_pct": largest_percent((o.predicted.switch_delay, o.loaded.delay)
+                                                               for o in drawn),
         "table_driver_worst_delay_ratio": worst_table.table_delay_ratio,
-        "table_driver_worst_delay_error_pct": largest_percent((o.predicted.table_delay, o.measured.delay)
+        "table_driver_worst_delay_error_pct": largest_percent((o.predicted.table_delay, o.loaded.delay)
                                                               for o in settled),
-        "table_driver_unsettled_points": len(judged) - len(settled),
+        "table_driver_unsettled_points": len(drawn) - len(settled),
     }
+    return Summary(worst_delay, worst_named, worst_switch, worst_table, worst_reduction, figures)
 
-    # Give the points past the longest test net apart
-    beyond = [outcome for outcome in outcomes if not outcome.draw.judged]
-    worst_beyond = worst(beyond, lambda outcome: outcome.delay_ratio) if beyond else None
-    figures["beyond_points"] = len(beyond)
-    if worst_beyond:
-        figures["beyond_worst_delay_error_pct"] = abs(percent(worst_beyond.predicted.delay,
-                                                              worst_beyond.measured.delay))
-    return Summary(worst_delay, worst_switch, worst_table, worst_beyond, figures)
+
+def significant(value: float, digits: int = DIGITS) -> str:
+    """A value rounded to DIGITS significant digits and written without an exponent."""
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}"
+    places = digits - 1 - math.floor(math.log10(abs(value)))
+    return f"{round(value, places):.{max(places, 0)}f}"
 
 
 def femto(value: float) -> str:
-    return f"{value * 1e15:.2f}"
+    return significant(value * 1e15)
 
 
 def pico(value: float) -> str:
-    return f"{value * 1e12:.2f}"
+    return significant(value * 1e12)
+
+
+def ohms(value: float) -> str:
+    return significant(value)
 
 
 def signed(predicted: float, measured: float) -> str:
     return f"{percent(predicted, measured):+.1f}"
+
+
+def figure_text(value) -> str:
+    """A summary figure: a count as it is, a ratio or percentage to DIGITS significant digits."""
+    return str(value) if isinstance(value, int) else significant(value)
 
 
 def table_columns(outcome: Outcome) -> str:
@@ -710,46 +783,67 @@ def table_columns(outcome: Outcome) -> str:
     predicted = outcome.predicted
     if predicted.table_delay is None:
         return "did not settle | "
-    return f"{femto(predicted.table_ceff)} | {signed(predicted.table_delay, outcome.measured.delay)}"
+    return f"{femto(predicted.table_ceff)} | {signed(predicted.table_delay, outcome.loaded.delay)}"
 
 
 def worst_sink(outcome: Outcome, quantity: str) -> str:
     """The largest sink error of a point in percent, with its sign."""
-    pairs = list(zip(getattr(outcome.predicted, f"sink_{quantity}s"), getattr(outcome.measured, f"sink_{quantity}s")))
+    pairs = list(zip(getattr(outcome.predicted, f"sink_{quantity}s"), getattr(outcome.network, f"sink_{quantity}s")))
     predicted, measured = max(pairs, key=lambda pair: abs(percent(*pair)))
     return signed(predicted, measured)
 
 
 POINT_HEADER = ("| net | cell | arc | edge | slew (ps) | load (fF) | wire (um) | C1 (fF) | R (ohm) | C2 (fF) "
-                "| own C (fF) | Ceff (fF) | delay (ps) | ngspice (ps) | error (%) | ratio | slew at Ceff (ps) "
-                "| driver slew (ps) | ngspice (ps) | error (%) | sink delay error (%) | sink slew error (%) "
-                "| switch Ceff (fF) | error (%) | table Ceff (fF) | error (%) | shipped delay (ps) "
-                "| shipped slew (ps) |")
+                "| own C (fF) | Ceff (fF) | delay (ps) | pi ngspice (ps) | error (%) | ratio | whole ngspice (ps) "
+                "| reduction (%) | slew at Ceff (ps) | driver slew (ps) | pi ngspice (ps) | error (%) "
+                "| sink delay error (%) | sink slew error (%) | switch Ceff (fF) | error (%) | table Ceff (fF) "
+                "| error (%) | shipped delay (ps) | shipped slew (ps) |")
+POINT_COLUMNS = POINT_HEADER.count("|") - 1
 
 
 def point_row(outcome: Outcome) -> str:
     """One point of the report."""
-    draw, predicted, measured = outcome.draw, outcome.predicted, outcome.measured
+    draw, predicted, loaded, network = outcome.draw, outcome.predicted, outcome.loaded, outcome.network
     net = f"{draw.net.name} (named)" if draw.named else draw.net.name
     return (f"| {net} | {draw.arc.cell} | {draw.arc.related_pin}-{draw.arc.output_pin} | {draw.arc.output_edge} | "
-            f"{pico(draw.slew)} | {femto(draw.load)} | {draw.length:.0f} | {femto(predicted.pi.c1)} | "
-            f"{predicted.pi.r:.0f} | {femto(predicted.pi.c2)} | {femto(predicted.own_capacitance)} | "
-            f"{femto(predicted.ceff)} | {pico(predicted.delay)} | {pico(measured.delay)} | "
-            f"{signed(predicted.delay, measured.delay)} | {outcome.delay_ratio:.2f} | {pico(predicted.slew_at_ceff)} | "
-            f"{pico(predicted.driver_slew)} | {pico(measured.slew)} | {signed(predicted.driver_slew, measured.slew)} | "
+            f"{pico(draw.slew)} | {femto(draw.load)} | {significant(draw.length)} | {femto(predicted.pi.c1)} | "
+            f"{ohms(predicted.pi.r)} | {femto(predicted.pi.c2)} | {femto(predicted.own_capacitance)} | "
+            f"{femto(predicted.ceff)} | {pico(predicted.delay)} | {pico(loaded.delay)} | "
+            f"{signed(predicted.delay, loaded.delay)} | {outcome.delay_ratio:.2f} | {pico(network.delay)} | "
+            f"{signed(loaded.delay, network.delay)} | {pico(predicted.slew_at_ceff)} | "
+            f"{pico(predicted.driver_slew)} | {pico(loaded.slew)} | {signed(predicted.driver_slew, loaded.slew)} | "
             f"{worst_sink(outcome, 'delay')} | {worst_sink(outcome, 'slew')} | {femto(predicted.switch_ceff)} | "
-            f"{signed(predicted.switch_delay, measured.delay)} | {table_columns(outcome)} | "
+            f"{signed(predicted.switch_delay, loaded.delay)} | {table_columns(outcome)} | "
             f"{pico(predicted.shipped_delay)} | {pico(predicted.shipped_slew)} |")
 
 
-def ranked(outcomes: list[Outcome]) -> list[Outcome]:
-    """Worst delay first; equal ratios by net, arc and the named flag."""
-    return sorted(outcomes, key=lambda outcome: (-outcome.delay_ratio, outcome.draw.net.name, outcome.draw.arc.name,
+def ranked(outcomes: list[Outcome], figure=lambda outcome: outcome.delay_ratio) -> list[Outcome]:
+    """Worst figure first; equal ones by net, arc and the named flag."""
+    return sorted(outcomes, key=lambda outcome: (-figure(outcome), outcome.draw.net.name, outcome.draw.arc.name,
                                                  outcome.draw.named))
 
 
+def reduction_rows(outcomes: list[Outcome]) -> list[str]:
+    """The pi's worst reduction error on each arc and edge, with the count of its points past the bound."""
+    by_arc: dict[str, list[Outcome]] = {}
+    for outcome in outcomes:
+        by_arc.setdefault(outcome.draw.arc.name, []).append(outcome)
+    rows = []
+    for name, group in by_arc.items():
+        chosen = worst(group, lambda outcome: outcome.reduction_ratio)
+        past = sum(outcome.reduction_ratio > 1 for outcome in group)
+        draw = chosen.draw
+        rows.append((chosen.reduction_ratio, name,
+                     f"| {draw.arc.cell} | {draw.arc.related_pin}-{draw.arc.output_pin} | {draw.arc.output_edge} | "
+                     f"{len(group)} | {past} | {draw.net.name}{' (named)' if draw.named else ''} | "
+                     f"{pico(draw.slew)} | {femto(draw.load)} | {significant(draw.length)} | "
+                     f"{pico(chosen.loaded.delay)} | {pico(chosen.network.delay)} | "
+                     f"{signed(chosen.loaded.delay, chosen.network.delay)} | {chosen.reduction_ratio:.2f} |"))
+    return [row for _, _, row in sorted(rows, key=lambda row: (-row[0], row[1]))]
+
+
 def report(outcomes: list[Outcome], summary: Summary, corner, run: str, command: str) -> str:
-    """The committed Markdown report: figures, the named case, every judged point worst first, then the rest."""
+    """The committed Markdown report: figures, the named case, the pi's reduction error, then every point."""
     lines = [
         f"# Effective capacitance against ngspice at {corner.name}",
         "",
@@ -764,71 +858,87 @@ def report(outcomes: list[Outcome], summary: Summary, corner, run: str, command:
         "at its final level and the side state held, switched on by a linear ramp. The ramp, its start and the "
         "output's own capacitance (own C) are fitted to the own Liberty's delay and slew around each Ceff. Ceff "
         "holds the charge that the pi model has taken when its near node reaches the delay threshold. The "
-        "driver delay is the own Liberty's at Ceff, and the driver slew is read from the near node of the pi. "
-        "ngspice loads the cell with the whole network from the SPEF, with the slowest side state at the "
-        "nearest index point held. A delay passes within "
-        f"{BOUND_PERCENT:g} % or {BOUND_SECONDS * 1e12:g} ps of ngspice, whichever is larger. Errors are in "
-        "percent of ngspice, and ratio is the delay error over that bound. The switch-resistance driver, a ramp "
-        "as long as the input's behind the arc's R, and the table driver, a ramp refitted to the tables at each "
-        "Ceff, are given beside it.",
+        "driver delay is the own Liberty's at Ceff, and the driver slew is read from the near node of the pi.",
+        "",
+        "ngspice runs every point twice, with the slowest side state at the nearest index point held and the same "
+        "input ramp. The pi ngspice run loads the cell with the pi that the moments of an ngspice AC analysis of "
+        "the whole network give, reduced apart from the project's pi model. It is the reference of every drawn "
+        "point. The whole ngspice run loads the cell with the whole network from the SPEF. It is the reference of "
+        "the named case and of the sinks, and its difference from the pi run is the reduction error of the pi. "
+        f"A delay passes within {BOUND_PERCENT:g} % or {BOUND_SECONDS * 1e12:g} ps of its reference, whichever is "
+        "larger. Errors are in percent of the reference, and ratio is the delay error over that bound. The "
+        "switch-resistance driver, a ramp as long as the input's behind the arc's R, and the table driver, a ramp "
+        "refitted to the tables at each Ceff, are given beside it. Times, capacitances and resistances are given "
+        f"to {DIGITS} significant digits, because Ceff settles to 0.1 %.",
         "",
         "## Figures",
         "",
         "| figure | value |",
         "|---|---|",
     ]
-    for name, value in summary.figures.items():
-        lines.append(f"| {name} | {value} |" if isinstance(value, int) else f"| {name} | {value:.4g} |")
-    worst_point, worst_switch = summary.worst_delay, summary.worst_switch_delay
+    lines += [f"| {name} | {figure_text(value)} |" for name, value in summary.figures.items()]
+    worst_point, worst_switch, worst_table = summary.worst_delay, summary.worst_switch_delay, summary.worst_table_delay
+    worst_reduction = summary.worst_reduction
     lines += [
         "",
-        f"The worst delay is {worst_point.draw.label}: {pico(worst_point.predicted.delay)} ps against "
-        f"{pico(worst_point.measured.delay)} ps. The switch-resistance driver's worst is {worst_switch.draw.label}: "
-        f"{pico(worst_switch.predicted.switch_delay)} ps against {pico(worst_switch.measured.delay)} ps. The table "
-        f"driver's worst is {summary.worst_table_delay.draw.label}: "
-        f"{pico(summary.worst_table_delay.predicted.table_delay)} ps against "
-        f"{pico(summary.worst_table_delay.measured.delay)} ps.",
+        f"The worst drawn delay is {worst_point.draw.label}: {pico(worst_point.predicted.delay)} ps against "
+        f"{pico(worst_point.loaded.delay)} ps with the pi. The switch-resistance driver's worst is "
+        f"{worst_switch.draw.label}: {pico(worst_switch.predicted.switch_delay)} ps against "
+        f"{pico(worst_switch.loaded.delay)} ps. The table driver's worst is {worst_table.draw.label}: "
+        f"{pico(worst_table.predicted.table_delay)} ps against {pico(worst_table.loaded.delay)} ps. The pi's "
+        f"worst reduction error is {worst_reduction.draw.label}: {pico(worst_reduction.loaded.delay)} ps with the "
+        f"pi against {pico(worst_reduction.network.delay)} ps with the whole network.",
     ]
-    unsettled = [outcome for outcome in outcomes if outcome.predicted.table_failure and outcome.draw.judged]
+    unsettled = [outcome for outcome in outcomes if outcome.predicted.table_failure and not outcome.draw.named]
     if unsettled:
         lines += ["", "The table driver did not settle at these points, which its figures leave out:", ""]
         lines += [f"- {outcome.draw.label}: {outcome.predicted.table_failure}" for outcome in unsettled]
 
     # List the named case with every sink
     lines += ["", f"## Named case: {NAMED_NET} into {NAMED_CELL}, output {NAMED_EDGE}", "",
-              "| arc | slew (ps) | C1 (fF) | R (ohm) | C2 (fF) | own C (fF) | ramp (ps) | Ceff (fF) | delay (ps) "
-              "| ngspice (ps) | error (%) | slew at Ceff (ps) | driver slew (ps) | ngspice (ps) | error (%) "
-              "| sink delay (ps) | ngspice (ps) | error (%) | sink slew (ps) | ngspice (ps) | error (%) "
-              "| switch R (ohm) | switch Ceff (fF) | error (%) | table Ceff (fF) | error (%) |",
-              "|---|" + "---|" * 25]
+              "The named case is judged against the whole network.", "",
+              "| arc | slew (ps) | C1 (fF) | R (ohm) | C2 (fF) | AC C1 (fF) | AC R (ohm) | AC C2 (fF) | own C (fF) "
+              "| Ceff (fF) | delay (ps) | whole ngspice (ps) | error (%) | ratio | pi ngspice (ps) | error (%) "
+              "| slew at Ceff (ps) | driver slew (ps) | whole ngspice (ps) | error (%) | sink delay (ps) "
+              "| whole ngspice (ps) | error (%) | sink slew (ps) | whole ngspice (ps) | error (%) | switch R (ohm) "
+              "| switch Ceff (fF) | error (%) | table Ceff (fF) | error (%) |",
+              "|---|" + "---|" * 30]
     for outcome in [outcome for outcome in outcomes if outcome.draw.named]:
-        draw, predicted, measured = outcome.draw, outcome.predicted, outcome.measured
+        draw, predicted, loaded, network = outcome.draw, outcome.predicted, outcome.loaded, outcome.network
+        reference = outcome.reference
         lines.append(
             f"| {draw.arc.related_pin}-{draw.arc.output_pin} | {pico(draw.slew)} | {femto(predicted.pi.c1)} | "
-            f"{predicted.pi.r:.0f} | {femto(predicted.pi.c2)} | {femto(predicted.own_capacitance)} | "
-            f"{pico(predicted.ramp)} | {femto(predicted.ceff)} | {pico(predicted.delay)} | {pico(measured.delay)} | "
-            f"{signed(predicted.delay, measured.delay)} | {pico(predicted.slew_at_ceff)} | "
-            f"{pico(predicted.driver_slew)} | {pico(measured.slew)} | {signed(predicted.driver_slew, measured.slew)} | "
-            f"{pico(predicted.sink_delays[0])} | {pico(measured.sink_delays[0])} | "
-            f"{signed(predicted.sink_delays[0], measured.sink_delays[0])} | {pico(predicted.sink_slews[0])} | "
-            f"{pico(measured.sink_slews[0])} | {signed(predicted.sink_slews[0], measured.sink_slews[0])} | "
-            f"{predicted.switch.resistance:.0f} | {femto(predicted.switch_ceff)} | "
-            f"{signed(predicted.switch_delay, measured.delay)} | {table_columns(outcome)} |")
+            f"{ohms(predicted.pi.r)} | {femto(predicted.pi.c2)} | {femto(reference.near)} | "
+            f"{ohms(reference.resistance)} | {femto(reference.far)} | {femto(predicted.own_capacitance)} | "
+            f"{femto(predicted.ceff)} | {pico(predicted.delay)} | {pico(network.delay)} | "
+            f"{signed(predicted.delay, network.delay)} | {outcome.network_delay_ratio:.2f} | {pico(loaded.delay)} | "
+            f"{signed(predicted.delay, loaded.delay)} | {pico(predicted.slew_at_ceff)} | "
+            f"{pico(predicted.driver_slew)} | {pico(network.slew)} | {signed(predicted.driver_slew, network.slew)} | "
+            f"{pico(predicted.sink_delays[0])} | {pico(network.sink_delays[0])} | "
+            f"{signed(predicted.sink_delays[0], network.sink_delays[0])} | {pico(predicted.sink_slews[0])} | "
+            f"{pico(network.sink_slews[0])} | {signed(predicted.sink_slews[0], network.sink_slews[0])} | "
+            f"{ohms(predicted.switch.resistance)} | {femto(predicted.switch_ceff)} | "
+            f"{signed(predicted.switch_delay, network.delay)} | {table_columns(outcome)} |")
 
-    # List every judged point, worst delay first
-    lines += ["", "## Every judged point, worst first", "",
-              "Sink errors are the largest of the net's sinks. The shipped Liberty's delay and slew at the same Ceff "
-              "are given for comparison only.", "", POINT_HEADER, "|---|" + "---|" * 27]
-    lines += [point_row(outcome) for outcome in ranked([outcome for outcome in outcomes if outcome.draw.judged])]
+    # Give the reduction error of the pi, worst point per arc
+    lines += ["", "## Reduction error of the pi, worst point per arc", "",
+              "The pi ngspice run against the whole ngspice run on every point of each arc and edge, the named case "
+              "included. Past bound counts the points whose pi delay misses the whole network's by more than the "
+              "delay bound.", "",
+              "| cell | arc | edge | points | past bound | net | slew (ps) | load (fF) | wire (um) "
+              "| pi ngspice (ps) | whole ngspice (ps) | error (%) | ratio |",
+              "|---|" + "---|" * 12]
+    lines += reduction_rows(outcomes)
 
-    # List the points past the longest test net
-    beyond = [outcome for outcome in outcomes if not outcome.draw.judged]
-    if beyond:
-        lines += ["", "## Points past the longest test net, not judged", "",
-                  f"These draws scale a net past {LONGEST_WIRE:g} um of wire, the longest test net. The three "
-                  "moments of their pi model no longer hold the early response of the tree, so they are given here "
-                  "and not judged.", "", POINT_HEADER, "|---|" + "---|" * 27]
-        lines += [point_row(outcome) for outcome in ranked(beyond)]
+    # List every point, worst delay first
+    lines += ["", "## Every point, worst first", "",
+              "Drawn points are ranked by their error against the pi run, and the named case follows. Sink errors "
+              "are the largest of the net's sinks against the whole run. The shipped Liberty's delay and slew at "
+              "the same Ceff are given for comparison only.", "", POINT_HEADER,
+              "|---|" + "---|" * (POINT_COLUMNS - 1)]
+    lines += [point_row(outcome) for outcome in ranked([outcome for outcome in outcomes if not outcome.draw.named])]
+    lines += [point_row(outcome) for outcome in ranked([outcome for outcome in outcomes if outcome.draw.named],
+                                                       lambda outcome: outcome.network_delay_ratio)]
     return "\n".join(lines) + "\n"
 
 
@@ -865,22 +975,52 @@ def output_currents(project, thresholds, draws: list[Draw]) -> list[OutputCurren
             for draw, point in zip(draws, points)]
 
 
-def direct_runs(project, thresholds, draws: list[Draw], predictions: list[Prediction]) -> list[Outcome]:
-    """Run every point whole in ngspice."""
+def reference_pis(project, draws: list[Draw]) -> list[AcPi]:
+    """The pi of every draw's scaled network with its sink pins, from the moments of an ngspice AC run.
+
+    Each run has a folder of its own, and as many run side by side as the pool has workers.
+    """
+    folder = project.build / "run" / f"ceff_ac_{project.corner_name}"
+    shutil.rmtree(folder, ignore_errors=True)
+
+    # Reduce one draw's network
+    def reduced(numbered: tuple[int, Draw]) -> AcPi:
+        number, draw = numbered
+        net = scaled(draw.net, draw.scale)
+        try:
+            tree = tree_of(net, testnets.sink_capacitance(net, draw.arc.output_edge, project.liberty))
+            return ac_pi(tree, folder / f"point-{number}")
+        except (AcMomentError, PiModelError, SpefError, testnets.NetsError) as error:
+            raise CheckError(f"{draw.label}: {error}") from error
+
+    with ThreadPoolExecutor(project.jobs or len(os.sched_getaffinity(0))) as executor:
+        references = list(executor.map(reduced, enumerate(draws)))
+    print(f"ceff: {len(references)} pi loads from ngspice AC moments", flush=True)
+    return references
+
+
+def direct_runs(project, thresholds, draws: list[Draw], predictions: list[Prediction],
+                references: list[AcPi]) -> list[Outcome]:
+    """Run every point in ngspice twice, with the whole network and with the pi of its AC moments."""
     def pairs_of(simulator, harnesses) -> list:
         pairs = []
-        for draw, predicted in zip(draws, predictions):
+        for draw, predicted, reference in zip(draws, predictions, references):
             harness, point, sinks = simulator.point(draw, harnesses)
             if sinks != predicted.sinks:
                 raise CheckError(f"{draw.label}: the direct run times sinks {sinks}, the prediction "
                                  f"{predicted.sinks}")
-            pairs.append((harness, point))
+            pairs += [(harness, point), simulator.pi_point(draw, reference, harnesses)]
         return pairs
 
     points, results = run_points(project, thresholds, "ceff", "ceff: direct", pairs_of)
-    return [Outcome(draw, predicted, measured_of(draw, results[point.key]["measures"], len(predicted.sinks),
-                                                 thresholds.slew_derate))
-            for draw, predicted, point in zip(draws, predictions, points)]
+    outcomes = []
+    for number, (draw, predicted, reference) in enumerate(zip(draws, predictions, references)):
+        whole, loaded = points[2 * number], points[2 * number + 1]
+        outcomes.append(Outcome(
+            draw, predicted, reference,
+            measured_of(draw, results[loaded.key]["measures"], 0, thresholds.slew_derate),
+            measured_of(draw, results[whole.key]["measures"], len(predicted.sinks), thresholds.slew_derate)))
+    return outcomes
 
 
 def command_ceff(project, nets_folder: Path = NETS) -> None:
@@ -913,20 +1053,22 @@ def command_ceff(project, nets_folder: Path = NETS) -> None:
         if count % PROGRESS == 0 or count == len(draws):
             print(f"ceff: predicted {count}/{len(draws)} points, {time.monotonic() - started:.0f} s", flush=True)
 
-    # Run every point whole in ngspice
-    outcomes = direct_runs(project, thresholds, draws, predictions)
+    # Reduce each network from its AC moments, then run every point with that pi and whole
+    references = reference_pis(project, draws)
+    outcomes = direct_runs(project, thresholds, draws, predictions, references)
 
     # Print each point, then the figures
     for outcome in outcomes:
         print(f"ceff: {outcome.draw.label}: Ceff {femto(outcome.predicted.ceff)} fF, delay "
-              f"{pico(outcome.predicted.delay)} ps against {pico(outcome.measured.delay)} ps "
-              f"(ratio {outcome.delay_ratio:.2f})", flush=True)
+              f"{pico(outcome.predicted.delay)} ps against {pico(outcome.loaded.delay)} ps with the pi "
+              f"(ratio {outcome.delay_ratio:.2f}) and {pico(outcome.network.delay)} ps whole", flush=True)
     summary = summarise(outcomes)
     path = project.build / "reports" / f"ceff_{project.corner_name}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(report(outcomes, summary, project.corner, run, command))
     print(f"ceff: worst delay {summary.worst_delay.draw.label}, "
-          f"{percent(summary.worst_delay.predicted.delay, summary.worst_delay.measured.delay):+.2f} %", flush=True)
+          f"{percent(summary.worst_delay.predicted.delay, summary.worst_delay.loaded.delay):+.2f} % against the pi",
+          flush=True)
     print(f"ceff: wrote {path}", flush=True)
     for name, value in summary.figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)

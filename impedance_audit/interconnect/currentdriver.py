@@ -6,8 +6,6 @@ from dataclasses import dataclass
 from functools import cached_property
 
 import numpy as np
-from scipy.integrate import solve_ivp
-from scipy.optimize import least_squares
 
 from .ceff import CeffError, CeffStep, check_derate, check_pi, check_share, iterate, slew_levels
 from .pimodel import PiModel
@@ -32,14 +30,22 @@ OWN_BOUNDS = (0.0, 1e-11)
 RAMP_STARTS = 6
 OWN_STARTS = 10
 
-# Relative tolerances of the fit and of the node equations
-FIT_TOLERANCE = 1e-10
-FIT_EVALUATIONS = 2000
-NODE_TOLERANCE = 1e-6
-NODE_ABSOLUTE = 1e-9
+# Pull of the ramp's logarithm towards the input's own ramp, against misses in shares of the tables. Where the
+# fitted loads all outlast the ramp, the tables fix only the start plus half the ramp, so without this pull the
+# ramp would drift with rounding and land elsewhere on each machine. It is far too weak to move a ramp that
+# the tables do fix.
+PRIOR_WEIGHT = 1e-4
 
-# Node steps the integration takes at least over the drive's own time scale
-NODE_STEPS = 20
+# Tolerances of the fit: its step relative to the parameters, its gain relative to the cost; the steps it may take
+FIT_TOLERANCE = 1e-12
+FIT_GAIN = 1e-12
+FIT_STEPS = 200
+
+# Fixed steps of the node equations over the drive's own time scale
+NODE_STEPS = 2000
+
+# Halvings that place a level's crossing inside one step
+CROSSING_HALVINGS = 60
 
 # Windows of that time scale the integration may run before a missed crossing fails
 NODE_WINDOWS = 100
@@ -177,6 +183,13 @@ def turn_on_time(charge_time: float, ramp: float) -> float:
     return charge_time + ramp / 2
 
 
+def turn_on_slopes(charge_time: float, ramp: float) -> tuple[float, float]:
+    """Derivatives of turn_on_time by charge_time and by ramp."""
+    if charge_time <= ramp / 2:
+        return math.sqrt(ramp / (2 * charge_time)), math.sqrt(charge_time / (2 * ramp))
+    return 1.0, 0.5
+
+
 def fit_window(capacitance: float, index: tuple[float, ...]) -> list[float]:
     """FIT_POINTS loads spaced evenly in the logarithm around capacitance, kept inside the index."""
     first, last = index[0], index[-1]
@@ -187,12 +200,15 @@ def fit_window(capacitance: float, index: tuple[float, ...]) -> list[float]:
 
 
 def fit_driver(output: OutputCurrent, table: Table, loads: list[float], threshold: float,
-               thresholds: tuple[float, float], derate: float) -> tuple[CurrentDriver, float]:
+               thresholds: tuple[float, float], derate: float, prior: float) -> tuple[CurrentDriver, float]:
     """Fit ramp, delay and own capacitance so that the driver into each load meets the table's delay and slew.
 
-    The fit starts from the best point of a grid of ramps and own capacitances and refines all three.
-    Returns the driver and its worst relative miss over the loads.
+    The fit starts from the best point of a grid of ramps and own capacitances and refines all three. prior is
+    the input's full ramp in seconds, towards which PRIOR_WEIGHT pulls a ramp that the tables leave free.
+    Returns the driver and its worst relative miss of the tables over the loads.
     """
+    if not (math.isfinite(prior) and prior > 0):
+        raise CeffError(f"driver fit: input ramp {prior!r} s is not a positive time")
     lower, upper = slew_levels(thresholds)
     rows = []
     for load in loads:
@@ -202,38 +218,135 @@ def fit_driver(output: OutputCurrent, table: Table, loads: list[float], threshol
         rows.append((load, delay, slew))
     first, middle, last = (output.time_per_farad(level) for level in (lower, threshold, upper))
 
-    # Give the delay and slew misses in shares of the table's, from the ramp's logarithm, start and own capacitance
+    # Scale all three parameters to about one: the ramp's logarithm over the prior, the start plus half the ramp
+    # over the first delay and the own capacitance over the first load. The fit's step tolerance is relative to
+    # the whole vector, so a time in seconds or a capacitance in farads would count as settled at any value.
+    # Where every crossing lies past the ramp, the tables fix the start plus half the ramp alone, so that sum
+    # keeps the free direction straight and the solve settles in a few steps.
+    first_delay, first_slew = rows[0][1], rows[0][2]
+    time_unit, load_unit = first_delay, loads[0]
+
+    def driver_of(parameters) -> tuple[float, float, float]:
+        ramp = prior * math.exp(parameters[0])
+        return ramp, parameters[1] * time_unit - ramp / 2, parameters[2] * load_unit
+
+    # Give the delay and slew misses in shares of the table's, and the pull towards the prior last
     def misses(parameters) -> list[float]:
-        ramp, start, own = math.exp(parameters[0]), parameters[1], parameters[2]
+        ramp, start, own = driver_of(parameters)
         values = []
         for load, delay, slew in rows:
             total = load + own
             modelled = (turn_on_time(total * last, ramp) - turn_on_time(total * first, ramp)) / derate
             values += [(start + turn_on_time(total * middle, ramp) - delay) / delay, (modelled - slew) / slew]
-        return values
+        return values + [PRIOR_WEIGHT * parameters[0]]
+
+    # Differentiate the misses in closed form
+    def slopes(parameters) -> list[list[float]]:
+        ramp, _, own = driver_of(parameters)
+        jacobian = []
+        for load, delay, slew in rows:
+            total = load + own
+            (mid_charge, mid_ramp), (low_charge, low_ramp), (up_charge, up_ramp) = (
+                turn_on_slopes(total * level, ramp) for level in (middle, first, last))
+            jacobian.append([(mid_ramp - 0.5) * ramp / delay, time_unit / delay,
+                             middle * mid_charge * load_unit / delay])
+            jacobian.append([(up_ramp - low_ramp) * ramp / (derate * slew), 0.0,
+                             (last * up_charge - first * low_charge) * load_unit / (derate * slew)])
+        jacobian.append([PRIOR_WEIGHT, 0.0, 0.0])
+        return jacobian
 
     # Pick the start from a grid of ramps and own capacitances, each with its best delay in closed form
-    first_delay, first_slew = rows[0][1], rows[0][2]
-    low = [math.log(RAMP_BOUNDS[0]), -10 * first_delay, OWN_BOUNDS[0]]
-    high = [math.log(RAMP_BOUNDS[1]), 10 * first_delay, OWN_BOUNDS[1]]
+    low = [math.log(RAMP_BOUNDS[0] / prior), -10.0, OWN_BOUNDS[0] / load_unit]
+    high = [math.log(RAMP_BOUNDS[1] / prior), 10.0, OWN_BOUNDS[1] / load_unit]
     starts = []
     for ramp_step in range(-RAMP_STARTS, RAMP_STARTS + 1):
         ramp = min(max(first_slew * derate * 2.0 ** ramp_step, RAMP_BOUNDS[0]), RAMP_BOUNDS[1])
         for own_step in range(OWN_STARTS + 1):
             own = 0.0 if own_step == 0 else min(loads[0] * 2.0 ** (own_step - OWN_STARTS + 2), OWN_BOUNDS[1])
-            parameters = [math.log(ramp), best_start(rows, ramp, own, middle), own]
+            parameters = [math.log(ramp / prior), (best_start(rows, ramp, own, middle) + ramp / 2) / time_unit,
+                          own / load_unit]
             starts.append((sum(value * value for value in misses(parameters)), parameters))
     _, start = min(starts, key=lambda pair: pair[0])
     start[1] = min(max(start[1], low[1]), high[1])
 
     # Refine all three together
-    result = least_squares(misses, start, bounds=(low, high), method="trf", xtol=FIT_TOLERANCE,
-                           ftol=FIT_TOLERANCE, max_nfev=FIT_EVALUATIONS)
-    if result.status <= 0:
-        raise CeffError(f"driver fit over {loads[0] * 1e15:.4g} to {loads[-1] * 1e15:.4g} fF failed: "
-                        f"{result.message}")
-    driver = CurrentDriver(output, math.exp(result.x[0]), float(result.x[1]), float(result.x[2]))
-    return driver, float(max(abs(value) for value in result.fun))
+    solution, values = damped_fit(misses, slopes, start, low, high,
+                                  f"driver fit over {loads[0] * 1e15:.4g} to {loads[-1] * 1e15:.4g} fF")
+    ramp, start, own = driver_of(solution)
+    driver = CurrentDriver(output, ramp, start, own)
+    return driver, max(abs(value) for value in values[:-1])
+
+
+def damped_fit(misses, slopes, start: list[float], low: list[float], high: list[float],
+               name: str) -> tuple[list[float], list[float]]:
+    """Least squares of misses by damped Gauss-Newton steps inside the bounds, in plain floats.
+
+    The solve stays out of numpy's linear algebra on purpose: its results move in the last digits with the
+    machine's BLAS kernels and thread count, and the fit must give the same driver on every machine. It stops
+    when a step changes the parameters by less than FIT_TOLERANCE or lowers the cost by less than FIT_GAIN of
+    it, and fails after FIT_STEPS steps.
+    """
+    point = [min(max(value, floor), ceiling) for value, floor, ceiling in zip(start, low, high)]
+    values = misses(point)
+    cost = sum(value * value for value in values)
+    size = len(point)
+    damping, growth = 1e-3, 2.0
+    jacobian = slopes(point)
+    for _ in range(FIT_STEPS):
+        normal = [[sum(row[i] * row[j] for row in jacobian) for j in range(size)] for i in range(size)]
+        gradient = [sum(row[i] * value for row, value in zip(jacobian, values)) for i in range(size)]
+
+        # Hold a parameter on its bound while the cost falls beyond it, then take a damped Gauss-Newton step
+        held = [(point[i] <= low[i] and gradient[i] > 0) or (point[i] >= high[i] and gradient[i] < 0)
+                for i in range(size)]
+        damped = [[1.0 if i == j and held[i] else 0.0 if held[i] or held[j] else
+                   normal[i][j] + (damping if i == j else 0.0) for j in range(size)] for i in range(size)]
+        step = solve_small(damped, [0.0 if held[i] else -gradient[i] for i in range(size)])
+        trial = [min(max(value + change, floor), ceiling) for value, change, floor, ceiling in zip(point, step, low, high)]
+        moved = [new - old for new, old in zip(trial, point)]
+        if max(abs(change) for change in moved) <= FIT_TOLERANCE * (1.0 + max(abs(value) for value in point)):
+            return point, values
+        trial_values = misses(trial)
+        trial_cost = sum(value * value for value in trial_values)
+
+        # Weigh the gain against the linear model's, and set the damping from their ratio
+        foreseen = -sum(moved[i] * (2 * gradient[i] + sum(normal[i][j] * moved[j] for j in range(size)))
+                        for i in range(size))
+        gained = cost - trial_cost
+        if foreseen > 0 and gained > 0:
+            ratio = gained / foreseen
+            point, values, cost = trial, trial_values, trial_cost
+            damping *= max(1 / 3, 1 - (2 * ratio - 1) ** 3)
+            growth = 2.0
+            if gained <= FIT_GAIN * cost:
+                return point, values
+            jacobian = slopes(point)
+        else:
+            damping *= growth
+            growth *= 2.0
+            if damping > 1e16:
+                raise CeffError(f"{name} failed: no step lowers the cost of {cost:.6g}")
+    raise CeffError(f"{name} failed: not settled after {FIT_STEPS} steps")
+
+
+def solve_small(matrix: list[list[float]], right: list[float]) -> list[float]:
+    """Solve a small linear system by Gaussian elimination with partial pivoting."""
+    size = len(right)
+    rows = [list(row) + [value] for row, value in zip(matrix, right)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise CeffError("driver fit: the tables leave a parameter undetermined")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for place in range(column, size + 1):
+                rows[row][place] -= factor * rows[column][place]
+    solution = [0.0] * size
+    for row in reversed(range(size)):
+        solution[row] = (rows[row][size] - sum(rows[row][place] * solution[place]
+                                               for place in range(row + 1, size))) / rows[row][row]
+    return solution
 
 
 def best_start(rows: list[tuple[float, float, float]], ramp: float, own: float, per_farad: float) -> float:
@@ -247,36 +360,106 @@ def near_crossings(driver: CurrentDriver, pi: PiModel, levels: tuple[float, ...]
     """Times from the drive's start at which the near node of the pi reaches each level, and the far node's
     voltage when the near node crosses the middle level.
 
-    The two node equations are integrated, since the current depends on the near node's voltage. levels must
-    rise.
+    The two node equations are integrated by the second-order backward difference formula with NODE_STEPS
+    fixed steps over the drive's time scale, the first step a backward Euler one. Each step solves the near
+    node exactly on the bias interval of the current where it lands, and the far node follows in closed form.
+    Fixed steps in plain floats make the result a smooth function of the driver, the same on every machine,
+    where an adaptive solver's step choices would move it by its tolerance. levels must rise.
     """
     near = max(pi.c1 + driver.capacitance, NEAR_FLOOR)
-    swing = driver.output.swing
-    scale = driver.ramp + (near + pi.c2) * driver.output.time_per_farad(levels[-1])
+    output = driver.output
+    swing = output.swing
+    scale = driver.ramp + (near + pi.c2) * output.time_per_farad(levels[-1])
+    step = scale / NODE_STEPS
 
-    # Write the node equations in shares of the swing
-    def slopes(time: float, voltages):
-        first, second = voltages
+    # Give the slopes of both nodes in shares of the swing
+    def slopes(time: float, first: float, second: float) -> tuple[float, float]:
         through = (first - second) / pi.r
-        return [(driver.drive(time) * driver.output.current(first) / swing - through) / near, through / pi.c2]
+        return (driver.drive(time) * output.current(first) / swing - through) / near, through / pi.c2
 
-    # Stop at each level, the last one ending the run
-    events = []
-    for level in levels:
-        event = (lambda reach: lambda time, voltages: voltages[0] - reach)(level)
-        event.direction = 1
-        events.append(event)
-    events[-1].terminal = True
-    solution = solve_ivp(slopes, (0.0, NODE_WINDOWS * scale), [0.0, 0.0], method="LSODA", events=events,
-                         rtol=NODE_TOLERANCE, atol=NODE_ABSOLUTE, max_step=scale / NODE_STEPS)
-    if not all(len(times) for times in solution.t_events):
-        raise CeffError(f"the driver into the pi model did not reach {levels[-1]:g} of the swing within "
-                        f"{NODE_WINDOWS * scale:.4g} s: {solution.message}")
+    # Solve one implicit step of length factor k from the history values of both nodes
+    def advance(time: float, factor: float, near_history: float, far_history: float) -> tuple[float, float]:
+        share = factor / (pi.r * pi.c2)
+        leak = factor / (near * pi.r * (1 + share))
+        gain = driver.drive(time) * factor / (near * swing)
+        return solve_near(output, near_history, far_history, leak, gain), share
+
+    times: list[float | None] = [None] * len(levels)
     middle = len(levels) // 2
-    return [float(times[0]) for times in solution.t_events], float(solution.y_events[middle][0][1])
+    far_at_middle = 0.0
+    time, first, second = 0.0, 0.0, 0.0
+    rate_first, rate_second = slopes(time, first, second)
+    earlier = None
+    for _ in range(NODE_WINDOWS * NODE_STEPS):
+        # Take backward Euler first, then the two-step formula
+        later = time + step
+        if earlier is None:
+            factor, near_history, far_history = step, first, second
+        else:
+            factor = 2 * step / 3
+            near_history, far_history = (4 * first - earlier[0]) / 3, (4 * second - earlier[1]) / 3
+        new_first, share = advance(later, factor, near_history, far_history)
+        new_second = (far_history + share * new_first) / (1 + share)
+        new_rate_first, new_rate_second = slopes(later, new_first, new_second)
+
+        # Place each level crossed in this step on the cubic through both ends and their slopes
+        for position, level in enumerate(levels):
+            if times[position] is None and first < level <= new_first:
+                fraction = hermite_crossing(first, new_first, rate_first * step, new_rate_first * step, level)
+                times[position] = time + fraction * step
+                if position == middle:
+                    far_at_middle = hermite(second, new_second, rate_second * step, new_rate_second * step, fraction)
+        earlier = (first, second)
+        time, first, second, rate_first, rate_second = later, new_first, new_second, new_rate_first, new_rate_second
+        if times[-1] is not None:
+            return [float(value) for value in times], far_at_middle
+    raise CeffError(f"the driver into the pi model did not reach {levels[-1]:g} of the swing within "
+                    f"{NODE_WINDOWS * scale:.4g} s")
 
 
-def current_driver_ceff(pi: PiModel, output: OutputCurrent, table: Table, index: tuple[float, ...],
+def solve_near(output: OutputCurrent, near_history: float, far_history: float, leak: float, gain: float) -> float:
+    """The near node v of one implicit step: v (1 + leak) - gain I(v) = near_history + leak far_history.
+
+    The current is linear between biases, so the equation is solved exactly on one interval and the interval
+    moved until the root lies inside it.
+    """
+    shares, currents = output.shares, output.currents
+    right = near_history + leak * far_history
+    last = len(shares) - 2
+    place = min(max(int(np.searchsorted(shares, near_history, side="right")) - 1, 0), last)
+    for _ in range(len(shares)):
+        low, high = shares[place], shares[place + 1]
+        slope = (currents[place + 1] - currents[place]) / (high - low)
+        value = (right + gain * (currents[place] - slope * low)) / (1 + leak - gain * slope)
+        if value < low and place > 0:
+            place -= 1
+        elif value > high and place < last:
+            place += 1
+        else:
+            return value
+    raise CeffError(f"the node equation of the near node has no single root near {near_history:.6g} of the swing")
+
+
+def hermite(start: float, end: float, start_slope: float, end_slope: float, fraction: float) -> float:
+    """The cubic through two values and their slopes over one step, at a fraction of the step."""
+    square, cube = fraction * fraction, fraction * fraction * fraction
+    return ((2 * cube - 3 * square + 1) * start + (cube - 2 * square + fraction) * start_slope
+            + (3 * square - 2 * cube) * end + (cube - square) * end_slope)
+
+
+def hermite_crossing(start: float, end: float, start_slope: float, end_slope: float, level: float) -> float:
+    """The fraction of a step at which the cubic through its ends first reaches a level between them."""
+    low, high = 0.0, 1.0
+    for _ in range(CROSSING_HALVINGS):
+        middle = (low + high) / 2
+        if hermite(start, end, start_slope, end_slope, middle) < level:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def current_driver_ceff(pi: PiModel, output: OutputCurrent, table: Table, index: tuple[float, ...], prior: float,
                         threshold: float = 0.5, thresholds: tuple[float, float] = (0.2, 0.8),
                         derate: float = 1.0, net: str = "") -> CurrentCeff:
     """Ceff of the pi model with the output current as the driver, refitted to the tables around each Ceff.
@@ -284,7 +467,8 @@ def current_driver_ceff(pi: PiModel, output: OutputCurrent, table: Table, index:
     Each step fits the driver on loads around the current Ceff, finds when it brings the pi's near node to the
     threshold and takes the charge on C1 and C2 then, over the threshold, as the next Ceff. The output's own
     capacitance holds the same charge on both sides, so it drops out. A pi with no resistance or no far
-    capacitance gives C1 + C2 at once. index is the arc's load index, net names the net in an error.
+    capacitance gives C1 + C2 at once. index is the arc's load index, prior the input's full ramp that the fit
+    leans on where the tables leave the ramp free, and net names the net in an error.
     """
     check_pi(pi, net)
     check_share("threshold", threshold)
@@ -295,7 +479,7 @@ def current_driver_ceff(pi: PiModel, output: OutputCurrent, table: Table, index:
 
     # Fit at a Ceff and run the pi with that driver
     def fitted(capacitance: float) -> tuple[CurrentDriver, float]:
-        return fit_driver(output, table, fit_window(capacitance, index), threshold, (lower, upper), derate)
+        return fit_driver(output, table, fit_window(capacitance, index), threshold, (lower, upper), derate, prior)
 
     def step_at(capacitance: float) -> tuple[float, float, CurrentDriver]:
         driver, _ = fitted(capacitance)
