@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows each finding of the design review of the architecture, each case of its second review and each finding of the review of the revised plan to the fix in ImpedanceAudit and the test or run that covers it. A row whose part is not built yet says so, and its rule stands on ``signoff/pending`` until the part is built. The runs named here are the test command ``make check`` (unit tests, ``impedance-audit run`` from a cold cache, ``impedance-audit ceff`` and ``signoff run signoff/sg13g2.toml``) and the tests under ``tests/``.
+This table follows each finding of the design review of the architecture, each case of its second review, each finding of the review of the revised plan and each finding of the third review to the fix in ImpedanceAudit and the test or run that covers it. A row whose part is not built yet says so, and its rule stands on ``signoff/pending`` until the part is built. The runs named here are the test command ``make check`` (unit tests, ``impedance-audit run`` from a cold cache, ``impedance-audit ceff`` and ``signoff run signoff/sg13g2.toml``) and the tests under ``tests/``.
 
 First review
 ------------
@@ -18,8 +18,8 @@ First review
    * - 1
      - Pi near and far capacitances swapped on a 2 mm Metal2 net, while the direct run used the same pi model, so the fault could not be caught.
      - high
-     - Direct runs load the network written from the SPEF by ``interconnect/netdeck.py``, one resistor per SPEF resistor and one capacitor per node, never through ``interconnect/pimodel.py``. The fault ``pi_near_far_swap`` swaps C1 and C2 in ``pimodel.py``, and ``signoff run`` reruns the Ceff check on the patched copy, which finds the direct runs in the cache unchanged. In ``signoff run`` of this tree (its ``report.json``), the patched copy put the named case at 10.37 times its bound, about 52 % above ngspice, and the worst point at 40.17 times.
-     - ``tests/test_netdeck.py`` (a hand-written two-resistor net against its written deck, line by line, and that deck in ngspice against the Elmore delay); ``tests/test_pimodel.py``; ``signoff run`` faults ``pi_near_far_swap`` (spec row ``ceff_delay``) and ``pi_near_far_swap_named`` (spec row ``ceff_named``).
+     - Direct runs never go through ``interconnect/pimodel.py``. The whole run loads the network written from the SPEF by ``interconnect/netdeck.py``, one resistor per SPEF resistor and one capacitor per node, and the pi run loads the pi that ``interconnect/acmoments.py`` reduces by code of its own from the moments of an ngspice AC analysis (row 19). The fault ``pi_near_far_swap`` swaps C1 and C2 in ``pimodel.py``, and ``signoff run`` reruns the Ceff check on the patched copy, which finds the direct runs in the cache unchanged. In ``signoff run`` of commit 2eabe34 (its ``report.json``), the patched copy put the worst drawn point at 72.42 times its bound against the pi and the named case at 10.37 times against the whole network.
+     - ``tests/test_netdeck.py`` (a hand-written two-resistor net against its written deck, line by line, and that deck in ngspice against the Elmore delay); ``tests/test_pimodel.py``; ``tests/test_acmoments.py`` (the AC pi with ``pimodel.pi_model`` broken); ``signoff run`` faults ``pi_near_far_swap`` (spec row ``ceff_delay``) and ``pi_near_far_swap_named`` (spec row ``ceff_named``).
    * - 2
      - sg13g2_ebufn_4 enable arcs started from a floating Z, and disable arcs into a capacitor never crossed 50 %.
      - high
@@ -33,8 +33,8 @@ First review
    * - 4
      - Bench rows at ss and ff would fail before those corners exist, and three full corners do not fit 60 minutes on 2 cores.
      - high
-     - The project has no bench row yet. The ss and ff corners are not built; each stands on the pending list, and CI prints each step's time.
-     - Pending rows ``sg13g2:liberty:ss/present``, ``sg13g2:liberty:ff/present`` and ``project:corner-samples``.
+     - The Ceff bench's spec rows carry ``corners = ["tt"]`` with the reason. The ss and ff corners are not built; each stands on the pending list, and CI prints each step's time.
+     - Pending rows ``project:corner:ss``, ``project:corner:ff`` and ``project:corner-samples``.
    * - 5
      - A rise and fall swap on an xnor2_1 arc where the two differ by 1.5 ps could slip through.
      - medium
@@ -73,7 +73,7 @@ First review
    * - 12
      - A table-driven ramp into the 2 mm Metal2 net missed ngspice by 12.7 %.
      - high
-     - The switch-resistance driver of the plan, a ramp behind R in closed form, misses the named net by 13 % as well (``reports/ceff_tt.md``), so the judged Ceff comes from the arc's measured output current instead (departure D1 below). The named case is judged on its own spec row and is within 1.3 % of ngspice on all three inputs in ``reports/ceff_tt.md``. The switch-resistance and table drivers are reported beside it.
+     - The switch-resistance driver of the plan, a ramp behind R in closed form, misses the named net by 13 % as well (``reports/ceff_tt.md``), so the judged Ceff comes from the arc's measured output current instead (D1 below, which the revised plan takes in). The named case is judged against the whole network on its own spec row and is within 1.3 % of ngspice on all three inputs in ``reports/ceff_tt.md``. The switch-resistance and table drivers are reported beside it.
      - ``tests/test_ceff.py`` (the closed form against ngspice on the hand circuit); ``tests/test_currentdriver.py``; ``signoff run`` spec rows ``ceff_delay`` and ``ceff_named``; ``reports/ceff_tt.md``.
    * - 13
      - The sign-off run, the faults and validation had no budget, and a fault without a build never reached the built Liberty.
@@ -162,6 +162,39 @@ Review of the revised plan
      - Ports will be written in the kit's order and the netlist matched by netgen; every measurement on an extracted netlist will be made at the ports.
      - Pending row ``project:extraction``.
 
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - status
+     - fix, or the reason for none
+     - covered by
+   * - 19
+     - The Ceff gate judged against ngspice with the whole network, which no Ceff between C1 and C1 + C2 reaches where a strong driver meets a long resistive wire, so the gate passed only where the draw missed such points.
+     - fixed, with a study row
+     - Every drawn point is judged against an ngspice run with the pi that ``interconnect/acmoments.py`` reduces from the moments of an ngspice AC analysis of the whole network, by code of its own. The whole network still runs at every point, judges the named case and gives the pi's reduction error, which the report prints at every point and as the worst point of each arc. In ``reports/ceff_tt.md`` the worst drawn point is 0.53 of its bound and 7 of 507 points have a reduction error past 5 % or 2 ps. To make that report the same on every machine, the output-current driver's fit is scaled and held by a weak pull on its ramp, and the fit and the node equations run in plain floats with fixed steps.
+     - ``tests/test_ceff_check.py`` (drawn points against the pi and the named case against the whole network, with unequal references in both orders; the reduction count just inside and just past its bound; the pi deck by hand; the report lines under four BLAS kernel and thread settings); ``tests/test_acmoments.py`` (the named line's AC pi against C/6, 12R/25 and 5C/6 within 1 %; reduction apart from ``pimodel.py``); ``tests/test_currentdriver.py`` (the ramp given back under three pulls, the pull where the tables leave the ramp free); ``signoff run`` spec rows ``ceff_delay`` and ``ceff_named`` and faults ``pi_near_far_swap`` and ``pi_near_far_swap_named``; pending row ``project:pi-reduction``.
+   * - 20
+     - A Liberty fault's build writes ``build/lib``, while a configuration that names committed full libraries would judge the clean copy, and naming both is refused.
+     - not built yet
+     - Today CI builds the whole tt library from a cold cache and the configuration names ``build/lib/tt/sg13g2_impedance_tt.lib``, so every fault's build reaches the file that signoff judges. The judged library of each kit, corner and netlist, the committed full library with the sampled cells built afresh in their place, comes with the CI samples of the corners.
+     - ``signoff run`` faults ``nor3_nmos_length_slew``, ``pin_capacitance_x1000`` and ``xnor2_rise_fall_swap``, each caught; pending row ``project:corner-samples``.
+   * - 21
+     - With CI samples, the gates of the unsampled cells would come only from committed full reports, so a committed report past its bound could pass.
+     - not built yet
+     - CI still rebuilds every report that a gate reads, so no gate reads a committed report. The bench that prints the gate figures of the committed full reports with spec rows at max 1, and the unit test that each full report names the run of the committed full library, come with the CI samples.
+     - Pending row ``project:corner-samples``.
+   * - 22
+     - The enable bench of the plan started from a floating Z, and the disable second reading named the enabling transistor, which misses.
+     - fixed, with a listed miss
+     - A conductance holds the disabled Z at its starting rail and lets go before TE_B switches, as row 2 says. The output transistor (XP3, XN2) reads the disable end point a second time within 2 ps at the smallest and the largest index slew. The enabling transistor's reading stays in the tests as a listed miss, and the issue that revisits the disable second reading takes it up.
+     - ``tests/test_threestate.py`` (Z within 0.1 % of the rail when TE_B starts to switch; both second readings); pending row ``project:disable-second-reading``.
+
 Departures from the plan
 ------------------------
 
@@ -174,10 +207,10 @@ Departures from the plan
      - what ImpedanceAudit does, and why
      - covered by
    * - D1
-     - The Ceff of the accuracy figure comes from the arc's switch-resistance model, a ramp behind R.
+     - The Ceff of the accuracy figure comes from the arc's switch-resistance model, a ramp behind R. The revised plan takes this departure in.
      - A linear R charges a capacitor with a 20 % to 80 % time of twice its delay slope, while the own tables of sg13g2_nor3_2's rising output give 1.38 times between the index loads 216 and 360 fF at an input slew of 110 ps. The driver saturates, so a resistor overstates how much of the far capacitance it charges before the threshold. On the named net that driver gives Ceff 252.5 fF and a delay 13 % above ngspice (``reports/ceff_tt.md``). The judged driver is the arc's DC output current from ngspice, switched on by a linear ramp whose length, start and the output's own capacitance are fitted to the own Liberty around each Ceff. Ceff still matches the pi model's charge at the delay threshold, and the iteration keeps the plan's start, stops and interval. The switch-resistance driver and the table driver stay in the report beside it.
      - ``tests/test_currentdriver.py`` (closed forms by hand, the fit given back, the node equations against the closed form of a step behind R, the sweep against a transient into 5 pF, both edges); ``signoff run`` spec rows ``ceff_delay`` and ``ceff_named``.
    * - D2
      - Unseen points are drawn uniformly in the logarithm of net size inside the index.
-     - A draw still covers the whole index, but a point whose scaled wire is longer than 2 mm, the longest test net, is reported apart and not judged. The three moments of the pi model do not hold the early response of such a tree. In the run that made ``reports/ceff_tt.md``, 31 of 435 points lay past 2 mm and the worst of them missed by 58.8 % (``random_tree_4`` scaled to 10.6 mm on sg13g2_buf_8). Driving the whole tree instead of its pi model in an ad-hoc run, not committed, kept every point that it finished, 434 of 435, within 5.7 %.
-     - ``tests/test_ceff_check.py`` (a wire at 2 mm judged and one just past it not); the section of ``reports/ceff_tt.md`` for points past the longest test net.
+     - Withdrawn. An earlier release judged only points up to 2 mm of wire against the whole network. Every drawn point is now judged against the pi of its AC moments (row 19), and the reduction error of the pi at long wires stands on the pending list as a study.
+     - ``tests/test_ceff_check.py``; ``reports/ceff_tt.md``; pending row ``project:pi-reduction``.

@@ -12,8 +12,8 @@ from impedance_audit.interconnect import ceff as ceff_module
 from impedance_audit.interconnect import currentdriver
 from impedance_audit.interconnect.ceff import CeffError, Driver, crossing, effective_capacitance, pi_waveforms
 from impedance_audit.interconnect.currentdriver import (CurrentDriver, OutputCurrent, current_driver_ceff,
-                                                        fit_driver, fit_window, near_crossings, solve_small,
-                                                        turn_on_time)
+                                                        fit_driver, fit_window, hermite, hermite_crossing,
+                                                        near_crossings, solve_small, turn_on_time)
 from impedance_audit.interconnect.pimodel import PiModel
 from impedance_audit.liberty.read import read_library
 from impedance_audit.spice.cache import Cache, ngspice_library
@@ -179,6 +179,20 @@ def test_fit_that_does_not_settle_fails(monkeypatch):
     known = CurrentDriver(resistor_current(3000.0), KNOWN_RAMP, KNOWN_DELAY, KNOWN_OWN)
     with pytest.raises(CeffError, match="driver fit over 1 to 1024 fF failed: not settled after 1 steps"):
         fit_driver(known.output, table_of(known), list(LOADS), 0.5, (0.2, 0.8), 1.0, 3 * KNOWN_RAMP)
+
+
+def test_cubic_between_step_ends_by_hand():
+    # Take p(x) = 0.1 + 0.5 x + 0.2 x^2 + 0.3 x^3 over one step; the cubic through its ends and slopes is p itself
+    def cubic(x):
+        return 0.1 + 0.5 * x + 0.2 * x ** 2 + 0.3 * x ** 3
+
+    start, end, start_slope, end_slope = cubic(0.0), cubic(1.0), 0.5, 0.5 + 0.4 + 0.9
+    for fraction in (0.13, 0.5, 0.91):
+        assert hermite(start, end, start_slope, end_slope, fraction) == approx(cubic(fraction), rel=1e-14)
+
+    # Find where p reaches its value at 0.8765
+    level = cubic(0.8765)
+    assert hermite_crossing(start, end, start_slope, end_slope, level) == approx(0.8765, rel=1e-12)
 
 
 def test_small_solve_by_hand():

@@ -2,7 +2,7 @@
 
 ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads the kit where it is installed (`$PDK_ROOT/ihp-sg13g2`) and copies no table from the shipped Liberty: every number in its output comes from its own ngspice runs on the kit's transistor netlists and models.
 
-This release characterises sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4 at the typical corner and runs the textbook study of the method. It also checks the driver delay at the effective capacitance of each test net against ngspice with the whole network, and lists findings on the shipped Liberty for the kit's maintainers. The ss and ff corners and netlists extracted from the kit's layout are not built yet, and `signoff/pending` lists each of them.
+This release characterises six drivers, sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4, and the two cells that a technology mapper needs, sg13g2_inv_1 and sg13g2_nand2_1, at the typical corner. It runs the textbook study of the method, checks the driver delay at the effective capacitance of each test net against ngspice, and lists findings on the shipped Liberty for the kit's maintainers. The ss and ff corners, netlists extracted from the kit's layout, the sky130_fd_sc_hd counterparts, mapping with Yosys, sink figures through the whole tree and whole timed paths are not built yet, and `signoff/pending` lists each of them.
 
 ## Design
 
@@ -61,7 +61,7 @@ The textbook study checks the method on the 0.6 um inverter of Application-Speci
 
 Nets are RC trees read from SPEF. `interconnect/spef.py` reads and writes IEEE 1481 SPEF with its units, name map, `*CONN`, `*CAP` and `*RES`, and roots each net's resistors at its driver. A garbled, truncated or unit-less file fails with the file and line, and a net whose resistors do not form a tree from its driver fails with the net's name. A coupling capacitor is grounded at its full value on this net's node and counted, never dropped.
 
-`impedance-audit nets` generates the project's test nets with a fixed seed from the per-micron wire resistance and capacitance of Metal2 to Metal4 in the flow's sg13g2 platform, from 10 um to 2 mm, with one to eight sinks. Each of the six cells drives two nets, and every sink is an input pin of one of the six. The SPEF holds only the wire, as a router writes it, and each sink takes the pin capacitance of the own Liberty for the edge. Three nets have names of their own, because the checks that follow always use them.
+`impedance-audit nets` generates the project's test nets with a fixed seed from the per-micron wire resistance and capacitance of Metal2 to Metal4 in the flow's sg13g2 platform, from 10 um to 2 mm, with one to eight sinks. Each of the six drivers drives two nets, and every sink is an input pin of one of the six. The SPEF holds only the wire, as a router writes it, and each sink takes the pin capacitance of the own Liberty for the edge. Three nets have names of their own, because the checks that follow always use them.
 
 | net | wire | driver |
 |---|---|---|
@@ -77,7 +77,7 @@ Nets are RC trees read from SPEF. `interconnect/spef.py` reads and writes IEEE 1
 
 ### Effective capacitance
 
-`impedance-audit ceff` sets the delay that the own Liberty gives at the effective capacitance of a net against an ngspice run of the cell loaded with the whole network from the SPEF. It takes every combinational arc and output edge of the built cells with every test net, at one point each drawn with a fixed seed off the index, and adds the named case, 2 mm of Metal2 unscaled into the rising output of sg13g2_nor3_2 from each of its inputs. A draw picks the input slew and the net size uniformly in the logarithm inside the arc's index, and scales every resistance and capacitance of the net by one length factor so that C1 + C2 is the drawn load, sink pins included.
+`impedance-audit ceff` sets the delay that the own Liberty gives at the effective capacitance of a net against ngspice runs of the cell with the net's pi load. It takes every combinational arc and output edge of the built cells with every test net, at one point each drawn with a fixed seed off the index, and adds the named case, 2 mm of Metal2 unscaled into the rising output of sg13g2_nor3_2 from each of its inputs. A draw picks the input slew and the net size uniformly in the logarithm inside the arc's index, and scales every resistance and capacitance of the net by one length factor so that C1 + C2 is the drawn load, sink pins included. Every drawn point is judged, whatever length of wire the scaling gives.
 
 The driver is the arc's output current. `interconnect/currentdriver.py` reads it from a DC sweep of the output in ngspice, with the related pin at its final level and the side state of the direct run held, at 49 biases from 0 to the supply. The current switches on along a linear ramp, and the output's own capacitance sits beside the load. The ramp's length, its start and that capacitance are fitted by least squares to the own Liberty's delay and slew at six loads around the current Ceff, and the driver into a capacitor has a closed form. Into the pi model the two node equations are integrated. Ceff is the single capacitor that holds, at the delay threshold, the charge that C1 and C2 have taken when the near node reaches it. The own capacitance holds the same charge on both sides and drops out. The iteration starts at C1 + C2, refits the driver at each step and stops when Ceff moves by less than 0.1 %. It fails with its last steps in the message after 30 steps or when Ceff leaves the interval from C1 to C1 + C2. A three-state output's own Liberty capacitance for the edge is added to C1, because its load index includes it, and not to the ngspice deck.
 
@@ -89,11 +89,30 @@ The driver is the arc's output current. `interconnect/currentdriver.py` reads it
 | sink delay | the driver delay plus the tree's Elmore delay to the sink |
 | sink slew | the driver slew and the tree's spread from its second moment, added in quadrature |
 
-A driver delay passes within 5 % or 2 ps of ngspice, whichever is larger. Two spec rows of `signoff run` judge the largest error over its bound: `ceff_delay` over every judged point, and `ceff_named` over the named case. The slews and the sink figures are printed with their worst errors and judge nothing. A point whose scaled wire is longer than 2 mm, the longest test net, is reported apart and not judged, because the pi model's three moments no longer hold the early response of such a tree. The report gives each of those points and their worst error.
+ngspice runs every point twice, with the same side state and input ramp.
 
-Two other drivers stand beside the judged one in the report. The switch-resistance driver is the plan's default, and in `reports/ceff_tt.md` it lies 13 % above ngspice on the named case, because a linear resistance does not saturate as the output transistors do (doc/design_review.rst, departure D1). It is a voltage ramp as long as the input's behind the arc's R from `switchres.py`, and its waveform into the pi model has a closed form from the two poles of the circuit (`interconnect/ceff.py`). For a step behind 200 ohm into C1 = 50 fF, R = 500 ohm and C2 = 250 fF it gives a 20 % to 80 % time of 75.6 ps at the near node and a Ceff of 59.9 fF, and ngspice runs of the same circuit with a 1 ps and a 100 ps ramp agree with its delay and slew within 0.01 % (tests/test_ceff.py). A resistor's current fed through the node equations gives the same times within 0.1 % (tests/test_currentdriver.py). The table driver refits a ramp and a resistance to the Liberty's delay and slew at each Ceff.
+| run | load on the output | judges |
+|---|---|---|
+| pi | C1, R and C2 reduced from the three moments of an ngspice AC analysis of the whole network, sink pins included | the driver delay of every drawn point, and the driver slew, printed |
+| whole | the whole network from the SPEF, one element per SPEF element | the named case, the sink figures, printed, and the reduction error of the pi |
+
+The pi of the reference runs comes from `acmoments.py`, which fits the moments to the AC admittance and reduces them by code of its own, never through `pimodel.py`. A fault in the project's pi model therefore moves only the prediction. For the named line, whose 20 sections hold 5,070 ohm and 338.2 fF, that pi gives C1 56.73 fF, R 2,438 ohm and C2 281.5 fF, within 1 % of C/6, 12R/25 and 5C/6 (tests/test_acmoments.py).
+
+A driver delay passes within 5 % or 2 ps of its reference, whichever is larger. Two spec rows of `signoff run` judge the largest error over its bound: `ceff_delay` over every drawn point against the pi run, and `ceff_named` over the named case against the whole run. The reduction error is the pi run's delay against the whole run's. The report gives it at every point and the worst point of each arc, and `signoff/pending` lists the points past 5 % or 2 ps as the study row `project:pi-reduction`. A single pi does not hold the early response of a strong driver into a long resistive wire, so those points lie on nets scaled to several millimetres.
+
+Two other drivers stand beside the judged one in the report. The switch-resistance driver is a voltage ramp as long as the input's behind the arc's R from `switchres.py`. In `reports/ceff_tt.md` it lies 13 % above ngspice on the named case, because a linear resistance does not saturate as the output transistors do (doc/design_review.rst, row 12). Its waveform into the pi model has a closed form from the two poles of the circuit (`interconnect/ceff.py`). For a step behind 200 ohm into C1 = 50 fF, R = 500 ohm and C2 = 250 fF it gives a 20 % to 80 % time of 75.6 ps at the near node and a Ceff of 59.9 fF, and ngspice runs of the same circuit with a 1 ps and a 100 ps ramp agree with its delay and slew within 0.01 % (tests/test_ceff.py). A resistor's current fed through the node equations gives the same times within 0.1 % (tests/test_currentdriver.py). The table driver refits a ramp and a resistance to the Liberty's delay and slew at each Ceff.
 
 The DC sweep is read a second time by a transient of sg13g2_nor3_2 into 5 pF for each output edge. Its 20 % to 80 % time agrees with the sweep's current integrated over the same part of the swing within 1 % (tests/test_currentdriver.py).
+
+#### The same report on every machine
+
+The committed report must come out the same on any machine, so the driver's numbers do not depend on the machine's BLAS kernels or thread count.
+
+- The fit works on three parameters scaled to about one: the ramp's logarithm over the input's full ramp, the start plus half the ramp over the first table delay, and the own capacitance over the first load. Where every crossing lies past the ramp, the tables fix only the start plus half the ramp, so a weak pull of 1e-4 draws the ramp towards the input's full ramp there and leaves a ramp that the tables fix within 1e-4 of its value (tests/test_currentdriver.py).
+- The fit's damped Gauss-Newton steps and the node equations run in plain floats. The node equations take 2,000 fixed steps of the second-order backward difference formula over the drive's time scale, where an adaptive solver's choice of steps moved its result by its own tolerance.
+- The report gives times, capacitances and resistances to three significant digits, because Ceff settles to 0.1 %, and errors to 0.1 %.
+
+A unit test predicts the named case and two other points under the OpenBLAS kernels Haswell, Prescott and SkylakeX and one and two threads, and holds every report line and every unrounded figure equal (tests/test_ceff_check.py).
 
 The command prints the figures as `name = number` lines and writes `build/reports/ceff_CORNER.md`, whose committed copy is `reports/ceff_tt.md`.
 
@@ -125,14 +144,21 @@ Severity is the error over its bound: 5 % or 2 ps for tables and for the simulat
 
 ## Set-up and use
 
-You need the machine's ngspice 45 with libngspice, the kit in `$PDK_ROOT` (default `/opt/pdk`), Python 3.12 and the `signoff` command. Two commands do all set-up from a fresh clone.
+You need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Python 3.12 and the `signoff` command, and two folders that the environment names.
+
+| variable | what it must hold | default in `make` and `scripts/check` |
+|---|---|---|
+| `PDK_ROOT` | the kits, with `ihp-sg13g2` and its `libs.tech/ngspice/.spiceinit`, `libs.ref/sg13g2_stdcell` and the ngspice models | `/opt/pdk` |
+| `FLOW_HOME` | the flow folder of OpenROAD-flow-scripts, whose `platforms/ihp-sg13g2/setRC.tcl` gives the wire RC of the test nets | `/opt/orfs/flow` |
+
+`impedance-audit nets` and `tests/test_testnets.py` read `FLOW_HOME` and fail with a message naming it when it is unset, so set it yourself when you run them outside `make`. Two commands do all set-up from a fresh clone.
 
 | command | what it does |
 |---|---|
 | `make run` | installs the virtual environment and runs the default job |
 | `make check` | installs the virtual environment, then runs the unit tests, reads the test nets in OpenSTA, builds the tt library from a cold cache, runs the textbook study, the Ceff check and the findings, and runs `signoff run signoff/sg13g2.toml` |
 
-`make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step, and fails if an accuracy figure stands on the pending list. A `tool:` row may stand on an accuracy item, because there signoff cannot judge it and the project's own check that the row names gates it instead.
+`make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step. Its last step, `scripts/pending_rows signoff/pending`, fails if an accuracy figure stands on the pending list: any row of signoff's spec check, and any arcs delay or slew row or reference row. A `tool:` row may stand on an arcs or reference item, because there signoff cannot judge it and the project's own check that the row names gates it instead. Every spec row of this project judges an accuracy figure, so no reason lets one stand. The project's own rows start with `project:`.
 
 The command `impedance-audit` has these sub-commands.
 
@@ -159,7 +185,7 @@ Each worker process takes one work item at a time and writes ngspice's output to
 | `build/reports/switchres_tt.md` | R, t0 and Cp of every arc, and R and t0 at every index slew; `reports/switchres_tt.md` is its committed copy |
 | `build/reports/screening_tt.md` | the screen set of every arc that allows more than one side state, with the delays at the five screen points; `reports/screening_tt.md` is its committed copy |
 | `build/reports/textbook.md` | the textbook inverter's R, t0 and Cp beside the text's, and the formulas beside ngspice's operating point; `reports/textbook.md` is its committed copy |
-| `build/reports/ceff_tt.md` | every point of the Ceff check with C1, R, C2, Ceff, the looked-up and ngspice delay and slew and their errors, the named case and the points past 2 mm; `reports/ceff_tt.md` is its committed copy |
+| `build/reports/ceff_tt.md` | every point of the Ceff check with C1, R, C2, Ceff, the looked-up delay and slew against the pi and whole ngspice runs with their errors, the named case with its AC pi, and the pi's reduction error at its worst point of each arc; `reports/ceff_tt.md` is its committed copy |
 | `build/reports/findings_tt.md` | the findings report with its histograms; `reports/findings_tt.md` and `reports/findings_tt_*.png` are its committed copies |
 | `tests/cases/nets/NET.spef`, `sta/nets/NET.v`, `sta/nets/arcs.tcl` | the test nets, their Verilog netlists and the driver arc of each, written by `impedance-audit nets` and committed |
 | `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, and the output-stage sweep |
@@ -193,7 +219,7 @@ sg13g2_mux4_1 takes 8,783 of these points and three quarters of the core-seconds
 
 The project needs the `signoff` command of this machine; it judges what the project built and builds nothing. `signoff run signoff/sg13g2.toml` simulates the Liberty again in ngspice, reads it with OpenSTA and Yosys, compares it with the kit's tables, runs `impedance-audit ceff` as the bench `ceff` for its spec rows and plants the faults of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures and of parts not built yet. A row whose reason starts with `tool:` marks an item where the command cannot judge the design, with what was seen. The ebufn_4 items stand on such a row: signoff's arcs check puts the whole load index into the capacitor on Z, where the Liberty's index holds Z's own capacitance too, and `tests/test_dcalc.py` checks OpenSTA's delay calculation against ngspice in their place.
 
-`signoff/sg13g2.limits.toml` is an equal copy of the locked limits, so `signoff lock` passes. Do not edit it.
+`signoff/sg13g2.limits.toml` and `signoff/sky130hd.limits.toml` are equal copies of the locked limits, so `signoff lock` passes. Do not edit them. The sg13g2 limits name the six drivers and the two mapping cells, and signoff judges all eight. No configuration includes the sky130hd limits yet, because the sky130_fd_sc_hd counterparts are not built.
 
 ## Packages
 
