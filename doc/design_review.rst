@@ -24,7 +24,7 @@ First review
      - sg13g2_ebufn_4 enable arcs started from a floating Z, and disable arcs into a capacitor never crossed 50 %.
      - high
      - Enable holds the disabled Z at the other rail with a conductance, lets go and then enables, with A at its final level throughout; switching A while disabled was tried first and left Z short of the rail, because ``net24`` shares its charge with Z. Disable holds Z with an ideal source at the opposite rail and ends when that source's current falls to 10 % of its enabled value.
-     - ``tests/test_threestate.py`` (Z at the rail when enabling and at the other at the end, the held source's end point and its second readings); ebufn_4 arcs in the tt library; pending rows ``sg13g2:arcs:sg13g2_ebufn_4/tt/*`` and ``project:disable-second-reading``.
+     - ``tests/test_threestate.py`` (Z at the rail when enabling and at the other at the end, the held source's end point and its second reading); the disable check of ``characterise``; ebufn_4 arcs in the tt library; pending row ``sg13g2:arcs:sg13g2_ebufn_4/tt/*``.
    * - 3
      - One libngspice abort broke the whole pool and dropped cells quietly; whole point lists were lost with a crash.
      - high
@@ -100,9 +100,9 @@ Second review
      - ``tests/test_findings.py`` (a table finding by hand, unresolved, with no value); ``reports/findings_tt.md``; pending row ``project:extraction``.
    * - 2
      - A disable delay into a pull resistor measures the bench's resistor and load, 32 ps at 300 fF with 1 kohm.
-     - fixed, with a listed miss
-     - Every disable point holds Z with an ideal source at the opposite rail and ends when that source's current falls to 10 % of its enabled value, so nothing of the bench enters the end point. The output transistor's channel current reads the same end point within 2 ps at the smallest and the largest index slew. The enabling transistor's current, the second reading that the plan names, turns off before the stack's inner node stops feeding Z and misses by 10 to 24 ps.
-     - ``tests/test_threestate.py``; pending row ``project:disable-second-reading``.
+     - fixed
+     - Every disable point holds Z with an ideal source at the opposite rail and ends when that source's current falls to 10 % of its enabled value, so nothing of the bench enters the end point. ``characterise`` reads the same end point from the output transistor's channel current (XP3, XN2) at the smallest and the largest index slew and fails past 5 % or 2 ps. The enabling transistor's current, the second reading that the first plan named, turns off before the stack's inner node stops feeding Z and misses at three of the four readings.
+     - ``tests/test_threestate.py`` (the check just inside and just past its bound in both directions, both transistors' readings at both slews).
    * - 3
      - Slew looked up at the delay's Ceff is far too fast on a resistive net, and no check compares it.
      - fixed
@@ -120,9 +120,9 @@ Second review
      - ``tests/test_ceff_check.py`` (Z's capacitance on C1 by hand, and only the wire and sink pin in the deck); the sg13g2_ebufn_4 points of ``reports/ceff_tt.md``.
    * - 6
      - Cp = t0 / R counted the internal stage of sg13g2_buf_8 as output capacitance.
-     - fixed, with a listed miss
-     - The output stage is cut from the kit netlist (every device on a source-drain path from the output to a rail) and ``net1`` is driven alone with the smallest index slew; R, t0 and Cp come from that sweep. Where the output stage has no single input net, R is reported without Cp. The report keeps the fit from ``net1``'s crossing inside the whole cell and the fit of the whole delay beside it. A small-signal run of the same stage gives its charge over the swing as a second figure for Cp, and Cp is about twice that figure, because t0 still holds the delay of the input ramp itself.
-     - ``reports/switchres_tt.md``; ``tests/test_cells.py`` (the cut stage of sg13g2_buf_8 and sg13g2_ebufn_4); ``tests/test_output_stage.py`` (the stage output reaches both rails, the small-signal figure by hand, Cp against it); pending row ``project:switchres-cp-small-signal``.
+     - fixed
+     - The output stage is cut from the kit netlist (every device on a source-drain path from the output to a rail) and ``net1`` is driven alone with a near step, 1 ps between the slew thresholds; R, t0 and Cp come from that sweep. Where the output stage has no single input net, R is reported without Cp. The report keeps the fit at the smallest index slew, the fit from ``net1``'s crossing inside the whole cell and the fit of the whole delay beside it. A small-signal run of the same stage gives its charge over the swing as a second figure for Cp. The step's Cp is 1.15 and 1.24 times that figure rising and falling, and the fit at the smallest index slew 2.16 and 2.57 times, because t0 there still holds the delay of the input ramp itself.
+     - ``reports/switchres_tt.md``; ``tests/test_cells.py`` (the cut stage of sg13g2_buf_8 and sg13g2_ebufn_4); ``tests/test_output_stage.py`` (the stage output reaches both rails, the small-signal figure by hand, the step's Cp within a factor of 1.4 of it).
 
 Review of the revised plan
 --------------------------
@@ -143,9 +143,9 @@ Review of the revised plan
      - ``tests/test_cells.py`` (series devices in any order, both rails reached, settled internal nets); ``tests/test_threestate.py`` (held levels, the stage output reaches both rails); ``reports/switchres_tt.md``.
    * - 15
      - A disable end point read from the channel current moved with the pull resistor.
-     - fixed, with a listed miss
-     - Z held by an ideal source at the opposite rail, as in row 2 above; the pull-up disable at 18.6 ps takes 24.10 ps and the pull-down 42.14 ps in ``tests/test_threestate.py``.
-     - Pending row ``project:disable-second-reading``.
+     - fixed
+     - Z held by an ideal source at the opposite rail, as in row 2 above; the pull-up disable at 18.6 ps takes 24.10 ps and the pull-down 42.15 ps in ``tests/test_threestate.py``.
+     - ``tests/test_threestate.py``; the disable check of ``characterise``.
    * - 16
      - Driver slew from a second Ceff matched between the slew thresholds was fast or left the interval from C1 to C1 + C2.
      - fixed
@@ -191,9 +191,9 @@ Third review
      - Pending row ``project:corner-samples``.
    * - 22
      - The enable bench of the plan started from a floating Z, and the disable second reading named the enabling transistor, which misses.
-     - fixed, with a listed miss
-     - A conductance holds the disabled Z at its starting rail and lets go before TE_B switches, as row 2 says. The output transistor (XP3, XN2) reads the disable end point a second time within 2 ps at the smallest and the largest index slew. The enabling transistor's reading stays in the tests as a listed miss, and the issue that revisits the disable second reading takes it up.
-     - ``tests/test_threestate.py`` (Z within 0.1 % of the rail when TE_B starts to switch; both second readings); pending row ``project:disable-second-reading``.
+     - fixed
+     - A conductance holds the disabled Z at its starting rail and lets go before TE_B switches, as row 2 says. The output transistor (XP3, XN2) reads the disable end point a second time within 5 % or 2 ps at the smallest and the largest index slew, and ``characterise`` fails past that bound. The enabling transistor's readings stay in the tests as a measured fact.
+     - ``tests/test_threestate.py`` (Z within 1 % of its starting rail at the start of both enable edges at the smallest and the largest index slew and load; the disable check just inside and just past its bound; both transistors' readings).
 
 Departures from the plan
 ------------------------

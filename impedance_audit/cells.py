@@ -519,6 +519,21 @@ def when_states(when: str, group: ArcGroup, inputs: list[str]) -> tuple[SideStat
     return states
 
 
+def condition_rows(when: str | None, inputs: list[str]) -> tuple[int, ...] | None:
+    """The truth table of a when condition over every input, so that equal conditions match however written."""
+    if when is None:
+        return None
+    condition = parse_function(when)
+    unknown = sorted(condition.variables() - set(inputs))
+    if unknown:
+        raise FunctionError(f"when {when!r} names pins that are not inputs: {', '.join(unknown)}")
+    rows = []
+    for number in range(2 ** len(inputs)):
+        levels = {pin: (number >> place) & 1 for place, pin in enumerate(inputs)}
+        rows.append(condition.evaluate(levels))
+    return tuple(rows)
+
+
 def arcs_of(group: ArcGroup, inputs: list[str]) -> list[Arc]:
     """Split an arc group into Liberty arcs, adding when arcs where the sense depends on side pins."""
     inputs = list(inputs)

@@ -24,6 +24,16 @@ AXIS_LIMIT = 13
 PIN_CHECK_PERCENT = 3.0
 PIN_CHECK_FARADS = 0.1e-15
 
+# Agreement of the two disable end points: percent or seconds, whichever is larger
+DISABLE_CHECK_PERCENT = 5.0
+DISABLE_CHECK_SECONDS = 2e-12
+
+# Time between the slew thresholds of the near step that drives an output stage alone
+STAGE_STEP = 1e-12
+
+# Drives of an output stage alone: the near step that gives Cp, and the smallest index slew beside it
+STAGE_DRIVES = ("step", "smallest_index_slew")
+
 # Share of the bound a predicted miss must reach before its midpoint is simulated
 SCREEN_SHARE = 0.5
 
@@ -56,6 +66,7 @@ class Grid:
     kept: frozenset | None = None
     screen: list = field(default_factory=list)
     load_offset: float = 0.0
+    when: str | None = None
 
     @property
     def name(self) -> str:
@@ -183,6 +194,60 @@ def disable_figures(measures: dict, edge: Edge, vdd: float, derate: float) -> di
     return {"delay": delay, "transition": transition, "capacitance": capacitance, "mirror_capacitance": mirrored}
 
 
+def output_transistor(stage: cell_logic.OutputStage | None, pull_up: bool) -> tuple[str, str]:
+    """Name the output stage's device between the output and its pull-up or pull-down stack, and the vector of its
+    channel current in a harness that holds the whole cell."""
+    side = "pull-up" if pull_up else "pull-down"
+    if stage is None:
+        raise CharacterisationError(f"no output stage is cut, so no {side} transistor reads the disable end point")
+    found = []
+    for statement in stage.text.splitlines():
+        tokens = statement.split()
+        if len(tokens) < 6 or tokens[0][0] not in "Xx":
+            continue
+        name, drain, _, source, _, model = tokens[:6]
+        if not cell_logic.TRANSISTOR_MODEL.fullmatch(model):
+            continue
+        if stage.output in (drain, source) and model.lower().endswith("pmos" if pull_up else "nmos"):
+            found.append((name, model))
+    if len(found) != 1:
+        raise CharacterisationError(f"{stage.cell}: {len(found)} {side} transistors on {stage.output}, "
+                                    f"not one: {', '.join(name for name, _ in found) or 'none'}")
+    name, model = found[0]
+
+    # Name the current as ngspice does, by the OSDI device N<model> inside the kit's model subcircuit
+    return name, f"@n.xcell.{name.lower()}.n{model.lower()}[ids]"
+
+
+def disable_check(held: float, channel: float) -> float:
+    """Return the disagreement of the held source's and the channel's disable end points over its bound."""
+    if not (math.isfinite(held) and math.isfinite(channel)):
+        raise CharacterisationError(f"disable end point not finite: held source {held}, channel {channel}")
+    allowed = max(abs(held) * DISABLE_CHECK_PERCENT / 100.0, DISABLE_CHECK_SECONDS)
+    return abs(held - channel) / allowed
+
+
+def second_disable_reading(name: str, device: str, measures: dict, edge: Edge, delay: float) -> float:
+    """Read the disable end point from the output transistor's channel current, and fail where it departs from
+    the held source's by more than the bound; return the channel's delay."""
+    channel = measure_of(measures, "t_channel", edge) - measure_of(measures, "t_input", edge)
+    label = f"{name} disable at slew {edge.slew * 1e12:.4g} ps"
+    print(f"characterise: {label}: held source {delay * 1e12:.2f} ps, channel of {device} "
+          f"{channel * 1e12:.2f} ps", flush=True)
+    if disable_check(delay, channel) > 1.0:
+        raise CharacterisationError(
+            f"{label}: the held source's current ends {delay * 1e12:.2f} ps after the input, the channel "
+            f"current of {device} {channel * 1e12:.2f} ps, past {DISABLE_CHECK_PERCENT:g} % or "
+            f"{DISABLE_CHECK_SECONDS * 1e12:g} ps")
+    return channel
+
+
+def disable_checked(grid: Grid, slew: float, load: float) -> bool:
+    """Tell whether a disable point takes the second reading: the smallest load at the end slews of the index."""
+    return grid.group.timing_type == cell_logic.THREE_STATE_DISABLE and slew in (grid.slews[0], grid.slews[-1]) \
+        and load == grid.loads[0]
+
+
 @dataclass(frozen=True)
 class ChargeReading:
     """Charge over the input ramp, divided by the swing, at one index slew and side state."""
@@ -269,6 +334,7 @@ class CellSetup:
     hold_harness: object = None
     enable_harness: object = None
     drive_harness: object = None
+    when_grids: list[Grid] = field(default_factory=list)
 
 
 def grids_of(context: Context, cell_name: str) -> CellSetup:
@@ -291,6 +357,7 @@ def grids_of(context: Context, cell_name: str) -> CellSetup:
             reference = timing.tables["cell_rise" if output_rises else "cell_fall"]
             grids.append(Grid(cell_name, edge_group(group, function, output_rises), output_rises,
                               list(reference.index_1), list(reference.index_2), timing, arcs=arcs))
+    when_grids = shipped_when_grids(cell, output, grids, inputs)
 
     netlist = cell_logic.prepare_netlist(context.kit.stdcell_spice, cell_name, context.build / "netlists")
     text = netlist.read_text()
@@ -304,7 +371,8 @@ def grids_of(context: Context, cell_name: str) -> CellSetup:
         stage_node, single_stage_input = None, False
     harness = render_harness(cell_name, context.corner, netlist, ports, inputs, output.name, context.kit,
                              context.environment, context.ngspice)
-    setup = CellSetup(grids, harness, inputs, stage_node, single_stage_input, output=output, netlist_text=text)
+    setup = CellSetup(grids, harness, inputs, stage_node, single_stage_input, output=output, netlist_text=text,
+                      when_grids=when_grids)
 
     # Hold the output for disable arcs, and drive it for its own capacitance
     if output.three_state is not None:
@@ -327,6 +395,53 @@ def grids_of(context: Context, cell_name: str) -> CellSetup:
                                              context.environment, context.ngspice, subckt=stage.subckt,
                                              variant="stage")
     return setup
+
+
+def shipped_when_grids(cell: Cell, output, grids: list[Grid], inputs: list[str]) -> list[Grid]:
+    """A grid on the shipped index for each shipped when group whose condition no own arc writes.
+
+    Each holds the side states that the condition allows, so its table is the slowest of them, and its windows
+    are sized from the arc without when, as the own grid's are, so that points the two share come from the
+    cache. Only combinational groups are taken; a three-state group of that kind fails.
+    """
+    written = set()
+    for grid in grids:
+        for arc in grid.arcs:
+            written.add((arc.related_pin, arc.timing_type, cell_logic.condition_rows(arc.when, inputs)))
+    when_grids = []
+    for timing in output.timings:
+        if timing.when is None:
+            continue
+        try:
+            rows = cell_logic.condition_rows(timing.when, inputs)
+        except cell_logic.FunctionError as error:
+            raise CharacterisationError(f"{cell.name}: shipped arc {timing.related_pin}-{output.name}: "
+                                        f"{error}") from None
+        if (timing.related_pin, timing.timing_type, rows) in written:
+            continue
+        if timing.timing_type != cell_logic.COMBINATIONAL or output.three_state is not None:
+            raise CharacterisationError(f"{cell.name}: shipped {timing.timing_type} arc {timing.related_pin}-"
+                                        f"{output.name} when {timing.when} has no own arc, and only combinational "
+                                        f"when groups of a two-state output are simulated on their own")
+
+        # Take the own grid of each edge and keep the states the condition allows
+        for grid in grids:
+            if grid.group.related_pin != timing.related_pin or grid.group.timing_type != timing.timing_type:
+                continue
+            try:
+                states = cell_logic.when_states(timing.when, grid.group, inputs)
+            except cell_logic.FunctionError as error:
+                raise CharacterisationError(f"{cell.name}: shipped arc {timing.related_pin}-{output.name}: "
+                                            f"{error}") from None
+            name = "cell_rise" if grid.output_rises else "cell_fall"
+            if name not in timing.tables:
+                raise CharacterisationError(f"{cell.name}: shipped arc {timing.related_pin}-{output.name} when "
+                                            f"{timing.when} has no {name}")
+            reference = timing.tables[name]
+            group = cell_logic.ArcGroup(grid.group.related_pin, grid.group.output_pin, grid.group.timing_type, states)
+            when_grids.append(Grid(grid.cell, group, grid.output_rises, list(reference.index_1),
+                                   list(reference.index_2), grid.shipped, when=timing.when))
+    return when_grids
 
 
 def edge_group(group: cell_logic.ArcGroup, function, output_rises: bool) -> cell_logic.ArcGroup:
@@ -381,6 +496,7 @@ class Characteriser:
         self.setups: dict[str, CellSetup] = {}
         self.output_pins: dict[str, dict] = {}
         self.grids: list[Grid] = []
+        self.when_grids: list[Grid] = []
         self.rounds = 0
 
     def add_cell(self, cell_name: str) -> None:
@@ -391,6 +507,7 @@ class Characteriser:
         self.single_stage_input[cell_name] = setup.single_stage_input
         self.inputs[cell_name] = setup.inputs
         self.grids.extend(setup.grids)
+        self.when_grids.extend(setup.when_grids)
 
     def measure(self, requests: list[tuple], stage_name: str, every_state: bool = False) -> None:
         """Simulate the screened side states, or every one, at the requested points of their grids; a request
@@ -416,8 +533,13 @@ class Characteriser:
         for grid, state, slew, load, edge, point in lookup:
             measures = results[point.key]["measures"]
             if grid.group.timing_type == cell_logic.THREE_STATE_DISABLE:
-                grid.measured[(state.levels, slew, load)] = disable_figures(measures, edge, vdd,
-                                                                            thresholds.slew_derate)
+                measured = disable_figures(measures, edge, vdd, thresholds.slew_derate)
+
+                # Check the end point against the output transistor's channel at the end slews
+                if disable_checked(grid, slew, load):
+                    device, _ = output_transistor(self.setups[grid.cell].stage, not grid.output_rises)
+                    second_disable_reading(grid.name, device, measures, edge, measured["delay"])
+                grid.measured[(state.levels, slew, load)] = measured
             else:
                 grid.measured[(state.levels, slew, load)] = figures(measures, edge, thresholds, vdd)
 
@@ -431,7 +553,10 @@ class Characteriser:
         if grid.group.timing_type == cell_logic.THREE_STATE_DISABLE:
             # Hold the output at the rail opposite to the one the driver holds
             hold = vdd if grid.output_rises else 0.0
-            return setup.hold_harness, disable_point(setup.hold_harness, edge, hold, thresholds, vdd)
+            channel = None
+            if disable_checked(grid, edge.slew, edge.load):
+                _, channel = output_transistor(setup.stage, not grid.output_rises)
+            return setup.hold_harness, disable_point(setup.hold_harness, edge, hold, thresholds, vdd, channel=channel)
         harness = self.harnesses[grid.cell]
         return harness, edge_point(harness, edge, thresholds, vdd)
 
@@ -447,6 +572,8 @@ class Characteriser:
             added = self.refine_round()
             if not added:
                 break
+        self.measure([(grid, slew, load) for grid in self.when_grids for slew in grid.slews for load in grid.loads],
+                     "characterise: shipped when groups")
         self.measure_stages()
 
     def measure_output_pins(self) -> None:
@@ -513,12 +640,17 @@ class Characteriser:
                   f"{len(grid.kept)} carry full grids", flush=True)
 
     def measure_stages(self) -> None:
-        """Drive each output stage alone at the smallest index slew over its grid's loads."""
+        """Drive each output stage alone over its grid's loads, by a near step and at the smallest index slew.
+
+        The step, STAGE_STEP between the slew thresholds, is the input that the switch-resistance method assumes;
+        the sweep at the smallest index slew is kept beside it.
+        """
         if not any(setup.stage for setup in self.setups.values()):
             return
         thresholds = self.context.header.thresholds
         vdd = self.context.corner.vdd
-        work = {}
+        pool = self.context.pool
+        work = {drive: {} for drive in STAGE_DRIVES}
         lookup = []
         for grid in self.grids:
             setup = self.setups.get(grid.cell)
@@ -529,22 +661,37 @@ class Characteriser:
             slew = grid.slews[0]
             state = grid.worst(slew, grid.loads[0])[0]
             held = held_levels(setup, state)
-            for load in grid.loads:
-                estimate = edge_of(grid, state, slew, load, None)
-                edge = Edge(setup.stage.node, setup.stage.output, not grid.output_rises, grid.output_rises, held,
-                            slew, load, None, estimate.delay_estimate, estimate.slew_estimate, grid.load_offset)
-                point = edge_point(setup.stage_harness, edge, thresholds, vdd)
-                work.setdefault(setup.stage_harness.key, (setup.stage_harness, []))[1].append(point)
-                lookup.append((grid, edge, point, held))
-        results = self.context.pool.run(list(work.values()), "characterise: output stage")
-        for grid, edge, point, held in lookup:
+            drives = {"step": STAGE_STEP / thresholds.slew_derate, "smallest_index_slew": slew}
+            for drive in STAGE_DRIVES:
+                for load in grid.loads:
+                    # Size every window from the whole cell at the smallest index slew, slower than the stage
+                    estimate = edge_of(grid, state, slew, load, None)
+                    edge = Edge(setup.stage.node, setup.stage.output, not grid.output_rises, grid.output_rises, held,
+                                drives[drive], load, None, estimate.delay_estimate, estimate.slew_estimate,
+                                grid.load_offset)
+                    point = edge_point(setup.stage_harness, edge, thresholds, vdd)
+                    work[drive].setdefault(setup.stage_harness.key, (setup.stage_harness, []))[1].append(point)
+                    lookup.append((grid, drive, edge, point, held))
+
+        # Run each drive apart and print what it cost
+        results = {}
+        for drive in STAGE_DRIVES:
+            label = drive.replace("_", " ")
+            simulated, seconds = pool.simulated, sum(pool.cell_seconds.values())
+            results.update(pool.run(list(work[drive].values()), f"characterise: output stage, {label}"))
+            print(f"characterise: output stage, {label}: {pool.simulated - simulated} points simulated in "
+                  f"{sum(pool.cell_seconds.values()) - seconds:.1f} core-seconds", flush=True)
+
+        # Keep both sweeps of each grid under their drive
+        for grid, drive, edge, point, held in lookup:
             measured = figures(results[point.key]["measures"], edge, thresholds, vdd)
-            sweep = grid.stage_sweep or {"slew": edge.slew, "levels": dict(held), "loads": [], "delay": [],
-                                         "transition": []}
+            sweeps = grid.stage_sweep or {}
+            sweep = sweeps.setdefault(drive, {"slew": edge.slew, "levels": dict(held), "loads": [], "delay": [],
+                                              "transition": []})
             sweep["loads"].append(edge.external_load)
             sweep["delay"].append(measured["delay"])
             sweep["transition"].append(measured["transition"])
-            grid.stage_sweep = sweep
+            grid.stage_sweep = sweeps
 
     def refine_round(self) -> int:
         """Screen both axes, simulate flagged midpoints, keep those that miss and fill their lines."""
@@ -841,6 +988,20 @@ def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
         record["kept"] = [dict(state.levels) for state in grid.active]
         record["screen"] = grid.screen
         grids.append(record)
+
+    # Give each shipped when group that no own arc writes its table on the shipped index
+    shipped_when = []
+    for grid in characteriser.when_grids:
+        if grid.cell != cell_name:
+            continue
+        shipped_when.append({
+            "related_pin": grid.group.related_pin, "output_pin": grid.group.output_pin,
+            "timing_type": grid.group.timing_type, "when": grid.when,
+            "output_edge": "rise" if grid.output_rises else "fall",
+            "states": [dict(state.levels) for state in grid.group.states], "slews": grid.slews, "loads": grid.loads,
+            "delay": grid.table("delay"), "transition": grid.table("transition"),
+            "worst_state": [[dict(grid.worst(slew, load)[0].levels) for load in grid.loads] for slew in grid.slews],
+        })
     return {
         "cell": cell_name,
         "corner": context.corner.name,
@@ -853,6 +1014,7 @@ def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
         "three_state": {name: pin.three_state for name, pin in context.shipped[cell_name].pins.items()
                         if pin.direction == "output" and pin.three_state is not None},
         "grids": grids,
+        "shipped_when": shipped_when,
     }
 
 

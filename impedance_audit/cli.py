@@ -12,6 +12,7 @@ from pathlib import Path
 from . import cells as cell_logic
 from . import characterise as characterisation
 from . import findings
+from . import histograms
 from . import kit as kit_module
 from .interconnect import check as ceff_check
 from .interconnect import testnets
@@ -144,8 +145,9 @@ def parser() -> argparse.ArgumentParser:
                        ("characterise", "delay, slew and pin capacitance tables, then the Liberty"),
                        ("liberty", "rewrite the Liberty and the screening report from the characterised records"),
                        ("switchres", "switch resistance of every arc from the characterised tables"),
-                       ("ceff", "Ceff delay and slew of every test net against ngspice with the whole network"),
+                       ("ceff", "Ceff delay and slew of every test net against ngspice with its pi and whole"),
                        ("findings", "findings for the kit maintainers, ranked worst first, with error histograms"),
+                       ("histograms", "the own Liberty and the Ceff delay against ngspice, by arc class"),
                        ("textbook", "the 0.6 um Level 3 inverter of the reference text and its capacitances")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--job", type=Path, help="job file (default: the embedded default job)")
@@ -190,10 +192,13 @@ def main(argv: list[str] | None = None) -> int:
             ceff_check.command_ceff(project)
         elif arguments.command == "findings":
             findings.command_findings(project)
+        elif arguments.command == "histograms":
+            histograms.command_histograms(project)
     except (JobError, kit_module.KitError, liberty_read.LibertyError, liberty_write.WriteError,
             characterisation.CharacterisationError, cell_logic.FunctionError, cell_logic.NetlistError,
             CacheError, StageError, FitError, FormulaError, TextbookError, DeckError, testnets.NetsError,
-            SpefError, ceff_check.CheckError, findings.FindingsError) as error:
+            SpefError, ceff_check.CheckError, findings.FindingsError,
+            histograms.HistogramsError) as error:
         print(f"impedance-audit: error: {error}", file=sys.stderr)
         return 1
     return 0

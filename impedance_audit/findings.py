@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cell_logic
-from .characterise import CharacterisationError, read_record
+from .characterise import CharacterisationError, read_record, state_label
 from .interconnect import check as ceff_check
 from .interconnect.spef import SpefError, driver_of
 from .liberty import read as liberty_read
@@ -37,7 +37,7 @@ STUCK_SHARE = 1e-4
 WORST_SHOWN = 30
 
 # Kinds of finding, in the order of the report
-KINDS = ("table", "ceff_index", "monotonic", "pin_capacitance", "single_capacitance", "nonlinear_delay",
+KINDS = ("table", "logic", "ceff_index", "monotonic", "pin_capacitance", "single_capacitance", "nonlinear_delay",
          "three_state_capacitance", "transition_equals_delay", "stuck_entries")
 
 # Kinds whose difference stays unresolved until the cell is simulated from its extracted netlist
@@ -106,17 +106,10 @@ def arc_class(timing: liberty_read.Timing) -> str:
 
 def when_signature(when: str | None, inputs: list[str]) -> tuple | None:
     """The truth table of a when condition over the cell's inputs, so that equal conditions match."""
-    if when is None:
-        return None
     try:
-        expression = cell_logic.parse_function(when)
+        return cell_logic.condition_rows(when, inputs)
     except cell_logic.FunctionError as error:
         raise FindingsError(f"when {when!r}: {error}") from error
-    rows = []
-    for number in range(2 ** len(inputs)):
-        levels = {pin: (number >> place) & 1 for place, pin in enumerate(inputs)}
-        rows.append(expression.evaluate(levels))
-    return tuple(rows)
 
 
 def timings_of(cell: liberty_read.Cell, inputs: list[str]) -> dict[tuple, tuple[str, liberty_read.Timing]]:
@@ -181,23 +174,48 @@ def own_shift(cell: str, pin: str, name: str, shipped: liberty_read.Cell, own: l
     return measured - listed
 
 
+def simulated_when(record: dict, inputs: list[str]) -> dict[tuple, tuple[str, liberty_read.Timing]]:
+    """The tables that characterise simulated on the shipped index for each shipped when group that the own
+    Liberty does not write, as timing groups keyed like timings_of."""
+    if "shipped_when" not in record:
+        raise FindingsError(f"record of {record.get('cell')}: no shipped_when tables; characterise again")
+    groups: dict[tuple, dict] = {}
+    for item in record["shipped_when"]:
+        try:
+            key = (item["output_pin"], item["related_pin"], item["timing_type"],
+                   when_signature(item["when"], inputs))
+            edge = item["output_edge"]
+            variables = ("input_net_transition", "total_output_net_capacitance")
+            index = (tuple(item["slews"]), tuple(item["loads"]))
+            tables = {f"cell_{edge}": liberty_read.Table("simulated", variables, *index,
+                                                         tuple(tuple(row) for row in item["delay"])),
+                      f"{edge}_transition": liberty_read.Table("simulated", variables, *index,
+                                                               tuple(tuple(row) for row in item["transition"]))}
+        except (KeyError, TypeError) as error:
+            raise FindingsError(f"record of {record.get('cell')}: garbled shipped_when entry: {error!r}") from None
+        entry_of = groups.setdefault(key, {"item": item, "tables": {}})
+        entry_of["tables"].update(tables)
+    return {key: (value["item"]["output_pin"],
+                  liberty_read.Timing(value["item"]["related_pin"], None, value["item"]["timing_type"],
+                                      value["item"]["when"], None, value["tables"]))
+            for key, value in groups.items()}
+
+
 def compare_tables(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell, inputs: list[str],
-                   errors: dict, uncompared: list[str]) -> list[Finding]:
+                   errors: dict, when_tables: dict | None = None) -> list[Finding]:
     """Each shipped entry against the own table at the same index point.
 
     errors collects the percent error of every entry by class and by delay or slew, for the histograms. A
-    shipped when group whose condition the own Liberty does not write has no simulated table: its name goes to
-    uncompared. A group without when must have its own counterpart.
+    shipped when group whose condition the own Liberty does not write is compared with its table from
+    when_tables, simulated on the shipped index; every shipped group must find a table.
     """
-    own_timings = timings_of(own, inputs)
+    own_timings = {**timings_of(own, inputs), **(when_tables or {})}
     findings = []
     for key, (pin, timing) in sorted(timings_of(shipped, inputs).items(), key=lambda item: repr(item[0])):
         arc = arc_name(pin, timing)
-        if key not in own_timings and timing.when is not None:
-            uncompared.append(f"{cell} {arc}")
-            continue
         if key not in own_timings:
-            raise FindingsError(f"{cell} {arc}: the own Liberty has no such timing group")
+            raise FindingsError(f"{cell} {arc}: neither the own Liberty nor the record has its table; "
+                                f"characterise again")
         mine = own_timings[key][1]
         for name, table in sorted(timing.tables.items()):
             if name not in mine.tables:
@@ -231,6 +249,76 @@ def compare_tables(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell
             along = [("input slew", True)] + ([] if timing.timing_type == "three_state_disable" else [("load", False)])
             for axis, along_slew in along:
                 findings += stuck_entries(cell, arc, name, slews, loads, pairs, axis, along_slew)
+    return findings
+
+
+def logic_findings(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell, record: dict) -> list[Finding]:
+    """Shipped combinational arcs without when whose delay tables run faster than the slowest side state that
+    they allow, where another side state matches them better.
+
+    The slowest state at each shipped index point is the own table of the arc without when. The side state
+    that the shipped table matches best is the one whose largest miss over its bound is least at the five screen
+    points, where every state was simulated; ties go to the earlier state. One finding a table names its worst
+    point, where the shipped entry falls furthest below the slowest state, and its error is that shortfall.
+    """
+    findings = []
+    for grid in record["grids"]:
+        if grid["timing_type"] != cell_logic.COMBINATIONAL:
+            continue
+        plain = [arc for arc in grid["arcs"] if arc["when"] is None]
+        screens = [screen for screen in grid.get("screen", []) if screen["when"] is None]
+        if len(plain) != 1 or len(plain[0]["states"]) < 2:
+            continue
+        if len(screens) != 1:
+            raise FindingsError(f"record of {cell}: {grid['related_pin']}-{grid['output_pin']} allows "
+                                f"{len(plain[0]['states'])} side states but has {len(screens)} screens")
+        pin, related, edge = grid["output_pin"], grid["related_pin"], grid["output_edge"]
+        name = f"cell_{edge}"
+        found = [timing for timing in shipped.pins[pin].timings if timing.related_pin == related and
+                 timing.when is None and timing.timing_type == cell_logic.COMBINATIONAL]
+        if len(found) != 1 or name not in found[0].tables:
+            raise FindingsError(f"{cell} {related}-{pin}: the shipped Liberty has no single {name} without when")
+        timing, table = found[0], found[0].tables[name]
+        arc = arc_name(pin, timing)
+        slews, loads, slew_first = axes(table)
+        shift = own_shift(cell, pin, name, shipped, own)
+        own_slews, own_loads = tuple(grid["slews"]), tuple(grid["loads"])
+
+        # Find the point where the shipped entry falls furthest below the slowest state
+        worst = None
+        for slew_place, slew in enumerate(slews):
+            for load_place, load in enumerate(loads):
+                listed = entry(table, slew_place, load_place, slew_first)
+                row = position_of(slew, own_slews, f"{cell} {arc} {name}")
+                column = position_of(load + shift, own_loads, f"{cell} {arc} {name}")
+                slowest = plain[0]["delay"][row][column]
+                ratio = (slowest - listed) / table_bound(slowest)
+                if ratio > 1 and (worst is None or ratio > worst[0]):
+                    worst = (ratio, slew, load, listed, slowest, plain[0]["worst_state"][row][column])
+        if worst is None:
+            continue
+        _, slew, load, listed, slowest, slowest_state = worst
+
+        # Match each state against the shipped entries at the screen points
+        screen = screens[0]
+        misses = []
+        for number, levels in enumerate(screen["states"]):
+            largest = 0.0
+            for point in screen["points"]:
+                shipped_entry = entry(table, position_of(point["slew"], slews, f"{cell} {arc} {name}"),
+                                      position_of(point["load"] - shift, loads, f"{cell} {arc} {name}"), slew_first)
+                delay = point["delays"][number]
+                largest = max(largest, abs(shipped_entry - delay) / table_bound(delay))
+            misses.append((largest, number, levels))
+        _, _, best = min(misses, key=lambda miss: (miss[0], miss[1]))
+        if best == slowest_state:
+            continue
+        findings.append(Finding(
+            "logic", cell, arc, name, point_label(slew, load), listed * 1e12, slowest * 1e12, "ps",
+            (listed - slowest) * 1e12, table_bound(slowest) * 1e12,
+            f"the shipped table matches side state {state_label(best)} best at the screen points, while the "
+            f"slowest state that the arc allows here is {state_label(slowest_state)}; write the tables of "
+            f"{state_label(slowest_state)}", (slew, load)))
     return findings
 
 
@@ -517,14 +605,15 @@ def read_inputs(project) -> tuple[list[dict], dict, dict, object]:
     return records, own, shipped, header
 
 
-def collect(project, records: list[dict], own: dict, shipped: dict, header, errors: dict, uncompared: list[str],
+def collect(project, records: list[dict], own: dict, shipped: dict, header, errors: dict,
             with_ceff: bool = True) -> list[Finding]:
-    """Every finding of every built cell; shipped when groups with no own table go to uncompared."""
+    """Every finding of every built cell."""
     findings = []
     for record in records:
         cell = record["cell"]
         inputs = list(record["inputs"])
-        findings += compare_tables(cell, shipped[cell], own[cell], inputs, errors, uncompared)
+        findings += compare_tables(cell, shipped[cell], own[cell], inputs, errors, simulated_when(record, inputs))
+        findings += logic_findings(cell, shipped[cell], own[cell], record)
         findings += monotonic(cell, shipped[cell], "shipped")
         findings += monotonic(cell, own[cell], "own")
         findings += transition_equals_delay(cell, shipped[cell])
@@ -582,7 +671,7 @@ def histograms(errors: dict, folder: Path, corner: str) -> list[Path]:
 
 
 def report(findings: list[Finding], errors: dict, corner, run: str, command: str, pictures: list[Path],
-           cells: list[str], uncompared: list[str]) -> str:
+           cells: list[str]) -> str:
     """The committed Markdown report: counts by kind and cell, the worst findings and the histograms."""
     order = ranked(findings)
     cells = sorted(set(cells) | {finding.cell for finding in findings})
@@ -618,13 +707,11 @@ def report(findings: list[Finding], errors: dict, corner, run: str, command: str
                      f"{finding.table} | {corner.name} | {finding.index} | {number(finding.shipped)} | "
                      f"{number(finding.simulated)} | "
                      f"{finding.unit} | {finding.error:+.4g} | {finding.severity:.3g} | {finding.change} |")
-    if uncompared:
-        lines += ["", "## Shipped groups not compared", "",
-                  f"The own Liberty writes each arc without `when` and one `when` for each cube of a minimal cover "
-                  f"of the side states that set its sense. These {len(uncompared)} shipped `when` groups name other "
-                  f"conditions, whose side states have no table of their own in the records, so no entry of theirs "
-                  f"is compared:", ""]
-        lines += [f"- {name}" for name in uncompared]
+    lines += ["", "## Shipped when groups", "",
+              "The own Liberty writes each arc without `when` and one `when` for each cube of a minimal cover of the "
+              "side states that set its sense. A shipped `when` group with another condition is simulated on its "
+              "own shipped index at the slowest side state that its condition allows, so every shipped entry has a "
+              "simulated figure. The table findings above compare them like the others."]
     lines += ["", "## Error histograms", "",
               "Each shipped entry against the simulated one at the same index point, in percent of the simulated "
               "value, by arc class.", "",
@@ -652,8 +739,7 @@ def command_findings(project) -> None:
     records, own, shipped, header = read_inputs(project)
     run = digest(*(json.dumps(record, sort_keys=True) for record in records))[:16]
     errors: dict = {}
-    uncompared: list[str] = []
-    findings = collect(project, records, own, shipped, header, errors, uncompared)
+    findings = collect(project, records, own, shipped, header, errors)
 
     # Write the CSV, the histograms and the report
     folder = project.build / "reports"
@@ -661,8 +747,7 @@ def command_findings(project) -> None:
     write_csv(findings, project.build / "findings" / f"findings_{project.corner_name}.csv", project.corner_name)
     pictures = histograms(errors, folder, project.corner_name)
     path = folder / f"findings_{project.corner_name}.md"
-    path.write_text(report(findings, errors, project.corner, run, command, pictures, project.cells, uncompared))
-    print(f"findings: {len(uncompared)} shipped when groups have no own table to compare", flush=True)
+    path.write_text(report(findings, errors, project.corner, run, command, pictures, project.cells))
     for kind in KINDS:
         print(f"findings: {kind} = {sum(finding.kind == kind for finding in findings)}", flush=True)
     print(f"findings: wrote {path} and build/findings/findings_{project.corner_name}.csv", flush=True)

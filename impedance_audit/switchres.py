@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .characterise import STAGE_DRIVES, STAGE_STEP
+
 # Bound residuals by 5 % of the delay, never below 2 ps
 RESIDUAL_FRACTION = 0.05
 RESIDUAL_FLOOR = 2e-12
@@ -230,8 +232,9 @@ class ArcFit:
     """Switch-resistance results of one arc and output edge.
 
     Where the cell has an output stage driven by one internal node, fit comes from
-    that stage driven alone, in_cell from the node's crossing inside the whole cell
-    and from_related_pin from the whole delay; both are kept for comparison.
+    that stage driven alone by a near step, at_index_slew from the same stage at the
+    smallest index slew, in_cell from the node's crossing inside the whole cell and
+    from_related_pin from the whole delay; the last three are kept for comparison.
     """
 
     cell: str
@@ -243,6 +246,26 @@ class ArcFit:
     slew_rows: tuple[tuple[float, float, float], ...]
     from_related_pin: Fit | None
     in_cell: Fit | None = None
+    at_index_slew: Fit | None = None
+
+
+def stage_sweeps(record: dict, grid: dict) -> dict:
+    """Return the output-stage sweeps of a grid, refusing a record without both drives or with them swapped."""
+    name = f"{record['cell']} {grid['related_pin']}-{grid['output_pin']} {grid['output_edge']}"
+    sweeps = grid.get("stage_sweep")
+    if not sweeps:
+        raise FitError(f"{name}: no sweep of the output stage driven from {grid['stage_node']}")
+    for drive in STAGE_DRIVES:
+        sweep = sweeps.get(drive)
+        missing = [key for key in ("slew", "loads", "delay") if not isinstance(sweep, dict) or key not in sweep]
+        if missing:
+            raise FitError(f"{name}: the output-stage sweep driven by the {drive.replace('_', ' ')} lacks "
+                           f"{', '.join(missing)}; characterise the cell again")
+    step, index = (sweeps[drive]["slew"] for drive in STAGE_DRIVES)
+    if not step < index:
+        raise FitError(f"{name}: the output stage's step of {step:.4g} s is not faster than its smallest index "
+                       f"slew of {index:.4g} s")
+    return sweeps
 
 
 def fit_record(record: dict) -> list[ArcFit]:
@@ -256,22 +279,26 @@ def fit_record(record: dict) -> list[ArcFit]:
         # Fit against the capacitor outside the cell, which the index exceeds by a three-state pin's own
         loads = [load - grid.get("load_offset", 0.0) for load in grid["loads"]]
         stage = grid.get("stage_node")
-        sweep = grid.get("stage_sweep")
         delays = grid["stage_delay"] if stage else grid["delay"]
         derive_cp = grid["single_stage_input"]
-        if stage and not sweep:
-            raise FitError(f"{record['cell']} {grid['related_pin']}-{grid['output_pin']} {grid['output_edge']}: "
-                           f"no sweep of the output stage driven from {stage}")
-        in_cell = fit_switch_resistance(loads, delays[0], derive_cp=derive_cp) if stage else None
-        fit = fit_switch_resistance(sweep["loads"], sweep["delay"]) if stage else \
-            fit_switch_resistance(loads, delays[0], derive_cp=derive_cp)
+
+        # Take the output stage driven alone by the step, and keep it at the smallest index slew beside
+        in_cell = at_index_slew = None
+        if stage:
+            sweeps = stage_sweeps(record, grid)
+            step, index = (sweeps[drive] for drive in STAGE_DRIVES)
+            in_cell = fit_switch_resistance(loads, delays[0], derive_cp=derive_cp)
+            fit = fit_switch_resistance(step["loads"], step["delay"])
+            at_index_slew = fit_switch_resistance(index["loads"], index["delay"])
+        else:
+            fit = fit_switch_resistance(loads, delays[0], derive_cp=derive_cp)
         rows = slew_tables(grid["slews"], loads, delays, (in_cell or fit).fit_loads)
 
         # Fit the whole delay too where an internal stage comes first, to show what it would add to Cp
         whole = fit_switch_resistance(loads, grid["delay"][0]) if stage else None
         results.append(ArcFit(record["cell"], grid["related_pin"], grid["output_pin"], grid["output_edge"],
                               f"{record['cell']}.{stage}" if stage else grid["related_pin"], fit, tuple(rows),
-                              whole, in_cell))
+                              whole, in_cell, at_index_slew))
     return results
 
 
@@ -304,12 +331,14 @@ def report(fits: list[ArcFit], corner, run: str, command: str) -> str:
         f"ngspice on the kit's transistor netlists, {corner.section}, {corner.vdd:g} V, {corner.temperature:g} C. "
         "Do not edit; run the command again.",
         "",
-        "Each 50 % delay at the smallest index slew is rescaled by ln(1/0.35) / ln 2 = "
+        "Each 50 % delay is rescaled by ln(1/0.35) / ln 2 = "
         f"{TEXT_RESCALE:.4f} to the trip points of Application-Specific Integrated Circuit Design, "
         "Section 2.1, and fitted as delay = t0 + R * Cload over the loads above the first fit's Cp. "
         "R is the pull-up resistance for a rising output and the pull-down resistance for a falling one, "
-        "and Cp = t0 / R. Where the cell has an internal stage, the output stage is cut from the kit netlist "
-        "and its input node is driven alone with the smallest index slew.",
+        "and Cp = t0 / R. The delays are taken at the smallest index slew, the nearest to the text's step input, "
+        "except where the cell has an internal stage. There the output stage is cut from the kit netlist and its "
+        f"input node is driven alone by a near step, {STAGE_STEP * 1e12:g} ps between the slew thresholds, as the "
+        "text's method assumes.",
         "",
         "| cell | arc | output | R | R (ohm) | t0 (ps) | Cp (fF) | fit loads (fF) | linear | one R holds (fF) |",
         "|---|---|---|---|---|---|---|---|---|---|",
@@ -331,18 +360,22 @@ def report(fits: list[ArcFit], corner, run: str, command: str) -> str:
             "",
             "## Multi-stage arcs",
             "",
-            "The table above drives the output stage alone, cut from the kit netlist, at the smallest index slew. "
-            "For comparison, the same fit of the delay from the stage input's 50 % crossing inside the whole "
-            "cell keeps that node's own slew in t0, and the fit of the whole delay from the related pin also "
-            "counts the first stage's delay.",
+            "The table above drives the output stage alone, cut from the kit netlist, by a near step. "
+            "For comparison, the same stage driven at the smallest index slew keeps part of the input ramp in t0, "
+            "the fit of the delay from the stage input's 50 % crossing inside the whole cell keeps that node's "
+            "own slew in t0, and the fit of the whole delay from the related pin also counts the first stage's "
+            "delay.",
             "",
-            "| cell | arc | output | Cp, stage alone (fF) | R, in the cell (ohm) | t0, in the cell (ps) "
-            "| Cp, in the cell (fF) | R, whole (ohm) | t0, whole (ps) | Cp, whole (fF) |",
-            "|---|---|---|---|---|---|---|---|---|---|",
+            "| cell | arc | output | Cp, stage by a step (fF) | R, stage at the smallest index slew (ohm) "
+            "| t0, stage at the smallest index slew (ps) | Cp, stage at the smallest index slew (fF) "
+            "| R, in the cell (ohm) | t0, in the cell (ps) | Cp, in the cell (fF) | R, whole (ohm) | t0, whole (ps) "
+            "| Cp, whole (fF) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         ]
         for item in staged:
-            inside, whole = item.in_cell, item.from_related_pin
+            ramp, inside, whole = item.at_index_slew, item.in_cell, item.from_related_pin
             lines.append(f"| {item.cell} | {arc_label(item)} | {item.output_edge} | {femtofarads(item.fit.Cp)} | "
+                         f"{ohms(ramp.R)} | {picoseconds(ramp.t0)} | {femtofarads(ramp.Cp)} | "
                          f"{ohms(inside.R)} | "
                          f"{picoseconds(inside.t0)} | {femtofarads(inside.Cp)} | {ohms(whole.R)} | "
                          f"{picoseconds(whole.t0)} | {femtofarads(whole.Cp)} |")
@@ -385,7 +418,10 @@ def command_switchres(project) -> None:
     for item in fits:
         fit = item.fit
         flag = "" if fit.linear else "  departs from the linear model"
+        beside = "" if item.at_index_slew is None else \
+            f" by a step, {femtofarads(item.at_index_slew.Cp)} fF at the smallest index slew"
         print(f"switchres: {item.cell} {arc_label(item)} {item.output_edge}: "
-              f"R {ohms(fit.R)} ohm, t0 {picoseconds(fit.t0)} ps, Cp {femtofarads(fit.Cp)} fF{flag}", flush=True)
+              f"R {ohms(fit.R)} ohm, t0 {picoseconds(fit.t0)} ps, Cp {femtofarads(fit.Cp)} fF{beside}{flag}",
+              flush=True)
     print(f"switchres: wrote {path}", flush=True)
     print(f"stage switchres: {time.monotonic() - started:.1f} s", flush=True)

@@ -353,8 +353,8 @@ def test_three_state_output_capacitance_goes_to_c1_only(library, tmp_path):
     elements = {words[1]: float(words[3]) for words in (line.split() for line in pi_point.alters)
                 if words[1] in (check.PI_NEAR, check.PI_RESISTOR, check.PI_FAR)}
     print(f"pi deck {elements}")
-    assert elements == {check.PI_NEAR: approx(PI_WIRE_END, rel=1e-8), check.PI_RESISTOR: approx(PI_RESISTANCE, rel=1e-8),
-                        check.PI_FAR: approx(far, rel=1e-8)}
+    assert elements == {check.PI_NEAR: approx(PI_WIRE_END, rel=1e-8),
+                        check.PI_RESISTOR: approx(PI_RESISTANCE, rel=1e-8), check.PI_FAR: approx(far, rel=1e-8)}
 
 
 def test_direct_run_into_an_almost_lumped_net_matches_the_liberty(library, tmp_path):
@@ -425,3 +425,20 @@ def test_report_lines_are_the_same_under_other_blas_kernels(library, tmp_path):
     print("\n".join(lines))
     for setting, output in outputs.items():
         assert output == outputs[KERNELS[0]], f"{setting} differs from {KERNELS[0]}"
+
+
+def test_point_table_holds_every_point_at_full_precision(tmp_path):
+    points = [outcome(2.0, name="drawn", whole=90.0), outcome(1.0, name="named", named=True)]
+    for point in points:
+        point.draw.arc.own = SimpleNamespace(timing_sense="negative_unate")
+    path = tmp_path / "ceff" / "ceff_tt.csv"
+    check.write_points(points, path, "0123456789abcdef")
+    text = path.read_text()
+    print(f"\n{text}")
+    rows = [line.split(",") for line in text.splitlines()]
+    assert tuple(rows[0]) == check.CSV_COLUMNS and len(rows) == 3
+    drawn = dict(zip(rows[0], rows[1]))
+    assert drawn["run"] == "0123456789abcdef" and drawn["named"] == "0" and drawn["timing_sense"] == "negative_unate"
+    assert float(drawn["delay_ps"]) == approx(102.0, rel=1e-12)
+    assert float(drawn["pi_ngspice_ps"]) == approx(100.0, rel=1e-12)
+    assert float(drawn["whole_ngspice_ps"]) == approx(90.0, rel=1e-12)

@@ -58,7 +58,7 @@ def finding(severity: float, cell: str = "a", arc: str = "A-Y", name: str = "cel
 def test_table_finding_by_hand(libraries):
     shipped, own = libraries
     found = findings.compare_tables("sg13g2_xnor2_1", shipped["sg13g2_xnor2_1"], own["sg13g2_xnor2_1"], ["A", "B"],
-                                    {}, [])
+                                    {})
     chosen = [item for item in found if item.arc == "A-Y combinational" and item.table == "rise_transition"
               and item.position == (approx(2507.4 * PICO, rel=1e-6), approx(1 * FEMTO, rel=1e-6))]
     assert len(chosen) == 1
@@ -81,7 +81,7 @@ def test_table_bound_just_past(shipped, simulated, raised):
     listed = cell_of({"cell_rise": table([[shipped * PICO] * 2] * 2)})
     own = cell_of({"cell_rise": table([[simulated * PICO] * 2] * 2)})
     errors = {}
-    found = findings.compare_tables("made_up", listed, own, ["A"], errors, [])
+    found = findings.compare_tables("made_up", listed, own, ["A"], errors)
     assert (len(found) == 4) is raised and (len(found) == 0) is not raised
     assert errors[("negative_unate", "delay")] == [approx(100 * (shipped - simulated) / simulated, rel=1e-9)] * 4
 
@@ -90,15 +90,106 @@ def test_shipped_point_missing_from_the_own_index_fails():
     listed = cell_of({"cell_rise": table([[1e-11] * 2] * 2)})
     own = cell_of({"cell_rise": table([[1e-11] * 2] * 2, loads=(1 * FEMTO, 12 * FEMTO))})
     with pytest.raises(findings.FindingsError, match="not on the own index"):
-        findings.compare_tables("made_up", listed, own, ["A"], {}, [])
+        findings.compare_tables("made_up", listed, own, ["A"], {})
 
 
-def test_shipped_when_group_without_an_own_table_is_listed():
+def test_shipped_when_group_without_a_table_fails():
     listed = cell_of({"cell_rise": table([[1e-11] * 2] * 2)}, when="A")
     own = cell_of({"cell_rise": table([[1e-11] * 2] * 2)})
-    uncompared = []
-    assert findings.compare_tables("made_up", listed, own, ["A"], {}, uncompared) == []
-    assert uncompared == ["made_up A-Y combinational when A"]
+    with pytest.raises(findings.FindingsError, match="A-Y combinational when A: neither the own Liberty nor the "
+                                                     "record has its table"):
+        findings.compare_tables("made_up", listed, own, ["A"], {})
+
+
+def when_record(delay: float, when: str = "B", output_edge: str = "rise") -> dict:
+    """A record holding one shipped when group simulated on a two by two index."""
+    return {"cell": "made_up", "shipped_when": [{
+        "related_pin": "A", "output_pin": "Y", "timing_type": "combinational", "when": when,
+        "output_edge": output_edge, "states": [{"B": 1}], "slews": [10 * PICO, 100 * PICO],
+        "loads": [1 * FEMTO, 10 * FEMTO], "delay": [[delay] * 2] * 2, "transition": [[delay / 2] * 2] * 2,
+        "worst_state": [[{"B": 1}] * 2] * 2}]}
+
+
+def test_shipped_when_group_is_compared_with_its_simulated_table():
+    # Write the condition otherwise, so that only its truth table can match
+    listed = cell_of({"cell_rise": table([[30 * PICO] * 2] * 2), "rise_transition": table([[10 * PICO] * 2] * 2)},
+                     when="!(!B)")
+    own = cell_of({"cell_rise": table([[1e-11] * 2] * 2)})
+    errors = {}
+    when_tables = findings.simulated_when(when_record(20 * PICO), ["A", "B"])
+    found = findings.compare_tables("made_up", listed, own, ["A", "B"], errors, when_tables)
+    print(f"\n{found[0]}")
+    assert sorted({(item.table, item.arc) for item in found}) == [("cell_rise", "A-Y combinational when !(!B)")]
+    assert found[0].shipped == approx(30.0, rel=1e-12) and found[0].simulated == approx(20.0, rel=1e-12)
+    assert len(errors[("negative_unate", "slew")]) == 4
+
+
+def test_garbled_shipped_when_entry_fails():
+    record = when_record(20 * PICO)
+    del record["shipped_when"][0]["loads"]
+    with pytest.raises(findings.FindingsError, match="garbled shipped_when entry"):
+        findings.simulated_when(record, ["A", "B"])
+    with pytest.raises(findings.FindingsError, match="no shipped_when tables; characterise again"):
+        findings.simulated_when({"cell": "made_up"}, ["A", "B"])
+
+
+def logic_record(first: float, second: float, slowest: float, order=(0, 1)) -> dict:
+    """A record of A to Y rising with two side states of B, the slowest table and the screen delays.
+
+    first and second are each state's delay in seconds at every screen point, slowest the own table's entry.
+    """
+    states = [{"B": 0}, {"B": 1}]
+    delays = [first, second]
+    states = [states[place] for place in order]
+    delays = [delays[place] for place in order]
+    slowest_state = states[0] if delays[0] >= delays[1] else states[1]
+    slews, loads = [10 * PICO, 100 * PICO], [1 * FEMTO, 10 * FEMTO]
+    points = [{"slew": slew, "load": load, "delays": delays} for slew in slews for load in loads]
+    arc = {"when": None, "timing_sense": "negative_unate", "states": states, "delay": [[slowest] * 2] * 2,
+           "transition": [[slowest / 2] * 2] * 2, "worst_state": [[slowest_state] * 2] * 2}
+    return {"cell": "made_up", "grids": [{
+        "related_pin": "A", "output_pin": "Y", "timing_type": "combinational", "output_edge": "rise",
+        "slews": slews, "loads": loads, "arcs": [arc],
+        "screen": [{"when": None, "states": states, "points": points}]}]}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["fast state first", "fast state last"])
+def test_logic_finding_names_the_matching_and_the_slowest_state(order):
+    # Ship the fast state's 60 ps where B=1 takes 100 ps
+    listed = cell_of({"cell_rise": table([[60 * PICO] * 2] * 2)})
+    record = logic_record(60 * PICO, 100 * PICO, 100 * PICO, order)
+    found = findings.logic_findings("made_up", listed, listed, record)
+    print(f"\n{found}")
+    assert len(found) == 1
+    item = found[0]
+    assert item.kind == "logic" and item.table == "cell_rise"
+    assert item.shipped == approx(60.0, rel=1e-12) and item.simulated == approx(100.0, rel=1e-12)
+    assert item.severity == approx(40.0 / 5.0, rel=1e-9)
+    assert "matches side state B=0 best" in item.change and "write the tables of B=1" in item.change
+
+
+@pytest.mark.parametrize("shipped, raised", [(94.99, True), (95.01, False)], ids=["just past", "just inside"])
+def test_logic_finding_just_past_the_table_bound(shipped, raised):
+    # Let the fast state sit at the shipped figure, so that it matches best whenever the bound is passed
+    listed = cell_of({"cell_rise": table([[shipped * PICO] * 2] * 2)})
+    record = logic_record(shipped * PICO, 100 * PICO, 100 * PICO)
+    found = findings.logic_findings("made_up", listed, listed, record)
+    assert (len(found) == 1) is raised
+
+
+def test_no_logic_finding_where_the_slowest_state_matches_best():
+    # A shipped table below every state is a table finding, and no other state explains it
+    listed = cell_of({"cell_rise": table([[80 * PICO] * 2] * 2)})
+    record = logic_record(60 * PICO, 100 * PICO, 100 * PICO)
+    assert findings.logic_findings("made_up", listed, listed, record) == []
+
+
+def test_logic_finding_without_a_screen_fails():
+    listed = cell_of({"cell_rise": table([[60 * PICO] * 2] * 2)})
+    record = logic_record(60 * PICO, 100 * PICO, 100 * PICO)
+    record["grids"][0]["screen"] = []
+    with pytest.raises(findings.FindingsError, match="allows 2 side states but has 0 screens"):
+        findings.logic_findings("made_up", listed, listed, record)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["small fall first", "large fall first"])

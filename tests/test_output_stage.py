@@ -1,4 +1,4 @@
-"""Output stage driven alone: rails, the small-signal charge and its agreement with the fitted Cp."""
+"""Output stage driven alone: rails, the small-signal charge and its agreement with the fitted Cp of a step."""
 
 import dataclasses
 from functools import partial
@@ -8,11 +8,11 @@ import pytest
 
 from impedance_audit import kit as kit_module
 from impedance_audit.cells import OutputStage
-from impedance_audit.characterise import Context, figures, grids_of
+from impedance_audit.characterise import STAGE_DRIVES, STAGE_STEP, Characteriser, Context, grids_of
 from impedance_audit.liberty.read import read_library
 from impedance_audit.smallsignal import BIAS_POINTS, SmallSignalError, biases, stage_charge
 from impedance_audit.spice.cache import Cache, ngspice_library, point_key
-from impedance_audit.spice.deck import LEAD, Edge, edge_point
+from impedance_audit.spice.deck import LEAD, STEPS_PER_EDGE, Edge, edge_point
 from impedance_audit.spice.pool import Pool
 from impedance_audit.switchres import TEXT_REMAINING, fit_switch_resistance
 
@@ -22,6 +22,7 @@ approx = partial(pytest.approx, abs=0)
 CASES = Path(__file__).parent / "cases" / "cells"
 CELL = "sg13g2_buf_8"
 FEMTO = 1e-15
+PICO = 1e-12
 
 # Largest ratio between the fitted Cp and the small-signal charge, either way. Any bound under the
 # square root of 2 lets no pair that passes pass again after a factor of 2 in either figure.
@@ -124,29 +125,89 @@ def test_small_signal_refuses_a_deck_that_prints_nothing(kit, corner, tmp_path):
                      kit_module.simulation_environment())
 
 
+# Sweeps of the product's stage measurement
+
+
+@pytest.fixture(scope="module")
+def swept(kit, corner, tmp_path_factory):
+    """Sweep the output stage of both edges as characterise does, by the step and at the smallest index slew."""
+    header, shipped = read_library(corner.liberty, [CELL])
+    folder = tmp_path_factory.mktemp("sweep")
+    environment = kit_module.simulation_environment()
+    pool = Pool(folder / "run", kit.spiceinit, environment, Cache(folder / "cache"), 2, persistent=True)
+    characteriser = Characteriser(Context(kit, corner, header, shipped, pool, folder, environment,
+                                          ngspice_library()))
+    characteriser.add_cell(CELL)
+
+    # Measure the first grid point, whose slowest state sets the stage's held gates
+    characteriser.measure([(grid, grid.slews[0], grid.loads[0]) for grid in characteriser.grids], "first point")
+    characteriser.measure_stages()
+    pool.close()
+    return header, folder, characteriser
+
+
+@pytest.mark.parametrize("output_rises", [True, False], ids=["rise", "fall"])
+def test_stage_is_swept_by_the_step_and_at_the_smallest_index_slew(swept, output_rises):
+    header, _, characteriser = swept
+    grid = next(grid for grid in characteriser.grids if grid.output_rises == output_rises)
+    sweeps = grid.stage_sweep
+    assert sorted(sweeps) == sorted(STAGE_DRIVES)
+
+    # The step spends 1 ps between the slew thresholds, the index slew its own value
+    assert sweeps["step"]["slew"] * header.thresholds.slew_derate == approx(STAGE_STEP, rel=1e-12)
+    assert sweeps["smallest_index_slew"]["slew"] == grid.slews[0]
+    for drive in STAGE_DRIVES:
+        print(f"{grid.name} {drive}: delays {[round(delay / PICO, 2) for delay in sweeps[drive]['delay']]} ps")
+        assert sweeps[drive]["loads"] == grid.loads
+        assert all(delay > 0 for delay in sweeps[drive]["delay"])
+
+    # A step is faster than the ramp at every load, by less than the ramp's slew
+    for step, ramp in zip(sweeps["step"]["delay"], sweeps["smallest_index_slew"]["delay"]):
+        assert 0 < ramp - step < grid.slews[0]
+
+
+@pytest.mark.parametrize("output_rises", [True, False], ids=["rise", "fall"])
+def test_step_window_and_time_step_by_hand(setup, corner, output_rises):
+    # The 20 to 80 % thresholds stretch 1 ps into a ramp of 1.667 ps, and a tenth of it bounds the time step
+    header, _, cell = setup
+    grid = next(grid for grid in cell.grids if grid.output_rises == output_rises)
+    slew = STAGE_STEP / header.thresholds.slew_derate
+    ramp = 1e-12 / 0.6
+    for load in (grid.loads[0], grid.loads[-1]):
+        edge = Edge(cell.stage.node, cell.stage.output, not output_rises, output_rises, (), slew, load, None,
+                    200 * PICO, 100 * PICO)
+        point = edge_point(cell.stage_harness, edge, header.thresholds, corner.vdd)
+        print(f"step at {load / FEMTO:.4g} fF: window {point.stop / PICO:.1f} ps, largest step "
+              f"{point.max_step / PICO:.4f} ps, {point.stop / point.max_step:.0f} steps of that size")
+        assert point.max_step == approx(ramp / STEPS_PER_EDGE, rel=1e-6)
+
+        # Hold the ramp, twice the estimated delay and slew, and 20 ps in the window
+        assert point.stop == approx(LEAD + ramp + 2 * 300 * PICO + 20 * PICO, rel=1e-6)
+
+
 # Fitted Cp against the small-signal charge
 
 
 @pytest.fixture(scope="module")
-def compared(setup, kit, corner, tmp_path_factory):
-    """Fit Cp of both edges from the stage harness and read the small-signal charge beside it."""
-    header, build, cell = setup
-    folder = tmp_path_factory.mktemp("compare")
-    pool = Pool(folder / "run", kit.spiceinit, kit_module.simulation_environment(), Cache(folder / "cache"), 2)
+def compared(swept, kit, corner):
+    """Fit Cp of both edges from each sweep of the stage and read the small-signal charge beside it."""
+    _, folder, characteriser = swept
+    setup = characteriser.setups[CELL]
     rows = {}
-    for output_rises in (True, False):
-        grid = next(grid for grid in cell.grids if grid.output_rises == output_rises)
-        edges = [stage_point(setup, corner, output_rises, load) for load in grid.loads]
-        results = pool.run([(cell.stage_harness, [point for _, point in edges])], "stage sweep")
-        delays = [figures(results[point.key]["measures"], edge, header.thresholds, corner.vdd)["delay"]
-                  for edge, point in edges]
-        fit = fit_switch_resistance(grid.loads, delays)
-        charge = stage_charge(cell.stage, build / "netlists" / f"{cell.stage.subckt}.sp", corner, output_rises, {},
-                              folder / "ac", kit.spiceinit, kit_module.simulation_environment())
-        rows["rise" if output_rises else "fall"] = (fit, charge)
-        print(f"{CELL} output {'rise' if output_rises else 'fall'}: Cp {fit.Cp / FEMTO:.2f} fF, small-signal charge "
-              f"{charge.figure / FEMTO:.2f} fF (node {charge.node[0] / FEMTO:.2f} to {charge.node[-1] / FEMTO:.2f} fF, "
-              f"input to output {charge.gate[0] / FEMTO:.2f} to {charge.gate[-1] / FEMTO:.2f} fF)")
+    for grid in characteriser.grids:
+        fits = {drive: fit_switch_resistance(grid.stage_sweep[drive]["loads"], grid.stage_sweep[drive]["delay"])
+                for drive in STAGE_DRIVES}
+        charge = stage_charge(setup.stage, folder / "netlists" / f"{setup.stage.subckt}.sp", corner,
+                              grid.output_rises, {}, folder / "ac", kit.spiceinit,
+                              kit_module.simulation_environment())
+        edge = "rise" if grid.output_rises else "fall"
+        rows[edge] = (fits, charge)
+        print(f"{CELL} output {edge}: Cp {fits['step'].Cp / FEMTO:.2f} fF by a step, "
+              f"{fits['smallest_index_slew'].Cp / FEMTO:.2f} fF at {grid.slews[0] / PICO:.3g} ps, small-signal "
+              f"charge {charge.figure / FEMTO:.2f} fF (node {charge.node[0] / FEMTO:.2f} to "
+              f"{charge.node[-1] / FEMTO:.2f} fF, input to output {charge.gate[0] / FEMTO:.2f} to "
+              f"{charge.gate[-1] / FEMTO:.2f} fF); ratios {fits['step'].Cp / charge.figure:.3f} and "
+              f"{fits['smallest_index_slew'].Cp / charge.figure:.3f}")
     return rows
 
 
@@ -157,10 +218,19 @@ def test_small_signal_charge_is_in_the_range_of_the_devices(compared, edge):
     assert 5 * FEMTO < charge.figure < 50 * FEMTO
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss project:switchres-cp-small-signal: Cp at the smallest index "
-                                       "slew holds the input ramp's delay")
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_cp_agrees_with_the_small_signal_charge(compared, edge):
-    fit, charge = compared[edge]
-    ratio = fit.Cp / charge.figure
-    assert 1 / CHARGE_RATIO <= ratio <= CHARGE_RATIO, f"Cp {fit.Cp / FEMTO:.2f} fF is {ratio:.2f} times the charge"
+def test_cp_of_the_step_agrees_with_the_small_signal_charge(compared, edge):
+    fits, charge = compared[edge]
+    ratio = fits["step"].Cp / charge.figure
+    assert 1 / CHARGE_RATIO <= ratio <= CHARGE_RATIO, f"Cp {fits['step'].Cp / FEMTO:.2f} fF is {ratio:.2f} times " \
+                                                      f"the charge"
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_cp_at_the_smallest_index_slew_keeps_the_ramp_in_t0(compared, edge):
+    # The ramp's own delay adds to t0 but not to R, so Cp there exceeds the bound while R stays the step's
+    fits, charge = compared[edge]
+    step, ramp = fits["step"], fits["smallest_index_slew"]
+    assert ramp.Cp / charge.figure > CHARGE_RATIO
+    assert ramp.R == approx(step.R, rel=0.01)
+    assert ramp.t0 > step.t0

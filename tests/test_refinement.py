@@ -784,3 +784,60 @@ def test_a_candidate_that_joins_the_index_gets_every_state():
     insert_points(grid, "load", [midpoint])
     characteriser.measure([(grid, slew, midpoint) for slew in grid.slews], "fill")
     assert all((state.levels, slew, midpoint) in grid.measured for state in grid.group.states for slew in grid.slews)
+
+
+# Shipped when groups that no own arc writes
+
+
+def kit_grids(cell_name: str):
+    """The shipped cell, its output and its grids as grids_of builds them, without harnesses."""
+    from impedance_audit import cells as cell_logic
+    from impedance_audit.characterise import edge_group, shipped_timing
+    kit = kit_module.open_kit()
+    _, cells = read_library(kit_module.corner(kit, "tt").liberty, [cell_name])
+    cell = cells[cell_name]
+    inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
+    output = next(pin for pin in cell.pins.values() if pin.direction == "output")
+    function = cell_logic.parse_function(output.function)
+    grids = []
+    for group in cell_logic.group_arcs(cell_logic.side_states(output.function, inputs, output.name,
+                                                              output.three_state)):
+        timing = shipped_timing(cell, group)
+        arcs = cell_logic.arcs_of(group, inputs)
+        for output_rises in (True, False):
+            reference = timing.tables["cell_rise" if output_rises else "cell_fall"]
+            grids.append(Grid(cell_name, edge_group(group, function, output_rises), output_rises,
+                              list(reference.index_1), list(reference.index_2), timing, arcs=arcs))
+    return cell, output, grids, inputs
+
+
+def test_shipped_when_groups_of_a221oi_get_grids_of_their_own():
+    from impedance_audit.characterise import shipped_when_grids
+    cell, output, grids, inputs = kit_grids("sg13g2_a221oi_1")
+    when_grids = shipped_when_grids(cell, output, grids, inputs)
+    print(f"\n{len(when_grids)} grids: " + ", ".join(f"{grid.group.related_pin} when {grid.when}"
+                                                    for grid in when_grids[:4]))
+    assert len(when_grids) == 34
+    chosen = [grid for grid in when_grids if grid.group.related_pin == "A1" and grid.when == "(A2 * !B1 * B2 * !C1)"]
+    assert sorted(grid.output_rises for grid in chosen) == [False, True]
+    for grid in chosen:
+        assert [dict(state.levels) for state in grid.group.states] == [{"A2": 1, "B1": 0, "B2": 1, "C1": 0}]
+        assert grid.shipped.when is None and len(grid.slews) == 7 and len(grid.loads) == 7
+
+
+def test_shipped_when_groups_that_own_arcs_write_get_none():
+    from impedance_audit.characterise import shipped_when_grids
+    cell, output, grids, inputs = kit_grids("sg13g2_xnor2_1")
+    assert any(timing.when for timing in output.timings)
+    assert shipped_when_grids(cell, output, grids, inputs) == []
+
+
+def test_shipped_when_group_of_a_three_state_output_fails():
+    import dataclasses
+    from impedance_audit.characterise import shipped_when_grids
+    cell, output, grids, inputs = kit_grids("sg13g2_ebufn_4")
+    plain = next(timing for timing in output.timings if timing.timing_type == "combinational")
+    extra = dataclasses.replace(plain, when="!TE_B")
+    output = dataclasses.replace(output, timings=(*output.timings, extra))
+    with pytest.raises(CharacterisationError, match="only combinational when groups of a two-state output"):
+        shipped_when_grids(cell, output, grids, inputs)

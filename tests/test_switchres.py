@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -15,8 +16,10 @@ from impedance_audit.switchres import (
     TEXT_RESCALE,
     FitError,
     fit_line,
+    fit_record,
     fit_switch_resistance,
     remaining_fraction_factor,
+    report,
     slew_tables,
 )
 
@@ -438,6 +441,106 @@ def test_slew_tables_reject_bad_input(change, message):
     grid, fit_loads, slews = change(slew_grid(), LINEAR_LOADS[LINEAR_FIT_START:], SLEWS)
     with pytest.raises(FitError, match=message):
         slew_tables(slews, LINEAR_LOADS, grid, fit_loads)
+
+
+# Output stage driven by a step and at the smallest index slew
+
+STEP_CP = 20 * FEMTO
+RAMP_CP = 40 * FEMTO
+CELL_CP = 60 * FEMTO
+WHOLE_CP = 90 * FEMTO
+
+
+def staged_record(**sweep_changes):
+    """A record of one arc with an output stage: the step, the ramp, the node in the cell and the whole delay each
+    on a line of R = 2 kohm with its own Cp."""
+    def sweep(slew, parasitic):
+        return {"slew": slew, "levels": {}, "loads": list(LINEAR_LOADS),
+                "delay": list(line_delays_50(LINEAR_LOADS, LINEAR_R, parasitic)), "transition": [1e-11] * 7}
+
+    sweeps = {"step": sweep(1 * PICO, STEP_CP), "smallest_index_slew": sweep(18.6 * PICO, RAMP_CP)}
+    for drive, change in sweep_changes.items():
+        sweeps[drive] = change(sweeps[drive])
+    stage_delay = [list(line_delays_50(LINEAR_LOADS, LINEAR_R, CELL_CP * scale)) for scale in (1.0, 1.5)]
+    delay = [list(line_delays_50(LINEAR_LOADS, LINEAR_R, WHOLE_CP * scale)) for scale in (1.0, 1.5)]
+    grid = {"related_pin": "A", "output_pin": "X", "output_edge": "rise", "timing_type": "combinational",
+            "slews": [18.6 * PICO, 100 * PICO], "loads": list(LINEAR_LOADS), "load_offset": 0.0,
+            "stage_node": "net1", "single_stage_input": True, "stage_delay": stage_delay, "delay": delay,
+            "stage_sweep": sweeps}
+    return {"cell": "made_up", "grids": [grid]}
+
+
+def test_record_fit_takes_cp_from_the_step_and_keeps_the_ramp_beside():
+    (item,) = fit_record(staged_record())
+    print(f"step Cp {item.fit.Cp / FEMTO:.3f} fF, ramp {item.at_index_slew.Cp / FEMTO:.3f} fF, in the cell "
+          f"{item.in_cell.Cp / FEMTO:.3f} fF, whole {item.from_related_pin.Cp / FEMTO:.3f} fF")
+    assert item.fit.Cp == near(STEP_CP, rel=1e-6)
+    assert item.at_index_slew.Cp == near(RAMP_CP, rel=1e-6)
+    assert item.in_cell.Cp == near(CELL_CP, rel=1e-6)
+    assert item.from_related_pin.Cp == near(WHOLE_CP, rel=1e-6)
+    assert item.fit.R == near(LINEAR_R, rel=1e-6) and item.at_index_slew.R == near(LINEAR_R, rel=1e-6)
+
+    # R and t0 at every index slew still come from the node's crossing in the cell
+    assert [row[0] for row in item.slew_rows] == [18.6 * PICO, 100 * PICO]
+    assert item.slew_rows[0][2] == near(LINEAR_R * CELL_CP, rel=1e-6)
+
+
+def test_record_without_a_stage_keeps_one_fit():
+    record = staged_record()
+    grid = record["grids"][0]
+    grid.update(stage_node=None, stage_sweep=None)
+    (item,) = fit_record(record)
+    assert item.fit.Cp == near(WHOLE_CP, rel=1e-6)
+    assert item.at_index_slew is None and item.in_cell is None and item.from_related_pin is None
+
+
+@pytest.mark.parametrize("step_slew, accepted", [(18.6 * PICO * (1 - 1e-9), True), (18.6 * PICO, False),
+                                                 (40 * PICO, False)], ids=["just faster", "equal", "swapped"])
+def test_record_fit_refuses_a_step_no_faster_than_the_index_slew(step_slew, accepted):
+    record = staged_record(step=lambda sweep: {**sweep, "slew": step_slew})
+    if accepted:
+        assert fit_record(record)[0].fit.Cp == near(STEP_CP, rel=1e-6)
+    else:
+        with pytest.raises(FitError, match="is not faster than its smallest index slew"):
+            fit_record(record)
+
+
+@pytest.mark.parametrize("sweep_changes, message", [
+    ({"step": lambda sweep: None}, "driven by the step lacks slew, loads, delay"),
+    ({"smallest_index_slew": lambda sweep: {key: value for key, value in sweep.items() if key != "delay"}},
+     "driven by the smallest index slew lacks delay"),
+    ({"step": lambda sweep: {**sweep, "delay": sweep["delay"][:6]}}, "6 delays given for 7 loads"),
+    ({"step": lambda sweep: {**sweep, "delay": [math.nan, *sweep["delay"][1:]]}}, "not finite"),
+], ids=["no step", "no ramp delays", "short sweep", "not a number"])
+def test_record_fit_refuses_a_missing_or_broken_sweep(sweep_changes, message):
+    with pytest.raises(FitError, match=message):
+        fit_record(staged_record(**sweep_changes))
+
+
+def test_record_fit_refuses_a_sweep_of_the_earlier_format():
+    # A record written before the step holds one sweep at the smallest index slew, with no drive named
+    record = staged_record()
+    grid = record["grids"][0]
+    grid["stage_sweep"] = grid["stage_sweep"]["smallest_index_slew"]
+    with pytest.raises(FitError, match="made_up A-X rise: the output-stage sweep driven by the step lacks"):
+        fit_record(record)
+    grid["stage_sweep"] = None
+    with pytest.raises(FitError, match="no sweep of the output stage driven from net1"):
+        fit_record(record)
+
+
+def test_report_puts_the_ramp_beside_the_step():
+    corner = SimpleNamespace(name="tt", section="mos_tt", vdd=1.2, temperature=25)
+    text = report(fit_record(staged_record()), corner, "0123456789abcdef", "impedance-audit switchres")
+    print(text)
+    assert "driven alone by a near step, 1 ps between the slew thresholds" in text
+    main, staged_part = text.split("## Multi-stage arcs")
+    (row,) = [line for line in main.splitlines() if line.startswith("| made_up")]
+    assert "| pull-up | 2000 | 40.00 | 20.00 |" in row
+    staged_part = staged_part.split("## R and t0 at every index slew")[0]
+    staged = [line for line in staged_part.splitlines() if line.startswith("| made_up")]
+    assert staged == ["| made_up | A to X through net1 | rise | 20.00 | 2000 | 80.00 | 40.00 | 2000 | 120.00 | "
+                      "60.00 | 2000 | 180.00 | 90.00 |"]
 
 
 # RC step in ngspice

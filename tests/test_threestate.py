@@ -1,18 +1,20 @@
-"""Three-state benches of sg13g2_ebufn_4: enable from the other rail, disable into a held output, Z's stage."""
+"""Three-state benches of sg13g2_ebufn_4: enable from the other rail, disable into a held output and its second
+reading, Z's stage."""
 
 import dataclasses
+import math
 from functools import partial
 
 import pytest
 
 from impedance_audit import cells as cell_logic
 from impedance_audit import kit as kit_module
-from impedance_audit.characterise import (CharacterisationError, Context, disable_figures, edge_group, grids_of,
-                                          held_levels)
+from impedance_audit.characterise import (CharacterisationError, Characteriser, Context, disable_check,
+                                          disable_figures, edge_group, edge_of, grids_of, held_levels,
+                                          output_transistor, second_disable_reading)
 from impedance_audit.liberty.read import read_library
 from impedance_audit.spice.cache import Cache, ngspice_library, point_key
-from impedance_audit.spice.deck import (ENABLE_WAIT, LEAD, RELEASE, DeckError, Edge, disable_point, edge_point,
-                                        enable_point)
+from impedance_audit.spice.deck import ENABLE_WAIT, LEAD, RELEASE, DeckError, Edge, edge_point, enable_point
 from impedance_audit.spice.pool import Pool
 
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default
@@ -96,68 +98,170 @@ def test_enable_starts_at_the_other_rail_and_ends_at_its_own(bench, output_rises
     assert measures["t_output"] > measures["t_input"]
 
 
+@pytest.fixture(scope="module")
+def enable_starts(bench):
+    """Read Z where TE_B starts to enable, at the end slews and loads of each enable edge, as characterise runs them."""
+    kit, corner, header, setup, pool = bench
+    enabling = LEAD + RELEASE + ENABLE_WAIT
+    lookup = []
+    for output_rises in (True, False):
+        grid = grid_of(setup, "three_state_enable", output_rises)
+        state = grid.group.states[0]
+
+        # Put the shipped index less Z's shipped capacitance in the deck, the capacitor that characterise puts there
+        held = getattr(setup.output, f"{'rise' if output_rises else 'fall'}_capacitance")
+        for slew in (grid.slews[0], grid.slews[-1]):
+            for load in (grid.loads[0], grid.loads[-1]):
+                edge = dataclasses.replace(edge_of(grid, state, slew, load, None), offset=held)
+                point = enable_point(setup.enable_harness, edge, header.thresholds, corner.vdd)
+                point = with_measures(setup.enable_harness, point, [("v_start", f"find v(z) at={enabling:.6g}")])
+                lookup.append((output_rises, edge, point))
+    results = pool.run([(setup.enable_harness, [point for _, _, point in lookup])], "enable starts")
+    readings = []
+    for output_rises, edge, point in lookup:
+        measures = results[point.key]["measures"]
+        rail = 0.0 if output_rises else corner.vdd
+        print(f"enable {'rise' if output_rises else 'fall'} at {edge.slew / PICO:.4g} ps, "
+              f"{edge.external_load / FEMTO:.4g} fF in the deck: Z at {measures['v_start']:.6f} V when TE_B starts, "
+              f"{abs(measures['v_start'] - rail):.3e} V or {abs(measures['v_start'] - rail) / corner.vdd * 100:.2e} % "
+              f"of the supply from its starting rail")
+        readings.append((output_rises, edge, rail, measures))
+    return readings
+
+
+def test_enable_starts_within_one_percent_of_its_rail_at_the_end_slews_and_loads(bench, enable_starts):
+    _, corner, _, _, _ = bench
+    assert len({(rises, edge.slew, edge.load) for rises, edge, _, _ in enable_starts}) == 8
+    for _, _, rail, measures in enable_starts:
+        assert measures["v_start"] == approx(rail, abs=0.01 * corner.vdd)
+
+
 # Disable into a held output
 
 
 @pytest.fixture(scope="module")
-def disable_readings(bench):
-    """Read the disable end point from the held source and from two device currents, at both ends of the slews."""
-    kit, corner, header, setup, pool = bench
+def product(bench, tmp_path_factory):
+    """A characteriser of the cell on the bench's pool, so that points are built as characterise builds them."""
+    kit, corner, header, _, pool = bench
+    _, shipped = read_library(corner.liberty, [CELL])
+    build = tmp_path_factory.mktemp("product")
+    characteriser = Characteriser(Context(kit, corner, header, shipped, pool, build,
+                                          kit_module.simulation_environment(), ngspice_library()))
+    characteriser.add_cell(CELL)
+    return characteriser
+
+
+@pytest.fixture(scope="module")
+def disable_readings(bench, product):
+    """Read the disable end point from the held source and the output transistor, as characterise reads them at
+    both end slews, and from the enabling transistor beside them."""
+    kit, corner, header, _, pool = bench
+    setup = product.setups[CELL]
     work, lookup = [], []
     for output_rises in (True, False):
         grid = grid_of(setup, "three_state_disable", output_rises)
         currents = PULL_DOWN if output_rises else PULL_UP
         for slew in (grid.slews[0], grid.slews[-1]):
-            edge = Edge("TE_B", "Z", True, output_rises, grid.group.states[0].levels, slew, 20 * FEMTO, None,
-                        300 * PICO, 300 * PICO)
-            point = disable_point(setup.hold_harness, edge, corner.vdd if output_rises else 0.0, header.thresholds,
-                                  corner.vdd, channel=currents["enabling"])
-            extra = [("let", f"output_current = {currents['output']}"),
-                     ("i_output", f"find output_current at={LEAD:.6g}"),
-                     ("let", "output_target = 0.1 * i_output"),
-                     ("t_output_device", f"when output_current=$&output_target cross=1 td={LEAD:.6g}")]
-            point = with_measures(setup.hold_harness, dataclasses.replace(
-                point, saves=point.saves + (currents["output"],)), extra)
+            edge = edge_of(grid, grid.group.states[0], slew, grid.loads[0], None)
+            harness, point = product.point_of(grid, edge)
+            extra = [("let", f"enabling_current = {currents['enabling']}"),
+                     ("i_enabling", f"find enabling_current at={LEAD:.6g}"),
+                     ("let", "enabling_target = 0.1 * i_enabling"),
+                     ("t_enabling", f"when enabling_current=$&enabling_target cross=1 td={LEAD:.6g}")]
+            point = with_measures(harness, dataclasses.replace(point, saves=point.saves + (currents["enabling"],)),
+                                  extra)
             work.append(point)
-            lookup.append((output_rises, slew, point))
+            lookup.append((output_rises, grid, edge, point))
     results = pool.run([(setup.hold_harness, work)], "disable readings")
     readings = []
-    for output_rises, slew, point in lookup:
+    for output_rises, grid, edge, point in lookup:
         measures = results[point.key]["measures"]
         source = measures["t_end"] - measures["t_input"]
-        enabling = measures["t_channel"] - measures["t_input"]
-        output = measures["t_output_device"] - measures["t_input"]
-        print(f"disable {'0 to Z' if output_rises else '1 to Z'} at {slew / PICO:.4g} ps: held source "
+        enabling = measures["t_enabling"] - measures["t_input"]
+        output = measures["t_channel"] - measures["t_input"]
+        print(f"disable {'0 to Z' if output_rises else '1 to Z'} at {edge.slew / PICO:.4g} ps: held source "
               f"{source / PICO:.2f} ps, enabling transistor {enabling / PICO:.2f} ps, output transistor "
               f"{output / PICO:.2f} ps; enabled current {measures['i_enabled'] * 1e6:.1f} uA")
-        readings.append((output_rises, slew, source, enabling, output, measures))
+        readings.append((output_rises, grid, edge, source, enabling, output, measures))
     return readings
 
 
 def test_disable_ends_after_the_input_with_current_flowing_into_the_held_rail(disable_readings):
-    for output_rises, slew, source, _, _, measures in disable_readings:
-        assert 0 < source < 3 * slew + 200 * PICO
-        assert measures["t_lower"] > measures["t_upper"] > measures["t_input"] - slew
+    for output_rises, _, edge, source, _, _, measures in disable_readings:
+        assert 0 < source < 3 * edge.slew + 200 * PICO
+        assert measures["t_lower"] > measures["t_upper"] > measures["t_input"] - edge.slew
 
         # The pull-down draws current out of the source holding Z high, the pull-up drives it into the low one
         assert (measures["i_enabled"] < 0) == output_rises
 
 
-def test_disable_second_reading_from_the_output_transistor(disable_readings):
+def test_disable_points_at_the_end_slews_read_the_output_transistor(disable_readings):
+    # Characterise asks for the channel of XN2 leaving 0 and of XP3 leaving 1
+    for output_rises, _, _, _, _, _, measures in disable_readings:
+        assert math.isfinite(measures["i_channel"]) and measures["i_channel"] != 0
+        assert math.isfinite(measures["t_channel"])
+
+
+def test_disable_points_elsewhere_take_one_reading(product):
+    # Only the smallest load at the first and last index slew pays for the second reading
+    grid = grid_of(product.setups[CELL], "three_state_disable", True)
+    state = grid.group.states[0]
+    for slew, load in ((grid.slews[1], grid.loads[0]), (grid.slews[0], grid.loads[1]),
+                       (grid.slews[-1], grid.loads[-1])):
+        _, point = product.point_of(grid, edge_of(grid, state, slew, load, None))
+        assert "t_channel" not in dict(point.measures)
+    _, point = product.point_of(grid, edge_of(grid, state, grid.slews[-1], grid.loads[0], None))
+    assert "t_channel" in dict(point.measures)
+
+
+def test_disable_second_reading_from_the_output_transistor(product, disable_readings):
     # The transistor between the stack and Z carries the current that the held source takes
-    for _, _, source, _, output, _ in disable_readings:
+    for output_rises, grid, edge, source, _, output, measures in disable_readings:
+        device, _ = output_transistor(product.setups[CELL].stage, not output_rises)
+        channel = second_disable_reading(grid.name, device, measures, edge, source)
+        assert channel == approx(output, rel=1e-12)
         assert abs(output - source) <= max(source * PERCENT / 100, FLOOR)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss project:disable-second-reading: the enabling transistor turns "
-                                       "off before the stack's inner node stops feeding the held output")
-def test_disable_second_reading_from_the_enabling_transistor(disable_readings):
-    misses = []
-    for output_rises, slew, source, enabling, _, _ in disable_readings:
-        if abs(enabling - source) > max(source * PERCENT / 100, FLOOR):
-            misses.append(f"{'0' if output_rises else '1'} to Z at {slew / PICO:.4g} ps: {source / PICO:.2f} ps "
-                          f"against {enabling / PICO:.2f} ps")
-    assert not misses, "; ".join(misses)
+def test_disable_second_reading_from_the_enabling_transistor_misses(disable_readings):
+    # The enabling transistor turns off before the stack's inner node stops feeding Z, so it reads early everywhere
+    ratios = {}
+    for output_rises, grid, edge, source, enabling, _, _ in disable_readings:
+        ratio = abs(enabling - source) / max(source * PERCENT / 100, FLOOR)
+        print(f"{'0' if output_rises else '1'} to Z at {edge.slew / PICO:.4g} ps: enabling transistor "
+              f"{enabling / PICO:.2f} ps against {source / PICO:.2f} ps, {ratio:.2f} times the bound")
+        assert enabling < source
+        end = "smallest" if edge.slew == grid.slews[0] else "largest"
+        ratios[("0 to Z" if output_rises else "1 to Z", end)] = ratio
+
+    # Fail it as the check would: past the bound at both slews of 1 to Z and the smallest of 0 to Z
+    assert ratios[("1 to Z", "smallest")] > 1 and ratios[("1 to Z", "largest")] > 1
+    assert ratios[("0 to Z", "smallest")] > 1
+
+    # Hold the measured exception: leaving 0 at the largest slew, its 10.6 ps early stays inside 5 % of 261 ps
+    assert ratios[("0 to Z", "largest")] <= 1
+
+
+def test_characterise_checks_the_disable_end_point_at_both_end_slews(product, capsys):
+    setup = product.setups[CELL]
+    grids = [grid_of(setup, "three_state_disable", output_rises) for output_rises in (True, False)]
+    product.measure([(grid, slew, grid.loads[0]) for grid in grids for slew in (grid.slews[0], grid.slews[-1])],
+                    "disable check")
+    printed = capsys.readouterr().out
+    print(printed)
+    for grid in grids:
+        device = "XN2" if grid.output_rises else "XP3"
+        for slew in (grid.slews[0], grid.slews[-1]):
+            assert (grid.group.states[0].levels, slew, grid.loads[0]) in grid.measured
+            assert f"{grid.name} disable at slew {slew / PICO:.4g} ps: held source" in printed
+        assert printed.count(f"channel of {device}") == 2
+
+
+@pytest.mark.parametrize("output_rises, currents, device", [(True, PULL_DOWN, "XN2"), (False, PULL_UP, "XP3")],
+                         ids=["0 to Z", "1 to Z"])
+def test_output_transistor_of_each_disable_edge(bench, output_rises, currents, device):
+    _, _, _, setup, _ = bench
+    assert output_transistor(setup.stage, not output_rises) == (device, currents["output"])
 
 
 # Output stage of A to Z
@@ -232,6 +336,74 @@ def test_disable_figures_refuse_broken_readings(changes, message):
     measures = {key: value for key, value in hand_disable(**changes).items() if value is not None}
     with pytest.raises(CharacterisationError, match=message):
         disable_figures(measures, DISABLE_EDGE, 1.2, 1.0)
+
+
+# Second disable reading by hand
+
+
+@pytest.mark.parametrize("held, channel, passes", [
+    (100.0, 104.99, True), (100.0, 105.01, False), (100.0, 95.01, True), (100.0, 94.99, False),
+    (20.0, 21.99, True), (20.0, 22.01, False), (20.0, 18.01, True), (20.0, 17.99, False),
+], ids=["5 % late inside", "5 % late past", "5 % early inside", "5 % early past",
+        "2 ps late inside", "2 ps late past", "2 ps early inside", "2 ps early past"])
+def test_second_disable_reading_bound(held, channel, passes):
+    # 5 % of 100 ps is 5 ps; 5 % of 20 ps is 1 ps, so the 2 ps floor bounds there
+    measures = {"t_input": 40 * PICO, "t_channel": (40.0 + channel) * PICO}
+    print(f"held source {held} ps, channel {channel} ps: {disable_check(held * PICO, channel * PICO):.4f} of the bound")
+    if passes:
+        found = second_disable_reading("hand", "XP3", measures, DISABLE_EDGE, held * PICO)
+        assert found == approx(channel * PICO, rel=1e-9)
+    else:
+        with pytest.raises(CharacterisationError, match=r"hand disable at slew 18\.6 ps: .*channel current of XP3 "
+                                                        r".*past 5 % or 2 ps"):
+            second_disable_reading("hand", "XP3", measures, DISABLE_EDGE, held * PICO)
+
+
+@pytest.mark.parametrize("held, channel, ratio", [(100.0, 104.0, 0.8), (100.0, 96.0, 0.8), (20.0, 21.0, 0.5),
+                                                  (20.0, 19.0, 0.5)])
+def test_disable_check_by_hand(held, channel, ratio):
+    assert disable_check(held * PICO, channel * PICO) == approx(ratio, rel=1e-9)
+
+
+@pytest.mark.parametrize("measures, message", [
+    ({"t_input": 40 * PICO}, "measure t_channel is None"),
+    ({"t_input": 40 * PICO, "t_channel": math.nan}, "measure t_channel is nan"),
+    ({"t_input": 40 * PICO, "t_channel": math.inf}, "measure t_channel is inf"),
+    ({"t_channel": 70 * PICO}, "measure t_input is None"),
+], ids=["missing", "not a number", "infinite", "no input crossing"])
+def test_second_disable_reading_refuses_a_missing_or_broken_reading(measures, message):
+    with pytest.raises(CharacterisationError, match=message):
+        second_disable_reading("hand", "XP3", measures, DISABLE_EDGE, 30 * PICO)
+
+
+@pytest.mark.parametrize("held", [math.nan, math.inf])
+def test_disable_check_refuses_a_held_reading_that_is_not_finite(held):
+    with pytest.raises(CharacterisationError, match="not finite"):
+        disable_check(held, 30 * PICO)
+
+
+# Output transistor of a stage
+
+
+def stage_of(lines: list[str]) -> cell_logic.OutputStage:
+    text = "\n".join(["* hand stage", ".subckt hand_stage Z net1 VDD VSS", *lines, ".ends"]) + "\n"
+    return cell_logic.OutputStage("hand", "hand_stage", "Z", "net1", (), ("Z", "net1", "VDD", "VSS"), text)
+
+
+def test_output_transistor_refuses_two_pull_ups_on_the_output():
+    stage = stage_of(["XP1 Z net1 VDD VDD sg13_lv_pmos w=1u l=130n", "XP2 Z net1 VDD VDD sg13_lv_pmos w=1u l=130n",
+                      "XN1 Z net1 VSS VSS sg13_lv_nmos w=1u l=130n"])
+    assert output_transistor(stage, False) == ("XN1", "@n.xcell.xn1.nsg13_lv_nmos[ids]")
+    with pytest.raises(CharacterisationError, match="2 pull-up transistors on Z, not one: XP1, XP2"):
+        output_transistor(stage, True)
+
+
+def test_output_transistor_refuses_a_stage_with_none_or_no_stage():
+    stage = stage_of(["XP1 Z net1 VDD VDD sg13_lv_pmos w=1u l=130n"])
+    with pytest.raises(CharacterisationError, match="0 pull-down transistors on Z, not one: none"):
+        output_transistor(stage, False)
+    with pytest.raises(CharacterisationError, match="no output stage is cut"):
+        output_transistor(None, True)
 
 
 # Loads that no deck can hold

@@ -1,5 +1,6 @@
 """Ceff accuracy check against ngspice with the pi load from AC moments and with the whole network."""
 
+import csv
 import json
 import math
 import os
@@ -942,6 +943,27 @@ def report(outcomes: list[Outcome], summary: Summary, corner, run: str, command:
     return "\n".join(lines) + "\n"
 
 
+# Columns of the point table for tools
+CSV_COLUMNS = ("run", "net", "named", "cell", "related_pin", "output_pin", "timing_sense", "output_edge", "slew_ps",
+               "load_ff", "wire_um", "ceff_ff", "delay_ps", "pi_ngspice_ps", "whole_ngspice_ps")
+
+
+def write_points(outcomes: list[Outcome], path: Path, run: str) -> None:
+    """Every point at full precision, one row each, with the characterisation run, for tools such as the
+    histograms of the own models."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(CSV_COLUMNS)
+        for outcome in outcomes:
+            draw, arc = outcome.draw, outcome.draw.arc
+            writer.writerow([run, draw.net.name, int(draw.named), arc.cell, arc.related_pin, arc.output_pin,
+                             arc.own.timing_sense, arc.output_edge, repr(draw.slew * 1e12), repr(draw.load * 1e15),
+                             repr(draw.length), repr(outcome.predicted.ceff * 1e15),
+                             repr(outcome.predicted.delay * 1e12), repr(outcome.loaded.delay * 1e12),
+                             repr(outcome.network.delay * 1e12)])
+
+
 def run_points(project, thresholds, folder: str, stage: str, pairs_of) -> tuple[list, dict]:
     """Simulate one point a draw through the pool and the cache, in run folders under build/run/FOLDER_CORNER.
 
@@ -1066,10 +1088,12 @@ def command_ceff(project, nets_folder: Path = NETS) -> None:
     path = project.build / "reports" / f"ceff_{project.corner_name}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(report(outcomes, summary, project.corner, run, command))
+    table = project.build / "ceff" / f"ceff_{project.corner_name}.csv"
+    write_points(outcomes, table, run)
     print(f"ceff: worst delay {summary.worst_delay.draw.label}, "
           f"{percent(summary.worst_delay.predicted.delay, summary.worst_delay.loaded.delay):+.2f} % against the pi",
           flush=True)
-    print(f"ceff: wrote {path}", flush=True)
+    print(f"ceff: wrote {path} and {table}", flush=True)
     for name, value in summary.figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
     print(f"stage ceff: {time.monotonic() - started:.1f} s", flush=True)

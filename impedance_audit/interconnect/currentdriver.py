@@ -302,7 +302,8 @@ def damped_fit(misses, slopes, start: list[float], low: list[float], high: list[
         damped = [[1.0 if i == j and held[i] else 0.0 if held[i] or held[j] else
                    normal[i][j] + (damping if i == j else 0.0) for j in range(size)] for i in range(size)]
         step = solve_small(damped, [0.0 if held[i] else -gradient[i] for i in range(size)])
-        trial = [min(max(value + change, floor), ceiling) for value, change, floor, ceiling in zip(point, step, low, high)]
+        trial = [min(max(value + change, floor), ceiling)
+                 for value, change, floor, ceiling in zip(point, step, low, high)]
         moved = [new - old for new, old in zip(trial, point)]
         if max(abs(change) for change in moved) <= FIT_TOLERANCE * (1.0 + max(abs(value) for value in point)):
             return point, values

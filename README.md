@@ -51,9 +51,11 @@ The three-state output of sg13g2_ebufn_4 is measured with three benches of its o
 | `three_state_disable` (TE_B rising, `positive_unate`) | an ideal source holds Z at the rail opposite to the one the driver holds | the source's current falls to 10 % of its enabled value; the transition runs from 80 % to 20 % of it |
 | pin capacitance of Z | TE_B high, Z driven like an input, A at either level | charge over the ramp, as for an input pin |
 
+The disable end point is read a second time from the channel current of the output transistor that held Z, XP3 for the pull-up and XN2 for the pull-down, at the smallest and the largest index slew of each edge. The two readings must agree within 5 % or 2 ps, whichever is larger, or `characterise` fails. The enabling transistor (XP2, XN3) turns off before the stack's inner node stops feeding Z, reads 10.6 to 23.8 ps early and misses the bound at three of the four readings (tests/test_threestate.py), so it is no second reading. A conductance holds Z within 1 % of its starting rail until TE_B switches, at the smallest and the largest index slew and load of both enable edges (tests/test_threestate.py).
+
 Liberty reads a disable arc's rise tables as the output leaving 0 and its fall tables as it leaving 1. Z holds its own capacitance, which the Liberty writes as it does for an input, and the load index is the total on the net, as OpenSTA uses it: the shipped external loads plus the measured capacitance of Z for the edge. Each deck's capacitor is the index less that capacitance.
 
-Where the output transistors share one internal gate net, as `net1` of sg13g2_buf_8 does, the tool cuts the output stage out of the kit netlist. The stage holds every device on a source-drain path from the output to a rail, with any other gate held at its side-state level, an internal one such as `net21` of sg13g2_ebufn_4 at the level that the whole cell settles to, found switch by switch. A harness of its own drives that net alone with the smallest index slew over the arc's loads, and the switch-resistance fit takes R, t0 and Cp from that sweep. The report keeps the fit from the net's crossing inside the whole cell and the fit of the whole delay beside it.
+Where the output transistors share one internal gate net, as `net1` of sg13g2_buf_8 does, the tool cuts the output stage out of the kit netlist. The stage holds every device on a source-drain path from the output to a rail, with any other gate held at its side-state level, an internal one such as `net21` of sg13g2_ebufn_4 at the level that the whole cell settles to, found switch by switch. A harness of its own drives that net alone over the arc's loads with a near step, 1 ps between the slew thresholds, because the method of the reference text assumes a step, and the switch-resistance fit takes R, t0 and Cp from that sweep. A ramp of the smallest index slew leaves part of itself in t0: on sg13g2_buf_8 it gives Cp 46.17 fF rising and 55.58 fF falling, against 24.51 and 26.87 fF from the step and a small-signal charge of 21.37 and 21.67 fF from ngspice AC runs of the same stage (tests/test_output_stage.py, which holds the step within a factor of 1.4). The report keeps the fit at the smallest index slew, the fit from the net's crossing inside the whole cell and the fit of the whole delay beside the step's.
 
 The textbook study checks the method on the 0.6 um inverter of Application-Specific Integrated Circuit Design, Figure 2.1.3 and Section 2.2, before it is trusted on the kit. `parasitics.py` holds the junction, overlap and gate capacitance formulas of Table 2.2.2 and the Level 3 cards of Table 2.1.1 as the parameter set `TEXTBOOK_LEVEL3`, with the reading of the garbled conversion written beside it. The inverter is rebuilt as an ngspice Level 3 deck, its load sweep goes through the same switch-resistance fit as the kit cells, and its R, t0 and Cp stand beside the text's 817 ohm and 1281 ohm as a comparison. ngspice's operating-point capacitances of both transistors are set against the formulas. Junction and overlap capacitances must agree within 1 % or the command fails, and gate capacitances are compared region by region with the cause of each difference.
 
@@ -123,6 +125,7 @@ The command prints the figures as `name = number` lines and writes `build/report
 | kind | raised when | what to change |
 |---|---|---|
 | `table` | a shipped entry differs from the own table at the same index point by more than 5 % of the simulated value and by more than 2 ps | unresolved until extracted; the difference is given and no replacement value |
+| `logic` | a shipped combinational arc without `when` runs faster than the slowest side state that it allows by more than the table bound, and another side state matches the shipped table better | write the slowest state's tables; the finding names that state and the one the shipped table matches |
 | `ceff_index` | the Ceff of a test net, for an arc of its driver at the first or last shipped index slew, lies outside the arc's shipped load index | extend `index_2` to cover it, or drive the net with a stronger cell |
 | `monotonic` | a delay or slew table, shipped or own, falls as load rises, or a slew table falls as input slew rises | recharacterise; every falling pair is listed |
 | `pin_capacitance` | the largest rise or fall reading differs from the top of the shipped range, or the least from its bottom, by more than 3 % and 0.1 fF; a pin with no shipped range is compared with its reading at the smallest index slew | unresolved until extracted |
@@ -134,13 +137,29 @@ The command prints the figures as `name = number` lines and writes `build/report
 
 The cells are simulated from plain netlists, and the shipped tables were characterised with layout parasitics. A table or capacitance difference is therefore reported as unresolved, with the measured difference and no replacement value, until the cell is simulated from a netlist extracted from the kit's layout. A three-state output's load index holds the pin's own capacitance, so its tables are matched at the same external load, the shipped index less the shipped capacitance and the own index less the measured one. A disable table is flat over load by definition, so flatness alone is no finding there. A `transition_equals_delay` finding has no measure of its own, so its severity is 1.
 
-Severity is the error over its bound: 5 % or 2 ps for tables and for the simulated spread under stuck entries, 3 % or 0.1 fF for capacitances, the end value of the index for a Ceff outside it, the table bound at the larger entry for a falling pair, and the fit's own bound for a non-linear delay. Findings come worst first, and equal severities are ordered by cell, arc, table and index point, so that the order never depends on the input order. The own Liberty writes each arc without `when` and one `when` for each cube of a minimal cover of the side states that set its sense. A shipped `when` group with another condition has no simulated table to compare, and the report lists it.
+Severity is the error over its bound: 5 % or 2 ps for tables and for the simulated spread under stuck entries, 3 % or 0.1 fF for capacitances, the end value of the index for a Ceff outside it, the table bound at the larger entry for a falling pair, and the fit's own bound for a non-linear delay. Findings come worst first, and equal severities are ordered by cell, arc, table and index point, so that the order never depends on the input order.
+
+Every shipped table is compared. The own Liberty writes each arc without `when` and one `when` for each cube of a minimal cover of the side states that set its sense. A shipped `when` group with another condition, such as the 17 single-state groups of sg13g2_a221oi_1, is simulated by `characterise` on its own shipped index at the slowest side state that its condition allows, and its table is kept in the record under `shipped_when`. Conditions match by their truth table over the cell's inputs, however they are written.
+
+A `logic` finding asks whether the kit characterised the wrong side state. At every shipped index point the slowest state is the own table of the arc without `when`. Where the shipped entry falls below it by more than the table bound, the side states are matched against the shipped table at the five screen points, where every state was simulated, and the state whose largest miss over its bound is least matches best. The finding is raised when that state is not the slowest one, at the point of the largest shortfall. A shipped table that is below every state is a table finding only, because no side state explains it.
 
 | output | content |
 |---|---|
 | `build/findings/findings_CORNER.csv` | every finding, worst first, for tools |
-| `build/reports/findings_CORNER.md` | counts by kind and cell, the worst 30, the groups not compared, the error medians by arc class; `reports/findings_tt.md` is its committed copy |
+| `build/reports/findings_CORNER.md` | counts by kind and cell, the worst 30, how shipped `when` groups are simulated, the error medians by arc class; `reports/findings_tt.md` is its committed copy |
 | `build/reports/findings_CORNER_delay.png`, `findings_CORNER_slew.png` | histograms of shipped less simulated, in percent, at every compared index point, one panel per arc class (positive unate, negative unate, non-unate, three-state enable, three-state disable); the committed copies are in `reports/` |
+
+### Own models against ngspice
+
+`impedance-audit histograms` sets the project's own models against ngspice by the same arc classes and judges nothing. It reads the own Liberty, the arcs check of `build/signoff/sg13g2/report.json` and `build/ceff/ceff_CORNER.csv`, the table of every Ceff point that `impedance-audit ceff` writes. Each signoff item is classed through the own Liberty's timing group that it names. Each error is the predicted figure less ngspice, in percent of ngspice.
+
+| figure | predicted | ngspice |
+|---|---|---|
+| delay | `table_ps` of signoff's item | the largest of the item's ngspice runs over the side states, because each table carries the slowest state |
+| slew | `table_ps` of signoff's item | the nearest end of the range of the item's ngspice runs, because the report does not name the slew of the state with the slowest delay |
+| Ceff delay | the own Liberty at Ceff | the pi run for a drawn point, the whole run for the named case |
+
+It writes `build/reports/models_CORNER.md` with a picture each for delay, slew and Ceff delay on fixed bins. It fails, naming the file, when an input is missing, the signoff report was made from another Liberty or the Ceff table from another characterisation run, and it fails, naming the item, when an item maps to no single timing group. `make check` runs it after the sign-off run, so no `[[rebuilt]]` entry holds the committed copies, `reports/models_tt.md` and `reports/models_tt_*.png`, equal to the built ones. Refresh them with the other reports.
 
 ## Set-up and use
 
@@ -156,7 +175,7 @@ You need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Python 3.12 
 | command | what it does |
 |---|---|
 | `make run` | installs the virtual environment and runs the default job |
-| `make check` | installs the virtual environment, then runs the unit tests, reads the test nets in OpenSTA, builds the tt library from a cold cache, runs the textbook study, the Ceff check and the findings, and runs `signoff run signoff/sg13g2.toml` |
+| `make check` | installs the virtual environment, then runs the unit tests, reads the test nets in OpenSTA, builds the tt library from a cold cache, runs the textbook study, the Ceff check and the findings, runs `signoff run signoff/sg13g2.toml` and draws the histograms of the own models |
 
 `make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step. Its last step, `scripts/pending_rows signoff/pending`, fails if an accuracy figure stands on the pending list: any row of signoff's spec check, and any arcs delay or slew row or reference row. A `tool:` row may stand on an arcs or reference item, because there signoff cannot judge it and the project's own check that the row names gates it instead. Every spec row of this project judges an accuracy figure, so no reason lets one stand. The project's own rows start with `project:`.
 
@@ -171,6 +190,7 @@ The command `impedance-audit` has these sub-commands.
 | `textbook` | run the textbook study and write its report; it reads no kit file |
 | `ceff` | the effective-capacitance check of the built cells on the test nets, against ngspice with the whole network; signoff runs it as a bench |
 | `findings` | the findings on the shipped Liberty, ranked worst first, with the CSV, the report and the histograms |
+| `histograms` | the own Liberty against signoff's ngspice runs and the Ceff delay against its direct runs, by arc class, after `signoff run` |
 | `nets [--out DIR] [--verilog DIR]` | regenerate the test nets as SPEF (default `tests/cases/nets`) with a Verilog netlist each (default `sta/nets`) |
 
 Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the cores the process may use). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
@@ -187,10 +207,11 @@ Each worker process takes one work item at a time and writes ngspice's output to
 | `build/reports/textbook.md` | the textbook inverter's R, t0 and Cp beside the text's, and the formulas beside ngspice's operating point; `reports/textbook.md` is its committed copy |
 | `build/reports/ceff_tt.md` | every point of the Ceff check with C1, R, C2, Ceff, the looked-up delay and slew against the pi and whole ngspice runs with their errors, the named case with its AC pi, and the pi's reduction error at its worst point of each arc; `reports/ceff_tt.md` is its committed copy |
 | `build/reports/findings_tt.md` | the findings report with its histograms; `reports/findings_tt.md` and `reports/findings_tt_*.png` are its committed copies |
+| `build/reports/models_tt.md` | the own Liberty and the Ceff delay against ngspice by arc class, with three pictures; `reports/models_tt.md` and `reports/models_tt_*.png` are its committed copies |
 | `tests/cases/nets/NET.spef`, `sta/nets/NET.v`, `sta/nets/arcs.tcl` | the test nets, their Verilog netlists and the driver arc of each, written by `impedance-audit nets` and committed |
-| `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, and the output-stage sweep |
+| `build/characterise/tt/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, the output-stage sweeps with the step and at the smallest index slew, and the tables of the shipped `when` groups that the own Liberty does not write |
 
-Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/` and `cp build/reports/*.md build/reports/*.png reports/` after a run that changes them. The sign-off run holds each committed copy equal to the built one.
+Refresh the committed copies with `cp build/lib/tt/sg13g2_impedance_tt.lib lib/` and `cp build/reports/*.md build/reports/*.png reports/` after a run that changes them. The sign-off run holds each committed copy equal to the built one, but for the histograms of the own models, which are drawn after it.
 
 ## Cost
 
@@ -203,17 +224,17 @@ A point's largest time step is the smaller of a 200th of its window and a tenth 
 
 `scripts/benchmark` sets the harness against one ngspice process a point, on the same decks and the same points, 14 of each of sg13g2_nor3_2 and sg13g2_mux4_1 drawn with a fixed seed, with one job. It checks that both ways give the same delay and slew, and prints core-seconds a point. It is a measurement too.
 
-The library figures below come from `impedance-audit run` from a cold cache on this machine. The 8-core run had the machine to itself. The 2-core figure is the tt library step of a CI run on a clean clone at commit d8a2e91, pinned with `taskset -c 6,7` while other work used the remaining cores.
+The library figures below come from `impedance-audit run` of the eight cells from a cold cache on this machine, before the shipped `when` groups and the stage step were simulated. The 8-core run is that of commit 8257085 on a machine shared with lighter work. The 2-core figure is the tt library step of the CI run on a clean clone at commit 2dbb18b, pinned with `taskset -c 6,7` while other work used the remaining cores. The benchmark ratios come from an earlier run on the six drivers.
 
 | figure | goal of the plan | measured | run |
 |---|---|---|---|
 | core-seconds a point, sg13g2_nor3_2 | 5 times fewer than one process a point | 0.117 against 0.298, 2.55 times fewer | `scripts/benchmark` |
 | core-seconds a point, sg13g2_mux4_1 | 5 times fewer than one process a point | 0.335 against 0.673, 2.01 times fewer | `scripts/benchmark` |
-| tt library from a cold cache, 8 cores | 10 minutes | 10 min 18 s, 17,802 points in 4,655 core-seconds | `impedance-audit run` |
-| tt library from a cold cache, 2 cores | 25 minutes | 31 min 32 s, the same points in 3,729 core-seconds | the CI run |
-| peak memory a worker | 1 GB | 93 MiB | the CI run |
+| tt library from a cold cache, 8 cores | 10 minutes | 9 min 30 s, 19,112 points in 3,395 core-seconds | `impedance-audit run` |
+| tt library from a cold cache, 2 cores | 25 minutes | 26 min 11 s, the same points in 3,105 core-seconds | the CI run |
+| peak memory a worker | 1 GB | 130 MiB | the CI run |
 
-sg13g2_mux4_1 takes 8,783 of these points and three quarters of the core-seconds, at 0.40 s a point. Its select arcs grow to 13 by 13 points, and the 16 side states of S0 differ enough to need a grid each. Both ratios and both library times miss the plan's goals, and `signoff/pending` lists that. CI prints the time of each of its steps as well.
+sg13g2_mux4_1 takes 8,783 of these points and 2,317 of the CI run's core-seconds, at 0.264 s a point. Its select arcs grow to 13 by 13 points, and the 16 side states of S0 differ enough to need a grid each. The shipped `when` groups of sg13g2_a221oi_1 add 396 points and the step drive of the output stages 178, about 93 core-seconds in an 8-core run from a warm cache of the rest. Both ratios and the 2-core library time miss the plan's goals, and `signoff/pending` lists that. CI prints the time of each of its steps as well.
 
 ## Sign-off
 
