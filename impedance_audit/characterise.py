@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cell_logic
-from .liberty.read import Cell, Header, Timing
+from .liberty.read import Cell, Header, Pin, Timing
 from .spice.deck import (MIRROR_CAPACITANCE, MIRROR_GAIN, Edge, charge_point, disable_point, edge_point,
                          enable_point, render_harness)
 from .spice.pool import Pool
@@ -337,26 +337,30 @@ class CellSetup:
     when_grids: list[Grid] = field(default_factory=list)
 
 
-def grids_of(context: Context, cell_name: str) -> CellSetup:
-    """Derive arcs and side states, start each grid on the shipped index and cut the output stage."""
-    cell = context.shipped[cell_name]
+def cell_grids(cell: Cell) -> tuple[list[str], Pin, list[Grid]]:
+    """The inputs, the one output pin and a grid on the shipped index for each arc group and output edge."""
     inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
     outputs = [name for name, pin in cell.pins.items() if pin.direction == "output"]
     if len(outputs) != 1:
-        raise CharacterisationError(f"{cell_name}: expected one output pin, found {outputs}")
+        raise CharacterisationError(f"{cell.name}: expected one output pin, found {outputs}")
     output = cell.pins[outputs[0]]
     states = cell_logic.side_states(output.function, inputs, output.name, output.three_state)
-    groups = cell_logic.group_arcs(states)
     function = cell_logic.parse_function(output.function)
-
     grids = []
-    for group in groups:
+    for group in cell_logic.group_arcs(states):
         timing = shipped_timing(cell, group)
         arcs = cell_logic.arcs_of(group, inputs)
         for output_rises in (True, False):
             reference = timing.tables["cell_rise" if output_rises else "cell_fall"]
-            grids.append(Grid(cell_name, edge_group(group, function, output_rises), output_rises,
+            grids.append(Grid(cell.name, edge_group(group, function, output_rises), output_rises,
                               list(reference.index_1), list(reference.index_2), timing, arcs=arcs))
+    return inputs, output, grids
+
+
+def grids_of(context: Context, cell_name: str) -> CellSetup:
+    """Derive arcs and side states, start each grid on the shipped index and cut the output stage."""
+    cell = context.shipped[cell_name]
+    inputs, output, grids = cell_grids(cell)
     when_grids = shipped_when_grids(cell, output, grids, inputs)
 
     netlist = cell_logic.prepare_netlist(context.kit.stdcell_spice, cell_name, context.build / "netlists")

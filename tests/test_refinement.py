@@ -790,25 +790,12 @@ def test_a_candidate_that_joins_the_index_gets_every_state():
 
 
 def kit_grids(cell_name: str):
-    """The shipped cell, its output and its grids as grids_of builds them, without harnesses."""
-    from impedance_audit import cells as cell_logic
-    from impedance_audit.characterise import edge_group, shipped_timing
+    """The shipped cell, its output, its grids as grids_of builds them, and its inputs."""
+    from impedance_audit.characterise import cell_grids
     kit = kit_module.open_kit()
     _, cells = read_library(kit_module.corner(kit, "tt").liberty, [cell_name])
-    cell = cells[cell_name]
-    inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
-    output = next(pin for pin in cell.pins.values() if pin.direction == "output")
-    function = cell_logic.parse_function(output.function)
-    grids = []
-    for group in cell_logic.group_arcs(cell_logic.side_states(output.function, inputs, output.name,
-                                                              output.three_state)):
-        timing = shipped_timing(cell, group)
-        arcs = cell_logic.arcs_of(group, inputs)
-        for output_rises in (True, False):
-            reference = timing.tables["cell_rise" if output_rises else "cell_fall"]
-            grids.append(Grid(cell_name, edge_group(group, function, output_rises), output_rises,
-                              list(reference.index_1), list(reference.index_2), timing, arcs=arcs))
-    return cell, output, grids, inputs
+    inputs, output, grids = cell_grids(cells[cell_name])
+    return cells[cell_name], output, grids, inputs
 
 
 def test_shipped_when_groups_of_a221oi_get_grids_of_their_own():
