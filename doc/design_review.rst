@@ -121,7 +121,7 @@ Second review
    * - 6
      - Cp = t0 / R counted the internal stage of sg13g2_buf_8 as output capacitance.
      - fixed
-     - The output stage is cut from the kit netlist (every device on a source-drain path from the output to a rail) and ``net1`` is driven alone with a near step, 1 ps between the slew thresholds; R, t0 and Cp come from that sweep. Where the output stage has no single input net, R is reported without Cp. The report keeps the fit at the smallest index slew, the fit from ``net1``'s crossing inside the whole cell and the fit of the whole delay beside it. A small-signal run of the same stage gives its charge over the swing as a second figure for Cp. The step's Cp is 1.15 and 1.24 times that figure rising and falling, and the fit at the smallest index slew 2.16 and 2.57 times, because t0 there still holds the delay of the input ramp itself.
+     - The output stage is cut from the kit netlist (every device on a source-drain path from the output to a rail) and ``net1`` is driven alone with a near step, 1 ps between the slew thresholds; R, t0 and Cp come from that sweep. Where the output stage has no single input net, R is reported without Cp. The report keeps the fit at the smallest index slew, the fit from ``net1``'s crossing inside the whole cell and the fit of the whole delay beside it. A small-signal run of the same stage gives its charge over the swing as a second figure for Cp. In ``tests/test_output_stage.py`` the step's Cp is 1.15 and 1.24 times that figure rising and falling, and the fit at the smallest index slew 2.16 and 2.57 times, because t0 there still holds the delay of the input ramp itself.
      - ``reports/switchres_tt.md``; ``tests/test_cells.py`` (the cut stage of sg13g2_buf_8 and sg13g2_ebufn_4); ``tests/test_output_stage.py`` (the stage output reaches both rails, the small-signal figure by hand, the step's Cp within a factor of 1.4 of it).
 
 Review of the revised plan

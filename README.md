@@ -234,7 +234,7 @@ The library figures below come from `impedance-audit run` of the eight cells fro
 | tt library from a cold cache, 2 cores | 25 minutes | 26 min 11 s, the same points in 3,105 core-seconds | the CI run |
 | peak memory a worker | 1 GB | 130 MiB | the CI run |
 
-sg13g2_mux4_1 takes 8,783 of these points and 2,317 of the CI run's core-seconds, at 0.264 s a point. Its select arcs grow to 13 by 13 points, and the 16 side states of S0 differ enough to need a grid each. The shipped `when` groups of sg13g2_a221oi_1 add 396 points and the step drive of the output stages 178, about 93 core-seconds in an 8-core run from a warm cache of the rest. Both ratios and the 2-core library time miss the plan's goals, and `signoff/pending` lists that. CI prints the time of each of its steps as well.
+sg13g2_mux4_1 takes 8,783 of these points and 2,317 of the CI run's core-seconds, at 0.264 s a point. Its select arcs grow to 13 by 13 points, and the 16 side states of S0 differ enough to need a grid each. The shipped `when` groups of sg13g2_a221oi_1 add 396 points and the step drive of the output stages 178, about 93 core-seconds in the 8-core `impedance-audit run` from a warm cache that made the committed library (characterisation run 893bb054d4d562ca). Both ratios and the 2-core library time miss the plan's goals, and `signoff/pending` lists that. CI prints the time of each of its steps as well.
 
 ## Sign-off
 
