@@ -1,9 +1,13 @@
-"""Cell functions, side states and netlist preparation for sg13g2 cells."""
+"""Cell functions, side states and netlist preparation for standard cells."""
 
 import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from .kit import DEFAULT_KIT, KitRecord, kit_record
+
+DEFAULT_RECORD = kit_record(DEFAULT_KIT)
 
 POSITIVE_UNATE = "positive_unate"
 NEGATIVE_UNATE = "negative_unate"
@@ -14,8 +18,6 @@ THREE_STATE_ENABLE = "three_state_enable"
 THREE_STATE_DISABLE = "three_state_disable"
 TIMING_TYPES = (COMBINATIONAL, THREE_STATE_ENABLE, THREE_STATE_DISABLE)
 
-# Match kit transistor subcircuits
-TRANSISTOR_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos", re.IGNORECASE)
 
 
 class FunctionError(ValueError):
@@ -372,7 +374,7 @@ class Transistor:
     bulk: str
 
 
-def _transistors(block: list[str], cell: str, watched: str) -> list[Transistor]:
+def _transistors(block: list[str], cell: str, watched: str, record: KitRecord) -> list[Transistor]:
     """Read the MOS devices of a subckt block; refuse an unknown instance on the watched net."""
     devices = []
     for statement in block[1:-1]:
@@ -383,7 +385,7 @@ def _transistors(block: list[str], cell: str, watched: str) -> list[Transistor]:
         letter = tokens[0][0].upper()
         if letter == "M" and len(positional) >= 5:
             devices.append(Transistor(statement, *positional[:4]))
-        elif letter == "X" and len(positional) == 5 and TRANSISTOR_MODEL.fullmatch(positional[-1]):
+        elif letter == "X" and len(positional) == 5 and record.transistor_pattern.fullmatch(positional[-1]):
             devices.append(Transistor(statement, *positional[:4]))
         elif letter in "MX" and watched in positional:
             # Refuse an unknown instance on the output, because its gates cannot be traced.
@@ -392,7 +394,7 @@ def _transistors(block: list[str], cell: str, watched: str) -> list[Transistor]:
 
 
 def output_stage_input(netlist_text: str, cell: str, output_pin: str,
-                       input_pins: list[str]) -> str | None:
+                       input_pins: list[str], record: KitRecord = DEFAULT_RECORD) -> str | None:
     """Find the internal net that drives the gates of the output stage."""
     block = _subckt_block(_statements(netlist_text, "netlist text"), cell, "netlist text")
     ports = subckt_ports(netlist_text, cell)
@@ -403,7 +405,7 @@ def output_stage_input(netlist_text: str, cell: str, output_pin: str,
         raise NetlistError(f"{cell}: pins {', '.join(missing)} are not ports of the subckt")
 
     # Collect output-stage gates
-    gates = {device.gate for device in _transistors(block, cell, output_pin)
+    gates = {device.gate for device in _transistors(block, cell, output_pin, record)
              if output_pin in (device.drain, device.source)}
 
     # Classify the gate nets
@@ -431,14 +433,16 @@ class OutputStage:
 
 
 def output_stage(netlist_text: str, cell: str, output_pin: str, node: str,
-                 rails: tuple[str, str] = ("VDD", "VSS")) -> OutputStage:
+                 record: KitRecord = DEFAULT_RECORD) -> OutputStage:
     """Cut the output stage driven by node out of a cell: every device on a channel path from the output to a rail."""
     block = _subckt_block(_statements(netlist_text, "netlist text"), cell, "netlist text")
     ports = subckt_ports(netlist_text, cell)
-    missing = [name for name in (output_pin, *rails) if name not in ports]
+    rails = record.rails
+    bulks = tuple(port for port, _ in record.supplies if port not in rails)
+    missing = [name for name in (output_pin, *rails, *bulks) if name not in ports]
     if missing:
         raise NetlistError(f"{cell}: {', '.join(missing)} are not ports of the subckt")
-    devices = _transistors(block, cell, output_pin)
+    devices = _transistors(block, cell, output_pin, record)
 
     # Follow channels from the output until every branch ends on a rail
     reached = {output_pin}
@@ -457,22 +461,22 @@ def output_stage(netlist_text: str, cell: str, output_pin: str, node: str,
                 reached.add(other)
                 frontier.append(other)
 
-    # Check the stage: both rails reached, bulks on rails, the node among the gates
+    # Check the stage: both rails reached, bulks on supply ports, the node among the gates
     if not kept:
         raise NetlistError(f"{cell}: no transistor has {output_pin} as drain or source")
     ends = {terminal for device in kept for terminal in (device.drain, device.source)} & set(rails)
     if ends != set(rails):
         raise NetlistError(f"{cell}: the output stage of {output_pin} reaches only {', '.join(sorted(ends))}")
     for device in kept:
-        if device.bulk not in rails:
-            raise NetlistError(f"{cell}: bulk {device.bulk} of the output stage is not a rail")
+        if device.bulk not in (*rails, *bulks):
+            raise NetlistError(f"{cell}: bulk {device.bulk} of the output stage is not a supply port")
     gates = [device.gate for device in kept]
     if node not in gates:
         raise NetlistError(f"{cell}: {node} drives no gate of the output stage of {output_pin}")
 
-    # Write the stage with the output, the node, the held gates and the rails as ports
+    # Write the stage with the output, the node, the held gates, the rails and the bulks as ports
     held = tuple(dict.fromkeys(gate for gate in gates if gate != node and gate not in rails))
-    stage_ports = (output_pin, node, *held, *rails)
+    stage_ports = (output_pin, node, *held, *rails, *bulks)
     subckt = f"{cell}_stage"
     order = [statement for statement in block if any(statement == device.statement for device in kept)]
     text = "\n".join([f"* Output stage of {cell} driven by {node}: the devices on a channel path from "
@@ -667,21 +671,22 @@ def _sdf_cond_text(literals) -> str:
 
 
 # Match the polarity in a transistor model name
-POLARITY = re.compile(r"(n|p)mos", re.IGNORECASE)
+POLARITY = re.compile(r"(n|p)(?:mos|fet)", re.IGNORECASE)
 
 # Level of a net that no conducting channel ties to a rail
 FLOATING = -1
 
 
 def net_levels(netlist_text: str, cell: str, levels: dict[str, int],
-               rails: tuple[str, str] = ("VDD", "VSS")) -> dict[str, int]:
+               record: KitRecord = DEFAULT_RECORD) -> dict[str, int]:
     """Settle the internal nets of a static CMOS cell at given input levels, switch by switch.
 
     A net that no conducting channel ties to a rail floats and is left out of the result.
     """
     block = _subckt_block(_statements(netlist_text, "netlist text"), cell, "netlist text")
     ports = subckt_ports(netlist_text, cell)
-    devices = _transistors(block, cell, "")
+    devices = _transistors(block, cell, "", record)
+    rails = record.rails
     missing = [pin for pin in levels if pin not in ports]
     if missing:
         raise NetlistError(f"{cell}: levels given for {', '.join(missing)}, which are not ports")

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cell_logic
+from .kit import KitRecord
 from .liberty.read import Cell, Header, Pin, Timing
 from .spice.deck import (MIRROR_CAPACITANCE, MIRROR_GAIN, Edge, charge_point, disable_point, edge_point,
                          enable_point, render_harness)
@@ -185,7 +186,7 @@ def held_levels(setup: "CellSetup", state: cell_logic.SideState) -> tuple[tuple[
     """
     levels = dict(state.levels)
     settled = [cell_logic.net_levels(setup.netlist_text, setup.stage.cell,
-                                     {**levels, state.related_pin: level}) for level in (0, 1)]
+                                     {**levels, state.related_pin: level}, setup.record) for level in (0, 1)]
     held = []
     for net in setup.stage.held:
         if net in levels:
@@ -213,7 +214,8 @@ def disable_figures(measures: dict, edge: Edge, vdd: float, derate: float) -> di
     return {"delay": delay, "transition": transition, "capacitance": capacitance, "mirror_capacitance": mirrored}
 
 
-def output_transistor(stage: cell_logic.OutputStage | None, pull_up: bool) -> tuple[str, str]:
+def output_transistor(stage: cell_logic.OutputStage | None, pull_up: bool,
+                      record: KitRecord = cell_logic.DEFAULT_RECORD) -> tuple[str, str]:
     """Name the output stage's device between the output and its pull-up or pull-down stack, and the vector of its
     channel current in a harness that holds the whole cell."""
     side = "pull-up" if pull_up else "pull-down"
@@ -225,17 +227,18 @@ def output_transistor(stage: cell_logic.OutputStage | None, pull_up: bool) -> tu
         if len(tokens) < 6 or tokens[0][0] not in "Xx":
             continue
         name, drain, _, source, _, model = tokens[:6]
-        if not cell_logic.TRANSISTOR_MODEL.fullmatch(model):
+        if not record.transistor_pattern.fullmatch(model):
             continue
-        if stage.output in (drain, source) and model.lower().endswith("pmos" if pull_up else "nmos"):
+        polarity = cell_logic.POLARITY.search(model)
+        if stage.output in (drain, source) and polarity and polarity.group(1).lower() == ("p" if pull_up else "n"):
             found.append((name, model))
     if len(found) != 1:
         raise CharacterisationError(f"{stage.cell}: {len(found)} {side} transistors on {stage.output}, "
                                     f"not one: {', '.join(name for name, _ in found) or 'none'}")
     name, model = found[0]
 
-    # Name the current as ngspice does, by the OSDI device N<model> inside the kit's model subcircuit
-    return name, f"@n.xcell.{name.lower()}.n{model.lower()}[ids]"
+    # Name the current as ngspice does inside the kit's model subcircuit
+    return name, record.channel_vector.format(instance=name.lower(), model=model.lower())
 
 
 def disable_check(held: float, channel: float) -> float:
@@ -364,6 +367,7 @@ class CellSetup:
     enable_harness: object = None
     drive_harness: object = None
     when_grids: list[Grid] = field(default_factory=list)
+    record: KitRecord = cell_logic.DEFAULT_RECORD
 
 
 def cell_grids(cell: Cell) -> tuple[list[str], Pin, list[Grid]]:
@@ -395,7 +399,7 @@ def grids_of(context: Context, cell_name: str) -> CellSetup:
     netlist = cell_logic.prepare_netlist(context.kit.stdcell_spice, cell_name, context.build / "netlists")
     text = netlist.read_text()
     try:
-        stage_node = cell_logic.output_stage_input(text, cell_name, output.name, inputs)
+        stage_node = cell_logic.output_stage_input(text, cell_name, output.name, inputs, context.kit.record)
         single_stage_input = True
     except cell_logic.NetlistError as error:
         # Measure from the related pin where no single output-stage input exists; no Cp is derived then
@@ -413,7 +417,7 @@ def grids_of(context: Context, cell_name: str) -> CellSetup:
     harness = render_harness(cell_name, context.corner, netlist, ports, inputs, output.name, context.kit,
                              context.environment, context.ngspice)
     setup = CellSetup(grids, harness, inputs, stage_node, single_stage_input, output=output, netlist_text=text,
-                      when_grids=when_grids)
+                      when_grids=when_grids, record=context.kit.record)
 
     # Hold the output for disable arcs, and drive it for its own capacitance
     if output.three_state is not None:
@@ -427,7 +431,7 @@ def grids_of(context: Context, cell_name: str) -> CellSetup:
 
     # Cut the output stage into a netlist and a harness of its own
     if stage_node:
-        stage = cell_logic.output_stage(text, cell_name, output.name, stage_node)
+        stage = cell_logic.output_stage(text, cell_name, output.name, stage_node, context.kit.record)
         stage_netlist = context.build / "netlists" / f"{stage.subckt}.sp"
         stage_netlist.write_text(stage.text)
         setup.stage = stage
@@ -585,7 +589,8 @@ class Characteriser:
                 # Check the end point against the output transistor's channel at the end slews
                 # Leave the arc out of the library where the two readings part, and go on with the others
                 if self.second_readings and disable_checked(grid, slew, load):
-                    device, _ = output_transistor(self.setups[grid.cell].stage, not grid.output_rises)
+                    device, _ = output_transistor(self.setups[grid.cell].stage, not grid.output_rises,
+                                                  self.context.kit.record)
                     try:
                         second_disable_reading(grid.name, device, measures, edge, measured["delay"])
                     except DisableReadingMiss as miss:
@@ -607,7 +612,7 @@ class Characteriser:
             hold = vdd if grid.output_rises else 0.0
             channel = None
             if self.second_readings and disable_checked(grid, edge.slew, edge.load):
-                _, channel = output_transistor(setup.stage, not grid.output_rises)
+                _, channel = output_transistor(setup.stage, not grid.output_rises, setup.record)
             return setup.hold_harness, disable_point(setup.hold_harness, edge, hold, thresholds, vdd, channel=channel)
         harness = self.harnesses[grid.cell]
         return harness, edge_point(harness, edge, thresholds, vdd)

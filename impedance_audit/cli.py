@@ -62,8 +62,12 @@ def load_job(path: Path | None) -> dict:
     for key in ("corner", "library", "cells"):
         if key not in job:
             raise JobError(f"{path}: key {key!r} missing")
+    try:
+        record = kit_module.kit_record(job.get("kit", kit_module.DEFAULT_KIT))
+    except kit_module.KitError as error:
+        raise JobError(f"{path}: {error}") from error
     for number, entry in enumerate(job.get("left_out", []), start=1):
-        problem = characterisation.left_out_problem(entry, job["cells"], [row[0] for row in kit_module.CORNER_TABLE])
+        problem = characterisation.left_out_problem(entry, job["cells"], [row.name for row in record.corners])
         if problem:
             raise JobError(f"{path}: left_out entry {number}: {problem}")
     return job
@@ -75,9 +79,9 @@ class Project:
     def __init__(self, arguments):
         self.job = load_job(arguments.job)
         self.corner_name = arguments.corner or self.job["corner"]
-        self.build = Path(arguments.build)
+        self.build = Path(arguments.build or self.job.get("build", "build"))
         self.jobs = arguments.jobs
-        self.kit = kit_module.open_kit()
+        self.kit = kit_module.open_kit(name=self.job.get("kit", kit_module.DEFAULT_KIT))
         self.corner = kit_module.corner(self.kit, self.corner_name)
         self.cells = list(self.job["cells"])
         self.netlist = getattr(arguments, "netlist", None) or characterisation.PLAIN
@@ -147,7 +151,7 @@ def command_characterise(project: Project, selected: list[str] | None, judged: P
 
     # Extract the cells from the kit's layout first where the job asks for extracted netlists
     netlists = None
-    environment = kit_module.simulation_environment()
+    environment = kit_module.simulation_environment(project.kit)
     if project.netlist == characterisation.EXTRACTED:
         with stage("extract"):
             netlists = extract.extract_cells(project.kit, cells, project.build, environment)
@@ -203,7 +207,7 @@ def library_text(project: Project, header, cells: list[str], command: str) -> tu
         plain = project.records_of(characterisation.PLAIN)
         records = [characterisation.inherit_left_out(record, plain) for record in records]
     run = digest(*(json.dumps(record, sort_keys=True) for record in records))[:16]
-    areas = liberty_write.lef_areas(project.kit.stdcell_dir / "lef" / "sg13g2_stdcell.lef", cells)
+    areas = liberty_write.lef_areas(project.kit.lef, cells)
     writer = liberty_write.Writer(header, project.library_name, project.corner, command, run,
                                   netlist=project.netlist)
     return writer.write(records, areas), run, records
@@ -240,14 +244,14 @@ def command_extract(project: Project, selected: list[str] | None) -> None:
     """Extract and match the selected cells, or every job cell."""
     cells = selected_cells(project, selected)
     with stage("extract"):
-        netlists = extract.extract_cells(project.kit, cells, project.build, kit_module.simulation_environment())
+        netlists = extract.extract_cells(project.kit, cells, project.build, kit_module.simulation_environment(project.kit))
     for cell, path in netlists.items():
         print(f"extract: {cell}: {path}", flush=True)
 
 
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="impedance-audit",
-                                  description="Characterise sg13g2 drivers in ngspice and audit the shipped Liberty.")
+                                  description="Characterise standard-cell drivers in ngspice and audit the shipped Liberty.")
     commands = top.add_subparsers(dest="command", required=True)
     for name, text in (("run", "every stage of the job"),
                        ("characterise", "delay, slew and pin capacitance tables, then the Liberty"),
@@ -263,7 +267,7 @@ def parser() -> argparse.ArgumentParser:
         command = commands.add_parser(name, help=text)
         command.add_argument("--job", type=Path, help="job file (default: the embedded default job)")
         command.add_argument("--corner", help="corner name (default: the job's)")
-        command.add_argument("--build", default="build", help="build folder (default: build)")
+        command.add_argument("--build", help="build folder (default: the job's build key, else build)")
         command.add_argument("-j", "--jobs", type=int, help="worker processes (default: the cores this process may use)")
         if name in ("characterise", "liberty"):
             command.add_argument("--netlist", choices=characterisation.NETLIST_KINDS,
@@ -295,7 +299,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         # Run the textbook study without the kit, which it does not read
         if arguments.command == "textbook":
-            command_textbook(Path(arguments.build))
+            command_textbook(Path(arguments.build or "build"))
             return 0
         if arguments.command == "paths":
             paths.write_paths(arguments.out)

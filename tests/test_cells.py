@@ -513,7 +513,7 @@ def test_output_stage_follows_series_devices_in_any_order(reverse):
 @pytest.mark.parametrize("cell, node, message", [
     ("tie_stage", "VSS", "reaches only VDD"),
     ("single_stage", "A", "A drives no gate of the output stage"),
-    ("floating_bulk_stage", "n1", "bulk nwell of the output stage is not a rail"),
+    ("floating_bulk_stage", "n1", "bulk nwell of the output stage is not a supply port"),
     ("undriven_stage", "n1", "no transistor has Y as drain or source"),
     ("foreign_stage", "A", "XR0 on output Y is not a known transistor"),
 ])

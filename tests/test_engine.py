@@ -113,14 +113,14 @@ class CopiedKit:
 @pytest.fixture
 def copied(tmp_path, kit, ngspice):
     """Copy models, OSDI files and .spiceinit of the kit, and one netlist, into tmp_path."""
-    root = tmp_path / kit_module.KIT_NAME
+    root = tmp_path / kit_module.DEFAULT_KIT
     copy = kit_module.Kit(root)
     shutil.copytree(kit.models_dir, copy.models_dir)
     shutil.copytree(kit.osdi_dir, copy.osdi_dir)
     shutil.copyfile(kit.spiceinit, copy.spiceinit)
 
     # Point $PDK_ROOT at tmp_path, so the osdi lines of the copied .spiceinit reach the copies
-    environment = {"PDK_ROOT": str(tmp_path), "PDK": kit_module.KIT_NAME,
+    environment = {"PDK_ROOT": str(tmp_path), "PDK": kit_module.DEFAULT_KIT,
                    "OMP_NUM_THREADS": "1", "OMP_THREAD_LIMIT": "1"}
     netlist = cells.prepare_netlist(kit.stdcell_spice, CELL, tmp_path / "netlists")
     return CopiedKit(copy, kit_module.corner(copy, "tt"), netlist, environment, ngspice)
@@ -335,7 +335,7 @@ SAYS = {
 @pytest.mark.parametrize("garble", list(GARBLES))
 def test_garbled_netlist_stops_the_run(tmp_path, kit, ngspice, monkeypatch, garble):
     # Link the kit folders and write a netlist with one bad line inside the buffer
-    root = tmp_path / kit_module.KIT_NAME
+    root = tmp_path / kit_module.DEFAULT_KIT
     cell_folder = root / "libs.ref" / "sg13g2_stdcell"
     (cell_folder / "spice").mkdir(parents=True)
     (root / "libs.tech").symlink_to(kit.root / "libs.tech")

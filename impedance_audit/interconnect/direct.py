@@ -187,7 +187,7 @@ def run_points(project, thresholds, folder: str, stage: str, pairs_of) -> tuple[
     pairs_of(simulator, harnesses) gives the harness and point of each draw in turn. Returns the points in that
     order and the cache entry of each point's key.
     """
-    environment = kit_module.simulation_environment()
+    environment = kit_module.simulation_environment(project.kit)
     run_root = project.build / "run" / f"{folder}_{project.corner_name}"
     shutil.rmtree(run_root, ignore_errors=True)
     with Pool(run_root, project.kit.spiceinit, environment, Cache(project.build / "cache"), project.jobs) as pool:

@@ -4,7 +4,7 @@ import math
 import re
 from bisect import bisect_left
 from collections.abc import Iterable
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -16,6 +16,9 @@ CAPACITANCE_VARIABLES = frozenset({"total_output_net_capacitance"})
 
 # Delay and transition groups
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# Liberty's built-in template of a table with one value and no index
+SCALAR_TEMPLATE = "scalar"
 
 TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
 
@@ -124,6 +127,7 @@ class Timing:
     when: str | None
     sdf_cond: str | None
     tables: dict[str, Table]
+    scalars: dict[str, float] = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -572,13 +576,15 @@ def _timing(place: _Place, group: Group, header: Header) -> Timing:
         raise place.error("has a timing group without related_pin")
     place = place.inside(f"timing from {related_pin}")
 
-    # Read each delay and transition table
-    tables = {}
+    # Read each delay and transition table; keep a table of the built-in scalar template apart
+    tables, scalars = {}, {}
     for kind in TABLE_KINDS:
         table_groups = group.get_groups(kind)
         if len(table_groups) > 1:
             raise place.error(f"has {len(table_groups)} {kind} tables")
-        if table_groups:
+        if table_groups and _is_scalar(table_groups[0], header):
+            scalars[kind] = _scalar(place.inside(kind), table_groups[0], header)
+        elif table_groups:
             tables[kind] = _table(place.inside(kind), table_groups[0], header)
 
     return Timing(
@@ -588,7 +594,22 @@ def _timing(place: _Place, group: Group, header: Header) -> Timing:
         when=optional_text("when"),
         sdf_cond=optional_text("sdf_cond"),
         tables=tables,
+        scalars=scalars,
     )
+
+
+def _is_scalar(group: Group, header: Header) -> bool:
+    """Tell a table of Liberty's built-in scalar template, which the library does not define."""
+    return bool(group.args) and _text(group.args[0]) == SCALAR_TEMPLATE and SCALAR_TEMPLATE not in header.templates
+
+
+def _scalar(place: _Place, group: Group, header: Header) -> float:
+    """Read the one value of a scalar table in seconds."""
+    raw_rows = _single(group, "values", place)
+    values = _floats(_text(raw_rows[0])) if isinstance(raw_rows, list) and len(raw_rows) == 1 else None
+    if values is None or len(values) != 1:
+        raise place.error("is a scalar table without exactly one value")
+    return values[0] * header.units.time
 
 
 def _table(place: _Place, group: Group, header: Header) -> Table:

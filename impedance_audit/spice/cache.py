@@ -67,15 +67,15 @@ def included_files(deck_text: str, base: Path, search: list[Path]) -> list[Path]
     return found
 
 
-def osdi_files(spiceinit: Path, environment: dict[str, str]) -> list[Path]:
-    """List the OSDI binaries that .spiceinit loads."""
+def osdi_files(spiceinit: Path, environment: dict[str, str], required: bool = True) -> list[Path]:
+    """List the OSDI binaries that .spiceinit loads; required fails a file that loads none."""
     paths = []
     for match in OSDI_PATTERN.finditer(spiceinit.read_text()):
         path = Path(expand_variables(match.group(1).strip("'\""), environment))
         if not path.is_file():
             raise CacheError(f"{spiceinit}: OSDI file missing: {path}")
         paths.append(path)
-    if not paths:
+    if required and not paths:
         raise CacheError(f"{spiceinit}: no osdi line, so the PSP models would not load")
     return paths
 
@@ -100,16 +100,17 @@ def file_digest(path: Path) -> str:
 
 
 def harness_key(deck_text: str, deck_folder: Path, search: list[Path], spiceinit: Path,
-                environment: dict[str, str], ngspice: Path, moved: Path | None = None) -> str:
+                environment: dict[str, str], ngspice: Path, moved: Path | None = None, osdi: bool = True) -> str:
     """Key the static part of a harness: deck, netlist, models, OSDI, .spiceinit, ngspice.
 
     moved names a folder whose path the deck text holds but the key leaves out, so that a copy of the
     project in another place finds the same entries; the content of every file in it is keyed all the same.
+    osdi says that the kit's models need OSDI binaries, so an init file that loads none fails.
     """
     parts = [deck_text.replace(str(moved), "") if moved else deck_text]
     for path in included_files(deck_text, deck_folder, search):
         parts.append(file_digest(path))
-    for path in osdi_files(spiceinit, environment):
+    for path in osdi_files(spiceinit, environment, osdi):
         parts.append(file_digest(path))
     parts.append(file_digest(spiceinit))
     parts.append(file_digest(ngspice))

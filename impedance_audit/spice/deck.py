@@ -107,7 +107,7 @@ def render_harness(cell: str, corner, netlist: Path, ports: list[str], inputs: l
     the harness.
     """
     template = Template((DECKS / "harness.sp").read_text())
-    supplies = {"VDD": "vdd", "VSS": "vss"}
+    supplies = kit.record.supply_nodes
     sources = "\n".join(f"{source(pin)} {node(pin)} 0 pwl(0 0 1 0)\n"
                         f"{mirror(pin)} 0 {charge_node(pin)} {source(pin)} {MIRROR_GAIN:g}\n"
                         f"cq_{pin.lower()} {charge_node(pin)} 0 {MIRROR_CAPACITANCE:g}\n"
@@ -121,7 +121,7 @@ def render_harness(cell: str, corner, netlist: Path, ports: list[str], inputs: l
         options=OPTIONS, sources=sources, load=load,
         ports=" ".join(supplies.get(port, node(port)) for port in ports))
     key = harness_key(text, netlist.parent, [kit.models_dir, netlist.parent], kit.spiceinit, environment, ngspice,
-                      moved=netlist.parent.resolve())
+                      moved=netlist.parent.resolve(), osdi=kit.record.osdi)
     return Harness(cell, corner.name, text, key, variant)
 
 
