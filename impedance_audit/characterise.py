@@ -9,7 +9,7 @@ from pathlib import Path
 from . import cells as cell_logic
 from .kit import KitRecord
 from .liberty.read import Cell, Header, Pin, Timing
-from .spice.deck import (MIRROR_CAPACITANCE, MIRROR_GAIN, Edge, charge_point, disable_point, edge_point,
+from .spice.deck import (LEAD, MIRROR_CAPACITANCE, MIRROR_GAIN, Edge, charge_point, disable_point, edge_point,
                          enable_point, render_harness)
 from .spice.pool import Pool
 from .table import lookup, lookup_table
@@ -202,10 +202,15 @@ def held_levels(setup: "CellSetup", state: cell_logic.SideState) -> tuple[tuple[
 
 def disable_figures(measures: dict, edge: Edge, vdd: float, derate: float) -> dict:
     """Turn the held source's current and the pin charge into a disable delay, transition and capacitance."""
-    delay = measure_of(measures, "t_end", edge) - measure_of(measures, "t_input", edge)
-    if not delay > 0:
+    end = measure_of(measures, "t_end", edge)
+    delay = end - measure_of(measures, "t_input", edge)
+
+    # Take an end point before the input's threshold crossing, a negative delay, which a slow ramp gives where the
+    # driver turns off early in its swing; refuse one before the ramp starts
+    if not end > LEAD:
         raise CharacterisationError(f"{edge.related_pin}-{edge.output_pin} disable at slew {edge.slew:.4g} s: "
-                                    f"the held source's current falls to its end point {delay:.4g} s after the input")
+                                    f"the held source's current falls to its end point {delay:.4g} s after the input, "
+                                    f"at {end:.4g} s, not after the ramp starts at {LEAD:.4g} s")
     capacitance, mirrored = charge_readings(measures, edge, vdd)
     transition = (measure_of(measures, "t_lower", edge) - measure_of(measures, "t_upper", edge)) / derate
     if not transition > 0:
@@ -226,19 +231,33 @@ def output_transistor(stage: cell_logic.OutputStage | None, pull_up: bool,
         tokens = statement.split()
         if len(tokens) < 6 or tokens[0][0] not in "Xx":
             continue
-        name, drain, _, source, _, model = tokens[:6]
+        name, drain, gate, source, _, model = tokens[:6]
         if not record.transistor_pattern.fullmatch(model):
             continue
         polarity = cell_logic.POLARITY.search(model)
         if stage.output in (drain, source) and polarity and polarity.group(1).lower() == ("p" if pull_up else "n"):
-            found.append((name, model))
-    if len(found) != 1:
+            found.append((name, model, (frozenset((drain, source)), gate, model, tuple(sorted(tokens[6:])))))
+
+    # Read the first of parallel fingers, which share nets, gate, model and size, so each carries the same
+    # share of the current and ends at the same time
+    if not found or len({shape for _, _, shape in found}) != 1:
         raise CharacterisationError(f"{stage.cell}: {len(found)} {side} transistors on {stage.output}, "
-                                    f"not one: {', '.join(name for name, _ in found) or 'none'}")
-    name, model = found[0]
+                                    f"not one or parallel fingers: {', '.join(name for name, _, _ in found) or 'none'}")
+    name, model, _ = found[0]
 
     # Name the current as ngspice does inside the kit's model subcircuit
     return name, record.channel_vector.format(instance=name.lower(), model=model.lower())
+
+
+def output_index(loads: list[float], held: float, own: float) -> list[float]:
+    """Move a three-state output's load index from the shipped pin capacitance to the measured one.
+
+    A shipped index that begins below the shipped pin capacitance holds a load that no net can give, and fails.
+    """
+    if loads[0] < held:
+        raise CharacterisationError(f"the load index begins at {loads[0] * 1e15:.4g} fF, below the pin's own "
+                                    f"{held * 1e15:.4g} fF, which no net can give")
+    return [load - held + own for load in loads]
 
 
 def disable_check(held: float, channel: float) -> float:
@@ -506,7 +525,12 @@ def edge_of(grid: Grid, state: cell_logic.SideState, slew: float, load: float, s
     """Describe one point, with its window sized from the shipped tables."""
     edge = "rise" if grid.output_rises else "fall"
     delay_estimate = lookup_table(grid.shipped.tables[f"cell_{edge}"], slew, load)
-    slew_estimate = lookup_table(grid.shipped.tables[f"{edge}_transition"], slew, load)
+
+    # Size by the delay alone where the shipped transition is a scalar, which holds no slew
+    transition = grid.shipped.tables.get(f"{edge}_transition")
+    if transition is None and f"{edge}_transition" not in grid.shipped.scalars:
+        raise CharacterisationError(f"{grid.name}: the shipped Liberty gives no {edge}_transition")
+    slew_estimate = delay_estimate if transition is None else lookup_table(transition, slew, load)
     return Edge(state.related_pin, state.output_pin, grid.input_rises(state), grid.output_rises,
                 state.levels, slew, load, stage, max(delay_estimate, 1e-12), max(slew_estimate, 1e-12),
                 grid.load_offset)
@@ -677,11 +701,13 @@ class Characteriser:
             for grid in setup.grids:
                 edge = "rise" if grid.output_rises else "fall"
                 held = getattr(shipped, f"{edge}_capacitance")
+                held = shipped.capacitance if held is None else held
                 if held is None:
                     raise CharacterisationError(f"{cell_name}: the shipped Liberty gives pin {shipped.name} no "
-                                                f"{edge}_capacitance, so its load index cannot be read")
+                                                f"{edge}_capacitance and no capacitance, so its load index cannot "
+                                                f"be read")
                 grid.load_offset = pin[f"{edge}_capacitance"]
-                grid.loads = [load - held + grid.load_offset for load in grid.loads]
+                grid.loads = output_index(grid.loads, held, grid.load_offset)
             print(f"characterise: {cell_name} pin {shipped.name}: {pin['rise_capacitance'] * 1e15:.3f} fF rising, "
                   f"{pin['fall_capacitance'] * 1e15:.3f} fF falling with the driver off", flush=True)
 

@@ -14,6 +14,7 @@ from . import characterise as characterisation
 from . import extract
 from . import findings
 from . import histograms
+from . import kits
 from . import kit as kit_module
 from . import mapping
 from . import paths
@@ -66,8 +67,14 @@ def load_job(path: Path | None) -> dict:
         record = kit_module.kit_record(job.get("kit", kit_module.DEFAULT_KIT))
     except kit_module.KitError as error:
         raise JobError(f"{path}: {error}") from error
+    corners = [row.name for row in record.corners]
+    for corner, cells in job.get("samples", {}).items():
+        if corner not in corners:
+            raise JobError(f"{path}: sample of corner {corner!r}, which {record.name} does not have")
+        if not isinstance(cells, list) or not cells or any(cell not in job["cells"] for cell in cells):
+            raise JobError(f"{path}: sample of {corner} must name cells of the job, and names {cells!r}")
     for number, entry in enumerate(job.get("left_out", []), start=1):
-        problem = characterisation.left_out_problem(entry, job["cells"], [row.name for row in record.corners])
+        problem = characterisation.left_out_problem(entry, job["cells"], corners)
         if problem:
             raise JobError(f"{path}: left_out entry {number}: {problem}")
     return job
@@ -78,6 +85,7 @@ class Project:
 
     def __init__(self, arguments):
         self.job = load_job(arguments.job)
+        self.job_path = arguments.job
         self.corner_name = arguments.corner or self.job["corner"]
         self.build = Path(arguments.build or self.job.get("build", "build"))
         self.jobs = arguments.jobs
@@ -111,6 +119,11 @@ class Project:
     def suffix(self) -> str:
         """What a sampled run adds to its outputs' names."""
         return "_sample" if self.sample else ""
+
+    @property
+    def job_flag(self) -> str:
+        """The --job option of a run of a job file given on the command line."""
+        return "" if self.job_path is None else f" --job {self.job_path}"
 
     @property
     def sample_flags(self) -> str:
@@ -162,7 +175,8 @@ def command_characterise(project: Project, selected: list[str] | None, judged: P
         cache = Cache(project.build / "cache")
         run_root = project.build / "run" / project.records.name
         shutil.rmtree(run_root, ignore_errors=True)
-        with Pool(run_root, project.kit.spiceinit, environment, cache, project.jobs, persistent=True) as pool:
+        with Pool(run_root, project.kit.spiceinit, environment, cache, project.jobs, persistent=True,
+                  reuse_session=project.kit.record.reuse_session) as pool:
             context = characterisation.Context(project.kit, project.corner, header, shipped, pool, project.build,
                                                environment, ngspice_library(), netlists)
             characteriser = characterisation.Characteriser(context)
@@ -185,7 +199,7 @@ def command_characterise(project: Project, selected: list[str] | None, judged: P
               f"peak worker memory {pool.peak_memory / 2**20:.0f} MiB", flush=True)
 
     with stage("liberty"):
-        command = f"impedance-audit characterise --corner {project.corner_name}{project.command_suffix}"
+        command = f"impedance-audit characterise{project.job_flag} --corner {project.corner_name}{project.command_suffix}"
         if judged is None:
             write_liberty(project, header, command)
         else:
@@ -249,6 +263,26 @@ def command_extract(project: Project, selected: list[str] | None) -> None:
         print(f"extract: {cell}: {path}", flush=True)
 
 
+def command_kits(arguments) -> Path:
+    """Read the two jobs' kits and write their side-by-side report."""
+    default = JOBS / "default.toml"
+    jobs = arguments.job or [default, JOBS / "sky130hd.toml"]
+    if len(jobs) != 2:
+        raise JobError(f"kits sets two jobs side by side; {len(jobs)} given")
+
+    # Read each job's kit, corner and build folder
+    inputs = []
+    for job in jobs:
+        project = Project(argparse.Namespace(job=job, corner=arguments.corner, build=None, jobs=None,
+                                             command="kits", cell=None))
+        inputs.append(kits.inputs_of(project, kits.job_flag(job, default)))
+
+    # Name the command as given, so that the report says how to make it again
+    corner = inputs[0].corner
+    command = f"impedance-audit kits --corner {corner}" + "".join(f" --job {job}" for job in arguments.job or [])
+    return kits.command_kits(tuple(inputs), arguments.out or Path("reports") / f"kits_{corner}.md", command)
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="impedance-audit",
                                   description="Characterise standard-cell drivers in ngspice and audit the shipped Liberty.")
@@ -285,13 +319,36 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--out", type=Path, default=Path("tests/cases/paths"),
                          help="folder of the paths (default: tests/cases/paths)")
 
-    # Add the test-net generator, which reads neither job nor kit
+    # Add the side-by-side report of two jobs' kits, which reads their records and reports
+    command = commands.add_parser("kits", help="two jobs' kits side by side: switch resistance, pin capacitance "
+                                               "and audit figures")
+    command.add_argument("--job", type=Path, action="append",
+                         help="job file of one kit, given twice (default: the embedded default job and "
+                              "impedance_audit/jobs/sky130hd.toml)")
+    command.add_argument("--corner", help="corner name (default: the jobs')")
+    command.add_argument("--out", type=Path, help="report file (default: reports/kits_CORNER.md)")
+
+    # Add the test-net generator, which reads only the kit of the job
     command = commands.add_parser("nets", help="regenerate the test nets as SPEF, with a Verilog netlist each")
-    command.add_argument("--out", type=Path, default=Path("tests/cases/nets"),
-                         help="SPEF folder (default: tests/cases/nets)")
-    command.add_argument("--verilog", type=Path, default=Path("sta/nets"),
-                         help="Verilog folder (default: sta/nets)")
+    command.add_argument("--job", type=Path, help="job file whose kit gives the cells, layers and wire RC "
+                                                  "(default: the embedded default job)")
+    command.add_argument("--out", type=Path,
+                         help="SPEF folder (default: tests/cases/nets, or tests/cases/nets_PLATFORM for a kit "
+                              "other than the default one)")
+    command.add_argument("--verilog", type=Path,
+                         help="Verilog folder (default: sta/nets, or sta/nets_PLATFORM for a kit other than the "
+                              "default one)")
     return top
+
+
+def command_nets(arguments) -> None:
+    """Write the test nets of the job's kit into the given folders, else into the kit's own ones."""
+    job = load_job(arguments.job)
+    record = kit_module.kit_record(job.get("kit", kit_module.DEFAULT_KIT))
+    root = testnets.ROOT
+    spef = arguments.out or testnets.spef_folder(record).relative_to(root)
+    verilog = arguments.verilog or testnets.verilog_folder(record).relative_to(root)
+    testnets.write_nets(spef, verilog, record=record)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -304,8 +361,11 @@ def main(argv: list[str] | None = None) -> int:
         if arguments.command == "paths":
             paths.write_paths(arguments.out)
             return 0
+        if arguments.command == "kits":
+            command_kits(arguments)
+            return 0
         if arguments.command == "nets":
-            testnets.write_nets(arguments.out, arguments.verilog)
+            command_nets(arguments)
             return 0
         project = Project(arguments)
         if arguments.command == "characterise":
@@ -322,7 +382,7 @@ def main(argv: list[str] | None = None) -> int:
                 raise JobError("liberty --cell writes a judged library, so it needs --judged")
             with stage("liberty"):
                 header, _ = liberty_read.read_library(project.corner.liberty, [])
-                command = f"impedance-audit characterise --corner {project.corner_name}{project.command_suffix}"
+                command = f"impedance-audit characterise{project.job_flag} --corner {project.corner_name}{project.command_suffix}"
                 if arguments.judged is None:
                     write_liberty(project, header, command)
                 else:
@@ -345,7 +405,7 @@ def main(argv: list[str] | None = None) -> int:
             CacheError, StageError, FitError, extract.ExtractionError, FormulaError, TextbookError, DeckError,
             testnets.NetsError, SpefError, CheckError, findings.FindingsError,
             histograms.HistogramsError, mapping.MappingError, pathtiming.PathTimingError,
-            pathsim.PathSimError, paths.PathError) as error:
+            pathsim.PathSimError, paths.PathError, kits.KitsError) as error:
         print(f"impedance-audit: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -44,11 +44,17 @@ WORST_SHOWN = 10
 KINDS = ("table", "logic", "ceff_index", "monotonic", "pin_capacitance", "single_capacitance", "nonlinear_delay",
          "three_state_capacitance", "transition_equals_delay", "stuck_entries")
 
+# Kinds that only some kits' Liberty raises, listed in the counts where they occur
+SHIPPED_FORM_KINDS = ("index_below_pin", "scalar_table")
+
 # Kinds resolved by the extracted netlist, in the order of the report
 RESOLVED = ("table", "pin_capacitance", "single_capacitance", "three_state_capacitance")
 
 # Netlists of each cell, in the order of the report
 NETLISTS = (PLAIN, EXTRACTED)
+
+# Netlists of a kit whose cells have no extracted netlist
+PLAIN_ONLY = (PLAIN,)
 
 # Keys that every record must hold
 RECORD_KEYS = ("cell", "inputs", "grids", "pins")
@@ -75,8 +81,9 @@ class Finding:
 
     Figures are in ps for tables and fF for capacitances, as unit says. A resolved finding's error is shipped less
     extracted in that unit; an open one's is taken against the plain figure, or is the shortfall or excess for a
-    Ceff outside the index. position orders equal severities within a table, and is (slew, load) in seconds and
-    farads where the finding has an index point.
+    Ceff outside the index. A finding of a resolving kind without an extracted figure, for a kit whose cells have
+    no extracted netlist, is unresolved, and its error is taken against the plain figure. position orders equal
+    severities within a table, and is (slew, load) in seconds and farads where the finding has an index point.
     """
     kind: str
     cell: str
@@ -98,7 +105,9 @@ class Finding:
 
     @property
     def status(self) -> str:
-        return "resolved" if self.kind in RESOLVED else "open"
+        if self.kind not in RESOLVED:
+            return "open"
+        return "unresolved" if self.extracted is None else "resolved"
 
 
 @dataclass(frozen=True)
@@ -115,20 +124,24 @@ class Tally:
     """What the comparisons gather beside the findings.
 
     errors holds the percent error of every shipped entry by netlist, arc class and delay or slew. layout counts,
-    by kind and cell, the shipped figures that only the plain simulation misses past the bound.
+    by kind and cell, the shipped figures that only the plain simulation misses past the bound. split lists the
+    shipped arcs written as one unate group without when for each sense, by cell and arc.
     """
     errors: dict = field(default_factory=dict)
     layout: Counter = field(default_factory=Counter)
     left_out: list = field(default_factory=list)
+    split: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
 class Inputs:
-    """Records and own cells by netlist, the shipped cells and the shipped header."""
+    """Records and own cells by netlist, the shipped cells and the shipped header; netlists names the netlists
+    read, both or the plain one alone."""
     records: dict[str, list[dict]]
     own: dict[str, dict[str, liberty_read.Cell]]
     shipped: dict[str, liberty_read.Cell]
     header: liberty_read.Header
+    netlists: tuple[str, ...] = NETLISTS
 
 
 def ranked(findings: list[Finding]) -> list[Finding]:
@@ -159,15 +172,53 @@ def when_signature(when: str | None, inputs: list[str]) -> tuple | None:
 
 
 def timings_of(cell: liberty_read.Cell, inputs: list[str]) -> dict[tuple, tuple[str, liberty_read.Timing]]:
-    """Every timing group of a cell by output pin, related pin, timing type and when."""
+    """Every timing group of a cell by output pin, related pin, timing type and when.
+
+    Groups without when that split one arc by sense, each of a unate sense, are keyed by their sense in place of
+    the when, as ("sense", sense).
+    """
     found = {}
     for pin_name, pin in cell.pins.items():
+        bare = Counter((timing.related_pin, timing.timing_type) for timing in pin.timings if timing.when is None)
         for timing in pin.timings:
-            key = (pin_name, timing.related_pin, timing.timing_type, when_signature(timing.when, inputs))
+            signature = when_signature(timing.when, inputs)
+            if timing.when is None and bare[(timing.related_pin, timing.timing_type)] > 1:
+                if timing.timing_sense not in ("positive_unate", "negative_unate"):
+                    raise FindingsError(f"{cell.name}: {bare[(timing.related_pin, timing.timing_type)]} timing "
+                                        f"groups {arc_name(pin_name, timing)}, one of sense {timing.timing_sense}; "
+                                        f"only a split into unate senses may repeat an arc without when")
+                signature = ("sense", timing.timing_sense)
+            key = (pin_name, timing.related_pin, timing.timing_type, signature)
             if key in found:
                 raise FindingsError(f"{cell.name}: two timing groups {arc_name(pin_name, timing)}")
             found[key] = (pin_name, timing)
     return found
+
+
+def split_by_sense(key: tuple) -> bool:
+    """Whether a key of timings_of names one sense of an arc split by sense."""
+    return isinstance(key[3], tuple) and key[3][:1] == ("sense",)
+
+
+def slowest_of_sense(cell: liberty_read.Cell, key: tuple) -> liberty_read.Timing | None:
+    """The own when groups of one arc and sense merged into their slowest, entry by entry, as a group without
+    when; None where the own cell has no when group of that sense."""
+    pin, related, kind, (_, sense) = key
+    groups = [timing for timing in cell.pins[pin].timings if timing.related_pin == related and
+              timing.timing_type == kind and timing.when is not None and timing.timing_sense == sense]
+    if not groups:
+        return None
+    tables = {}
+    for name in sorted(groups[0].tables):
+        parts = [group.tables.get(name) for group in groups]
+        first = parts[0]
+        if any(part is None or (part.variables, part.index_1, part.index_2) !=
+               (first.variables, first.index_1, first.index_2) for part in parts):
+            raise FindingsError(f"{cell.name} {related}-{pin}: the own {sense} when groups do not all hold {name} "
+                                f"on one index")
+        values = tuple(tuple(max(entries) for entries in zip(*rows)) for rows in zip(*(part.values for part in parts)))
+        tables[name] = liberty_read.Table(first.template, first.variables, first.index_1, first.index_2, values)
+    return liberty_read.Timing(related, sense, kind, None, None, tables)
 
 
 def position_of(value: float, index: tuple[float, ...], what: str) -> int:
@@ -205,13 +256,22 @@ def capacitance_bound(measured: float) -> float:
 
 
 def resolve(kind: str, cell: str, arc: str, table: str, index: str, unit: str, shipped: float, plain: float,
-            extracted: float, bound, tally: Tally, position: tuple[float, ...] = ()) -> Finding | None:
+            extracted: float | None, bound, tally: Tally, position: tuple[float, ...] = ()) -> Finding | None:
     """A resolved finding where the extracted figure differs from the shipped one past its bound.
 
     Where only the plain figure differs past its own bound, the layout accounts for the difference, so there is
     no finding and tally counts the case. Figures are in seconds or farads, and bound gives the bound of a figure.
+    Without an extracted figure, a plain figure past its bound gives an unresolved finding, whose value waits for
+    a netlist with the layout's parasitics.
     """
     scale, decimals = UNITS[unit]
+    if extracted is None:
+        if abs(shipped - plain) <= bound(plain):
+            return None
+        return Finding(kind, cell, arc, table, index, shipped * scale, plain * scale, None, unit,
+                       (shipped - plain) * scale, bound(plain) * scale,
+                       f"simulate the cell's extracted layout before writing a value; the plain netlist gives "
+                       f"{plain * scale:.{decimals}f} {unit}", position)
     if abs(shipped - extracted) > bound(extracted):
         return Finding(kind, cell, arc, table, index, shipped * scale, plain * scale, extracted * scale, unit,
                        (shipped - extracted) * scale, bound(extracted) * scale,
@@ -231,11 +291,88 @@ def own_shift(cell: str, pin: str, name: str, shipped: liberty_read.Cell, own: l
     if not shipped.pins[pin].three_state:
         return 0.0
     edge = "rise" if "rise" in name else "fall"
-    listed = getattr(shipped.pins[pin], f"{edge}_capacitance")
+    listed = listed_capacitance(shipped.pins[pin], edge)
     measured = getattr(own.pins[pin], f"{edge}_capacitance")
     if listed is None or measured is None:
         raise FindingsError(f"{cell} pin {pin}: no {edge}_capacitance in the shipped or the own Liberty")
     return measured - listed
+
+
+def listed_capacitance(pin: liberty_read.Pin, edge: str) -> float | None:
+    """A pin's capacitance for an edge, else its single value, as Liberty reads it."""
+    value = getattr(pin, f"{edge}_capacitance")
+    return pin.capacitance if value is None else value
+
+
+def below_pin(pin: liberty_read.Pin, name: str, loads: tuple[float, ...]) -> tuple[float, tuple[int, ...]]:
+    """The listed capacitance of a three-state output for a table's edge, and the places of the load index values
+    below it, which no net can give; a pin that is not three-state has none."""
+    if not pin.three_state:
+        return 0.0, ()
+    held = listed_capacitance(pin, "rise" if "rise" in name else "fall")
+    if held is None:
+        raise FindingsError(f"three-state pin {pin.name}: no capacitance in the shipped Liberty")
+    return held, tuple(place for place, load in enumerate(loads) if load < held)
+
+
+def index_below_pin(cell: str, arc: str, pin: str, below: dict[str, tuple[float, tuple[float, ...]]]) -> Finding:
+    """One finding an arc whose shipped load index begins below the three-state output's own capacitance.
+
+    below maps each such table to the listed capacitance and the index values under it. Such a finding has no
+    measure, so its error equals its bound and its severity is 1.
+    """
+    helds = sorted({held for held, _ in below.values()})
+    values = sorted({value for _, loads in below.values() for value in loads})
+    held_text = " and ".join(f"{held * 1e15:.4g}" for held in helds)
+    names = ", ".join(sorted(below))
+    return Finding(
+        "index_below_pin", cell, arc, names, f"{len(values)} index_2 values", None, None, None, "", 1.0, 1.0,
+        f"begin index_2 at the pin's own {held_text} fF or above; the values "
+        f"{', '.join(f'{value * 1e15:.4g}' for value in values)} fF lie below it, loads that no net on {pin} can "
+        f"give, so their entries are compared with nothing and the own library begins at no external load")
+
+
+def scalar_findings(cell: str, arc: str, timing: liberty_read.Timing, mine: dict[str, liberty_read.Timing],
+                    judged: str) -> list[Finding]:
+    """Each shipped scalar table against the own table of its name, on every netlist simulated.
+
+    The error is the scalar less the judged netlist's entry furthest from it, over that entry's table bound. Where
+    mine is empty, as for an arc left out of the own libraries, each scalar is a finding without a measure, whose
+    error equals its bound.
+    """
+    findings = []
+    for name, value in sorted(timing.scalars.items()):
+        if not mine:
+            findings.append(Finding(
+                "scalar_table", cell, arc, name, "every point", value * 1e12, None, None, "ps", 1.0, 1.0,
+                f"write {name} as a table on the index of the arc's delay tables; the scalar {value * 1e12:.4g} ps "
+                f"stands for every point, and the own libraries leave this arc out, so no simulated figure stands "
+                f"beside it"))
+            continue
+        entries = {}
+        for netlist, own in mine.items():
+            if name not in own.tables:
+                raise FindingsError(f"{cell} {arc}: the shipped {name} is a scalar, and the {netlist} own Liberty "
+                                    f"has no {name} table to hold it against")
+            slews, loads, values = grid_of(own.tables[name])
+            entries[netlist] = (slews, loads, values)
+        slews, loads, values = entries[judged]
+        row, column = max(((row, column) for row in range(len(slews)) for column in range(len(loads))),
+                          key=lambda place: (abs(value - values[place[0]][place[1]]) /
+                                             table_bound(values[place[0]][place[1]]), -place[0], -place[1]))
+        simulated = values[row][column]
+        if abs(value - simulated) <= table_bound(simulated):
+            continue
+        figures = {netlist: grid[2][row][column] for netlist, grid in entries.items()}
+        low, high = min(min(line) for line in values), max(max(line) for line in values)
+        findings.append(Finding(
+            "scalar_table", cell, arc, name, point_label(slews[row], loads[column]), value * 1e12,
+            figures[PLAIN] * 1e12, figures[EXTRACTED] * 1e12 if EXTRACTED in figures else None, "ps",
+            (value - simulated) * 1e12, table_bound(simulated) * 1e12,
+            f"write {name} as a table on the index of the arc's delay tables; the scalar {value * 1e12:.4g} ps "
+            f"stands for every point, while the {judged} netlist gives {low * 1e12:.4g} to {high * 1e12:.4g} ps",
+            (slews[row], loads[column])))
+    return findings
 
 
 def simulated_when(record: dict, inputs: list[str]) -> dict[tuple, tuple[str, liberty_read.Timing]]:
@@ -278,36 +415,57 @@ def left_out_arcs(records: list[dict]) -> dict[tuple[str, str, str], dict]:
     return found
 
 
-def compare_tables(cell: str, shipped: liberty_read.Cell, plain: Simulation, extracted: Simulation,
+def compare_tables(cell: str, shipped: liberty_read.Cell, plain: Simulation, extracted: Simulation | None,
                    inputs: list[str], tally: Tally, left_out: dict | None = None) -> list[Finding]:
-    """Each shipped entry against both own tables at the same index point.
+    """Each shipped entry against both own tables at the same index point, or against the plain one alone where
+    extracted is None.
 
     tally collects the percent error of every entry against each netlist, for the histograms, and the
     differences of the layout. A shipped when group whose condition an own Liberty does not write is compared
     with its table from that netlist's when_tables, simulated on the shipped index; every shipped group must
-    find a table on both netlists. Stuck entries are judged against the extracted simulation. An arc in left_out
-    has no own table to compare, and tally lists it.
+    find a table on every netlist. Stuck entries are judged against the extracted simulation, else the plain one.
+    An arc in left_out has no own table to compare, and tally lists it. A three-state output's load index values
+    below its own capacitance have no own entry, and one finding an arc names them. A shipped scalar table is held
+    against the own table of its name.
     """
-    simulations = (plain, extracted)
+    simulations = (plain,) if extracted is None else (plain, extracted)
+    judged = simulations[-1].netlist
     own_timings = {simulation.netlist: {**timings_of(simulation.cell, inputs), **simulation.when_tables}
                    for simulation in simulations}
     findings = []
     for key, (pin, timing) in sorted(timings_of(shipped, inputs).items(), key=lambda item: repr(item[0])):
-        arc = arc_name(pin, timing)
+        arc = arc_name(pin, timing) + (f" {timing.timing_sense}" if split_by_sense(key) else "")
         miss = (left_out or {}).get((pin, timing.related_pin, timing.timing_type))
         if miss is not None:
             tally.left_out.append((cell, arc, miss))
+            findings += scalar_findings(cell, arc, timing, {}, judged)
             continue
         mine = {}
         for simulation in simulations:
+            # Take the slowest own when group of the sense where the shipped arc is split by sense
+            if split_by_sense(key) and key not in own_timings[simulation.netlist]:
+                merged = slowest_of_sense(simulation.cell, key)
+                if merged is not None:
+                    own_timings[simulation.netlist][key] = (pin, merged)
             if key not in own_timings[simulation.netlist]:
                 raise FindingsError(f"{cell} {arc}: neither the {simulation.netlist} own Liberty nor its record "
                                     f"has its table; characterise again")
             mine[simulation.netlist] = own_timings[simulation.netlist][key][1]
+        if split_by_sense(key):
+            tally.split.append((cell, arc))
+        findings += scalar_findings(cell, arc, timing, mine, judged)
+        below = {}
         for name, table in sorted(timing.tables.items()):
-            slews, loads, slew_first = axes(table)
+            slews, all_loads, slew_first = axes(table)
             quantity = "delay" if name in DELAY_TABLES else "slew"
             where = f"{cell} {arc} {name}"
+
+            # Keep the loads that a net can give
+            held, unreachable = below_pin(shipped.pins[pin], name, all_loads)
+            if unreachable:
+                below[name] = (held, tuple(all_loads[place] for place in unreachable))
+            kept = [place for place in range(len(all_loads)) if place not in unreachable]
+            loads = tuple(all_loads[place] for place in kept)
 
             # Place each netlist's table and its three-state shift
             own = {}
@@ -318,11 +476,11 @@ def compare_tables(cell: str, shipped: liberty_read.Cell, plain: Simulation, ext
                 own[simulation.netlist] = (own_table, *axes(own_table),
                                            own_shift(cell, pin, name, shipped, simulation.cell))
 
-            # Compare every shipped entry with both netlists
+            # Compare every shipped entry with every netlist
             pairs = [[(0.0, 0.0)] * len(loads) for _ in slews]
             for slew_place, slew in enumerate(slews):
-                for load_place, load in enumerate(loads):
-                    listed = entry(table, slew_place, load_place, slew_first)
+                for load_place, (column, load) in enumerate(zip(kept, loads)):
+                    listed = entry(table, slew_place, column, slew_first)
                     simulated = {}
                     for netlist, (own_table, own_slews, own_loads, own_first, shift) in own.items():
                         value = entry(own_table, position_of(slew, own_slews, where),
@@ -333,25 +491,30 @@ def compare_tables(cell: str, shipped: liberty_read.Cell, plain: Simulation, ext
                         tally.errors.setdefault((netlist, arc_class(timing), quantity), []).append(
                             100 * (listed - value) / abs(value))
                         simulated[netlist] = value
-                    pairs[slew_place][load_place] = (listed, simulated[EXTRACTED])
+                    pairs[slew_place][load_place] = (listed, simulated[judged])
                     found = resolve("table", cell, arc, name, point_label(slew, load), "ps", listed,
-                                    simulated[PLAIN], simulated[EXTRACTED], table_bound, tally, (slew, load))
+                                    simulated[PLAIN], simulated.get(EXTRACTED), table_bound, tally, (slew, load))
                     if found:
                         findings.append(found)
             along = [("input slew", True)] + ([] if timing.timing_type == "three_state_disable" else [("load", False)])
             for axis, along_slew in along:
-                findings += stuck_entries(cell, arc, name, slews, loads, pairs, axis, along_slew)
+                findings += stuck_entries(cell, arc, name, slews, loads, pairs, axis, along_slew, judged)
+        if below:
+            findings.append(index_below_pin(cell, arc, pin, below))
     return findings
 
 
-def logic_findings(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell, record: dict) -> list[Finding]:
+def logic_findings(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell, record: dict,
+                   tally: Tally | None = None) -> list[Finding]:
     """Shipped combinational arcs without when whose delay tables run faster than the slowest side state that
     they allow, where another side state matches them better.
 
     The slowest state at each shipped index point is the own table of the arc without when. The side state
     that the shipped table matches best is the one whose largest miss over its bound is least at the five screen
     points, where every state was simulated; ties go to the earlier state. One finding a table names its worst
-    point, where the shipped entry falls furthest below the slowest state, and its error is that shortfall.
+    point, where the shipped entry falls furthest below the slowest state, and its error is that shortfall. An
+    arc that the shipped Liberty splits into one unate group without when for each sense has no single table to
+    judge; tally.split lists it through compare_tables, and without a tally such an arc fails.
     """
     findings = []
     for grid in record["grids"]:
@@ -368,6 +531,9 @@ def logic_findings(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell
         name = f"cell_{edge}"
         found = [timing for timing in shipped.pins[pin].timings if timing.related_pin == related and
                  timing.when is None and timing.timing_type == cell_logic.COMBINATIONAL]
+        senses = sorted(timing.timing_sense for timing in found)
+        if tally is not None and senses == ["negative_unate", "positive_unate"]:
+            continue
         if len(found) != 1 or name not in found[0].tables:
             raise FindingsError(f"{cell} {related}-{pin}: the shipped Liberty has no single {name} without when")
         timing, table = found[0], found[0].tables[name]
@@ -415,11 +581,13 @@ def logic_findings(cell: str, shipped: liberty_read.Cell, own: liberty_read.Cell
 
 
 def stuck_entries(cell: str, arc: str, name: str, slews: tuple[float, ...], loads: tuple[float, ...],
-                  pairs: list[list[tuple[float, float]]], axis: str, along_slew: bool) -> list[Finding]:
+                  pairs: list[list[tuple[float, float]]], axis: str, along_slew: bool,
+                  judged: str = EXTRACTED) -> list[Finding]:
     """Runs of STUCK_RUN or more neighbouring shipped entries along one axis that hold one value, within
-    STUCK_SHARE, while the extracted entries at the same points spread past the table bound of their largest.
+    STUCK_SHARE, while the judged netlist's entries at the same points spread past the table bound of their
+    largest.
 
-    pairs holds (shipped, extracted) in seconds, rows of slew. The error is the extracted spread.
+    pairs holds (shipped, judged) in seconds, rows of slew. The error is the judged netlist's spread.
     """
     findings = []
     lines = range(len(loads)) if along_slew else range(len(slews))
@@ -446,7 +614,7 @@ def stuck_entries(cell: str, arc: str, name: str, slews: tuple[float, ...], load
                         f"{point_label(slews[low[0]], loads[low[1]])} to {point_label(slews[high[0]], loads[high[1]])}",
                         first * 1e12, None, None, "ps", spread * 1e12, bound * 1e12,
                         f"recharacterise; {len(run)} entries along {axis} hold {first * 1e12:.4g} ps while the "
-                        f"extracted simulation runs from {simulated[0] * 1e12:.4g} to {simulated[-1] * 1e12:.4g} ps",
+                        f"{judged} simulation runs from {simulated[0] * 1e12:.4g} to {simulated[-1] * 1e12:.4g} ps",
                         (slews[low[0]], loads[low[1]])))
             start = end
     return findings
@@ -552,25 +720,27 @@ def reading_at(cell: str, netlist: str, readings: dict, pin: str, edge: str, sle
     return found[0]
 
 
-def pin_capacitance(cell: str, shipped: liberty_read.Cell, plain: dict, extracted: dict, slews: tuple[float, ...],
-                    tally: Tally) -> list[Finding]:
+def pin_capacitance(cell: str, shipped: liberty_read.Cell, plain: dict, extracted: dict | None,
+                    slews: tuple[float, ...], tally: Tally) -> list[Finding]:
     """Each input pin's rise and fall apart, from the plain and the extracted record: the largest reading against
     the top of the shipped range and the least against its bottom; with no shipped range, the single value
     against the reading at the smallest index slew; and a single shipped value where the readings of rise and
-    fall differ."""
-    records = {PLAIN: plain, EXTRACTED: extracted}
+    fall differ. Where extracted is None, the plain record alone gives unresolved findings."""
+    records = {PLAIN: plain} if extracted is None else {PLAIN: plain, EXTRACTED: extracted}
+    netlists = tuple(records)
+    judged = netlists[-1]
     findings = []
-    for pin_name in sorted(set(plain["pins"]) | set(extracted["pins"])):
+    for pin_name in sorted(set().union(*(record["pins"] for record in records.values()))):
         pin = shipped.pins.get(pin_name)
         if pin is None:
             raise FindingsError(f"{cell}: the shipped Liberty has no pin {pin_name}")
         if pin.direction != "input":
             continue
-        largest = {netlist: {} for netlist in NETLISTS}
+        largest = {netlist: {} for netlist in netlists}
         for edge in ("rise", "fall"):
             readings = {netlist: edge_readings(cell, netlist, record, pin_name, edge)
                         for netlist, record in records.items()}
-            for netlist in NETLISTS:
+            for netlist in netlists:
                 largest[netlist][edge] = readings[netlist]["largest"]["value"]
 
             # Compare the ends of a shipped range with the largest and least readings
@@ -578,9 +748,10 @@ def pin_capacitance(cell: str, shipped: liberty_read.Cell, plain: dict, extracte
             if shipped_range is not None:
                 for place, end, reading in (("top", shipped_range[1], "largest"),
                                             ("bottom", shipped_range[0], "least")):
+                    extracted_value = readings[EXTRACTED][reading]["value"] if EXTRACTED in readings else None
                     found = resolve("pin_capacitance", cell, pin_name, f"{edge}_capacitance_range {place}",
                                     f"{reading} reading", "fF", end, readings[PLAIN][reading]["value"],
-                                    readings[EXTRACTED][reading]["value"], capacitance_bound, tally)
+                                    extracted_value, capacitance_bound, tally)
                     if found:
                         findings.append(found)
                 continue
@@ -590,18 +761,29 @@ def pin_capacitance(cell: str, shipped: liberty_read.Cell, plain: dict, extracte
             if single is None:
                 raise FindingsError(f"{cell}: shipped pin {pin_name} gives no {edge} capacitance")
             at_slew = {netlist: reading_at(cell, netlist, readings[netlist], pin_name, edge, slews[0])
-                       for netlist in NETLISTS}
+                       for netlist in netlists}
             found = resolve("pin_capacitance", cell, pin_name, f"{edge}_capacitance", f"{slews[0] * 1e12:.4g} ps",
-                            "fF", single, at_slew[PLAIN], at_slew[EXTRACTED], capacitance_bound, tally)
+                            "fF", single, at_slew[PLAIN], at_slew.get(EXTRACTED), capacitance_bound, tally)
             if found:
                 findings.append(found)
 
         # Flag one shipped value where rise and fall differ
         if pin.rise_capacitance is None or pin.fall_capacitance is None or \
                 pin.rise_capacitance == pin.fall_capacitance:
-            gaps = {netlist: largest[netlist]["rise"] - largest[netlist]["fall"] for netlist in NETLISTS}
-            bounds = {netlist: capacitance_bound(max(largest[netlist].values())) for netlist in NETLISTS}
-            if abs(gaps[EXTRACTED]) > bounds[EXTRACTED]:
+            gaps = {netlist: largest[netlist]["rise"] - largest[netlist]["fall"] for netlist in netlists}
+            bounds = {netlist: capacitance_bound(max(largest[netlist].values())) for netlist in netlists}
+            if judged == PLAIN:
+                # Judge the plain readings alone, whose values wait for the extracted layout
+                if abs(gaps[PLAIN]) > bounds[PLAIN]:
+                    value = pin.rise_capacitance or pin.capacitance
+                    rise, fall = largest[PLAIN]["rise"], largest[PLAIN]["fall"]
+                    findings.append(Finding(
+                        "single_capacitance", cell, pin_name, "capacitance", "largest readings",
+                        value * 1e15 if value else None, rise * 1e15, None, "fF", gaps[PLAIN] * 1e15,
+                        bounds[PLAIN] * 1e15,
+                        f"simulate the cell's extracted layout before writing values; the plain netlist gives rise "
+                        f"{rise * 1e15:.3f} fF and fall {fall * 1e15:.3f} fF"))
+            elif abs(gaps[EXTRACTED]) > bounds[EXTRACTED]:
                 value = pin.rise_capacitance or pin.capacitance
                 rise, fall = largest[EXTRACTED]["rise"], largest[EXTRACTED]["fall"]
                 findings.append(Finding(
@@ -616,13 +798,13 @@ def pin_capacitance(cell: str, shipped: liberty_read.Cell, plain: dict, extracte
     return findings
 
 
-def three_state_capacitance(cell: str, shipped: liberty_read.Cell, plain: dict, extracted: dict,
+def three_state_capacitance(cell: str, shipped: liberty_read.Cell, plain: dict, extracted: dict | None,
                             tally: Tally) -> list[Finding]:
-    """The capacitance of each disabled three-state output, measured on both netlists, against the shipped value
-    of its edge."""
-    records = {PLAIN: plain, EXTRACTED: extracted}
+    """The capacitance of each disabled three-state output, measured on both netlists, or on the plain one alone
+    where extracted is None, against the shipped value of its edge."""
+    records = {PLAIN: plain} if extracted is None else {PLAIN: plain, EXTRACTED: extracted}
     pins = {netlist: sorted(record.get("three_state", {})) for netlist, record in records.items()}
-    if pins[PLAIN] != pins[EXTRACTED]:
+    if extracted is not None and pins[PLAIN] != pins[EXTRACTED]:
         raise FindingsError(f"{cell}: three-state pins {pins[PLAIN]} in the plain record, {pins[EXTRACTED]} in "
                             f"the extracted one")
     findings = []
@@ -637,7 +819,7 @@ def three_state_capacitance(cell: str, shipped: liberty_read.Cell, plain: dict, 
             if None in measured.values() or listed is None:
                 raise FindingsError(f"{cell}: pin {pin_name} lacks a {edge} capacitance, measured or shipped")
             found = resolve("three_state_capacitance", cell, pin_name, f"{edge}_capacitance",
-                            "driver off, largest reading", "fF", listed, measured[PLAIN], measured[EXTRACTED],
+                            "driver off, largest reading", "fF", listed, measured[PLAIN], measured.get(EXTRACTED),
                             capacitance_bound, tally)
             if found:
                 findings.append(found)
@@ -669,7 +851,7 @@ def ceff_outside(project, records: list[dict], own: dict, shipped: dict, thresho
     liberty = project.liberty_of(PLAIN)
     try:
         arcs = ceff_drawing.arcs_of(records, own, shipped, liberty, project.corner.liberty)
-        nets = ceff_drawing.read_net_lengths(ceff_drawing.NETS)
+        nets = ceff_drawing.read_net_lengths(testnets.spef_folder(project.kit.record))
     except (ceff_drawing.CheckError, SpefError) as error:
         raise FindingsError(str(error)) from error
     draws = []
@@ -722,11 +904,25 @@ def check_record(record, cell: str, netlist: str, path: Path) -> None:
         raise FindingsError(f"{path}: record of the {kind} netlist where the {netlist} one belongs")
 
 
+def netlists_of(project) -> tuple[str, ...]:
+    """Both netlists, or the plain one alone where neither the extracted records nor the extracted Liberty exist,
+    as for a kit whose cells this project does not extract; one without the other fails."""
+    folder, liberty = project.records_of(EXTRACTED), project.liberty_of(EXTRACTED)
+    if folder.is_dir() or liberty.is_file():
+        if not folder.is_dir():
+            raise FindingsError(f"{liberty} exists but {folder} does not: characterise the extracted netlists again")
+        if not liberty.is_file():
+            raise FindingsError(f"{liberty} missing: write the {EXTRACTED} Liberty first")
+        return NETLISTS
+    return PLAIN_ONLY
+
+
 def read_inputs(project, cells: list[str]) -> Inputs:
-    """Both records and both own Liberty files of the cells, the shipped cells and the shipped header; a missing,
-    garbled or mismatched input fails, naming its file."""
+    """The records and own Liberty files of the cells on every netlist there is, the shipped cells and the shipped
+    header; a missing, garbled or mismatched input fails, naming its file."""
+    netlists = netlists_of(project)
     records, own = {}, {}
-    for netlist in NETLISTS:
+    for netlist in netlists:
         folder = project.records_of(netlist)
         try:
             records[netlist] = [read_record(folder, cell) for cell in cells]
@@ -736,13 +932,15 @@ def read_inputs(project, cells: list[str]) -> Inputs:
             check_record(record, cell, netlist, folder / f"{cell}.json")
 
     # Take the disable arcs that the plain second reading leaves out of the extracted library too
-    try:
-        records[EXTRACTED] = [inherit_left_out(record, project.records_of(PLAIN)) for record in records[EXTRACTED]]
-    except CharacterisationError as error:
-        raise FindingsError(str(error)) from error
+    if EXTRACTED in records:
+        try:
+            records[EXTRACTED] = [inherit_left_out(record, project.records_of(PLAIN))
+                                  for record in records[EXTRACTED]]
+        except CharacterisationError as error:
+            raise FindingsError(str(error)) from error
 
     # Read each own Liberty
-    for netlist in NETLISTS:
+    for netlist in netlists:
         path = project.liberty_of(netlist)
         if not path.is_file():
             raise FindingsError(f"{path} missing: write the {netlist} Liberty first")
@@ -751,34 +949,39 @@ def read_inputs(project, cells: list[str]) -> Inputs:
         except liberty_read.LibertyError as error:
             raise FindingsError(f"{netlist} own Liberty: {error}") from error
     header, shipped = liberty_read.read_library(project.corner.liberty, cells)
-    return Inputs(records, own, shipped, header)
+    return Inputs(records, own, shipped, header, netlists)
 
 
 def collect(project, inputs: Inputs, tally: Tally, with_ceff: bool = True) -> list[Finding]:
-    """Every finding of the read cells."""
+    """Every finding of the read cells, on both netlists or on the plain one alone."""
     findings = []
-    for plain, extracted in zip(inputs.records[PLAIN], inputs.records[EXTRACTED]):
+    both = EXTRACTED in inputs.netlists
+    for number, plain in enumerate(inputs.records[PLAIN]):
+        extracted = inputs.records[EXTRACTED][number] if both else None
         cell = plain["cell"]
         pins = list(plain["inputs"])
-        if list(extracted["inputs"]) != pins:
+        if both and list(extracted["inputs"]) != pins:
             raise FindingsError(f"{cell}: inputs {pins} in the plain record, {list(extracted['inputs'])} in the "
                                 f"extracted one")
         shipped = inputs.shipped[cell]
         simulations = [Simulation(netlist, inputs.own[netlist][cell], simulated_when(record, pins))
-                       for netlist, record in ((PLAIN, plain), (EXTRACTED, extracted))]
+                       for netlist, record in ((PLAIN, plain), (EXTRACTED, extracted)) if record is not None]
         before = sum(tally.layout.values())
 
-        # Compare tables on both netlists, and judge logic on the plain one
-        findings += compare_tables(cell, shipped, *simulations, pins, tally, left_out_arcs([plain, extracted]))
-        findings += logic_findings(cell, shipped, simulations[0].cell, plain)
+        # Compare tables on every netlist, and judge logic on the plain one
+        extracted_simulation = simulations[1] if both else None
+        findings += compare_tables(cell, shipped, simulations[0], extracted_simulation, pins, tally,
+                                   left_out_arcs([record for record in (plain, extracted) if record is not None]))
+        findings += logic_findings(cell, shipped, simulations[0].cell, plain, tally)
 
-        # Check the shape of the shipped and both own tables
+        # Check the shape of the shipped and every own table
         findings += monotonic(cell, shipped, "shipped")
         findings += monotonic(cell, simulations[0].cell, "own")
-        findings += monotonic(cell, simulations[1].cell, "own extracted")
+        if both:
+            findings += monotonic(cell, simulations[1].cell, "own extracted")
         findings += transition_equals_delay(cell, shipped)
 
-        # Compare capacitances on both netlists
+        # Compare capacitances on every netlist
         slews = sorted({slew for grid in plain["grids"] for slew in grid["slews"]})
         if not slews:
             raise FindingsError(f"plain record of {cell}: no grid has an input slew")
@@ -793,18 +996,19 @@ def collect(project, inputs: Inputs, tally: Tally, with_ceff: bool = True) -> li
     return findings
 
 
-def write_csv(findings: list[Finding], path: Path, corner: str) -> None:
-    """Every finding, worst first, for tools."""
+def write_csv(findings: list[Finding], path: Path, corner: str, netlists: tuple[str, ...] = NETLISTS) -> None:
+    """Every finding, worst first, for tools, with a figure column for each netlist read."""
     path.parent.mkdir(parents=True, exist_ok=True)
+    both = EXTRACTED in netlists
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["rank", "kind", "status", "cell", "arc", "table", "corner", "index", "shipped", "plain",
-                         "extracted", "unit", "error", "bound", "severity", "change"])
+                         *(["extracted"] if both else []), "unit", "error", "bound", "severity", "change"])
         for rank, finding in enumerate(ranked(findings), start=1):
             writer.writerow([rank, finding.kind, finding.status, finding.cell, finding.arc, finding.table, corner,
                              finding.index, number(finding.shipped), number(finding.plain),
-                             number(finding.extracted), finding.unit, f"{finding.error:.6g}", f"{finding.bound:.6g}",
-                             f"{finding.severity:.6g}", finding.change])
+                             *([number(finding.extracted)] if both else []), finding.unit, f"{finding.error:.6g}",
+                             f"{finding.bound:.6g}", f"{finding.severity:.6g}", finding.change])
 
 
 def number(value: float | None) -> str:
@@ -816,8 +1020,9 @@ def errors_of(tally: Tally, netlist: str) -> dict:
     return {(name, quantity): values for (kind, name, quantity), values in tally.errors.items() if kind == netlist}
 
 
-def histograms(errors: dict, folder: Path, corner: str, stem: str) -> list[Path]:
-    """One PNG each for delay and slew, a panel per arc class, of shipped less extracted in percent."""
+def histograms(errors: dict, folder: Path, corner: str, stem: str, netlist: str = EXTRACTED) -> list[Path]:
+    """One PNG each for delay and slew, a panel per arc class, of shipped less the netlist's simulation in
+    percent."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -830,9 +1035,9 @@ def histograms(errors: dict, folder: Path, corner: str, stem: str) -> list[Path]
             if values:
                 panel.hist(values, bins=20, color="0.35")
             panel.set_title(f"{name} ({len(values)})", fontsize=9)
-            panel.set_xlabel("shipped - extracted (%)", fontsize=8)
+            panel.set_xlabel(f"shipped - {netlist} (%)", fontsize=8)
             panel.tick_params(labelsize=7)
-        figure.suptitle(f"{quantity} at {corner}: shipped tables against the extracted-netlist simulation",
+        figure.suptitle(f"{quantity} at {corner}: shipped tables against the {netlist}-netlist simulation",
                         fontsize=10)
         figure.tight_layout()
         path = folder / f"{stem}_{quantity}.png"
@@ -853,61 +1058,115 @@ def count_table(cells: list[str], kinds: tuple[str, ...], count) -> list[str]:
     return lines
 
 
+def kinds_of(findings: list[Finding]) -> tuple[str, ...]:
+    """Every kind of the report, with the shipped-form kinds that occur."""
+    return KINDS + tuple(kind for kind in SHIPPED_FORM_KINDS if any(finding.kind == kind for finding in findings))
+
+
 def report(findings: list[Finding], tally: Tally, corner, runs: dict[str, str], command: str, pictures: list[Path],
-           cells: list[str], csv_path: str, sample: bool = False) -> str:
+           cells: list[str], csv_path: str, sample: bool = False, netlists: tuple[str, ...] = NETLISTS) -> str:
     """The Markdown report: counts by kind and cell, by status and of the differences of the layout, the worst
-    findings and the histograms."""
+    findings and the histograms. With the plain netlist alone, the report says so and gives no extracted
+    figure."""
     order = ranked(findings)
     named = list(cells)
     cells = sorted(set(cells) | {finding.cell for finding in findings})
     coverage = (f"It covers the sample {', '.join(named)} only. " if sample else "")
-    lines = [
-        f"# Findings at {corner.name}",
-        "",
-        f"Generated by `{command}` (impedance_audit/findings.py) from plain run {runs[PLAIN]}, extracted run "
-        f"{runs[EXTRACTED]}: the shipped Liberty of {corner.name} against ngspice on the kit's plain transistor "
-        f"netlists and on netlists extracted from the kit's layout by Magic, capacitance only, {corner.section}, "
-        f"{corner.vdd:g} V, {corner.temperature:g} C. {coverage}Do not edit; run the command again. The full list, "
-        f"worst first, is {csv_path}.",
-        "",
-        "Each shipped table entry and pin capacitance is compared with both simulations. Where the extracted "
-        "simulation differs from the shipped figure by more than the bound, the finding is resolved, and the "
-        f"extracted figure is the value to write. The bound is taken on the extracted figure: {TABLE_PERCENT:g} % "
-        f"of it or {TABLE_SECONDS * 1e12:g} ps for tables and {CAPACITANCE_PERCENT:g} % or "
-        f"{CAPACITANCE_FARADS * 1e15:g} fF for capacitances, whichever is larger. Where only the plain simulation "
-        "differs past its bound, the layout parasitics account for the difference. Such a case raises no finding, "
-        "and the section on differences of the layout counts it. Logic, nonlinear delay and Ceff index findings "
-        "come from the plain netlists, stuck entries from the extracted ones, and monotonic findings from the "
-        "shipped and both own libraries. These findings stay open.",
-        "",
-        "## Counts",
-        "",
-    ]
-    lines += count_table(cells, KINDS, lambda kind, cell: sum(finding.kind == kind and finding.cell == cell
-                                                             for finding in findings))
-    lines += ["", "## Status", "",
-              "A table or capacitance finding would stay unresolved, with no value, only for a cell without an "
-              "extracted netlist. This command reads both netlists of every cell, so none is unresolved.", "",
-              "| status | findings |", "|---|---|"]
+    both = EXTRACTED in netlists
+    if both:
+        lines = [
+            f"# Findings at {corner.name}",
+            "",
+            f"Generated by `{command}` (impedance_audit/findings.py) from plain run {runs[PLAIN]}, extracted run "
+            f"{runs[EXTRACTED]}: the shipped Liberty of {corner.name} against ngspice on the kit's plain transistor "
+            f"netlists and on netlists extracted from the kit's layout by Magic, capacitance only, {corner.section}, "
+            f"{corner.vdd:g} V, {corner.temperature:g} C. {coverage}Do not edit; run the command again. The full "
+            f"list, worst first, is {csv_path}.",
+            "",
+            "Each shipped table entry and pin capacitance is compared with both simulations. Where the extracted "
+            "simulation differs from the shipped figure by more than the bound, the finding is resolved, and the "
+            f"extracted figure is the value to write. The bound is taken on the extracted figure: {TABLE_PERCENT:g} "
+            f"% of it or {TABLE_SECONDS * 1e12:g} ps for tables and {CAPACITANCE_PERCENT:g} % or "
+            f"{CAPACITANCE_FARADS * 1e15:g} fF for capacitances, whichever is larger. Where only the plain "
+            "simulation differs past its bound, the layout parasitics account for the difference. Such a case "
+            "raises no finding, and the section on differences of the layout counts it. Logic, nonlinear delay and "
+            "Ceff index findings come from the plain netlists, stuck entries from the extracted ones, and monotonic "
+            "findings from the shipped and both own libraries. These findings stay open.",
+        ]
+    else:
+        lines = [
+            f"# Findings at {corner.name}",
+            "",
+            f"Generated by `{command}` (impedance_audit/findings.py) from plain run {runs[PLAIN]}: the shipped "
+            f"Liberty of {corner.name} against ngspice on the kit's plain transistor netlists, {corner.section}, "
+            f"{corner.vdd:g} V, {corner.temperature:g} C. {coverage}Do not edit; run the command again. The full "
+            f"list, worst first, is {csv_path}.",
+            "",
+            "This project does not extract this kit's cells, so every figure here comes from the plain netlists "
+            "alone, and the report gives no extracted figure. Each shipped table entry and pin capacitance is "
+            "compared with the plain simulation. Where the two differ by more than the bound, the finding is "
+            "unresolved. The layout's parasitics may account for part of the difference, so the finding gives the "
+            "plain figure and no value to write. The bound is taken on the plain figure: "
+            f"{TABLE_PERCENT:g} % of it or {TABLE_SECONDS * 1e12:g} ps for tables and {CAPACITANCE_PERCENT:g} % or "
+            f"{CAPACITANCE_FARADS * 1e15:g} fF for capacitances, whichever is larger. Logic, nonlinear delay, Ceff "
+            "index and stuck-entry findings come from the plain netlists, and monotonic findings from the shipped "
+            "and the own libraries. These findings stay open.",
+        ]
+
+    # Describe the shipped-form kinds that occur
+    kinds = kinds_of(findings)
+    if "index_below_pin" in kinds:
+        lines += ["", "An index_below_pin finding names an arc of a three-state output whose shipped load index "
+                  "begins below the output's own capacitance. Its first entries stand for loads that no net can "
+                  "give, so they are compared with nothing, and the own library begins that index at no external "
+                  "load. The finding has no measure, so its severity is 1."]
+    if "scalar_table" in kinds:
+        lines += ["", "A scalar_table finding names a shipped table given as one value for every point. It is "
+                  "held against the own table of the same name, and its error is the scalar less the simulated "
+                  "entry furthest from it. On an arc that the own library leaves out, it has no measure, so its "
+                  "severity is 1."]
+    lines += ["", "## Counts", ""]
+    lines += count_table(cells, kinds, lambda kind, cell: sum(finding.kind == kind and finding.cell == cell
+                                                              for finding in findings))
+    if both:
+        lines += ["", "## Status", "",
+                  "A table or capacitance finding would stay unresolved, with no value, only for a cell without an "
+                  "extracted netlist. This command reads both netlists of every cell, so none is unresolved.", ""]
+    else:
+        lines += ["", "## Status", "",
+                  "No cell of this kit has an extracted netlist, so every table and capacitance finding is "
+                  "unresolved, with the plain figure beside the shipped one and no value to write.", ""]
+    lines += ["| status | findings |", "|---|---|"]
     for status in ("resolved", "unresolved", "open"):
         lines.append(f"| {status} | {sum(finding.status == status for finding in findings)} |")
-    lines += ["", "## Differences of the layout", "",
-              "Shipped figures that differ from the plain simulation past the bound and from the extracted one "
-              "within it, by kind and cell. They raise no finding.", ""]
-    lines += count_table(cells, RESOLVED, lambda kind, cell: tally.layout[(kind, cell)])
+    lines += ["", "## Differences of the layout", ""]
+    if both:
+        lines += ["Shipped figures that differ from the plain simulation past the bound and from the extracted one "
+                  "within it, by kind and cell. They raise no finding.", ""]
+        lines += count_table(cells, RESOLVED, lambda kind, cell: tally.layout[(kind, cell)])
+    else:
+        lines.append("Without an extracted netlist, no difference can be put down to the layout, so this run "
+                     "counts none.")
+    figures = "shipped | plain | extracted |" if both else "shipped | plain |"
     lines += ["", f"## Worst {WORST_SHOWN}", "",
               "Severity is the error over its bound. Figures are in the unit given, and a resolved finding's error "
-              "is the shipped figure less the extracted one.", "",
-              "| rank | kind | status | cell | arc | table | corner | index | shipped | plain | extracted | unit "
-              "| error | severity | what to change |", "|---|" + "---|" * 14]
+              "is the shipped figure less the extracted one." if both else
+              "Severity is the error over its bound. Figures are in the unit given, and an unresolved finding's "
+              "error is the shipped figure less the plain one.", "",
+              f"| rank | kind | status | cell | arc | table | corner | index | {figures} unit "
+              "| error | severity | what to change |", "|---|" + "---|" * (14 if both else 13)]
     for rank, finding in enumerate(order[:WORST_SHOWN], start=1):
+        values = f"{number(finding.shipped)} | {number(finding.plain)} | "
+        if both:
+            values += f"{number(finding.extracted)} | "
         lines.append(f"| {rank} | {finding.kind} | {finding.status} | {finding.cell} | {finding.arc} | "
-                     f"{finding.table} | {corner.name} | {finding.index} | {number(finding.shipped)} | "
-                     f"{number(finding.plain)} | {number(finding.extracted)} | "
+                     f"{finding.table} | {corner.name} | {finding.index} | {values}"
                      f"{finding.unit} | {finding.error:+.4g} | {finding.severity:.3g} | {finding.change} |")
     lines += ["", "## Arcs left out", "",
               "An arc whose own model misses one of its checks is left out of the own library of that netlist. "
-              "Its shipped tables are compared with neither netlist, because a table finding needs both.", ""]
+              "Its shipped tables are compared with neither netlist, because a table finding needs both." if both
+              else "An arc whose own model misses one of its checks is left out of the own library. Its shipped "
+              "tables are compared with nothing.", ""]
     if tally.left_out:
         lines += ["| cell | arc | check | netlist | slew (ps) | error (%) |", "|---|---|---|---|---|---|"]
         for cell, arc, miss in sorted(tally.left_out, key=lambda item: (item[0], item[1])):
@@ -915,25 +1174,39 @@ def report(findings: list[Finding], tally: Tally, corner, runs: dict[str, str], 
                          f"{miss['slew'] * 1e12:.4g} | {miss['error_percent']:+.1f} |")
     else:
         lines.append("No arc is left out.")
+    simulated = ("on both netlists, so every shipped entry has a plain and an extracted figure" if both else
+                 "on the plain netlist, so every shipped entry has a plain figure")
     lines += ["", "## Shipped when groups", "",
               "Each own Liberty writes each arc without `when` and one `when` for each cube of a minimal cover of "
               "the side states that set its sense. A shipped `when` group with another condition is simulated on "
-              "its own shipped index at the slowest side state that its condition allows, on both netlists, so "
-              "every shipped entry has a plain and an extracted figure. The table findings above compare them like "
-              "the others."]
-    lines += ["", "## Error histograms", "",
-              "Each shipped entry against the extracted simulation at the same index point, in percent of the "
-              "simulated value, by arc class. The medians give the plain simulation beside it.", "",
-              "| class | delay entries | delay median, plain (%) | delay median, extracted (%) | slew entries "
-              "| slew median, plain (%) | slew median, extracted (%) |", "|---|---|---|---|---|---|---|"]
-    plain, extracted = errors_of(tally, PLAIN), errors_of(tally, EXTRACTED)
+              f"its own shipped index at the slowest side state that its condition allows, {simulated}. The table "
+              "findings above compare them like the others."]
+    if tally.split:
+        lines += ["", "## Arcs split by sense", "",
+                  "The shipped Liberty writes these arcs as one unate group without `when` for each sense. Each group "
+                  "is compared, entry by entry, with the slowest of the own `when` groups of its sense. The logic "
+                  "check needs one shipped group without `when`, so it is not made on these arcs.", ""]
+        lines += [f"- {cell} {arc}" for cell, arc in sorted(set(tally.split))]
+    if both:
+        lines += ["", "## Error histograms", "",
+                  "Each shipped entry against the extracted simulation at the same index point, in percent of the "
+                  "simulated value, by arc class. The medians give the plain simulation beside it.", "",
+                  "| class | delay entries | delay median, plain (%) | delay median, extracted (%) | slew entries "
+                  "| slew median, plain (%) | slew median, extracted (%) |", "|---|---|---|---|---|---|---|"]
+    else:
+        lines += ["", "## Error histograms", "",
+                  "Each shipped entry against the plain simulation at the same index point, in percent of the "
+                  "simulated value, by arc class.", "",
+                  "| class | delay entries | delay median, plain (%) | slew entries | slew median, plain (%) |",
+                  "|---|---|---|---|---|"]
+    errors = {netlist: errors_of(tally, netlist) for netlist in netlists}
+    judged = netlists[-1]
     for name in CLASSES:
         row = [name]
         for quantity in ("delay", "slew"):
-            values = {netlist: sorted(errors.get((name, quantity), []))
-                      for netlist, errors in ((PLAIN, plain), (EXTRACTED, extracted))}
-            row += [str(len(values[EXTRACTED]))] + [f"{median(values[netlist]):+.1f}" if values[netlist] else ""
-                                                    for netlist in NETLISTS]
+            values = {netlist: sorted(errors[netlist].get((name, quantity), [])) for netlist in netlists}
+            row += [str(len(values[judged]))] + [f"{median(values[netlist]):+.1f}" if values[netlist] else ""
+                                                 for netlist in netlists]
         lines.append("| " + " | ".join(row) + " |")
     lines += [""] + [f"![{path.stem}]({path.name})" for path in pictures]
     return "\n".join(lines) + "\n"
@@ -960,16 +1233,21 @@ def command_findings(project, cells: list[str] | None = None) -> None:
         cells = list(dict.fromkeys(cells))
     else:
         cells = list(project.cells)
-    command = f"impedance-audit findings --corner {project.corner_name}"
+    command = f"impedance-audit findings{project.job_flag} --corner {project.corner_name}"
     if sample:
         command += "".join(f" --cell {cell}" for cell in cells)
     stem = f"findings_{project.corner_name}{'_sample' if sample else ''}"
 
-    # Read both netlists' inputs and name their runs
+    # Read every netlist's inputs and name their runs
     inputs = read_inputs(project, cells)
     runs = {netlist: digest(*(json.dumps(record, sort_keys=True) for record in inputs.records[netlist]))[:16]
-            for netlist in NETLISTS}
-    print(f"findings: {len(cells)} cells, plain run {runs[PLAIN]}, extracted run {runs[EXTRACTED]}", flush=True)
+            for netlist in inputs.netlists}
+    if EXTRACTED in inputs.netlists:
+        print(f"findings: {len(cells)} cells, plain run {runs[PLAIN]}, extracted run {runs[EXTRACTED]}", flush=True)
+    else:
+        print(f"findings: {len(cells)} cells, plain run {runs[PLAIN]}; no extracted records at "
+              f"{project.records_of(EXTRACTED)} nor extracted Liberty, so the findings come from the plain "
+              f"netlists alone and stay unresolved", flush=True)
     tally = Tally()
     findings = collect(project, inputs, tally)
 
@@ -977,14 +1255,15 @@ def command_findings(project, cells: list[str] | None = None) -> None:
     folder = project.build / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     csv_path = project.build / "findings" / f"{stem}.csv"
-    write_csv(findings, csv_path, project.corner_name)
-    pictures = histograms(errors_of(tally, EXTRACTED), folder, project.corner_name, stem)
+    write_csv(findings, csv_path, project.corner_name, inputs.netlists)
+    judged = inputs.netlists[-1]
+    pictures = histograms(errors_of(tally, judged), folder, project.corner_name, stem, judged)
     path = folder / f"{stem}.md"
-    path.write_text(report(findings, tally, project.corner, runs, command, pictures, cells,
-                           f"build/findings/{stem}.csv", sample))
-    for kind in KINDS:
+    path.write_text(report(findings, tally, project.corner, runs, command, pictures, cells, str(csv_path), sample,
+                           inputs.netlists))
+    for kind in KINDS + SHIPPED_FORM_KINDS:
         print(f"findings: {kind} = {sum(finding.kind == kind for finding in findings)}", flush=True)
-    for status in ("resolved", "open"):
+    for status in ("resolved", "unresolved", "open"):
         print(f"findings: {status} = {sum(finding.status == status for finding in findings)}", flush=True)
     for kind in RESOLVED:
         print(f"findings: layout differences, {kind} = "

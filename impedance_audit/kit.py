@@ -27,7 +27,8 @@ class KitRecord:
     """What the engine needs to know of one kit; every path is relative to the kit's folder.
 
     platform names the flow's platform folder, whose setRC.tcl gives the wire RC of routing_layers, the second,
-    third and fourth metal.
+    third and fourth metal. reuse_session says whether one ngspice session may load harness after harness, and
+    signoff names the configuration signoff/SIGNOFF.toml of the kit's plain library.
     """
 
     name: str
@@ -45,6 +46,8 @@ class KitRecord:
     channel_vector: str
     platform: str
     routing_layers: tuple[str, ...]
+    reuse_session: bool
+    signoff: str
 
     @property
     def supply_nodes(self) -> dict[str, str]:
@@ -90,6 +93,8 @@ IHP_SG13G2 = KitRecord(
     channel_vector="@n.xcell.{instance}.n{model}[ids]",
     platform="ihp-sg13g2",
     routing_layers=("Metal2", "Metal3", "Metal4"),
+    reuse_session=True,
+    signoff="sg13g2",
 )
 
 SKY130A = KitRecord(
@@ -113,6 +118,10 @@ SKY130A = KitRecord(
     channel_vector="@m.xcell.{instance}.m{model}[id]",
     platform="sky130hd",
     routing_layers=("met2", "met3", "met4"),
+    # Start a fresh ngspice for each harness: a second load of the combined library in one session takes twice
+    # as long as the first, and each further load longer still
+    reuse_session=False,
+    signoff="sky130hd",
 )
 
 KITS = {record.name: record for record in (IHP_SG13G2, SKY130A)}

@@ -412,7 +412,7 @@ def command_switchres(project) -> None:
     run = digest(*(json.dumps(record, sort_keys=True) for record in records))[:16]
     fits = [item for record in records for item in fit_record(record)]
     text = report(fits, project.corner, run,
-                  f"impedance-audit switchres --corner {project.corner_name}{project.sample_flags}")
+                  f"impedance-audit switchres{project.job_flag} --corner {project.corner_name}{project.sample_flags}")
     path = project.build / "reports" / f"switchres_{project.corner_name}{project.suffix}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

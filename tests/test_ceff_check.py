@@ -13,14 +13,16 @@ from types import SimpleNamespace
 import pytest
 
 from impedance_audit import cells as cell_logic
+from impedance_audit import cli
 from impedance_audit import kit as kit_module
-from impedance_audit.interconnect import ceffreport, direct, drawing, judge, predict
+from impedance_audit.interconnect import ceffreport, direct, drawing, judge, predict, sdfnets, testnets
 from impedance_audit.interconnect.acmoments import AcPi
 from impedance_audit.interconnect.ceff import Driver, effective_capacitance
 from impedance_audit.interconnect.currentdriver import OutputCurrent, current_driver_ceff, near_crossings
 from impedance_audit.interconnect.pimodel import PiModel
-from impedance_audit.interconnect.spef import Connection, Net, SpefError, read_spef
-from impedance_audit.liberty.read import read_library
+from impedance_audit.interconnect.spef import Connection, Net, SpefError, driver_of, read_spef
+from impedance_audit.liberty import read as liberty_read
+from impedance_audit.liberty.read import Table, Timing, read_library
 from impedance_audit.spice.cache import ngspice_library
 from impedance_audit.table import lookup_table
 
@@ -108,7 +110,7 @@ def outcome(delay_error: float, sink_error: float = 0.0, table_error: float = 0.
     """
     draw = SimpleNamespace(label=name, named=named, net=SimpleNamespace(name=name), slew=50 * PICO, load=3 * FEMTO,
                            length=100.0, arc=SimpleNamespace(name=arc, cell="cell", related_pin="A", output_pin="Y",
-                                                             output_edge="rise"))
+                                                             output_edge="rise", loads=(1 * FEMTO, 10 * FEMTO)))
     loaded = judge.Measured(100 * PICO, 50 * PICO, (), ())
     network = judge.Measured(whole * PICO, 50 * PICO, (120 * PICO,), (60 * PICO,))
     predicted = predict.Prediction(PiModel(1 * FEMTO, 100.0, 2 * FEMTO), 2 * FEMTO, (100 + delay_error) * PICO,
@@ -198,6 +200,12 @@ def test_report_lists_every_point_and_the_reduction(tmp_path):
     assert all(row.count("|") == ceffreport.POINT_COLUMNS + 1 for row in rows)
     assert "| reduction_points_past_bound | 1 |" in text
     assert "## Reduction error of the pi, worst point per arc" in text
+    assert "## Named case: m2_line_2mm into cell, output rise" in text and "lies past" not in text
+
+    # Put the named load past the index, which the named section then says
+    points[1].draw.load = 20 * FEMTO
+    text = ceffreport.report(points, summary, corner, "0123456789abcdef", "impedance-audit ceff --corner tt")
+    assert "The named load of 20 fF lies past the last load index value of cell, 10 fF" in text
 
 
 def test_unseen_draw_repeats_with_the_seed_and_stays_inside_both_indexes():
@@ -451,3 +459,124 @@ def test_point_table_holds_every_point_at_full_precision(tmp_path):
     assert float(drawn["delay_ps"]) == approx(102.0, rel=1e-12)
     assert float(drawn["pi_ngspice_ps"]) == approx(100.0, rel=1e-12)
     assert float(drawn["whole_ngspice_ps"]) == approx(90.0, rel=1e-12)
+
+
+# The named case and the test nets of each kit
+
+
+def index_arc(cells: dict, loads: tuple[float, ...]) -> drawing.Arc:
+    """The rising A-Y arc of sg13g2_nor3_2 with its own tables cut to two slews and the given load index."""
+    timing = drawing.timing_of(cells["sg13g2_nor3_2"], "A", "Y", LIBERTY)
+    variables = ("input_net_transition", "total_output_net_capacitance")
+    values = tuple(tuple(100 * PICO + load * 1e3 for load in loads) for _ in range(2))
+    tables = {name: Table("made_up", variables, (SLEWS[0], SLEWS[-1]), loads, values)
+              for name in ("cell_rise", "rise_transition")}
+    own = Timing("A", "negative_unate", "combinational", None, None, tables)
+    rows = tuple(tuple((("B", 0), ("C", 0)) for _ in loads) for _ in range(2))
+    function = cell_logic.parse_function(cells["sg13g2_nor3_2"].pins["Y"].function)
+    return drawing.Arc("sg13g2_nor3_2", "A", "Y", "rise", own, timing, rows, function, (SLEWS[0], SLEWS[-1]),
+                       (RESISTANCE, RESISTANCE), 0.0, ("A", "B", "C"))
+
+
+def named_load() -> float:
+    """The load of the unscaled named net with its sink pin, as the check takes it."""
+    net = read_spef(NETS / "m2_line_2mm.spef").nets[0]
+    return drawing.wire_capacitance(net) + sum(testnets.sink_capacitance(net, "rise", LIBERTY).values())
+
+
+@pytest.mark.parametrize("share, past", [(0.999, True), (1.001, False)], ids=["just past", "just inside"])
+def test_named_case_past_the_last_index_value_is_kept_and_named(library, share, past, capsys):
+    _, cells = library
+    load = named_load()
+    arc = index_arc(cells, (1 * FEMTO, 100 * FEMTO, share * load))
+    nets = {"m2_line_2mm": (read_spef(NETS / "m2_line_2mm.spef").nets[0], 2000.0)}
+    draws = drawing.draw_points([arc], nets, LIBERTY)
+    named = [draw for draw in draws if draw.named]
+    assert len(named) == 1 and named[0].scale == 1.0 and named[0].load == approx(load, rel=1e-12)
+    note = drawing.past_index(draws)
+    print(f"\n{capsys.readouterr().out}{note}")
+    assert bool(note) is past
+    if past:
+        assert f"{load * 1e15:.4g} fF lies past the last load index value of sg13g2_nor3_2" in note
+
+
+def test_named_case_below_the_first_index_value_fails(library):
+    _, cells = library
+    arc = index_arc(cells, (1.001 * named_load(), 2 * named_load()))
+    nets = {"m2_line_2mm": (read_spef(NETS / "m2_line_2mm.spef").nets[0], 2000.0)}
+    with pytest.raises(drawing.CheckError, match="is no unseen point of the index"):
+        drawing.draw_points([arc], nets, LIBERTY)
+
+
+def test_named_case_of_a_cell_without_its_arc_fails(library):
+    _, cells = library
+    arc = plain_arc(cells, "sg13g2_nor3_2", "A", "Y", (("B", 0), ("C", 0)), 0.0)
+    nets = {"m2_line_2mm": (read_spef(NETS / "m2_line_2mm.spef").nets[0], 2000.0)}
+    with pytest.raises(drawing.CheckError, match="no rise arc of nokit_nor3_2 for the named case"):
+        drawing.draw_points([arc], nets, LIBERTY, "nokit_nor3_2")
+
+
+def test_named_cell_of_each_kit():
+    assert drawing.NAMED_CELL == drawing.named_cell(kit_module.kit_record(kit_module.DEFAULT_KIT)) == "sg13g2_nor3_2"
+    assert drawing.named_cell(kit_module.kit_record("sky130A")) == "sky130_fd_sc_hd__nor3_2"
+
+
+def test_sky130_nets_and_their_arcs_agree():
+    # Read the second kit's committed nets, each with its header length and the driver arc that the listing gives
+    record = kit_module.kit_record("sky130A")
+    nets = drawing.read_net_lengths(testnets.spef_folder(record))
+    listed = sdfnets.net_arcs(testnets.verilog_folder(record) / "arcs.tcl")
+    assert sorted(nets) == sorted(listed) and len(nets) == 12
+    for name, (net, length) in nets.items():
+        driver = driver_of(net)
+        assert driver.cell.startswith(record.cell_prefix) and driver.node == f"driver:{listed[name][1]}"
+        print(f"{name}: {length:.6g} um, {driver.cell} {listed[name][0]}-{listed[name][1]}")
+    assert nets["m2_line_2mm"][1] == 2000.0
+    assert driver_of(nets["m2_line_2mm"][0]).cell == drawing.named_cell(record)
+
+
+def test_listing_without_a_net_names_its_file(library, tmp_path):
+    _, cells = library
+    arc = plain_arc(cells, "sg13g2_nor3_2", "A", "Y", (("B", 0), ("C", 0)), 0.0)
+    listing = tmp_path / "arcs.tcl"
+    with pytest.raises(drawing.CheckError, match=f"{listing} gives no driver arc of m2_line_2mm"):
+        sdfnets.sdf_draws([arc], {"m2_line_2mm": (read_spef(NETS / "m2_line_2mm.spef").nets[0], 2000.0)}, LIBERTY,
+                          {}, listing)
+
+
+def test_ceff_with_a_job_of_no_kit_fails(tmp_path, capsys):
+    job = tmp_path / "nokit.toml"
+    job.write_text('kit = "nokit"\ncorner = "tt"\nlibrary = "nokit_impedance"\ncells = ["nokit_inv_1"]\n')
+    assert cli.main(["ceff", "--job", str(job)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "unknown kit 'nokit'" in error
+
+
+def split_cell(first: float, second: float, second_loads: tuple[float, ...] = LOADS[:2]) -> liberty_read.Cell:
+    """A made-up cell whose A-Y arc is one unate group without when for each sense, cell_rise in ps."""
+    variables = ("input_net_transition", "total_output_net_capacitance")
+
+    def group(sense: str, value: float, loads: tuple[float, ...]) -> Timing:
+        values = ((value * PICO, 2 * value * PICO), (3 * value * PICO, value * PICO))
+        return Timing("A", sense, "combinational", None, None,
+                      {"cell_rise": Table("made_up", variables, SLEWS[:2], loads, values)})
+
+    groups = (group("negative_unate", first, LOADS[:2]), group("positive_unate", second, second_loads))
+    output = liberty_read.Pin("Y", "output", "!(A^B)", None, None, None, None, None, None, None, groups)
+    return liberty_read.Cell("made_up", 1.0, {"Y": output}, 1)
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 20.0), (20.0, 10.0)])
+def test_shipped_split_arc_gives_the_slower_group_at_every_entry(first, second):
+    timing = drawing.timing_of(split_cell(first, second), "A", "Y", LIBERTY, split=True)
+    slow = max(first, second)
+    assert timing.timing_sense == "non_unate" and timing.when is None
+    assert timing.tables["cell_rise"].values == ((slow * PICO, 2 * slow * PICO), (3 * slow * PICO, slow * PICO))
+
+
+def test_shipped_split_arc_fails_without_split_or_on_two_indexes():
+    with pytest.raises(drawing.CheckError, match="has 2 combinational arcs A-Y without when, not one"):
+        drawing.timing_of(split_cell(10.0, 20.0), "A", "Y", LIBERTY)
+    with pytest.raises(drawing.CheckError, match="the two senses hold cell_rise on different indexes"):
+        drawing.timing_of(split_cell(10.0, 20.0, LOADS[1:3]), "A", "Y", LIBERTY, split=True)

@@ -15,6 +15,7 @@ from impedance_audit.cells import (
     SideState,
     arcs_of,
     group_arcs,
+    net_levels,
     output_stage,
     output_stage_input,
     parse_function,
@@ -820,3 +821,33 @@ def test_arcs_of_keeps_a_clean_xor_group():
     assert [(arc.sense, arc.when, arc.sdf_cond) for arc in arcs] == [
         ("non_unate", None, None), ("positive_unate", "B", "(B == 1'b1)"),
         ("negative_unate", "!B", "(B == 1'b0)")]
+
+
+# Cells of the sky130A kit
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    return open_kit(name="sky130A")
+
+
+def test_output_stage_of_sky130_ebufn_4_keeps_fingers_and_bulks(sky130, tmp_path):
+    cell = "sky130_fd_sc_hd__ebufn_4"
+    text = prepare_netlist(sky130.stdcell_spice, cell, tmp_path).read_text()
+    assert output_stage_input(text, cell, "Z", ["A", "TE_B"], sky130.record) == "a_27_47#"
+    stage = output_stage(text, cell, "Z", "a_27_47#", sky130.record)
+    print(stage.text)
+    assert sorted(stage_devices(stage)) == sorted(["X2", "X4", "X9", "X18", "X11", "X12", "X15", "X16",
+                                                   "X3", "X6", "X17", "X19", "X0", "X5", "X7", "X10"])
+    assert stage.ports[-4:] == ("VPWR", "VGND", "VPB", "VNB")
+
+    # Refuse the stage where the default kit's rails are asked for
+    with pytest.raises(NetlistError, match="VDD, VSS are not ports"):
+        output_stage(text, cell, "Z", "a_27_47#")
+
+
+def test_net_levels_of_sky130_nor3_2_follow_nfet_and_pfet(sky130, tmp_path):
+    cell = "sky130_fd_sc_hd__nor3_2"
+    text = prepare_netlist(sky130.stdcell_spice, cell, tmp_path).read_text()
+    assert net_levels(text, cell, {"A": 0, "B": 0, "C": 0}, sky130.record) == {"a_27_297#": 1, "a_281_297#": 1}
+    assert net_levels(text, cell, {"A": 1, "B": 0, "C": 0}, sky130.record) == {"a_281_297#": 0, "a_27_297#": 0}

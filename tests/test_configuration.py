@@ -8,7 +8,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIGURATIONS = [ROOT / "signoff" / "sg13g2.toml", ROOT / "signoff" / "sg13g2_extracted.toml"]
+CONFIGURATIONS = [ROOT / "signoff" / "sg13g2.toml", ROOT / "signoff" / "sg13g2_extracted.toml",
+                  ROOT / "signoff" / "sky130hd.toml"]
+
+# Locked limits that each configuration includes
+LIMITS = {"sg13g2.toml": "sg13g2.limits.toml", "sg13g2_extracted.toml": "sg13g2.limits.toml",
+          "sky130hd.toml": "sky130hd.limits.toml"}
 PENDING = ROOT / "signoff" / "pending"
 
 # Keys of the pending list: signoff's items of a configuration, and the project's own rows
@@ -35,8 +40,8 @@ def test_no_bound_is_widened(path):
 
 @pytest.mark.parametrize("path", CONFIGURATIONS, ids=[path.name for path in CONFIGURATIONS])
 def test_configuration_includes_the_limits_copy(path):
-    assert configuration(path)["include"] == "signoff/sg13g2.limits.toml"
-    assert (ROOT / "signoff" / "sg13g2.limits.toml").is_file()
+    assert configuration(path)["include"] == f"signoff/{LIMITS[path.name]}"
+    assert (ROOT / "signoff" / LIMITS[path.name]).is_file()
 
 
 FAULTS = [fault for path in CONFIGURATIONS for fault in configuration(path)["fault"]]

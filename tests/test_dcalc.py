@@ -1,4 +1,5 @@
-"""OpenSTA's delay calculation with the committed Liberties against ngspice, on sg13g2_ebufn_4's three-state output.
+"""OpenSTA's delay calculation with the committed Liberties against ngspice, on the three-state output of each
+kit's ebufn_4.
 
 Each library is set against ngspice on the netlist that it was characterised from: the plain kit netlist, or the
 one extracted from the kit's layout.
@@ -24,14 +25,18 @@ from impedance_audit.spice.pool import Pool
 approx = partial(pytest.approx, abs=0)
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL = "sg13g2_ebufn_4"
 
-# Netlists and corners of the committed libraries
-VARIANTS = [(netlist, corner) for corner in ("tt", "ss", "ff") for netlist in (PLAIN, EXTRACTED)]
+# Cell and committed library name of each kit
+CELLS = {"ihp-sg13g2": "sg13g2_ebufn_4", "sky130A": "sky130_fd_sc_hd__ebufn_4"}
+LIBRARIES = {"ihp-sg13g2": "sg13g2_impedance", "sky130A": "sky130hd_impedance"}
+
+# Kits, netlists and corners of the committed libraries
+VARIANTS = [("ihp-sg13g2", netlist, corner) for corner in ("tt", "ss", "ff") for netlist in (PLAIN, EXTRACTED)]
+VARIANTS.append(("sky130A", PLAIN, "tt"))
 
 
-def library(netlist: str, corner: str) -> Path:
-    return ROOT / "lib" / f"sg13g2_impedance_{corner}{'' if netlist == PLAIN else '_' + netlist}.lib"
+def library(kit: str, netlist: str, corner: str) -> Path:
+    return ROOT / "lib" / f"{LIBRARIES[kit]}_{corner}{'' if netlist == PLAIN else '_' + netlist}.lib"
 
 # The point: an external load between index points, an input slew between index points
 EXTERNAL_LOAD = 23.3e-15
@@ -44,7 +49,7 @@ FLOOR = 2e-12
 NETLIST = """module top (a, te_b, z);
   input a, te_b;
   output z;
-  sg13g2_ebufn_4 u1 (.A(a), .TE_B(te_b), .Z(z));
+  {cell} u1 (.A(a), .TE_B(te_b), .Z(z));
 endmodule
 """
 
@@ -53,11 +58,11 @@ ARCS = [("A", "^", "^", ("te_b", 0), True), ("A", "v", "v", ("te_b", 0), False),
         ("TE_B", "v", "Z1", ("a", 1), True)]
 
 
-def run_sta(tmp_path: Path, liberty: Path, related: str, case: tuple[str, int]) -> str:
+def run_sta(tmp_path: Path, liberty: Path, cell: str, related: str, case: tuple[str, int]) -> str:
     executable = shutil.which("sta")
     if executable is None:
         pytest.fail("sta (OpenSTA) is not on PATH; the delay calculation check cannot run")
-    (tmp_path / "top.v").write_text(NETLIST)
+    (tmp_path / "top.v").write_text(NETLIST.format(cell=cell))
     script = tmp_path / f"dcalc_{related}.tcl"
     script.write_text(f"""read_liberty {liberty}
 read_verilog top.v
@@ -89,7 +94,7 @@ def read_figure(text: str, name: str) -> float:
     return float(match.group(1))
 
 
-@pytest.fixture(scope="module", params=VARIANTS, ids=[f"{netlist} {corner}" for netlist, corner in VARIANTS])
+@pytest.fixture(scope="module", params=VARIANTS, ids=[f"{kit} {netlist} {corner}" for kit, netlist, corner in VARIANTS])
 def variant(request):
     return request.param
 
@@ -99,22 +104,24 @@ def liberty_pin(variant):
     liberty = library(*variant)
     if not liberty.is_file():
         pytest.fail(f"committed Liberty missing: {liberty}")
-    _, cells = read_library(liberty, [CELL])
-    return cells[CELL].pins["Z"]
+    cell = CELLS[variant[0]]
+    _, cells = read_library(liberty, [cell])
+    return cells[cell].pins["Z"]
 
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory, variant):
     """Simulate each arc of the point in ngspice on the library's own netlist, with the external load alone on Z."""
-    netlist, corner_name = variant
-    kit = kit_module.open_kit()
+    kit_name, netlist, corner_name = variant
+    cell = CELLS[kit_name]
+    kit = kit_module.open_kit(name=kit_name)
     corner = kit_module.corner(kit, corner_name)
-    header, shipped = read_library(corner.liberty, [CELL])
-    build = tmp_path_factory.mktemp(f"dcalc_build_{netlist}_{corner_name}")
-    environment = kit_module.simulation_environment()
-    netlists = extract.extract_cells(kit, [CELL], build, environment) if netlist == EXTRACTED else None
+    header, shipped = read_library(corner.liberty, [cell])
+    build = tmp_path_factory.mktemp(f"dcalc_build_{kit_name}_{netlist}_{corner_name}")
+    environment = kit_module.simulation_environment(kit)
+    netlists = extract.extract_cells(kit, [cell], build, environment) if netlist == EXTRACTED else None
     setup = grids_of(Context(kit, corner, header, shipped, None, build, environment, ngspice_library(), netlists),
-                     CELL)
+                     cell)
     work = []
     for related, _, _, case, output_rises in ARCS:
         levels = ((case[0].upper(), case[1]),)
@@ -139,13 +146,13 @@ def simulated(tmp_path_factory, variant):
 def test_opensta_adds_the_pins_own_capacitance_and_agrees_with_ngspice(tmp_path, variant, liberty_pin, simulated,
                                                                        number):
     related, edge, output, case, output_rises = ARCS[number]
-    netlist, corner = variant
-    report = run_sta(tmp_path, library(netlist, corner), related, case)
+    kit, netlist, corner = variant
+    report = run_sta(tmp_path, library(kit, netlist, corner), CELLS[kit], related, case)
 
     # Find no arc that the library leaves out, such as the enable arc of the plain netlist at ff
     kind = "three_state_enable" if related == "TE_B" else "combinational"
     if not any(timing.related_pin == related and timing.timing_type == kind for timing in liberty_pin.timings):
-        print(f"{netlist} {corner}: the library leaves out {related} to Z, and report_dcalc has no such arc")
+        print(f"{kit} {netlist} {corner}: the library leaves out {related} to Z, and report_dcalc has no such arc")
         assert f"{related} {edge} -> Z {output}" not in report
         return
     report = section(report, related, edge, output)
@@ -159,7 +166,7 @@ def test_opensta_adds_the_pins_own_capacitance_and_agrees_with_ngspice(tmp_path,
     delay = read_figure(report, "Delay") * 1e-9
     slew = read_figure(report, "Slew") * 1e-9
     spice_delay, spice_slew = simulated[number]
-    print(f"{netlist} {corner}: {related} {edge} -> Z {output}: load {total * 1e15:.2f} fF; OpenSTA delay {delay * 1e12:.2f} ps, slew "
+    print(f"{kit} {netlist} {corner}: {related} {edge} -> Z {output}: load {total * 1e15:.2f} fF; OpenSTA delay {delay * 1e12:.2f} ps, slew "
           f"{slew * 1e12:.2f} ps; ngspice {spice_delay * 1e12:.2f} ps, {spice_slew * 1e12:.2f} ps")
     for table, spice in ((delay, spice_delay), (slew, spice_slew)):
         assert abs(table - spice) <= max(abs(spice) * PERCENT / 100, FLOOR)

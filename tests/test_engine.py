@@ -11,7 +11,9 @@ import signal
 import subprocess
 import sys
 import time
+from collections import deque
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -21,8 +23,9 @@ from impedance_audit.liberty.read import read_library
 from impedance_audit.spice.cache import (Cache, CacheError, digest, included_files, ngspice_library, osdi_files,
                                          point_key)
 from impedance_audit.spice.deck import Edge, edge_point, render_harness
-from impedance_audit.spice.pool import ITEM_POINTS, Pool, StageError
-from impedance_audit.spice.session import STRETCH_LIMIT, Session, SimulationError, failure_report
+from impedance_audit.spice.pool import ITEM_POINTS, Item, Pool, StageError, take
+from impedance_audit.spice.session import (HALVING_LIMIT, STRETCH_LIMIT, Harness, Point, Session, SimulationError,
+                                           failure_report)
 from impedance_audit.table import lookup_table
 
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default, a whole picosecond
@@ -746,3 +749,119 @@ def test_run_window_ends_one_estimate_after_the_ramp_and_the_step_is_sized_from_
     assert min(limits, key=limits.get) == bound
     assert point.max_step == pytest.approx(limits[bound], rel=1e-12)
     assert f"tran {point.max_step:.6g} {point.stop:.6g} 0 {point.max_step:.6g}" in point.commands()
+
+
+# Harness affinity of the lanes
+
+
+def queued(*keys: str) -> deque:
+    return deque(Item(number, SimpleNamespace(key=key), ()) for number, key in enumerate(keys))
+
+
+@pytest.mark.parametrize("keys, loaded, others, expected", [
+    (("a", "b", "a"), "b", set(), 1),
+    (("b", "a", "a"), "a", set(), 1),
+    (("a", "b"), "c", set(), 0),
+    (("a", "b"), None, set(), 0),
+    (("a", "b", "c"), "d", {"a"}, 1),
+    (("a", "b", "c"), "d", {"b", "a"}, 2),
+    (("a", "b"), None, {"a", "b"}, 0),
+    (("a", "b"), "b", {"b"}, 1),
+], ids=["loaded later in the queue", "loaded second of two", "loaded none queued", "nothing loaded",
+        "first free harness", "free harness last", "every harness held", "own harness held by another too"])
+def test_a_lane_takes_its_harness_then_a_free_one_then_the_queue_head(keys, loaded, others, expected):
+    queue = queued(*keys)
+    item = take(queue, loaded, others)
+    print(f"queue {keys}, loaded {loaded}, held by others {sorted(others)}: took item {item.number}")
+    assert item.number == expected
+    assert [left.number for left in queue] == [number for number in range(len(keys)) if number != expected]
+
+
+def test_lanes_spread_over_harnesses_and_keep_them():
+    # Hand out three harnesses of two items each to three lanes that hold nothing, as simulate does
+    queue = queued("a", "a", "b", "b", "c", "c")
+    loaded = [None, None, None]
+    order = []
+    while queue:
+        for lane in range(3):
+            others = {key for number, key in enumerate(loaded) if number != lane}
+            item = take(queue, loaded[lane], others)
+            loaded[lane] = item.harness.key
+            order.append((lane, item.harness.key))
+    print(order)
+    assert order == [(0, "a"), (1, "b"), (2, "c"), (0, "a"), (1, "b"), (2, "c")]
+
+
+@pytest.mark.parametrize("reuse_session, processes", [(True, 1), (False, 3)])
+def test_a_lane_starts_a_fresh_worker_for_another_harness_where_the_kit_asks(tmp_path, kit, corner, thresholds,
+                                                                             environment, ngspice, monkeypatch,
+                                                                             reuse_session, processes):
+    # Alternate two harnesses of one cell, told apart by their variant, on one lane
+    first = buffer_harness(kit, corner, tmp_path, environment, ngspice)
+    second = dataclasses.replace(first, key=first.key[::-1], variant="second")
+    work = [(harness, [edge_point(harness, buffer_edge(20e-12, load), thresholds, corner.vdd)])
+            for harness, load in ((first, 5e-15), (second, 6e-15), (first, 7e-15))]
+    pids = []
+    original = Pool.record
+    monkeypatch.setattr(Pool, "record", lambda self, item, outcome, results: (pids.append(outcome["pid"]),
+                                                                              original(self, item, outcome, results)))
+    with Pool(tmp_path / "run", kit.spiceinit, environment, Cache(tmp_path / "cache"), jobs=1, persistent=True,
+              reuse_session=reuse_session) as pool:
+        for number, (harness, points) in enumerate(work):
+            pool.run([(harness, points)], f"harness {number}")
+    print(f"reuse_session {reuse_session}: worker processes {pids}, run folders {pool.workers}")
+    assert len(set(pids)) == processes and pool.workers == 1
+
+
+# Time steps halved where ngspice stops for too small a step
+
+
+class StepSession(Session):
+    """A session without ngspice whose transient stops for too small a step until the step is small enough."""
+
+    def __init__(self, folder: Path, largest_step: float, error: str = "Timestep too small"):
+        self.folder, self.loaded, self.log = folder, "made-up", open(folder / "log", "w")
+        self.largest_step, self.error, self.runs = largest_step, error, []
+
+    def command(self, line: str) -> str:
+        if line.startswith("tran"):
+            step = float(line.split()[4])
+            self.runs.append(step)
+            if step > self.largest_step:
+                raise SimulationError(f"ngspice: {line}: doAnalyses: TRAN:  {self.error}; time = 2e-11")
+        return ""
+
+    def measure_line(self, line: str) -> None:
+        pass
+
+    def read(self, names: list[str]) -> dict[str, float]:
+        return {name: 1e-10 for name in names}
+
+
+STEP_POINT = Point("made-up point", (), ("v(a)",), 4e-12, 1e-9, 4e-12, (("t_output", "when v(y)=0.6 rise=1"),))
+STEP_HARNESS = Harness("made_up", "tt", "* made-up deck", "made-up")
+
+
+@pytest.mark.parametrize("largest_step, runs, halving", [(4e-12, [4e-12], 0), (2e-12, [4e-12, 2e-12], 1),
+                                                         (1e-12, [4e-12, 2e-12, 1e-12], 2)],
+                         ids=["no halving", "one halving", "the last halving"])
+def test_a_collapsed_step_is_run_again_with_halved_steps(tmp_path, largest_step, runs, halving):
+    session = StepSession(tmp_path, largest_step)
+    outcome = session.measure(STEP_HARNESS, STEP_POINT)
+    print(f"largest step {largest_step}: runs at {session.runs}, outcome {outcome}")
+    assert session.runs == runs and outcome["halving"] == halving and outcome["stretch"] == 0
+    assert STEP_POINT.commands(0, halving)[1] == f"tran {4e-12 / 2 ** halving:.6g} 1e-09 0 {4e-12 / 2 ** halving:.6g}"
+
+
+def test_a_step_that_still_collapses_after_the_last_halving_fails(tmp_path):
+    session = StepSession(tmp_path, 0.9e-12)
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        session.measure(STEP_HARNESS, STEP_POINT)
+    assert len(session.runs) == HALVING_LIMIT + 1
+
+
+def test_another_ngspice_error_is_not_run_again(tmp_path):
+    session = StepSession(tmp_path, 1e-12, error="singular matrix")
+    with pytest.raises(SimulationError, match="singular matrix"):
+        session.measure(STEP_HARNESS, STEP_POINT)
+    assert session.runs == [4e-12]

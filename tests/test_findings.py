@@ -534,7 +534,7 @@ def case_project(tmp_path: Path, build: Path | None = None) -> SimpleNamespace:
     corner = SimpleNamespace(name="tt", liberty=inputs / "shipped.lib", section="mos_tt", vdd=1.2, temperature=25.0)
     return SimpleNamespace(records_of=lambda netlist: inputs / netlist, liberty_of=lambda netlist: inputs /
                            f"{netlist}.lib", cells=["made_up_inv"], corner=corner, corner_name="tt",
-                           build=build or tmp_path / "build")
+                           build=build or tmp_path / "build", job_flag="")
 
 
 def test_missing_record_fails(tmp_path):
@@ -724,3 +724,248 @@ def test_left_out_arcs_keep_the_worse_miss_in_either_order(first, second):
 def test_a_left_out_arc_names_the_netlist_whose_check_missed():
     extracted = left_record({"rise": {"ratio": 1.3}}, "extracted")
     assert findings.left_out_arcs([left_record({}), extracted])[("Y", "A", "combinational")]["netlist"] == "extracted"
+
+
+# A kit whose cells have no extracted netlist, and shipped tables of another form
+
+
+def plain_only_project(tmp_path: Path) -> SimpleNamespace:
+    """The made-up project without the extracted records and Liberty."""
+    project = case_project(tmp_path)
+    shutil.rmtree(project.records_of(EXTRACTED))
+    project.liberty_of(EXTRACTED).unlink()
+    return project
+
+
+def test_plain_only_findings_of_the_made_up_inverter(tmp_path, monkeypatch):
+    monkeypatch.setattr(findings, "fit_record", lambda record: [])
+    monkeypatch.setattr(findings, "ceff_outside", lambda *arguments: [])
+    project = plain_only_project(tmp_path)
+    findings.command_findings(project)
+    text = (project.build / "reports" / "findings_tt.md").read_text()
+    rows = (project.build / "findings" / "findings_tt.csv").read_text().splitlines()
+    print(f"\n{text}")
+
+    # Name the plain run alone and say that no extracted figure is given
+    run = digest(json.dumps(json.loads((CASES / PLAIN / "made_up_inv.json").read_text()), sort_keys=True))[:16]
+    assert f"from plain run {run}: " in text and "extracted run" not in text
+    assert "This project does not extract this kit's cells" in text
+    assert "extracted" not in rows[0].split(",") and "| extracted |" not in text
+    assert "median, extracted" not in text
+
+    # Check that the layout's difference at 1 fF becomes an unresolved table finding with the plain figure
+    assert "| 1 | table | unresolved | made_up_inv | A-Y combinational | cell_rise | tt | 10 ps, 1 fF | 30 | 20 | ps " \
+           "| +10 | 5 | simulate the cell's extracted layout before writing a value; the plain netlist gives " \
+           "20.00 ps |" in text
+    assert "| resolved | 0 |" in text and "| unresolved | 2 |" in text and "| open | 2 |" in text
+    assert "| negative_unate | 8 | +0.0 | 0 |  |" in text
+    assert "cell_fall (own extracted)" not in "\n".join(rows)
+
+
+def test_extracted_liberty_without_records_fails(tmp_path):
+    project = case_project(tmp_path)
+    shutil.rmtree(project.records_of(EXTRACTED))
+    with pytest.raises(findings.FindingsError, match="extracted.lib exists but .*extracted does not"):
+        findings.read_inputs(project, ["made_up_inv"])
+
+
+def test_plain_only_inputs_read_one_netlist(tmp_path):
+    inputs = findings.read_inputs(plain_only_project(tmp_path), ["made_up_inv"])
+    assert inputs.netlists == (PLAIN,) and list(inputs.records) == [PLAIN] and list(inputs.own) == [PLAIN]
+
+
+@pytest.mark.parametrize("shipped, simulated, raised", [(105.01, 100.0, True), (104.99, 100.0, False),
+                                                        (94.99, 100.0, True), (95.01, 100.0, False)])
+def test_plain_only_table_bound_just_past(shipped, simulated, raised):
+    tally = Tally()
+    found = findings.compare_tables("made_up", flat(shipped), Simulation(PLAIN, flat(simulated), {}), None, ["A"],
+                                    tally)
+    assert len(found) == (4 if raised else 0)
+    assert all(item.status == "unresolved" and item.extracted is None for item in found)
+    assert list(tally.errors) == [(PLAIN, "negative_unate", "delay")]
+
+
+@pytest.mark.parametrize("rise, fall, raised", [(2.0, 1.8, True), (2.0, 1.95, False)])
+def test_plain_only_single_capacitance(rise, fall, raised):
+    # Ship one value for both edges; the plain readings differ by 0.2 fF, past 3 % of 2 fF, or by 0.05 fF
+    pin = Pin("A", "input", None, None, 2 * FEMTO, None, None, None, None, None, ())
+    shipped = Cell("made_up", 1.0, {"A": pin}, 1)
+    readings = {edge: {"largest": {"value": value * FEMTO}, "least": {"value": value * FEMTO},
+                       "per_slew": [(10 * PICO, value * FEMTO)]} for edge, value in (("rise", rise), ("fall", fall))}
+    record = {"pins": {"A": {"readings": readings}}}
+    found = findings.pin_capacitance("made_up", shipped, record, None, (10 * PICO,), Tally())
+    single = [item for item in found if item.kind == "single_capacitance"]
+    assert (len(single) == 1) is raised
+    if raised:
+        assert single[0].status == "unresolved" and single[0].extracted is None
+        assert single[0].error == approx((rise - fall), rel=1e-9)
+
+
+def test_plain_only_three_state_capacitance():
+    pin = Pin("Z", "output", "A", "TE_B", 10 * FEMTO, None, None, None, None, None, ())
+    shipped = Cell("made_up", 1.0, {"Z": pin}, 1)
+    found = findings.three_state_capacitance("made_up", shipped, three_state_record({"rise": 9.0, "fall": 10.2}),
+                                             None, Tally())
+    assert [(item.table, item.status) for item in found] == [("rise_capacitance", "unresolved")]
+    assert found[0].plain == approx(9.0, rel=1e-12) and found[0].extracted is None
+
+
+def below_pin_cell(loads: tuple[float, ...], capacitance: float, delays: tuple[float, ...]) -> Cell:
+    """A made-up buffer whose three-state output Z has one capacitance in fF and cell_rise rows over loads in fF."""
+    values = tuple(tuple(delay * PICO for delay in delays) for _ in range(2))
+    timing = Timing("A", "positive_unate", "combinational", None, None,
+                    {"cell_rise": Table("delay_template", ("input_net_transition", "total_output_net_capacitance"),
+                                        (10 * PICO, 100 * PICO), tuple(load * FEMTO for load in loads), values)})
+    output = Pin("Z", "output", "A", "TE_B", capacitance * FEMTO, None, None, None, None, None, (timing,))
+    return Cell("made_up", 1.0, {"Z": output}, 1)
+
+
+def own_below_cell(loads: tuple[float, ...], capacitance: float, delays: tuple[float, ...]) -> Cell:
+    """The own cell of below_pin_cell, with its measured capacitance for both edges."""
+    shipped = below_pin_cell(loads, capacitance, delays)
+    pin = shipped.pins["Z"]
+    return Cell("made_up", 1.0, {"Z": Pin("Z", "output", "A", "TE_B", None, capacitance * FEMTO, capacitance * FEMTO,
+                                          None, None, None, pin.timings)}, 1)
+
+
+@pytest.mark.parametrize("first, below", [(4.99, True), (5.0, False)], ids=["just below", "at the pin"])
+def test_index_below_the_pin_is_a_finding(first, below):
+    # Ship Z at 5 fF with only its single capacitance, and an index from the first value; the own library
+    # measured 6 fF and begins at no external load
+    shipped = below_pin_cell((first, 15.0, 25.0), 5.0, (30.0, 40.0, 50.0))
+    own = own_below_cell((6.0, 16.0, 26.0), 6.0, (30.0, 40.0, 50.0))
+    tally = Tally()
+    found = findings.compare_tables("made_up", shipped, *both(own), ["A", "TE_B"], tally)
+    print(f"\n{found}")
+    marked = [item for item in found if item.kind == "index_below_pin"]
+    assert (len(marked) == 1) is below
+    compared = len(tally.errors[(PLAIN, "positive_unate", "delay")])
+    assert compared == (4 if below else 6)
+    if below:
+        assert marked[0].arc == "A-Z combinational" and marked[0].table == "cell_rise"
+        assert marked[0].severity == 1.0 and f"values {first:.4g} fF" in marked[0].change
+        assert "own 5 fF" in marked[0].change
+
+
+def test_index_below_the_pin_keeps_the_other_entries():
+    # Ship 100 ps at 15 fF where the own table gives 50 ps at 16 fF, the same external 10 fF
+    shipped = below_pin_cell((1.0, 15.0, 25.0), 5.0, (30.0, 100.0, 50.0))
+    own = own_below_cell((6.0, 16.0, 26.0), 6.0, (30.0, 40.0, 50.0))
+    found = findings.compare_tables("made_up", shipped, *both(own), ["A", "TE_B"], Tally())
+    tables = [item for item in found if item.kind == "table"]
+    assert [item.position[1] for item in tables] == [approx(15 * FEMTO, rel=1e-12)] * 2
+    assert [item.extracted for item in tables] == [approx(40.0, rel=1e-12)] * 2
+
+
+def disable_cell(scalar: float | None, values: tuple[tuple[float, ...], ...]) -> Cell:
+    """A made-up disable arc of Z with a cell_rise table; rise_transition is a scalar in ps where scalar is
+    given, else the table of values in ps."""
+    index = ((10 * PICO, 100 * PICO), (1 * FEMTO, 10 * FEMTO))
+    variables = ("input_net_transition", "total_output_net_capacitance")
+    tables = {"cell_rise": Table("delay_template", variables, *index, ((30 * PICO,) * 2,) * 2)}
+    scalars = {}
+    if scalar is None:
+        tables["rise_transition"] = Table("delay_template", variables, *index,
+                                          tuple(tuple(value * PICO for value in row) for row in values))
+    else:
+        scalars["rise_transition"] = scalar * PICO
+    timing = Timing("TE_B", "positive_unate", "three_state_disable", None, None, tables, scalars)
+    output = Pin("Z", "output", "A", "TE_B", None, 1 * FEMTO, 1 * FEMTO, None, None, None, (timing,))
+    return Cell("made_up", 1.0, {"Z": output}, 1)
+
+
+@pytest.mark.parametrize("largest, raised", [(2.01, True), (1.99, False)])
+def test_scalar_table_just_past_its_bound(largest, raised):
+    found = findings.compare_tables("made_up", disable_cell(0.0, ()),
+                                    *both(disable_cell(None, ((1.0, largest), (0.5, 1.5)))), ["TE_B"], Tally())
+    scalar = [item for item in found if item.kind == "scalar_table"]
+    assert (len(scalar) == 1) is raised
+    if raised:
+        assert scalar[0].shipped == 0.0 and scalar[0].extracted == approx(largest, rel=1e-12)
+        assert scalar[0].error == approx(-largest, rel=1e-12) and scalar[0].index == "10 ps, 10 fF"
+        assert "write rise_transition as a table" in scalar[0].change
+
+
+@pytest.mark.parametrize("values", [((30.0, 5.0), (4.0, 3.0)), ((3.0, 4.0), (5.0, 30.0))],
+                         ids=["largest first", "largest last"])
+def test_scalar_table_names_the_furthest_entry_in_either_order(values):
+    found = findings.compare_tables("made_up", disable_cell(0.0, ()), *both(disable_cell(None, values)), ["TE_B"],
+                                    Tally())
+    assert [item.shipped for item in found] == [0.0] and found[0].plain == approx(30.0, rel=1e-12)
+
+
+def test_scalar_table_without_an_own_table_fails():
+    with pytest.raises(findings.FindingsError, match="rise_transition is a scalar, and the plain own Liberty has no"):
+        findings.compare_tables("made_up", disable_cell(0.0, ()), *both(disable_cell(0.0, ())), ["TE_B"], Tally())
+
+
+def test_three_state_shift_takes_the_single_capacitance():
+    # Ship Z with its single capacitance only, 1 fF below the measured one
+    shipped = below_pin_cell((5.0, 15.0), 5.0, (40.0, 50.0))
+    own = own_below_cell((6.0, 16.0), 6.0, (40.0, 50.0))
+    assert findings.own_shift("made_up", "Z", "cell_rise", shipped, own) == approx(1 * FEMTO, rel=1e-9)
+    assert findings.compare_tables("made_up", shipped, *both(own), ["A", "TE_B"], Tally()) == []
+
+
+def test_scalar_table_of_a_left_out_arc_is_a_finding():
+    # Leave the disable arc out, so that its scalar has no own table beside it
+    miss = {"check": "disable second reading", "slew": 10 * PICO, "error_percent": -20.3, "ratio": 4.1}
+    left_out = {("Z", "TE_B", "three_state_disable"): {"netlist": PLAIN, **miss}}
+    tally = Tally()
+    found = findings.compare_tables("made_up", disable_cell(0.0, ()), *both(disable_cell(0.0, ())), ["TE_B"], tally,
+                                    left_out)
+    assert [(item.kind, item.table, item.plain, item.severity) for item in found] == \
+        [("scalar_table", "rise_transition", None, 1.0)]
+    assert "leave this arc out" in found[0].change and len(tally.left_out) == 1
+
+
+def sense_cell(groups: list[tuple[str, str | None, float]]) -> Cell:
+    """A made-up two-input cell whose A-Y arc has one group a (sense, when, cell_rise value in ps)."""
+    timings = tuple(Timing("A", sense, "combinational", when, None, {"cell_rise": table([[value * PICO] * 2] * 2)})
+                    for sense, when, value in groups)
+    output = Pin("Y", "output", "!(A^B)", None, None, None, None, None, None, None, timings)
+    return Cell("made_up", 1.0, {"Y": output}, 1)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["faster first", "faster last"])
+def test_split_arc_is_compared_with_the_slowest_own_group_of_its_sense(order):
+    # Ship 50 ps for the positive sense; the own positive groups give 40 and 50 ps, so the slowest matches
+    shipped = sense_cell([("negative_unate", None, 30.0), ("positive_unate", None, 50.0)])
+    groups = [("positive_unate", "B&C", 40.0), ("positive_unate", "B&!C", 50.0)]
+    own = sense_cell([("non_unate", None, 50.0), *(groups[place] for place in order),
+                      ("negative_unate", "!B", 30.0)])
+    tally = Tally()
+    found = findings.compare_tables("made_up", shipped, *both(own), ["A", "B", "C"], tally)
+    assert found == []
+    assert sorted(set(tally.split)) == [("made_up", "A-Y combinational negative_unate"),
+                                        ("made_up", "A-Y combinational positive_unate")]
+
+    # Ship 60 ps, past the bound of the slowest 50 ps, and name the sense in the finding
+    shipped = sense_cell([("negative_unate", None, 30.0), ("positive_unate", None, 60.0)])
+    found = findings.compare_tables("made_up", shipped, *both(own), ["A", "B", "C"], Tally())
+    assert {item.arc for item in found} == {"A-Y combinational positive_unate"}
+    assert all(item.plain == approx(50.0, rel=1e-12) for item in found)
+
+
+def test_split_arc_without_an_own_group_of_its_sense_fails():
+    shipped = sense_cell([("negative_unate", None, 30.0), ("positive_unate", None, 50.0)])
+    own = sense_cell([("non_unate", None, 50.0), ("negative_unate", "!B", 30.0)])
+    with pytest.raises(findings.FindingsError, match="positive_unate: neither the plain own Liberty"):
+        findings.compare_tables("made_up", shipped, *both(own), ["A", "B"], Tally())
+
+
+@pytest.mark.parametrize("senses", [("positive_unate", "positive_unate"), ("non_unate", "positive_unate")],
+                         ids=["same sense", "non-unate"])
+def test_repeated_arc_that_is_no_split_by_sense_fails(senses):
+    shipped = sense_cell([(senses[0], None, 30.0), (senses[1], None, 50.0)])
+    with pytest.raises(findings.FindingsError, match="two timing groups|only a split into unate senses"):
+        findings.timings_of(shipped, ["A", "B"])
+
+
+def test_logic_check_leaves_a_split_arc_to_the_tables():
+    # Give the record two side states, which the logic check judges, and the shipped Liberty a split arc
+    record = logic_record(60 * PICO, 100 * PICO, 100 * PICO)
+    shipped = sense_cell([("negative_unate", None, 30.0), ("positive_unate", None, 50.0)])
+    assert findings.logic_findings("made_up", shipped, shipped, record, Tally()) == []
+    with pytest.raises(findings.FindingsError, match="no single cell_rise without when"):
+        findings.logic_findings("made_up", shipped, shipped, record)

@@ -54,3 +54,50 @@ def test_missing_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit.KitError, match="PDK_ROOT"):
         kit.open_kit()
+
+
+# Kit records
+
+
+def test_kit_lookup_refuses_an_unknown_kit():
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'; known: ihp-sg13g2, sky130A"):
+        kit.kit_record("nokit")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.open_kit(name="nokit")
+
+
+def test_sky130_record_reads_its_own_files_and_corners():
+    sky130 = kit.open_kit(name="sky130A")
+    records = kit.corners(sky130)
+    print({name: (record.section, record.vdd, record.temperature) for name, record in records.items()})
+    assert sky130.corner_models.name == "sky130.lib.spice" and sky130.corner_models.parent.name == "combined"
+    assert [(record.section, record.vdd, record.temperature) for record in records.values()] == [
+        ("tt", 1.80, 25.0), ("ss", 1.60, 100.0), ("ff", 1.95, -40.0)]
+    for record in records.values():
+        assert record.liberty.is_file(), record.liberty
+    assert sky130.stdcell_spice.is_file() and sky130.lef.is_file()
+
+
+def test_sky130_run_folder_takes_spinit_as_spiceinit(tmp_path):
+    sky130 = kit.open_kit(name="sky130A")
+    folder = kit.make_run_folder(sky130, tmp_path / "worker")
+    assert sky130.spiceinit.name == "spinit"
+    assert (folder / ".spiceinit").read_text() == sky130.spiceinit.read_text()
+    assert "ngbehavior=hsa" in (folder / ".spiceinit").read_text()
+    assert kit.simulation_environment(sky130)["PDK"] == "sky130A"
+
+
+def test_records_name_their_rails_and_pair_cells_by_function():
+    assert kit.IHP_SG13G2.rails == ("VDD", "VSS")
+    assert kit.SKY130A.rails == ("VPWR", "VGND")
+    assert kit.SKY130A.supply_nodes == {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+    assert kit.IHP_SG13G2.function_of("sg13g2_nor3_2") == kit.SKY130A.function_of("sky130_fd_sc_hd__nor3_2")
+    with pytest.raises(kit.KitError, match="lacks sky130_fd_sc_hd__"):
+        kit.SKY130A.function_of("sg13g2_nor3_2")
+
+
+def test_transistor_patterns_take_each_kit_devices_only():
+    assert kit.IHP_SG13G2.transistor_pattern.fullmatch("sg13_lv_nmos")
+    assert not kit.IHP_SG13G2.transistor_pattern.fullmatch("sky130_fd_pr__nfet_01v8")
+    assert kit.SKY130A.transistor_pattern.fullmatch("sky130_fd_pr__pfet_01v8_hvt")
+    assert not kit.SKY130A.transistor_pattern.fullmatch("sg13_lv_pmos")

@@ -139,3 +139,26 @@ def test_an_entry_of_a_cell_not_built_is_passed_over():
 @pytest.mark.parametrize("first, second", [(1.2, 1.6), (1.6, 1.2)])
 def test_the_worse_miss_is_kept_in_either_order(first, second):
     assert worse_miss(worse_miss(None, {"ratio": first}), {"ratio": second})["ratio"] == 1.6
+
+
+# Kit and samples of a job
+
+
+@pytest.mark.parametrize("name", ["default.toml", "sky130hd.toml"])
+def test_the_shipped_jobs_load_with_their_samples(name):
+    job = cli.load_job(cli.JOBS / name)
+    print(name, job.get("kit", "default kit"), job["samples"])
+    assert job["samples"]["tt"] and set(job["samples"]["tt"]) <= set(job["cells"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ('kit = "nokit"\n', "unknown kit 'nokit'"),
+    ('[samples]\nxx = ["sg13g2_inv_1"]\n', "sample of corner 'xx', which ihp-sg13g2 does not have"),
+    ('[samples]\ntt = ["sg13g2_nor3_2"]\n', "sample of tt must name cells of the job"),
+    ('[samples]\ntt = []\n', "sample of tt must name cells of the job"),
+], ids=["unknown kit", "unknown corner", "cell not in the job", "empty sample"])
+def test_the_job_loader_refuses_a_wrong_kit_or_sample(tmp_path, text, message):
+    job = tmp_path / "job.toml"
+    job.write_text('corner = "tt"\nlibrary = "made_up"\ncells = ["sg13g2_inv_1"]\n' + text)
+    with pytest.raises(cli.JobError, match=message):
+        cli.load_job(job)

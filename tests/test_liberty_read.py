@@ -518,3 +518,37 @@ def test_shipped_buf8_capacitance_range_matches_text(shipped, shipped_text):
         written = numbers(re.search(rf"{edge}_capacitance_range \(([^)]*)\)", text).group(1))
         assert value == approx([number * 1e-12 for number in written], rel=1e-12)
         assert value[0] < value[1]
+
+
+# Tables of the built-in scalar template
+
+
+SCALAR_TRANSITION = '''        rise_transition (delay_2x3) {
+          index_1 ("0.2, 0.6");
+          values ("0.15, 0.16, 0.18", "0.25, 0.26, 0.28");
+        }'''
+
+
+def test_scalar_table_is_kept_apart_in_seconds(tmp_path):
+    text = replaced(SCALAR_TRANSITION, '        rise_transition (scalar) {\n          values ("0.025");\n        }')
+    _, cells = read_library(write_library(tmp_path, text), ["made_up_inv"])
+    timing = cells["made_up_inv"].pins["Y"].timings[0]
+    assert set(timing.tables) == {"cell_rise", "cell_fall"}
+    assert timing.scalars == {"rise_transition": approx(2.5e-11, rel=1e-12)}
+
+
+@pytest.mark.parametrize("values", ['values ("0.025, 0.03");', 'values ("0.02", "0.03");', 'values ("fast");', ""])
+def test_scalar_table_without_one_value_is_refused(tmp_path, values):
+    text = replaced(SCALAR_TRANSITION, f"        rise_transition (scalar) {{\n          {values}\n        }}")
+    path = write_library(tmp_path, text)
+    with pytest.raises(LibertyError, match="is a scalar table without exactly one value"):
+        read_library(path, ["made_up_inv"])
+
+
+def test_template_named_scalar_in_the_library_is_read_as_its_own(tmp_path):
+    text = replaced("  lu_table_template (load_first_3x2) {", "  lu_table_template (scalar) {")
+    text = text.replace("cell_fall (load_first_3x2)", "cell_fall (scalar)")
+    _, cells = read_library(write_library(tmp_path, text), ["made_up_inv"])
+    timing = cells["made_up_inv"].pins["Y"].timings[0]
+    assert timing.tables["cell_fall"].index_1 == approx([1e-14, 2e-14, 4e-14], rel=1e-12)
+    assert timing.scalars == {}

@@ -60,3 +60,23 @@ def test_a_library_header_without_one_run_fails(tmp_path):
     library.write_text("/*\n Thresholds, slew derate and units follow x.lib.\n*/\n")
     with pytest.raises(AssertionError, match="names 0 runs"):
         run_of(library)
+
+
+# Reports of the sky130 job, under reports/sky130hd, and the side-by-side report of both kits
+SKY130_LIBRARY = ROOT / "lib" / "sky130hd_impedance_tt.lib"
+SKY130_REPORTS = ("ceff_tt.md", "switchres_tt.md", "screening_tt.md", "findings_tt.md", "dcalc_peer_tt.md")
+
+
+@pytest.mark.parametrize("name", SKY130_REPORTS)
+def test_sky130_report_names_the_committed_run(name):
+    run = run_of(SKY130_LIBRARY)
+    print(f"reports/sky130hd/{name}: run {run}")
+    assert run in (ROOT / "reports" / "sky130hd" / name).read_text()
+
+
+def test_kits_report_names_both_committed_tt_runs():
+    text = (ROOT / "reports" / "kits_tt.md").read_text()
+    for committed in (library("tt", "plain"), SKY130_LIBRARY):
+        run = run_of(committed)
+        print(f"reports/kits_tt.md: run {run} of {committed.name}")
+        assert run in text, f"reports/kits_tt.md does not name the run {run} of {committed.name}"

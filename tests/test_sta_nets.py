@@ -15,11 +15,15 @@ RUNNER = ROOT / "scripts" / "sta_nets"
 # Seconds before a hung runner counts as failed
 RUN_LIMIT = 600
 
+# Job of the second kit, whose nets the runner reads with the job's committed Liberty
+SKY130_JOB = ROOT / "impedance_audit" / "jobs" / "sky130hd.toml"
+SKY130_NETS = ROOT / "tests" / "cases" / "nets_sky130hd"
 
-def run_runner(path: str) -> subprocess.CompletedProcess:
+
+def run_runner(path: str, *arguments: str) -> subprocess.CompletedProcess:
     environment = dict(os.environ, PATH=path)
-    result = subprocess.run([sys.executable, str(RUNNER)], cwd=ROOT, env=environment, capture_output=True,
-                            text=True, timeout=RUN_LIMIT)
+    result = subprocess.run([sys.executable, str(RUNNER), *arguments], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=RUN_LIMIT)
     print(result.stdout[-3000:], result.stderr[-3000:])
     return result
 
@@ -107,3 +111,28 @@ def test_section_without_spef_fails(tmp_path, real_output):
     result = run_runner(stand_in(tmp_path / "bin", real_output.replace("Pi model C2=", "Lumped C=")))
     assert result.returncode != 0
     assert "report_dcalc shows no SPEF pi model" in result.stdout
+
+
+def test_sky130_nets_read_cleanly():
+    result = run_runner(os.environ.get("PATH", ""), "--job", str(SKY130_JOB))
+    assert result.returncode == 0, "OpenSTA did not read every sky130A test net cleanly; see the output above"
+    spefs = sorted(SKY130_NETS.glob("*.spef"))
+    assert len(spefs) == 12
+    assert "with lib/sky130hd_impedance_tt.lib" in result.stdout
+    for spef in spefs:
+        assert f"sta_nets: {spef.stem}: sky130_fd_sc_hd__" in result.stdout
+    assert f"sta_nets: {len(spefs)} nets read with no warning or error" in result.stdout
+
+
+def test_job_of_no_kit_fails(tmp_path):
+    job = tmp_path / "nokit.toml"
+    job.write_text('kit = "nokit"\ncorner = "tt"\nlibrary = "nokit_impedance"\ncells = ["nokit_inv_1"]\n')
+    result = run_runner(os.environ.get("PATH", ""), "--job", str(job))
+    assert result.returncode != 0
+    assert "unknown kit 'nokit'" in result.stdout
+
+
+def test_missing_liberty_fails(tmp_path):
+    result = run_runner(os.environ.get("PATH", ""), "--job", str(SKY130_JOB), "--liberty", str(tmp_path / "none.lib"))
+    assert result.returncode != 0
+    assert f"Liberty {tmp_path / 'none.lib'} missing" in result.stdout

@@ -1,6 +1,7 @@
 """Test nets: platform wire RC, the generator, the committed files and sink pin capacitance."""
 
 import math
+import os
 import re
 from functools import partial
 from pathlib import Path
@@ -8,11 +9,12 @@ from pathlib import Path
 import pytest
 
 from impedance_audit import cli
+from impedance_audit import kit as kit_module
 from impedance_audit.interconnect import testnets
 from impedance_audit.interconnect.spef import Connection, Net, tree_of
-from impedance_audit.interconnect.testnets import (CELLS, LENGTH_RANGE, RANDOM_DRIVERS, SINK_RANGE, NetsError,
-                                                   generate, platform_rc_file, read_layers, sections_of,
-                                                   sink_capacitance, write_nets)
+from impedance_audit.interconnect.testnets import (CELLS, LAYERS, LENGTH_RANGE, RANDOM_DRIVERS, RANDOM_FUNCTIONS,
+                                                   SINK_RANGE, NetsError, cells_of, generate, platform_rc_file,
+                                                   read_layers, sections_of, sink_capacitance, write_nets)
 from impedance_audit.liberty.read import LibertyError, read_cells
 
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default
@@ -316,3 +318,154 @@ def test_pin_capacitance_falls_back(tmp_path):
     values = sink_capacitance(made_up_net("sg13g2_nor3_2", "A"), "fall", edited)
     assert values == {"sink1:A": approx(expected, rel=1e-12)}
     assert not math.isclose(expected, liberty_value("sg13g2_nor3_2", "A", "fall_capacitance"))
+
+
+# Second kit: the sky130A nets, made by the same seed and plan on the kit's own layers and cells
+SKY130 = kit_module.kit_record("sky130A")
+SKY130_JOB = ROOT / "impedance_audit" / "jobs" / "sky130hd.toml"
+SKY130_SPEF = ROOT / "tests" / "cases" / "nets_sky130hd"
+SKY130_VERILOG = ROOT / "sta" / "nets_sky130hd"
+
+
+@pytest.fixture(scope="module")
+def sky130_layers():
+    return read_layers(platform_rc_file(SKY130), SKY130.routing_layers)
+
+
+@pytest.fixture(scope="module")
+def sky130_nets(sky130_layers):
+    made = {generated.name: generated for generated in generate(sky130_layers, SKY130)}
+    for generated in made.values():
+        print(generated.summary())
+    return made
+
+
+def shipped_sky130_liberty() -> Path:
+    return kit_module.corner(kit_module.open_kit(name=SKY130.name), "tt").liberty
+
+
+def test_sky130_layers_by_hand(sky130_layers):
+    # Read the met2 line by hand, capacitance first in this platform, in kohm and pF per micron
+    path = platform_rc_file(SKY130)
+    assert path == Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hd" / "setRC.tcl"
+    match = re.search(r"^set_layer_rc -layer met2 -capacitance (\S+) -resistance (\S+)$", path.read_text(),
+                      re.MULTILINE)
+    assert match, "no met2 line in the platform file"
+    assert list(sky130_layers) == ["met2", "met3", "met4"]
+    assert sky130_layers["met2"].farads_per_micron == approx(float(match.group(1)) * 1e-12, rel=1e-12)
+    assert sky130_layers["met2"].ohms_per_micron == approx(float(match.group(2)) * 1e3, rel=1e-12)
+    print(f"met2: {sky130_layers['met2']}")
+
+
+def test_sky130_nets_follow_the_default_plan(nets, sky130_nets, sky130_layers):
+    # Check that both kits share names, lengths, sink counts, pins and the place of each layer in the stack
+    assert list(sky130_nets) == list(nets)
+    for name, generated in sky130_nets.items():
+        other = nets[name]
+        assert generated.length == other.length and generated.single_pi == other.single_pi
+        assert [(sink.instance, sink.pin) for sink in generated.sinks] == \
+            [(sink.instance, sink.pin) for sink in other.sinks]
+        assert SKY130.routing_layers.index(generated.layer) == LAYERS.index(other.layer)
+        assert generated.driver.startswith(SKY130.cell_prefix)
+        assert all(sink.cell.startswith(SKY130.cell_prefix) for sink in generated.sinks)
+
+        # Check the totals against the length by hand
+        rc = sky130_layers[generated.layer]
+        assert generated.resistance == approx(generated.length * rc.ohms_per_micron, rel=1e-9)
+        assert generated.net.total == approx(generated.length * rc.farads_per_micron, rel=1e-9)
+
+    # Check the named nets by function and the ranking of the random drivers
+    line = sky130_nets["m2_line_2mm"]
+    assert (line.driver, line.layer, line.arc) == ("sky130_fd_sc_hd__nor3_2", "met2", ("A", "Y"))
+    assert sky130_nets["tree_8sinks"].layer == "met3"
+    randoms = sorted((generated for generated in sky130_nets.values() if generated.name.startswith("random_")),
+                     key=lambda generated: -generated.net.total)
+    assert [SKY130.function_of(generated.driver) for generated in randoms] == list(RANDOM_FUNCTIONS)
+
+
+def test_sky130_cells_match_the_shipped_liberty():
+    cells = read_cells(shipped_sky130_liberty(), sorted(cells_of(SKY130)))
+    for name, (output, inputs) in cells_of(SKY130).items():
+        pins = cells[name].pins
+        assert pins[output].direction == "output"
+        assert sorted(pin for pin, record in pins.items() if record.direction == "input") == sorted(inputs)
+        print(f"{name}: {output} from {', '.join(inputs)}")
+
+
+def test_sky130_committed_files_are_fresh(tmp_path):
+    write_nets(tmp_path / "spef", tmp_path / "verilog", record=SKY130)
+    fresh_spef, fresh_verilog = texts(tmp_path / "spef"), texts(tmp_path / "verilog")
+    regenerate = "run `impedance-audit nets --job impedance_audit/jobs/sky130hd.toml` to regenerate"
+    assert texts(SKY130_SPEF) == fresh_spef, regenerate
+    assert texts(SKY130_VERILOG) == fresh_verilog, regenerate
+    header = (f"Generated by `impedance-audit nets` (impedance_audit/interconnect/testnets.py) from a job of kit "
+              f"sky130A, with seed {testnets.SEED}; do not edit.")
+    assert fresh_spef["pi_single.spef"].startswith(f"// {header}\n")
+    assert fresh_verilog["arcs.tcl"].startswith(f"# {header}\n")
+    assert "platforms/sky130hd/setRC.tcl of the flow: met2" in fresh_spef["pi_single.spef"]
+    print(f"{len(fresh_spef)} SPEF files and {len(fresh_verilog)} sta files of sky130A match a fresh generation")
+
+
+def test_command_picks_the_kit_of_the_job(tmp_path, capsys):
+    arguments = ["nets", "--job", str(SKY130_JOB), "--out", str(tmp_path / "spef"), "--verilog",
+                 str(tmp_path / "verilog")]
+    assert cli.main(arguments) == 0
+    print(capsys.readouterr().out)
+    assert texts(tmp_path / "spef") == texts(SKY130_SPEF)
+    assert texts(tmp_path / "verilog") == texts(SKY130_VERILOG)
+
+
+def test_default_folders_of_each_kit():
+    assert testnets.spef_folder(kit_module.kit_record(kit_module.DEFAULT_KIT)) == COMMITTED_SPEF
+    assert testnets.verilog_folder(kit_module.kit_record(kit_module.DEFAULT_KIT)) == COMMITTED_VERILOG
+    assert testnets.spef_folder(SKY130) == SKY130_SPEF
+    assert testnets.verilog_folder(SKY130) == SKY130_VERILOG
+
+
+def test_command_with_a_job_of_no_kit(tmp_path, capsys):
+    job = tmp_path / "nokit.toml"
+    job.write_text('kit = "nokit"\ncorner = "tt"\nlibrary = "nokit_impedance"\ncells = ["nokit_inv_1"]\n')
+    assert cli.main(["nets", "--job", str(job), "--out", str(tmp_path / "spef"), "--verilog",
+                     str(tmp_path / "verilog")]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "unknown kit 'nokit'" in error
+    assert not (tmp_path / "spef").exists()
+
+
+def test_sky130_command_without_platform(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    assert cli.main(["nets", "--job", str(SKY130_JOB), "--out", str(tmp_path / "spef"), "--verilog",
+                     str(tmp_path / "verilog")]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert str(tmp_path / "flow" / "platforms" / "sky130hd" / "setRC.tcl") in error
+
+
+def test_sky130_layer_missing(tmp_path):
+    # Give the platform's first three metals only, so that met4 lacks a line
+    path = tmp_path / "setRC.tcl"
+    path.write_text("\n".join(line for line in platform_rc_file(SKY130).read_text().splitlines()
+                              if "-layer met4 " not in line) + "\n")
+    with pytest.raises(NetsError, match=f"{re.escape(str(path))}: no set_layer_rc line for met4"):
+        read_layers(path, SKY130.routing_layers)
+
+
+def test_sky130_sink_capacitance_reads_the_kit_cells(sky130_nets):
+    # Read the sinks of the eight-sink tree from the kit's shipped Liberty, whose cells carry the kit's prefix
+    liberty = shipped_sky130_liberty()
+    net = sky130_nets["tree_8sinks"]
+    cells = read_cells(liberty, sorted({sink.cell for sink in net.sinks}))
+    for edge in ("rise", "fall"):
+        values = sink_capacitance(net.net, edge, liberty)
+        for sink in net.sinks:
+            pin = cells[sink.cell].pins[sink.pin]
+            expected = getattr(pin, f"{edge}_capacitance")
+            assert values[sink.node] == approx(pin.capacitance if expected is None else expected, rel=1e-12)
+    print(f"tree_8sinks: {sum(sink_capacitance(net.net, 'rise', liberty).values()) / 1e-15:.3f} fF of sink pins")
+
+
+def test_kit_of_a_cell_name():
+    assert testnets.record_of_cell("sky130_fd_sc_hd__nor3_2").name == "sky130A"
+    assert testnets.record_of_cell("sg13g2_nor3_2").name == "ihp-sg13g2"
+    assert testnets.record_of_cell("nokit_nor3_2").name == kit_module.DEFAULT_KIT

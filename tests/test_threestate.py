@@ -13,7 +13,8 @@ from impedance_audit import kit as kit_module
 from impedance_audit.characterise import (CharacterisationError, Characteriser, Context, DisableReadingMiss,
                                           disable_check, inherit_left_out, worse_miss,
                                           disable_figures, edge_group, edge_of, grids_of, held_levels,
-                                          output_transistor, second_disable_reading)
+                                          output_index, output_transistor, second_disable_reading)
+from impedance_audit.kit import SKY130A
 from impedance_audit.liberty.read import read_library
 from impedance_audit.spice.cache import Cache, ngspice_library, point_key
 from impedance_audit.spice.deck import ENABLE_WAIT, LEAD, RELEASE, DeckError, Edge, edge_point, enable_point
@@ -327,13 +328,22 @@ def test_disable_figures_by_hand(derate, transition):
     assert result["mirror_capacitance"] == approx(5 * FEMTO, rel=1e-12)
 
 
+def test_disable_figures_take_an_end_point_before_the_input_crossing():
+    result = disable_figures(hand_disable(t_upper=21 * PICO, t_lower=24 * PICO, t_end=LEAD + 6 * PICO), DISABLE_EDGE,
+                             1.2, 1.0)
+    assert result["delay"] == approx(-14 * PICO, rel=1e-12)
+    assert result["transition"] == approx(3 * PICO, rel=1e-12)
+
+
 @pytest.mark.parametrize("changes, message", [
-    ({"t_end": 40 * PICO}, "falls to its end point"),
+    ({"t_end": LEAD}, "falls to its end point"),
+    ({"t_end": math.nan}, "measure t_end is nan"),
     ({"t_lower": 45 * PICO}, "between the slew thresholds"),
     ({"t_upper": 70 * PICO}, "between the slew thresholds"),
     ({"charge": 6.0 * FEMTO}, "capacitance of -"),
     ({"t_end": None}, "measure t_end is None"),
-], ids=["end at the input", "no transition", "swapped thresholds", "charge of the wrong sign", "missing end"])
+], ids=["end at the ramp start", "end not a number", "no transition", "swapped thresholds", "charge of the wrong sign",
+        "missing end"])
 def test_disable_figures_refuse_broken_readings(changes, message):
     measures = {key: value for key, value in hand_disable(**changes).items() if value is not None}
     with pytest.raises(CharacterisationError, match=message):
@@ -397,17 +407,47 @@ def stage_of(lines: list[str]) -> cell_logic.OutputStage:
     return cell_logic.OutputStage("hand", "hand_stage", "Z", "net1", (), ("Z", "net1", "VDD", "VSS"), text)
 
 
-def test_output_transistor_refuses_two_pull_ups_on_the_output():
-    stage = stage_of(["XP1 Z net1 VDD VDD sg13_lv_pmos w=1u l=130n", "XP2 Z net1 VDD VDD sg13_lv_pmos w=1u l=130n",
+def test_output_transistor_refuses_two_unlike_pull_ups_on_the_output():
+    stage = stage_of(["XP1 Z net1 VDD VDD sg13_lv_pmos w=1u l=130n", "XP2 Z net1 VDD VDD sg13_lv_pmos w=2u l=130n",
                       "XN1 Z net1 VSS VSS sg13_lv_nmos w=1u l=130n"])
     assert output_transistor(stage, False) == ("XN1", "@n.xcell.xn1.nsg13_lv_nmos[ids]")
-    with pytest.raises(CharacterisationError, match="2 pull-up transistors on Z, not one: XP1, XP2"):
+    with pytest.raises(CharacterisationError, match="2 pull-up transistors on Z, not one or parallel fingers: XP1, XP2"):
+        output_transistor(stage, True)
+
+
+@pytest.mark.parametrize("other", ["XP2 VDD net1 Z VDD sg13_lv_pmos w=1u l=130n",
+                                   "XP2 Z net2 VDD VDD sg13_lv_pmos w=1u l=130n"])
+def test_output_transistor_reads_the_first_of_parallel_fingers_only(other):
+    fingers = stage_of(["XP1 Z net1 VDD VDD sg13_lv_pmos w=1u l=130n", "XP2 Z net1 VDD VDD sg13_lv_pmos w=1u l=130n",
+                        "XP3 VDD net1 Z VDD sg13_lv_pmos w=1u l=130n"])
+    assert output_transistor(fingers, True) == ("XP1", "@n.xcell.xp1.nsg13_lv_pmos[ids]")
+
+    # Refuse a second device on another gate; take one with its drain and source swapped
+    stage = stage_of(["XP1 Z net1 VDD VDD sg13_lv_pmos w=1u l=130n", other])
+    if "net2" in other:
+        with pytest.raises(CharacterisationError, match="not one or parallel fingers: XP1, XP2"):
+            output_transistor(stage, True)
+    else:
+        assert output_transistor(stage, True)[0] == "XP1"
+
+
+def test_output_transistor_names_the_sky130_device_by_its_bsim_instance():
+    text = "\n".join(["* hand stage", ".subckt hand_stage Z net1 VPWR VGND VPB VNB",
+                      "X0 Z net1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u",
+                      "X1 Z net1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", ".ends"]) + "\n"
+    stage = cell_logic.OutputStage("hand", "hand_stage", "Z", "net1", (), ("Z", "net1", "VPWR", "VGND", "VPB", "VNB"),
+                                   text)
+    assert output_transistor(stage, True, SKY130A) == ("X0", "@m.xcell.x0.msky130_fd_pr__pfet_01v8_hvt[id]")
+    assert output_transistor(stage, False, SKY130A) == ("X1", "@m.xcell.x1.msky130_fd_pr__nfet_01v8[id]")
+
+    # Find no device where the kit's pattern does not match
+    with pytest.raises(CharacterisationError, match="0 pull-up transistors"):
         output_transistor(stage, True)
 
 
 def test_output_transistor_refuses_a_stage_with_none_or_no_stage():
     stage = stage_of(["XP1 Z net1 VDD VDD sg13_lv_pmos w=1u l=130n"])
-    with pytest.raises(CharacterisationError, match="0 pull-down transistors on Z, not one: none"):
+    with pytest.raises(CharacterisationError, match="0 pull-down transistors on Z, not one or parallel fingers: none"):
         output_transistor(stage, False)
     with pytest.raises(CharacterisationError, match="no output stage is cut"):
         output_transistor(None, True)
@@ -475,3 +515,19 @@ def test_an_extracted_disable_arc_needs_the_plain_record(tmp_path):
 def test_a_cell_without_disable_arcs_needs_no_plain_record(tmp_path):
     record = {"cell": "sg13g2_inv_1", "grids": [{**disable_record("rise"), "timing_type": "combinational"}]}
     assert inherit_left_out(record, tmp_path) is record
+
+
+# Load index of a three-state output
+
+
+def test_output_index_moves_the_shipped_pin_capacitance_to_the_measured_one():
+    loads = [9.84 * FEMTO, 20 * FEMTO, 40 * FEMTO]
+    moved = output_index(loads, 8.84 * FEMTO, 9.5 * FEMTO)
+    assert moved == pytest.approx([10.5 * FEMTO, 20.66 * FEMTO, 40.66 * FEMTO], rel=1e-12)
+
+
+def test_output_index_refuses_a_first_load_below_the_pin():
+    assert output_index([5.2 * FEMTO, 6 * FEMTO], 5.2 * FEMTO, 6 * FEMTO) == pytest.approx(
+        [6 * FEMTO, 6.8 * FEMTO], rel=1e-12)
+    with pytest.raises(CharacterisationError, match="begins at 5.199 fF, below the pin's own 5.2 fF"):
+        output_index([5.199 * FEMTO, 6 * FEMTO], 5.2 * FEMTO, 6 * FEMTO)

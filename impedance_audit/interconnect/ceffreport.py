@@ -4,7 +4,7 @@ import csv
 import math
 from pathlib import Path
 
-from .drawing import NAMED_CELL, NAMED_EDGE, NAMED_NET
+from .drawing import NAMED_EDGE, NAMED_NET, past_index
 from .judge import BOUND_PERCENT, BOUND_SECONDS, Outcome, Summary, percent, worst
 
 # Significant digits of every printed time and capacitance; Ceff settles to 0.1 %, which leaves three
@@ -177,8 +177,10 @@ def report(outcomes: list[Outcome], summary: Summary, corner, run: str, command:
         lines += [f"- {outcome.draw.label}: {outcome.predicted.table_failure}" for outcome in unsettled]
 
     # List the named case with every sink
-    lines += ["", f"## Named case: {NAMED_NET} into {NAMED_CELL}, output {NAMED_EDGE}", "",
-              "The named case is judged against the whole network.", "",
+    named_cell = next(outcome.draw.arc.cell for outcome in outcomes if outcome.draw.named)
+    note = past_index(outcomes)
+    lines += ["", f"## Named case: {NAMED_NET} into {named_cell}, output {NAMED_EDGE}", "",
+              "The named case is judged against the whole network." + (f" {note}" if note else ""), "",
               "| arc | slew (ps) | C1 (fF) | R (ohm) | C2 (fF) | AC C1 (fF) | AC R (ohm) | AC C2 (fF) | own C (fF) "
               "| Ceff (fF) | delay (ps) | whole ngspice (ps) | error (%) | ratio | pi ngspice (ps) | error (%) "
               "| tree delay (ps) | error (%) | slew at Ceff (ps) | driver slew (ps) | whole ngspice (ps) | error (%) "

@@ -8,7 +8,8 @@ from ..liberty import read as liberty_read
 from ..spice.cache import digest
 from .ceffreport import femto, pico, report, write_points
 from .direct import direct_runs, output_currents, reference_pis
-from .drawing import NETS, CheckError, arcs_of, draw_points, read_net_lengths, read_records
+from . import testnets
+from .drawing import CheckError, arcs_of, draw_points, named_cell, read_net_lengths, read_records
 from .judge import percent, summarise
 from .peerreport import command_peer
 from .playback import play_drivers
@@ -16,13 +17,19 @@ from .predict import predict_all
 from .sdfnets import check_designs, design_of, net_arcs, sdf_draws
 from .spef import driver_of
 
-def command_ceff(project, nets_folder: Path = NETS) -> None:
+def command_ceff(project, nets_folder: Path | None = None, verilog_folder: Path | None = None) -> None:
     """Draw the points, predict them, run them in ngspice, set OpenSTA beside them, write and read back the SDF
-    of each test-net design, print the figures and write the reports."""
+    of each test-net design, print the figures and write the reports.
+
+    The test nets and their Verilog are the kit's committed ones unless the folders are given.
+    """
     started = time.monotonic()
     print("stage ceff: start", flush=True)
-    command = f"impedance-audit ceff --corner {project.corner_name}{project.sample_flags}"
+    command = f"impedance-audit ceff{project.job_flag} --corner {project.corner_name}{project.sample_flags}"
     cells = project.selected
+    record = project.kit.record
+    nets_folder = nets_folder or testnets.spef_folder(record)
+    verilog_folder = verilog_folder or testnets.verilog_folder(record)
 
     # Read records, Liberty files and nets
     records = read_records(project.records, cells)
@@ -33,13 +40,15 @@ def command_ceff(project, nets_folder: Path = NETS) -> None:
     _, shipped = liberty_read.read_library(project.corner.liberty, cells)
     nets = read_net_lengths(nets_folder)
     arcs = arcs_of(records, own, shipped, project.liberty, project.corner.liberty)
-    draws = draw_points(arcs, nets, project.liberty)
+    draws = draw_points(arcs, nets, project.liberty, named_cell(record))
+    print(f"ceff: kit {record.name}, nets of {nets_folder}", flush=True)
     print(f"ceff: {len(arcs)} arcs and edges, {len(nets)} nets, {len(draws)} points "
           f"({sum(draw.named for draw in draws)} of the named case), characterisation run {run}", flush=True)
 
     # Add the driver arc of each test-net design whose driver is built, both edges at one slew, for its SDF
     driven = {name: item for name, item in nets.items() if driver_of(item[0]).cell in cells}
-    pairs = sdf_draws(arcs, driven, project.liberty, net_arcs())
+    listing = verilog_folder / "arcs.tcl"
+    pairs = sdf_draws(arcs, driven, project.liberty, net_arcs(listing), listing)
     annotated = [draw for _, rise, fall in pairs for draw in (rise, fall)]
 
     # Sweep each arc's output current in ngspice, and predict every point
@@ -80,7 +89,7 @@ def command_ceff(project, nets_folder: Path = NETS) -> None:
     designs = [design_of(name, sdf_predictions[2 * number], sdf_predictions[2 * number + 1], rise.arc)
                for number, (name, rise, _) in enumerate(pairs)]
     folder = project.build / "sdf" / f"{project.corner_name}{project.suffix}"
-    sdf_figures = check_designs(designs, project.liberty, folder)
+    sdf_figures = check_designs(designs, project.liberty, folder, verilog_folder)
 
     # Print the figures for the bench
     for name, value in {**summary.figures, **played.figures, **peer_figures, **sdf_figures}.items():

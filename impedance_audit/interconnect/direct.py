@@ -190,7 +190,8 @@ def run_points(project, thresholds, folder: str, stage: str, pairs_of) -> tuple[
     environment = kit_module.simulation_environment(project.kit)
     run_root = project.build / "run" / f"{folder}_{project.corner_name}"
     shutil.rmtree(run_root, ignore_errors=True)
-    with Pool(run_root, project.kit.spiceinit, environment, Cache(project.build / "cache"), project.jobs) as pool:
+    with Pool(run_root, project.kit.spiceinit, environment, Cache(project.build / "cache"), project.jobs,
+              reuse_session=project.kit.record.reuse_session) as pool:
         simulator = Simulator(project.kit, project.corner, thresholds, project.build, environment,
                               ngspice_library(), project.liberty)
         pairs = pairs_of(simulator, {})

@@ -17,8 +17,8 @@ from .spef import Net, read_spef
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# Test nets, one SPEF file a net
-NETS = ROOT / "tests" / "cases" / "nets"
+# Test nets of the default kit, one SPEF file a net
+NETS = testnets.spef_folder(testnets.DEFAULT_RECORD)
 
 # Seed of the unseen points; each point's generator is seeded by this and its names
 SEED = 6029
@@ -26,10 +26,14 @@ SEED = 6029
 # Draws a point may take before an index value is missed
 DRAW_LIMIT = 100
 
-# Named case: the 2 mm Metal2 line, unscaled, into the rising output of every input of this cell
+# Named case: the 2 mm line on the second metal, unscaled, into the rising output of every input of the kit's cell
+# of this function
 NAMED_NET = "m2_line_2mm"
 
-NAMED_CELL = "sg13g2_nor3_2"
+NAMED_FUNCTION = "nor3_2"
+
+# Cell of the named case in the default kit
+NAMED_CELL = testnets.DEFAULT_RECORD.cell_prefix + NAMED_FUNCTION
 
 NAMED_EDGE = "rise"
 
@@ -212,16 +216,37 @@ def read_records(folder: Path, cells: list[str]) -> list[dict]:
         raise CheckError(str(error)) from error
 
 
-def timing_of(cell: liberty_read.Cell, related_pin: str, output_pin: str, source: Path) -> liberty_read.Timing:
-    """The combinational arc without `when`, which carries the slowest side state."""
+def timing_of(cell: liberty_read.Cell, related_pin: str, output_pin: str, source: Path,
+              split: bool = False) -> liberty_read.Timing:
+    """The combinational arc without `when`, which carries the slowest side state.
+
+    With split, an arc written as one unate group without `when` for each sense gives the slower group at every
+    entry, as a timing tool takes the later of the two.
+    """
     pin = cell.pins.get(output_pin)
     found = [timing for timing in (pin.timings if pin else ())
              if timing.related_pin == related_pin and timing.when is None
              and timing.timing_type == cell_logic.COMBINATIONAL]
+    if split and sorted(timing.timing_sense for timing in found) == ["negative_unate", "positive_unate"]:
+        return slower_of(found, f"{source}: {cell.name} {related_pin}-{output_pin}")
     if len(found) != 1:
         raise CheckError(f"{source}: {cell.name} has {len(found)} combinational arcs {related_pin}-{output_pin} "
                          f"without when, not one")
     return found[0]
+
+
+def slower_of(groups: list[liberty_read.Timing], where: str) -> liberty_read.Timing:
+    """One non-unate group without `when` holding the larger entry of the groups in every table they share."""
+    tables = {}
+    for name in sorted(set(groups[0].tables) & set(groups[1].tables)):
+        first, second = (group.tables[name] for group in groups)
+        if (first.variables, first.index_1, first.index_2) != (second.variables, second.index_1, second.index_2):
+            raise CheckError(f"{where}: the two senses hold {name} on different indexes")
+        values = tuple(tuple(max(one, two) for one, two in zip(row, other))
+                       for row, other in zip(first.values, second.values))
+        tables[name] = liberty_read.Table(first.template, first.variables, first.index_1, first.index_2, values)
+    return liberty_read.Timing(groups[0].related_pin, cell_logic.NON_UNATE, cell_logic.COMBINATIONAL, None, None,
+                               tables)
 
 
 def same_index(first, second) -> bool:
@@ -242,7 +267,7 @@ def arcs_of(records: list[dict], own: dict[str, liberty_read.Cell], shipped: dic
             related, output, edge = grid["related_pin"], grid["output_pin"], grid["output_edge"]
             name = f"{cell} {related}-{output}/{edge}"
             own_timing = timing_of(own[cell], related, output, own_path)
-            shipped_timing = timing_of(shipped[cell], related, output, shipped_path)
+            shipped_timing = timing_of(shipped[cell], related, output, shipped_path, split=True)
 
             # Check that the own Liberty was written from these records
             table = own_timing.tables[f"cell_{edge}"]
@@ -279,10 +304,18 @@ def arcs_of(records: list[dict], own: dict[str, liberty_read.Cell], shipped: dic
     return arcs
 
 
-def draw_points(arcs: list[Arc], nets: dict[str, tuple[Net, float]], own_path: Path) -> list[Draw]:
+def named_cell(record) -> str:
+    """The kit's cell of the named case."""
+    return record.cell_prefix + NAMED_FUNCTION
+
+
+def draw_points(arcs: list[Arc], nets: dict[str, tuple[Net, float]], own_path: Path,
+                named_cell: str = NAMED_CELL) -> list[Draw]:
     """One unseen point for each arc, edge and net, then the named case on each input of its cell.
 
-    nets maps each net's name to the net and its wire length in microns.
+    nets maps each net's name to the net and its wire length in microns. The named case keeps its net unscaled,
+    so its load may lie past the last index value of a weak kit cell; its figures then extrapolate the tables, as
+    OpenSTA does, and past_index names it.
     """
     draws = []
     for arc in arcs:
@@ -295,18 +328,36 @@ def draw_points(arcs: list[Arc], nets: dict[str, tuple[Net, float]], own_path: P
             draws.append(Draw(arc, net, slew, load, scale, length=length * scale))
 
     # Add the named case unscaled, with a slew of its own
-    named = [arc for arc in arcs if arc.cell == NAMED_CELL and arc.output_edge == NAMED_EDGE]
+    named = [arc for arc in arcs if arc.cell == named_cell and arc.output_edge == NAMED_EDGE]
     if not named:
-        raise CheckError(f"the records hold no {NAMED_EDGE} arc of {NAMED_CELL} for the named case")
+        raise CheckError(f"the records hold no {NAMED_EDGE} arc of {named_cell} for the named case")
     if NAMED_NET not in nets:
         raise CheckError(f"the nets hold no {NAMED_NET} for the named case")
     net, length = nets[NAMED_NET]
     for arc in named:
         pins = sum(testnets.sink_capacitance(net, arc.output_edge, own_path).values())
         load = wire_capacitance(net) + pins + arc.output_capacitance
-        if not arc.loads[0] < load < arc.loads[-1] or on_index(load, arc.loads):
+        if not arc.loads[0] < load or on_index(load, arc.loads):
             raise CheckError(f"named case {NAMED_NET} on {arc.name}: load {load * 1e15:.4g} fF is no unseen "
                              f"point of the index")
         slew = draw_unseen(generator_of("named", arc.cell, arc.related_pin, arc.output_edge), arc.slews)
         draws.append(Draw(arc, net, slew, load, 1.0, named=True, length=length))
+        if load > arc.loads[-1]:
+            print(f"ceff: named case {NAMED_NET} on {arc.name}: load {load * 1e15:.4g} fF lies past the last index "
+                  f"value, {arc.loads[-1] * 1e15:.4g} fF, so its figures extrapolate the tables", flush=True)
     return draws
+
+
+def past_index(draws) -> str:
+    """A sentence naming the named points whose load lies past their arc's last index value, else nothing.
+
+    draws holds Draw objects, or objects with a draw, such as the check's outcomes.
+    """
+    points = [getattr(item, "draw", item) for item in draws]
+    past = [draw for draw in points if draw.named and draw.load > draw.arc.loads[-1]]
+    if not past:
+        return ""
+    arc = past[0].arc
+    return (f"The named load of {past[0].load * 1e15:.4g} fF lies past the last load index value of {arc.cell}, "
+            f"{arc.loads[-1] * 1e15:.4g} fF, so the delay and slew at Ceff extrapolate its tables linearly from "
+            f"their last interval, as OpenSTA does.")

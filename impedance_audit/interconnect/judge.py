@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .acmoments import AcPi
-from .drawing import NAMED_CELL, NAMED_NET, CheckError, Draw
+from .drawing import NAMED_FUNCTION, NAMED_NET, CheckError, Draw
 from .predict import Prediction
 
 # Delay bound: percent of the ngspice figure or seconds, whichever is larger
@@ -135,7 +135,7 @@ def summarise(outcomes: list[Outcome]) -> Summary:
     if not drawn:
         raise CheckError("no drawn point to judge")
     if not named:
-        raise CheckError(f"no point of the named case, {NAMED_NET} into {NAMED_CELL}")
+        raise CheckError(f"no point of the named case, {NAMED_NET} into the kit's {NAMED_FUNCTION}")
 
     def largest_percent(pairs) -> float:
         return max(abs(percent(predicted, measured)) for predicted, measured in pairs)

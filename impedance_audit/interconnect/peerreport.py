@@ -10,7 +10,7 @@ from pathlib import Path
 from ..table import lookup_table
 from .ceff import table_driver_ceff, table_resistance
 from .ceffreport import femto, ohms, pico, signed, significant
-from .drawing import NAMED_CELL, NAMED_EDGE, NAMED_NET, CheckError
+from .drawing import NAMED_EDGE, NAMED_FUNCTION, NAMED_NET, CheckError, past_index
 from .judge import BOUND_PERCENT, BOUND_SECONDS, Outcome, error_ratio, percent
 from .peer import CALCULATORS, PeerError, PeerFigures, point_of, run_peer
 from .predict import swing_levels
@@ -171,8 +171,10 @@ def report(outcomes: list[Outcome], peers: dict[str, list[PeerFigures]], thresho
     # Set the named case out, with both calculators' Ceff
     named = [(number, outcome) for number, outcome in enumerate(outcomes) if outcome.draw.named]
     if not named:
-        raise CheckError(f"no point of the named case, {NAMED_NET} into {NAMED_CELL}")
-    lines += ["", f"## Named case: {NAMED_NET} into {NAMED_CELL}, output {NAMED_EDGE}", "",
+        raise CheckError(f"no point of the named case, {NAMED_NET} into the kit's {NAMED_FUNCTION}")
+    note = past_index(outcome for _, outcome in named)
+    lines += ["", f"## Named case: {NAMED_NET} into {named[0][1].draw.arc.cell}, output {NAMED_EDGE}", "",
+              *([note, ""] if note else []),
               "| arc | slew (ps) | whole ngspice (ps) | project Ceff (fF) | delay (ps) | error (%) "
               "| table driver Ceff (fF) | delay (ps) | error (%) | OpenSTA default Ceff (fF) | delay (ps) | error (%) "
               "| arnoldi delay (ps) | error (%) |", "|---|" + "---|" * 13]

@@ -4,14 +4,14 @@ import re
 from pathlib import Path
 
 from . import testnets
-from .drawing import ROOT, Arc, CheckError, Draw, draw_unseen, generator_of, wire_capacitance
+from .drawing import Arc, CheckError, Draw, draw_unseen, generator_of, wire_capacitance
 from .predict import Prediction
 from .sdf import (ReadBackError, SdfCell, SdfDesign, SdfError, SdfInterconnect, SdfIopath, compare, read_back,
                   write_sdf)
 from .spef import Net, driver_of
 
-# Each test net's Verilog netlist and its driver arc, as impedance-audit nets writes them
-VERILOG = ROOT / "sta" / "nets"
+# Each test net's Verilog netlist of the default kit and its driver arc, as impedance-audit nets writes them
+VERILOG = testnets.verilog_folder(testnets.DEFAULT_RECORD)
 NET_ARCS = VERILOG / "arcs.tcl"
 ARC_ENTRY = re.compile(r"^\s*\{(\S+) (\S+) (\S+)\}\s*$")
 
@@ -36,13 +36,13 @@ def net_arcs(path: Path = NET_ARCS) -> dict[str, tuple[str, str]]:
 
 
 def sdf_draws(arcs: list[Arc], nets: dict[str, tuple[Net, float]], own_path: Path,
-              listed: dict[str, tuple[str, str]]) -> list[tuple[str, Draw, Draw]]:
+              listed: dict[str, tuple[str, str]], listing: Path = NET_ARCS) -> list[tuple[str, Draw, Draw]]:
     """For each test net, its driver arc rising and falling into the unscaled net at one drawn input slew that
-    both edges' indexes hold."""
+    both edges' indexes hold; listing names the file that listed the arcs."""
     draws = []
     for name, (net, length) in sorted(nets.items()):
         if name not in listed:
-            raise CheckError(f"{NET_ARCS} gives no driver arc of {name}")
+            raise CheckError(f"{listing} gives no driver arc of {name}")
         related, output = listed[name]
         cell = driver_of(net).cell
         edges = {arc.output_edge: arc for arc in arcs
@@ -77,16 +77,16 @@ def design_of(name: str, rise: Prediction, fall: Prediction, arc: Arc) -> SdfDes
     return SdfDesign(name, TIMESCALE, [SdfCell(arc.cell, "driver", [iopath])], wires)
 
 
-def check_designs(designs: list[SdfDesign], liberty: Path, folder: Path) -> dict[str, float]:
-    """Write each design's SDF, read it back in OpenSTA and hold every arc, edge by edge, to the written
-    delay; any difference, warning or unread line fails."""
+def check_designs(designs: list[SdfDesign], liberty: Path, folder: Path, verilog: Path = VERILOG) -> dict[str, float]:
+    """Write each design's SDF, read it back in OpenSTA against its netlist in the verilog folder and hold every
+    arc, edge by edge, to the written delay; any difference, warning or unread line fails."""
     folder.mkdir(parents=True, exist_ok=True)
     arcs = 0
     for design in designs:
         path = folder / f"{design.design}.sdf"
         try:
             write_sdf(design, path)
-            annotated = read_back(path, VERILOG / f"{design.design}.v", liberty, design.design)
+            annotated = read_back(path, verilog / f"{design.design}.v", liberty, design.design)
         except (SdfError, ReadBackError) as error:
             raise CheckError(f"SDF of {design.design}: {error}") from error
         problems = compare(design, annotated)

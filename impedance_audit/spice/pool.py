@@ -67,7 +67,7 @@ def run_item(item: Item) -> dict:
     for point in item.points:
         outcome = SESSION.measure(item.harness, point)
         entry = {"key": point.key, "cell": item.harness.cell, "corner": item.harness.corner, "label": point.label,
-                 "commands": point.commands(outcome["stretch"]), **outcome}
+                 "commands": point.commands(outcome["stretch"], outcome["halving"]), **outcome}
         CACHE.put(point.key, entry)
         results[point.key] = entry
     return {"results": results, "peak_memory": peak_memory_bytes(), "pid": os.getpid(),
@@ -82,17 +82,26 @@ class Lane:
         self.folder = None
         self.executor = None
         self.item: Item | None = None
+        self.loaded: str | None = None
         self.start()
 
-    def start(self) -> None:
-        self.pool.workers += 1
-        self.folder = self.pool.run_root / f"worker-{self.pool.workers}"
+    def start(self, folder: Path | None = None) -> None:
+        self.loaded = None
+        if folder is None:
+            self.pool.workers += 1
+            folder = self.pool.run_root / f"worker-{self.pool.workers}"
+        self.folder = folder
         arguments = (str(self.folder), str(self.pool.spiceinit), self.pool.environment, str(self.pool.cache.folder))
         self.executor = ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"),
                                             initializer=start_worker, initargs=arguments)
 
     def submit(self, item: Item):
+        # Start a fresh ngspice for another harness where the kit's models read slower with each reload
+        if not self.pool.reuse_session and self.loaded not in (None, item.harness.key):
+            self.close()
+            self.start(self.folder)
         self.item = item
+        self.loaded = item.harness.key
         return self.executor.submit(run_item, item)
 
     def replace(self) -> None:
@@ -120,9 +129,12 @@ class Pool:
     """Run harness points through worker processes, reading the cache first."""
 
     def __init__(self, run_root: Path, spiceinit: Path, environment: dict, cache: Cache, jobs: int | None = None,
-                 persistent: bool = False):
+                 persistent: bool = False, reuse_session: bool = True):
+        """reuse_session False gives each harness a fresh worker process, for a kit whose model library ngspice
+        reads slower with each reload in one session."""
         self.run_root = run_root
         self.persistent = persistent
+        self.reuse_session = reuse_session
         self.lanes: list[Lane] = []
         self.spiceinit = spiceinit
         self.environment = environment
@@ -173,7 +185,8 @@ class Pool:
             while queue or running:
                 for lane in lanes:
                     if lane.item is None and queue:
-                        item = queue.popleft()
+                        others = {other.loaded for other in lanes if other is not lane}
+                        item = take(queue, lane.loaded, others)
                         running[lane.submit(item)] = lane
                 done, _ = wait(running, return_when=FIRST_COMPLETED)
                 for future in done:
@@ -234,6 +247,21 @@ class Pool:
         self.cell_points[cell] = self.cell_points.get(cell, 0) + len(outcome["results"])
         self.cell_seconds[cell] = self.cell_seconds.get(cell, 0.0) + outcome["seconds"]
         self.peak_memory = max(self.peak_memory, outcome["peak_memory"])
+
+
+def take(queue: deque, loaded: str | None, others: set = frozenset()) -> Item:
+    """Take the first queued item of the harness that a lane has loaded, else the first of a harness that no
+    other lane holds, else the first item.
+
+    Lanes that keep their harness, and spread over harnesses when they change, load each about once a stage,
+    which matters where a deck's models take seconds to read.
+    """
+    for wanted in (lambda key: key == loaded, lambda key: key not in others):
+        for position, item in enumerate(queue):
+            if wanted(item.harness.key):
+                del queue[position]
+                return item
+    return queue.popleft()
 
 
 def first_line(error: BaseException) -> str:

@@ -10,6 +10,10 @@ from pathlib import Path
 # Stop-time doublings allowed after a missed crossing
 STRETCH_LIMIT = 2
 
+# Time-step halvings allowed after ngspice stops a transient with too small a step
+HALVING_LIMIT = 2
+STEP_TOO_SMALL = "Timestep too small"
+
 VALUE_PATTERN = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # ngspice output kept for a crash report: the harness load, then the current point
@@ -62,8 +66,9 @@ class Point:
     notes: dict = field(default_factory=dict, compare=False, hash=False)
     sweep: str = ""
 
-    def commands(self, stretch: int = 0) -> list[str]:
-        """Render the point's control commands with the stop time doubled `stretch` times.
+    def commands(self, stretch: int = 0, halving: int = 0) -> list[str]:
+        """Render the point's control commands with the stop time doubled `stretch` times and the steps halved
+        `halving` times.
 
         A point with a sweep runs that DC sweep in place of the transient, and its measures read the sweep.
         """
@@ -72,7 +77,8 @@ class Point:
         if self.sweep:
             lines.append(f"dc {self.sweep}")
         else:
-            lines.append(f"tran {self.step:.6g} {self.stop * 2 ** stretch:.6g} 0 {self.max_step:.6g}")
+            lines.append(f"tran {self.step / 2 ** halving:.6g} {self.stop * 2 ** stretch:.6g} 0 "
+                         f"{self.max_step / 2 ** halving:.6g}")
         analysis = "dc" if self.sweep else "tran"
         lines.extend(f"let {expression}" if name == "let" else f"meas {analysis} {name} {expression}"
                      for name, expression in self.measures)
@@ -139,15 +145,17 @@ class Session:
         self.loaded = harness.key
 
     def measure(self, harness: Harness, point: Point) -> dict:
-        """Run one point, doubling the stop time after a missed crossing; a DC sweep has no stop time to double."""
+        """Run one point, doubling the stop time after a missed crossing and halving the time steps where ngspice
+        stops the transient for too small a step; a DC sweep has no stop time to double."""
         self.load(harness)
         self.restart_log(f"{POINT_MARK}{point.label}")
         names = point.names
         misses = []
         limit = 0 if point.sweep else STRETCH_LIMIT
-        for stretch in range(limit + 1):
+        stretch = halving = 0
+        while stretch <= limit:
             try:
-                for line in point.commands(stretch):
+                for line in point.commands(stretch, halving):
                     if line.startswith("meas "):
                         self.measure_line(line)
                     else:
@@ -155,10 +163,17 @@ class Session:
                 values = self.read(names)
             except MissedCrossing as miss:
                 misses.append(str(miss))
+                stretch += 1
+                continue
+            except SimulationError as error:
+                # Halve the steps where the step collapsed, as it can at the corner of a sharp ramp
+                if point.sweep or STEP_TOO_SMALL not in str(error) or halving == HALVING_LIMIT:
+                    raise
+                halving += 1
                 continue
             finally:
                 self.command("destroy all")
-            return {"measures": values, "stretch": stretch}
+            return {"measures": values, "stretch": stretch, "halving": halving}
         where = f"{harness.cell} {point.label} (deck {harness.key[:12]}, point {point.key[:12]})"
         if point.sweep:
             raise SimulationError(f"{where}: a measure of the DC sweep found nothing: {misses[-1]}")

@@ -1,8 +1,8 @@
 # ImpedanceAudit
 
-ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads the kit where it is installed (`$PDK_ROOT/ihp-sg13g2`) and copies no table from the shipped Liberty. Every number in its output comes from its own ngspice runs on the kit's models, with the kit's transistor netlists or with netlists that it extracts from the kit's layout.
+ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library and their sky130_fd_sc_hd counterparts in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads each kit where it is installed (`$PDK_ROOT/ihp-sg13g2`, `$PDK_ROOT/sky130A`) and copies no table from the shipped Liberty. Every number in its output comes from its own ngspice runs on the kit's models, with the kit's transistor netlists or with netlists that it extracts from the kit's layout.
 
-This release characterises six drivers, sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4, and the two cells that a technology mapper needs, sg13g2_inv_1 and sg13g2_nand2_1, at the typical, slow and fast corners, each once from the kit's plain netlists and once from netlists extracted from the kit's layout. It runs the textbook study of the method, checks the driver delay at the effective capacitance of each test net against ngspice, and lists findings on the shipped Liberty for the kit's maintainers, each with the value to write. It times every sink through the whole RC tree, sets OpenSTA's delay calculation beside its own and ngspice, and writes SDF that OpenSTA reads back. It times ten whole paths in ngspice against OpenSTA from its Liberty and from its SDF, and Yosys maps a small design with each written library, which OpenSTA then times. It runs the Ceff check and the findings at every corner. The timed paths run at tt only, and the sky130_fd_sc_hd counterparts are not built yet. `signoff/pending` lists both.
+This release characterises six drivers, sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4, and the two cells that a technology mapper needs, sg13g2_inv_1 and sg13g2_nand2_1, at the typical, slow and fast corners, each once from the kit's plain netlists and once from netlists extracted from the kit's layout. It runs the textbook study of the method, checks the driver delay at the effective capacitance of each test net against ngspice, and lists findings on the shipped Liberty for the kit's maintainers, each with the value to write. It times every sink through the whole RC tree, sets OpenSTA's delay calculation beside its own and ngspice, and writes SDF that OpenSTA reads back. It times ten whole paths in ngspice against OpenSTA from its Liberty and from its SDF, and Yosys maps a small design with each written library, which OpenSTA then times. It runs the Ceff check and the findings at every corner. The same code characterises the sky130_fd_sc_hd counterparts of the eight cells at tt, runs their switch-resistance fit, Ceff check and findings, and sets both kits side by side in `reports/kits_tt.md`. The timed paths run at tt only, the sky130 ss and ff corners are not built yet, and no sky130 cell is extracted. `signoff/pending` lists each of these.
 
 ## Design
 
@@ -15,7 +15,11 @@ The tool is a chain of stages, each reading and writing files.
 | cells | `cells.py` | kit stdcell SPICE, Liberty `function` | `build/netlists/CELL.sp`, arcs and side states by the Boolean difference |
 | extraction | `extract.py`, `extract/magic_extract.tcl`, `extract/netgen_setup.tcl` | kit GDS, the kit's Magic technology file, kit netlist | `build/extracted/ihp-sg13g2/CELL.spice`, matched by netgen |
 | simulation | `spice/deck.py`, `session.py`, `pool.py`, `cache.py` | `decks/harness.sp` | measured points, cached one by one in `build/cache/` |
-| characterise | `characterise.py` | arcs, shipped index, plain or extracted netlists | `build/characterise/CORNER/CELL.json`, `build/characterise/CORNER_extracted/CELL.json` |
+| characterise | `characterise.py` | arcs, shipped index, plain or extracted netlists | `build/sky130hd/lib/tt/sky130hd_impedance_tt.lib` | the Liberty of the sky130 job's cells at tt from the plain netlists; `lib/sky130hd_impedance_tt.lib` is its committed copy, from the full build, and in CI this file is the judged library |
+| `build/sky130hd/reports/*.md` | the sky130 reports of switch resistance, screening, Ceff, the OpenSTA peer and findings at tt, from the plain netlists alone; `reports/sky130hd/` holds their committed copies with the findings histograms |
+| `reports/kits_tt.md` | the two kits side by side, written by `impedance-audit kits` and committed |
+| `tests/cases/nets_sky130hd/NET.spef`, `sta/nets_sky130hd/NET.v`, `sta/nets_sky130hd/arcs.tcl` | the sky130 test nets from `platforms/sky130hd/setRC.tcl` on met2 to met4, written by `impedance-audit nets --job impedance_audit/jobs/sky130hd.toml` and committed |
+| `build/characterise/CORNER/CELL.json`, `build/characterise/CORNER_extracted/CELL.json` |
 | Liberty | `liberty/write.py` | cell records, shipped header, kit LEF areas | `build/lib/CORNER/sg13g2_impedance_CORNER.lib`, `sg13g2_impedance_CORNER_extracted.lib` |
 | switch resistance | `switchres.py`, `smallsignal.py` | cell records | `build/reports/switchres_CORNER.md` |
 | textbook study | `parasitics.py`, `textbook.py` | `decks/textbook_inverter.sp`, `decks/textbook_op.sp` | `build/reports/textbook.md` |
@@ -36,6 +40,28 @@ Each corner is a section of the kit's `cornerMOSlv.lib` with its supply and temp
 | tt | `mos_tt` | 1.20 | 25 | `sg13g2_stdcell_typ_1p20V_25C.lib` |
 | ss | `mos_ss` | 1.08 | 125 | `sg13g2_stdcell_slow_1p08V_125C.lib` |
 | ff | `mos_ff` | 1.32 | -40 | `sg13g2_stdcell_fast_1p32V_m40C.lib` |
+
+### Kits
+
+A kit is a record in `kit.py`: its folder under `PDK_ROOT`, its standard-cell library and netlist, its model library with one section a corner, the init file that every run folder receives as `.spiceinit`, the corners with their shipped Liberty, the supply ports with the harness node that feeds each, the pattern of its transistor subcircuits and the name under which ngspice reports a transistor's channel current. No stage names a kit. The job file names it with the key `kit`, and a job that names none runs ihp-sg13g2. A job may also give its own `build` folder and a `[samples]` table of the cells that CI characterises afresh at each corner.
+
+| job | kit | cells | build folder | written Liberty |
+|---|---|---|---|---|
+| `impedance_audit/jobs/default.toml` | ihp-sg13g2 | the eight sg13g2 cells | `build` | `sg13g2_impedance_CORNER.lib` |
+| `impedance_audit/jobs/sky130hd.toml` | sky130A | sky130_fd_sc_hd__nor3_2, __buf_8, __xnor2_1, __a221oi_1, __mux4_1, __ebufn_4, __inv_1 and __nand2_1 | `build/sky130hd` | `sky130hd_impedance_CORNER.lib` |
+
+The two records differ where the kits do.
+
+| item | ihp-sg13g2 | sky130A |
+|---|---|---|
+| models | `libs.tech/ngspice/models/cornerMOSlv.lib`, PSP through OSDI | `libs.tech/combined/sky130.lib.spice`, BSIM4 |
+| init file copied as `.spiceinit` | `libs.tech/ngspice/.spiceinit`, which loads the OSDI binaries | `libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa` |
+| corners | `mos_tt`, `mos_ss`, `mos_ff` | `tt` 1.80 V 25 C, `ss` 1.60 V 100 C, `ff` 1.95 V -40 C |
+| supply ports | VDD, VSS | VPWR and VPB on the supply, VGND and VNB on ground |
+| channel current | `@n.xcell.X.nMODEL[ids]` | `@m.xcell.X.mMODEL[id]` |
+| wire RC of the test nets | the flow's `platforms/ihp-sg13g2/setRC.tcl`, Metal2 to Metal4 | `platforms/sky130hd/setRC.tcl`, met2 to met4 |
+
+Only the sky130 tt corner is built so far. A sky130 deck loads its model library in about 5 s against 0.13 s for sg13g2, so each worker keeps the harness that it has loaded and takes that harness's queued work first. The output stage of sky130_fd_sc_hd__ebufn_4 drives Z through four parallel fingers on each side, and the second disable reading takes the first finger, because fingers that share nets, gate, model and size carry equal shares of the current. The shipped sky130 Liberty gives the disable transitions of that cell as scalar tables of 0, which the reader keeps apart from the tables and the findings hold against the own tables, and it gives Z a single `capacitance`, which stands for both edges when the load index moves to the measured capacitance of Z. A shipped index that began below the pin's own capacitance would hold a load that no net can give, and `characterise` refuses it. At a slow input the sky130 disable end point comes before the input's threshold crossing, so a disable delay may be negative, as the shipped tables' are. An end point before the input ramp starts still fails.
 
 Thresholds, slew derate and units come from the shipped header. The input is a straight ramp whose time between the slew thresholds equals the index slew times the derate. Delay runs from the input's threshold crossing to the output's, and the table slew is the time between the output's slew thresholds divided by the derate.
 
@@ -205,6 +231,21 @@ The arrival at every stage output is set against ngspice's. Two spec rows of `si
 
 `impedance-audit mapping` maps the small combinational design `tests/cases/mapping/small_logic.v`, which asks for an XNOR, a 4:1 multiplexer, an AND-OR-invert, a three-input NOR, a NAND, an inverter and a buffer, with Yosys `abc -liberty` onto each written library (`impedance_audit/mapping.py`, `yosys/map.tcl`). The ABC script is the combinational part of Yosys's default one, because its `scorr` step warns on a design with no register. The mapped netlist must hold only cells of that library, at least three kinds of them, and no Yosys gate or constant, since the libraries have no tie cell. OpenSTA then times it with the same library against a virtual clock of 10 ns, with 0.1 ns input transitions and 5 fF output loads (`sta/time_design.tcl`). A warning or error of either tool, or a report line that the reader does not know, fails the command. It writes `build/reports/mapping.md`, whose committed copy is `reports/mapping.md`.
 
+### Two kits side by side
+
+`impedance-audit kits` sets the cells of the default job beside their sky130A counterparts and writes `reports/kits_tt.md`. It runs no simulation. Each row pairs the two cells of one function, the cell's name without its library prefix, so sg13g2_nor3_2 and sky130_fd_sc_hd__nor3_2 both give nor3_2.
+
+| part | source |
+|---|---|
+| R, t0 and Cp of each arc and output edge | the switch-resistance fit on each kit's records |
+| weakest switch of each function and output edge | the arc with the greatest R in each kit, with the ratio of the two |
+| rise and fall capacitance of every input and of the three-state output | the records |
+| kit median error of the plain library | signoff's reference figure from `build/signoff/NAME/report.json`, named with its signoff version |
+| Ceff worst driver delay error over its bound | each kit's Ceff report |
+| findings by kind | each kit's findings CSV |
+
+The report names the characterisation run of each kit's records and the command that made it. Build its inputs first: `characterise`, `ceff` and `findings` of both jobs at the corner, and `signoff run` of `signoff/sg13g2.toml` and `signoff/sky130hd.toml`. The command stops with the command to run where an input is missing or garbled, where a Ceff or findings report comes from other records than the present ones, and where a function, arc or pin is in one kit only. With `--job` given twice it sets two other jobs side by side, `--corner` reads another corner and `--out` writes the report elsewhere.
+
 ### Own models against ngspice
 
 `impedance-audit histograms` sets the project's own models against ngspice by the same arc classes and judges nothing. It reads the own Liberty, the arcs check of `build/signoff/sg13g2/report.json` and `build/ceff/ceff_CORNER.csv`, the table of every Ceff point that `impedance-audit ceff` writes. Each signoff item is classed through the own Liberty's timing group that it names. Each error is the predicted figure less ngspice, in percent of ngspice.
@@ -223,15 +264,15 @@ You need the machine's ngspice 45 with libngspice, OpenSTA (`sta`), Magic 8.3 an
 
 | variable | what it must hold | default in `make` and `scripts/check` |
 |---|---|---|
-| `PDK_ROOT` | the kits, with `ihp-sg13g2` and its `libs.tech/ngspice/.spiceinit`, `libs.ref/sg13g2_stdcell` and the ngspice models | `/opt/pdk` |
-| `FLOW_HOME` | the flow folder of OpenROAD-flow-scripts, whose `platforms/ihp-sg13g2/setRC.tcl` gives the wire RC of the test nets | `/opt/orfs/flow` |
+| `PDK_ROOT` | the kits, with `ihp-sg13g2` and its `libs.tech/ngspice/.spiceinit`, `libs.ref/sg13g2_stdcell` and the ngspice models, and `sky130A` with `libs.tech/ngspice/spinit`, `libs.tech/combined` and `libs.ref/sky130_fd_sc_hd` | `/opt/pdk` |
+| `FLOW_HOME` | the flow folder of OpenROAD-flow-scripts, whose `platforms/ihp-sg13g2/setRC.tcl` and `platforms/sky130hd/setRC.tcl` give the wire RC of the test nets | `/opt/orfs/flow` |
 
 `impedance-audit nets` and `tests/test_testnets.py` read `FLOW_HOME` and fail with a message naming it when it is unset, so set it yourself when you run them outside `make`. Two commands do all set-up from a fresh clone.
 
 | command | what it does |
 |---|---|
 | `make run` | installs the virtual environment and runs the default job, both tt libraries whole; `impedance-audit run --corner ss` and `--corner ff` build the other corners |
-| `make check` | installs the virtual environment, then runs the unit tests, reads the test nets in OpenSTA, extracts and matches every cell, builds the sample of both libraries of each corner from a cold cache (`scripts/corner_sample`), runs the switch-resistance fit, the textbook study, and the Ceff check and the findings of each corner's sample, maps the small design with all six libraries, times the paths, runs `signoff run` with both configurations and draws the histograms of the own models |
+| `make check` | installs the virtual environment, then runs the unit tests, reads the test nets in OpenSTA, extracts and matches every cell, builds the sample of both libraries of each corner from a cold cache (`scripts/corner_sample`), runs the switch-resistance fit, the textbook study, and the Ceff check and the findings of each corner's sample, maps the small design with all six libraries, times the paths, builds the sky130 sample at tt from a cold cache with its switch-resistance fit, Ceff check and findings, runs `signoff run` with all three configurations and draws the histograms of the own models |
 
 `make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending` and the time of each step. Its last step, `scripts/pending_rows signoff/pending`, fails if an accuracy figure stands on the pending list: any row of signoff's spec check, and any arcs delay or slew row or reference row. A `tool:` row may stand on an arcs or reference item, because there signoff cannot judge it and the project's own check that the row names gates it instead. Every spec row of this project judges an accuracy figure, so no reason lets one stand. The project's own rows start with `project:`.
 
@@ -251,9 +292,10 @@ The command `impedance-audit` has these sub-commands.
 | `mapping` | Yosys maps the small design with each written library of every corner, both netlists, and OpenSTA times the mapped netlist |
 | `timing` | every committed path in ngspice, in OpenSTA from the own Liberty and from the project's SDF, and by the project's chain, at tt; another corner is refused, because the paths' ngspice runs are tt's; signoff runs it as a bench |
 | `paths [--out DIR]` | regenerate the timed paths as Verilog and SPEF (default `tests/cases/paths`) |
-| `nets [--out DIR] [--verilog DIR]` | regenerate the test nets as SPEF (default `tests/cases/nets`) with a Verilog netlist each (default `sta/nets`) |
+| `nets [--job FILE] [--out DIR] [--verilog DIR]` | regenerate the test nets of the job's kit as SPEF (default `tests/cases/nets`, or `tests/cases/nets_PLATFORM` for sky130A) with a Verilog netlist each (default `sta/nets`, or `sta/nets_PLATFORM`) |
+| `kits [--job FILE --job FILE] [--corner NAME] [--out FILE]` | the two jobs' kits side by side, by default the default job and `impedance_audit/jobs/sky130hd.toml`, into `reports/kits_CORNER.md` |
 
-Every sub-command takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default `build`) and `-j N` (default: the cores the process may use). A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
+Every sub-command but `paths`, `nets` and `kits` takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default: the job's `build` key, else `build`) and `-j N` (default: the cores the process may use). Give `--job impedance_audit/jobs/sky130hd.toml` to run a stage for sky130A. `scripts/sta_nets --job FILE` reads that kit's test nets in OpenSTA with its own library. A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
 
 Each worker process takes one work item at a time and writes ngspice's output to `ngspice.log` in its run folder as it comes. When a point fails or the worker crashes, only that item is retried, once, in a new worker. A second failure stops the stage with a non-zero exit. The message names the cell, the deck's hash, the point, the line of the deck or netlist that ngspice rejected, and ngspice's own last messages. ngspice does not always give the line. The tool then takes the line that ngspice quotes or numbers, or the line that gives a parameter named in ngspice's message a malformed value, and says so when it finds none.
 
@@ -276,6 +318,10 @@ Each worker process takes one work item at a time and writes ngspice's output to
 | `build/reports/findings_CORNER.md` | the findings report with its histograms; `reports/findings_CORNER.md` and `reports/findings_CORNER_*.png` are its committed copies for each corner |
 | `build/reports/models_CORNER.md` | the own Liberty and the Ceff delay against ngspice by arc class, with three pictures; `reports/models_CORNER.md` and `reports/models_CORNER_*.png` are its committed copies for each corner |
 | `tests/cases/nets/NET.spef`, `sta/nets/NET.v`, `sta/nets/arcs.tcl` | the test nets, their Verilog netlists and the driver arc of each, written by `impedance-audit nets` and committed |
+| `build/sky130hd/lib/tt/sky130hd_impedance_tt.lib` | the Liberty of the sky130 job's cells at tt from the plain netlists; `lib/sky130hd_impedance_tt.lib` is its committed copy, from the full build, and in CI this file is the judged library |
+| `build/sky130hd/reports/*.md` | the sky130 reports of switch resistance, screening, Ceff, the OpenSTA peer and findings at tt, from the plain netlists alone; `reports/sky130hd/` holds their committed copies with the findings histograms |
+| `reports/kits_tt.md` | the two kits side by side, written by `impedance-audit kits` and committed |
+| `tests/cases/nets_sky130hd/NET.spef`, `sta/nets_sky130hd/NET.v`, `sta/nets_sky130hd/arcs.tcl` | the sky130 test nets from `platforms/sky130hd/setRC.tcl` on met2 to met4, written by `impedance-audit nets --job impedance_audit/jobs/sky130hd.toml` and committed |
 | `build/characterise/CORNER/CELL.json`, `build/characterise/CORNER_extracted/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, the output-stage sweeps with the step and at the smallest index slew (plain netlists only), and the tables of the shipped `when` groups that the own Liberty does not write |
 
 The committed libraries and reports come from a full build. For each corner, `impedance-audit run --corner CORNER` builds both libraries, and `ceff --corner CORNER` and `findings --corner CORNER` follow. Then `timing`, `mapping`, both `signoff run` and `histograms` finish it. Refresh the committed files after such a build with `cp build/lib/*/*.lib lib/` and `cp build/reports/*.md build/reports/*.png reports/`, leaving out the `_sample` files. CI builds a sample and judges the committed files three ways. The sign-off runs hold each judged library, the committed one with the sample built afresh in its place, equal to the committed library. The bench `reports` judges the gate figures of the committed Ceff report of each corner. A unit test holds that every committed full report names the characterisation run of the committed library of its netlist.
@@ -318,6 +364,8 @@ Each library was built from an empty point cache by `impedance-audit characteris
 | ff | extracted | 19,037 | 2,120 | 6 min 7 s | 2a2467f310508443 |
 | all six | | 114,777 | 15,318 | 44 min 56 s | |
 
+The sky130 tt library was built the same way from an empty point cache into a build folder of its own, with `--job impedance_audit/jobs/sky130hd.toml`. It holds 17,671 points in 2,089 core-seconds, 9 min 46 s on 6 cores, run 142b89a96087850d, equal to the committed library but for the command line of its header, which predates the `--job` in it. A sky130 point costs about as much as an sg13g2 one, 0.061 core-seconds a point on sky130_fd_sc_hd__nand2_1 to 0.268 on __buf_8, and every load of a harness adds about 5 s.
+
 The core-seconds are the workers' own, summed over cells and output stages. The ff plain build gave run 467778c20123f0fb, and a second `characterise` from the cache added the point of the job's `left_out` entry and gave the committed run.
 
 | figure | goal of the plan | measured | run |
@@ -332,18 +380,19 @@ The core-seconds are the workers' own, summed over cells and output stages. The 
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine; it judges what the project built and builds nothing. Two configurations include the same locked limits, one for each netlist. Each names the judged library of every corner.
+The project needs the `signoff` command of this machine; it judges what the project built and builds nothing. Two configurations include the sg13g2 locked limits, one for each netlist, and a third includes the sky130hd locked limits. Each names the judged library of every corner that is built.
 
 | configuration | judged libraries | netlist that signoff simulates |
 |---|---|---|
 | `signoff/sg13g2.toml` | `build/lib/CORNER/sg13g2_impedance_CORNER.lib` at tt, ss and ff | the kit's plain netlist |
 | `signoff/sg13g2_extracted.toml` | `build/lib/CORNER/sg13g2_impedance_CORNER_extracted.lib` at tt, ss and ff | the project's own extracted netlist, `build/extracted/ihp-sg13g2/CELL.spice` |
+| `signoff/sky130hd.toml` | `build/sky130hd/lib/tt/sky130hd_impedance_tt.lib` at tt | the kit's plain netlist, with the models of `libs.tech/combined` |
 
 `signoff run` simulates each Liberty again in ngspice at its corner, reads it with OpenSTA and Yosys, compares it with the kit's tables of the same corner and plants the faults of `tests/faults/`. The plain configuration also runs `impedance-audit ceff` at each corner on that corner's sample as the bench `ceff` for its spec rows, and the bench `reports`, which prints the worst drawn, named and sink ratios of the committed `reports/ceff_CORNER.md` of each corner for three more spec rows at most 1, so that a committed report past its bound fails. Both commands read the corner from `SIGNOFF_CORNER`, which signoff sets for a bench command. The timed paths run at tt only, so the rows `path_liberty` and `path_sdf` hold `corners = ["tt"]`, and `signoff/pending` lists the paths of the other corners. The reference check holds the kit median at 25 % for the plain library and 10 % for the extracted one. Its `extracted` key makes signoff simulate exactly the netlist that was characterised, after it has checked that the netlist matches the kit netlist and holds at least half of the capacitance that its own Magic run finds.
 
-CI cannot afford six whole libraries on two cores, so it rebuilds a fixed sample of each from a cold cache, named by corner in `scripts/corner_sample`. At tt the sample is sg13g2_nor3_2, sg13g2_xnor2_1 and sg13g2_ebufn_4, which cover negative unate, non-unate, `when`, three-state and capacitance arcs. At ss and ff it is sg13g2_nor3_2 alone, on both netlists, because it drives the named case of the Ceff check and the findings need both netlists of a cell. `characterise --judged` then writes each judged library, the committed full library with the sampled cell groups built afresh in their place. Each configuration names its judged library, `[[rebuilt]]` holds it equal to the committed one, and every fault that rebuilds a sampled cell or rewrites the Liberty reaches it. The Ceff check in CI and in the bench `ceff` runs on the sample's arcs, and the committed full report of every arc is judged by the bench `reports`. The fault `extracted_capacitors_dropped`, which raises Magic's `cthresh` past every capacitor, extracts and recharacterises sg13g2_nor3_2 into the judged extracted library. The fault is caught by `[[rebuilt]]`, because 18 entries of sg13g2_nor3_2 then move past 1 %. signoff's own rule on extracted netlists refuses that netlist too, since it holds 0 fF of the 3.84 fF that Magic finds, but it does so as an error item that a clean run never has, and signoff's fault check counts that as no catch. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures and of parts not built yet. A row whose reason starts with `tool:` marks an item where the command cannot judge the design, with what was seen. The ebufn_4 items of both configurations at every corner stand on such rows: signoff's arcs check puts the whole load index into the capacitor on Z, where the Liberty's index holds Z's own capacitance too, and `tests/test_dcalc.py` checks OpenSTA's delay calculation with each of the six libraries against ngspice on its own netlist at its corner in their place.
+CI cannot afford six whole libraries on two cores, so it rebuilds a fixed sample of each from a cold cache, named by corner in the `[samples]` table of each job and printed as `--cell` flags by `scripts/corner_sample CORNER [JOB]`. At tt the sample is sg13g2_nor3_2, sg13g2_xnor2_1 and sg13g2_ebufn_4, which cover negative unate, non-unate, `when`, three-state and capacitance arcs. At ss and ff it is sg13g2_nor3_2 alone, on both netlists, because it drives the named case of the Ceff check and the findings need both netlists of a cell. `characterise --judged` then writes each judged library, the committed full library with the sampled cell groups built afresh in their place. Each configuration names its judged library, `[[rebuilt]]` holds it equal to the committed one, and every fault that rebuilds a sampled cell or rewrites the Liberty reaches it. The Ceff check in CI and in the bench `ceff` runs on the sample's arcs, and the committed full report of every arc is judged by the bench `reports`. The fault `extracted_capacitors_dropped`, which raises Magic's `cthresh` past every capacitor, extracts and recharacterises sg13g2_nor3_2 into the judged extracted library. The fault is caught by `[[rebuilt]]`, because 18 entries of sg13g2_nor3_2 then move past 1 %. signoff's own rule on extracted netlists refuses that netlist too, since it holds 0 fF of the 3.84 fF that Magic finds, but it does so as an error item that a clean run never has, and signoff's fault check counts that as no catch. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures and of parts not built yet. A row whose reason starts with `tool:` marks an item where the command cannot judge the design, with what was seen. The ebufn_4 items of both configurations at every corner stand on such rows: signoff's arcs check puts the whole load index into the capacitor on Z, where the Liberty's index holds Z's own capacitance too, and `tests/test_dcalc.py` checks OpenSTA's delay calculation with each of the six libraries against ngspice on its own netlist at its corner in their place.
 
-`signoff/sg13g2.limits.toml` and `signoff/sky130hd.limits.toml` are equal copies of the locked limits, so `signoff lock` passes. Do not edit them. The sg13g2 limits name the six drivers and the two mapping cells, and signoff judges all eight in each configuration. No configuration includes the sky130hd limits yet, because the sky130_fd_sc_hd counterparts are not built.
+`signoff/sg13g2.limits.toml` and `signoff/sky130hd.limits.toml` are equal copies of the locked limits, so `signoff lock` passes. Do not edit them. Each names the six drivers and the two mapping cells of its kit, and signoff judges all eight in each configuration. The sky130hd limits name the ss and ff corners too, which have no library yet, so `signoff/sky130hd.toml` gives them no `lib`, and `signoff/pending` lists both as `project:sky130hd-corners`. The sky130 configuration has the same Ceff benches and spec rows as the sg13g2 one, at tt. Its faults are the sg13g2 ones whose part exists in that kit: the longer NMOS of nor3_2 on its delay and on its slew, the pin capacitance scaled by 1000 and the swapped xnor2 tables, each built into the sky130 judged library, and the three Ceff faults, which the bench `ceff` runs again in the fault's copy. Two of the Ceff faults are not caught on sky130 and stand on `signoff/pending` as listed misses with their figures: the swapped pi leaves the sky130 named case under its bound, and the Elmore sink figures hold on the sample. At tt the sky130 sample is sky130_fd_sc_hd__nor3_2 and __xnor2_1, named in the `[samples]` table of its job. The sky130 ebufn_4 stays out of it, because each of its five harnesses costs a fresh ngspice and a model load, and CI has no time for them. The ebufn_4 items of `signoff/sky130hd.toml` stand on a `tool:` row for the same cause as the sg13g2 ones, with `tests/test_dcalc.py` checking the sky130 library too.
 
 ## Packages
 
