@@ -392,7 +392,7 @@ The project needs the `signoff` command of this machine; it judges what the proj
 
 CI cannot afford six whole libraries on two cores, so it rebuilds a fixed sample of each from a cold cache, named by corner in the `[samples]` table of each job and printed as `--cell` flags by `scripts/corner_sample CORNER [JOB]`. At tt the sample is sg13g2_nor3_2, sg13g2_xnor2_1 and sg13g2_ebufn_4, which cover negative unate, non-unate, `when`, three-state and capacitance arcs. At ss and ff it is sg13g2_nor3_2 alone, on both netlists, because it drives the named case of the Ceff check and the findings need both netlists of a cell. `characterise --judged` then writes each judged library, the committed full library with the sampled cell groups built afresh in their place. Each configuration names its judged library, `[[rebuilt]]` holds it equal to the committed one, and every fault that rebuilds a sampled cell or rewrites the Liberty reaches it. The Ceff check in CI and in the bench `ceff` runs on the sample's arcs, and the committed full report of every arc is judged by the bench `reports`. The fault `extracted_capacitors_dropped`, which raises Magic's `cthresh` past every capacitor, extracts and recharacterises sg13g2_nor3_2 into the judged extracted library. The fault is caught by `[[rebuilt]]`, because 18 entries of sg13g2_nor3_2 then move past 1 %. signoff's own rule on extracted netlists refuses that netlist too, since it holds 0 fF of the 3.84 fF that Magic finds, but it does so as an error item that a clean run never has, and signoff's fault check counts that as no catch. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures and of parts not built yet. A row whose reason starts with `tool:` marks an item where the command cannot judge the design, with what was seen. The ebufn_4 items of both configurations at every corner stand on such rows: signoff's arcs check puts the whole load index into the capacitor on Z, where the Liberty's index holds Z's own capacitance too, and `tests/test_dcalc.py` checks OpenSTA's delay calculation with each of the six libraries against ngspice on its own netlist at its corner in their place.
 
-`signoff/sg13g2.limits.toml` and `signoff/sky130hd.limits.toml` are equal copies of the locked limits, so `signoff lock` passes. Do not edit them. Each names the six drivers and the two mapping cells of its kit, and signoff judges all eight in each configuration. The sky130hd limits name the ss and ff corners too, which have no library yet, so `signoff/sky130hd.toml` gives them no `lib`, and `signoff/pending` lists both as `project:sky130hd-corners`. The sky130 configuration has the same Ceff benches and spec rows as the sg13g2 one, at tt. Its faults are the sg13g2 ones whose part exists in that kit: the longer NMOS of nor3_2 on its delay and on its slew, the pin capacitance scaled by 1000 and the swapped xnor2 tables, each built into the sky130 judged library, and the three Ceff faults, which the bench `ceff` runs again in the fault's copy. Two of the Ceff faults are not caught on sky130 and stand on `signoff/pending` as listed misses with their figures: the swapped pi leaves the sky130 named case under its bound, and the Elmore sink figures hold on the sample. At tt the sky130 sample is sky130_fd_sc_hd__nor3_2 and __xnor2_1, named in the `[samples]` table of its job. The sky130 ebufn_4 stays out of it, because each of its five harnesses costs a fresh ngspice and a model load, and CI has no time for them. The ebufn_4 items of `signoff/sky130hd.toml` stand on a `tool:` row for the same cause as the sg13g2 ones, with `tests/test_dcalc.py` checking the sky130 library too.
+`signoff/sg13g2.limits.toml` and `signoff/sky130hd.limits.toml` are equal copies of the locked limits, so `signoff lock` passes. Do not edit them. Each names the six drivers and the two mapping cells of its kit, and signoff judges all eight in each configuration. The sky130hd limits name the ss and ff corners too, which have no library yet, so `signoff/sky130hd.toml` gives them no `lib`, and `signoff/pending` lists both as `project:sky130hd-corners`. The sky130 configuration has the same Ceff benches and spec rows as the sg13g2 one, at tt. Its faults are the sg13g2 ones whose part exists in that kit: the longer NMOS of nor3_2 on its delay and on its slew, the pin capacitance scaled by 1000 and the swapped xnor2 tables, each built into the sky130 judged library, and the three Ceff faults, which the bench `ceff` runs again in the fault's copy. One of the Ceff faults is not caught on sky130 and stands on `signoff/pending` as a listed miss with its figures: the swapped pi leaves the sky130 named case under its bound. At tt the sky130 sample is sky130_fd_sc_hd__nor3_2, __xnor2_1 and __buf_8, named in the `[samples]` table of its job. buf_8 is in it because the Elmore sink figures miss only where a strong driver loads a long net, so the fault `sink_elmore_only` needs it. The sky130 ebufn_4 stays out, because each of its five harnesses costs a fresh ngspice and a model load, and CI has no time for them. The ebufn_4 items of `signoff/sky130hd.toml` stand on a `tool:` row for the same cause as the sg13g2 ones, with `tests/test_dcalc.py` checking the sky130 library too.
 
 ## Packages
 
