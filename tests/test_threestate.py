@@ -5,6 +5,7 @@ import dataclasses
 import json
 import math
 from functools import partial
+from types import SimpleNamespace
 
 import pytest
 
@@ -15,7 +16,7 @@ from impedance_audit.characterise import (CharacterisationError, Characteriser, 
                                           disable_figures, edge_group, edge_of, grids_of, held_levels,
                                           output_index, output_transistor, second_disable_reading)
 from impedance_audit.kit import SKY130A
-from impedance_audit.liberty.read import read_library
+from impedance_audit.liberty.read import Table, Timing, read_library
 from impedance_audit.spice.cache import Cache, ngspice_library, point_key
 from impedance_audit.spice.deck import ENABLE_WAIT, LEAD, RELEASE, DeckError, Edge, edge_point, enable_point
 from impedance_audit.spice.pool import Pool
@@ -531,3 +532,33 @@ def test_output_index_refuses_a_first_load_below_the_pin():
         [6 * FEMTO, 6.8 * FEMTO], rel=1e-12)
     with pytest.raises(CharacterisationError, match="begins at 5.199 fF, below the pin's own 5.2 fF"):
         output_index([5.199 * FEMTO, 6 * FEMTO], 5.2 * FEMTO, 6 * FEMTO)
+
+
+# Window estimate of a disable arc whose shipped transition is a scalar
+
+
+def estimate_grid(tables: dict, scalars: dict):
+    timing = Timing("TE_B", "positive_unate", "three_state_disable", None, None, tables, scalars)
+    return SimpleNamespace(name="hand/TE_B-Z/rise", shipped=timing, output_rises=True, load_offset=0.0,
+                           input_rises=lambda state: True)
+
+
+HAND_DELAY = Table("hand", ("input_net_transition", "total_output_net_capacitance"), (1e-11, 1e-10),
+                   (1e-15, 1e-14), ((20e-12, 40e-12), (30e-12, 60e-12)))
+HAND_STATE = cell_logic.SideState("TE_B", "Z", (("A", 0),), "positive_unate", "three_state_disable")
+
+
+def test_a_scalar_transition_sizes_the_window_by_the_delay():
+    grid = estimate_grid({"cell_rise": HAND_DELAY}, {"rise_transition": 0.0})
+    edge = edge_of(grid, HAND_STATE, 1e-11, 1e-14, None)
+    assert edge.delay_estimate == approx(40e-12, rel=1e-12) and edge.slew_estimate == approx(40e-12, rel=1e-12)
+
+    # Take the table where there is one
+    transition = dataclasses.replace(HAND_DELAY, values=((5e-12, 6e-12), (7e-12, 8e-12)))
+    grid = estimate_grid({"cell_rise": HAND_DELAY, "rise_transition": transition}, {})
+    assert edge_of(grid, HAND_STATE, 1e-11, 1e-14, None).slew_estimate == approx(6e-12, rel=1e-12)
+
+
+def test_a_missing_transition_that_is_no_scalar_fails():
+    with pytest.raises(CharacterisationError, match="gives no rise_transition"):
+        edge_of(estimate_grid({"cell_rise": HAND_DELAY}, {}), HAND_STATE, 1e-11, 1e-14, None)

@@ -10,7 +10,7 @@ The tool is a chain of stages, each reading and writing files.
 
 | stage | module | reads | writes |
 |---|---|---|---|
-| kit | `kit.py` | `$PDK_ROOT/ihp-sg13g2`, `cornerMOSlv.lib` | corner records, run folders with the kit's `.spiceinit` |
+| kit | `kit.py` | the job's kit under `$PDK_ROOT`, its model library | kit and corner records, run folders with the kit's init file as `.spiceinit` |
 | header | `liberty/read.py` | shipped Liberty of the corner | thresholds, slew derate, units, index templates, cell pins and functions |
 | cells | `cells.py` | kit stdcell SPICE, Liberty `function` | `build/netlists/CELL.sp`, arcs and side states by the Boolean difference |
 | extraction | `extract.py`, `extract/magic_extract.tcl`, `extract/netgen_setup.tcl` | kit GDS, the kit's Magic technology file, kit netlist | `build/extracted/ihp-sg13g2/CELL.spice`, matched by netgen |
@@ -61,7 +61,7 @@ The two records differ where the kits do.
 | channel current | `@n.xcell.X.nMODEL[ids]` | `@m.xcell.X.mMODEL[id]` |
 | wire RC of the test nets | the flow's `platforms/ihp-sg13g2/setRC.tcl`, Metal2 to Metal4 | `platforms/sky130hd/setRC.tcl`, met2 to met4 |
 
-Only the sky130 tt corner is built so far. A sky130 deck loads its model library in about 5 s against 0.13 s for sg13g2, so each worker keeps the harness that it has loaded and takes that harness's queued work first. The output stage of sky130_fd_sc_hd__ebufn_4 drives Z through four parallel fingers on each side, and the second disable reading takes the first finger, because fingers that share nets, gate, model and size carry equal shares of the current. The shipped sky130 Liberty gives the disable transitions of that cell as scalar tables of 0, which the reader keeps apart from the tables and the findings hold against the own tables, and it gives Z a single `capacitance`, which stands for both edges when the load index moves to the measured capacitance of Z. A shipped index that began below the pin's own capacitance would hold a load that no net can give, and `characterise` refuses it. At a slow input the sky130 disable end point comes before the input's threshold crossing, so a disable delay may be negative, as the shipped tables' are. An end point before the input ramp starts still fails.
+Only the sky130 tt corner is built so far. A sky130 deck loads its model library in about 5 s against 0.13 s for sg13g2, so each worker keeps the harness that it has loaded and takes that harness's queued work first, and workers that change harness take one that no other worker holds. A second load of the combined library in one ngspice session took twice the CPU time of the first, and each further load longer still, so a sky130 worker starts a fresh ngspice for each harness. The output stage of sky130_fd_sc_hd__ebufn_4 drives Z through four parallel fingers on each side, and the second disable reading takes the first finger, because fingers that share nets, gate, model and size carry equal shares of the current. The shipped sky130 Liberty gives the disable transitions of that cell as scalar tables of 0, which the reader keeps apart from the tables and the findings hold against the own tables, and it gives Z a single `capacitance`, which stands for both edges when the load index moves to the measured capacitance of Z. A shipped index that began below the pin's own capacitance would hold a load that no net can give, and `characterise` refuses it. At a slow input the sky130 disable end point comes before the input's threshold crossing, so a disable delay may be negative, as the shipped tables' are. An end point before the input ramp starts still fails.
 
 Thresholds, slew derate and units come from the shipped header. The input is a straight ramp whose time between the slew thresholds equals the index slew times the derate. Delay runs from the input's threshold crossing to the output's, and the table slew is the time between the output's slew thresholds divided by the derate.
 
@@ -295,7 +295,7 @@ The command `impedance-audit` has these sub-commands.
 | `nets [--job FILE] [--out DIR] [--verilog DIR]` | regenerate the test nets of the job's kit as SPEF (default `tests/cases/nets`, or `tests/cases/nets_PLATFORM` for sky130A) with a Verilog netlist each (default `sta/nets`, or `sta/nets_PLATFORM`) |
 | `kits [--job FILE --job FILE] [--corner NAME] [--out FILE]` | the two jobs' kits side by side, by default the default job and `impedance_audit/jobs/sky130hd.toml`, into `reports/kits_CORNER.md` |
 
-Every sub-command but `paths`, `nets` and `kits` takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default: the job's `build` key, else `build`) and `-j N` (default: the cores the process may use). Give `--job impedance_audit/jobs/sky130hd.toml` to run a stage for sky130A. `scripts/sta_nets --job FILE` reads that kit's test nets in OpenSTA with its own library. A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice.
+Every sub-command but `paths`, `nets` and `kits` takes `--job FILE` (default: the embedded job `impedance_audit/jobs/default.toml`), `--corner NAME`, `--build DIR` (default: the job's `build` key, else `build`) and `-j N` (default: the cores the process may use). Give `--job impedance_audit/jobs/sky130hd.toml` to run a stage for sky130A. `scripts/sta_nets --job FILE` reads that kit's test nets in OpenSTA with its own library. A missing or garbled input stops the command with a message naming the file and, for Liberty, the line. A point whose window ends before a crossing is run again with twice the stop time, at most twice. A transient that ngspice stops for too small a time step is run again with halved steps, at most twice; a sky130 pi run of nor3_2 stopped so at the corner of its input ramp and ran with one halving.
 
 Each worker process takes one work item at a time and writes ngspice's output to `ngspice.log` in its run folder as it comes. When a point fails or the worker crashes, only that item is retried, once, in a new worker. A second failure stops the stage with a non-zero exit. The message names the cell, the deck's hash, the point, the line of the deck or netlist that ngspice rejected, and ngspice's own last messages. ngspice does not always give the line. The tool then takes the line that ngspice quotes or numbers, or the line that gives a parameter named in ngspice's message a malformed value, and says so when it finds none.
 
