@@ -52,6 +52,11 @@ def stage(name: str):
     print(f"stage {name}: {time.monotonic() - started:.1f} s", flush=True)
 
 
+def kit_name_of(job: dict) -> str:
+    """The kit that a job names, else the default kit."""
+    return job.get("kit", kit_module.DEFAULT_KIT)
+
+
 def load_job(path: Path | None) -> dict:
     path = path or JOBS / "default.toml"
     try:
@@ -64,7 +69,7 @@ def load_job(path: Path | None) -> dict:
         if key not in job:
             raise JobError(f"{path}: key {key!r} missing")
     try:
-        record = kit_module.kit_record(job.get("kit", kit_module.DEFAULT_KIT))
+        record = kit_module.kit_record(kit_name_of(job))
     except kit_module.KitError as error:
         raise JobError(f"{path}: {error}") from error
     corners = [row.name for row in record.corners]
@@ -89,7 +94,7 @@ class Project:
         self.corner_name = arguments.corner or self.job["corner"]
         self.build = Path(arguments.build or self.job.get("build", "build"))
         self.jobs = arguments.jobs
-        self.kit = kit_module.open_kit(name=self.job.get("kit", kit_module.DEFAULT_KIT))
+        self.kit = kit_module.open_kit(name=kit_name_of(self.job))
         self.corner = kit_module.corner(self.kit, self.corner_name)
         self.cells = list(self.job["cells"])
         self.netlist = getattr(arguments, "netlist", None) or characterisation.PLAIN
@@ -344,7 +349,7 @@ def parser() -> argparse.ArgumentParser:
 def command_nets(arguments) -> None:
     """Write the test nets of the job's kit into the given folders, else into the kit's own ones."""
     job = load_job(arguments.job)
-    record = kit_module.kit_record(job.get("kit", kit_module.DEFAULT_KIT))
+    record = kit_module.kit_record(kit_name_of(job))
     root = testnets.ROOT
     spef = arguments.out or testnets.spef_folder(record).relative_to(root)
     verilog = arguments.verilog or testnets.verilog_folder(record).relative_to(root)

@@ -61,7 +61,7 @@ The two records differ where the kits do.
 | channel current | `@n.xcell.X.nMODEL[ids]` | `@m.xcell.X.mMODEL[id]` |
 | wire RC of the test nets | the flow's `platforms/ihp-sg13g2/setRC.tcl`, Metal2 to Metal4 | `platforms/sky130hd/setRC.tcl`, met2 to met4 |
 
-Only the sky130 tt corner is built so far. A sky130 deck loads its model library in about 5 s against 0.13 s for sg13g2, so each worker keeps the harness that it has loaded and takes that harness's queued work first, and workers that change harness take one that no other worker holds. A second load of the combined library in one ngspice session took twice the CPU time of the first, and each further load longer still, so a sky130 worker starts a fresh ngspice for each harness. The output stage of sky130_fd_sc_hd__ebufn_4 drives Z through four parallel fingers on each side, and the second disable reading takes the first finger, because fingers that share nets, gate, model and size carry equal shares of the current. The shipped sky130 Liberty gives the disable transitions of that cell as scalar tables of 0, which the reader keeps apart from the tables and the findings hold against the own tables, and it gives Z a single `capacitance`, which stands for both edges when the load index moves to the measured capacitance of Z. A shipped index that began below the pin's own capacitance would hold a load that no net can give, and `characterise` refuses it. At a slow input the sky130 disable end point comes before the input's threshold crossing, so a disable delay may be negative, as the shipped tables' are. An end point before the input ramp starts still fails.
+Only the sky130 tt corner is built so far. A sky130 deck loads its model library in about 5 s against 0.13 s for sg13g2, measured on the harness of nor3_2 of each kit in one ngspice session on one core, so each worker keeps the harness that it has loaded and takes that harness's queued work first, and workers that change harness take one that no other worker holds. Loading the three harnesses of sky130_fd_sc_hd__ebufn_4 twice over in one ngspice session took 4.8, 11, 22, 32, 34 and 51 s of CPU time, so a sky130 worker starts a fresh ngspice for each harness. The output stage of sky130_fd_sc_hd__ebufn_4 drives Z through four parallel fingers on each side, and the second disable reading takes the first finger, because fingers that share nets, gate, model and size carry equal shares of the current. The shipped sky130 Liberty gives the disable transitions of that cell as scalar tables of 0, which the reader keeps apart from the tables and the findings hold against the own tables, and it gives Z a single `capacitance`, which stands for both edges when the load index moves to the measured capacitance of Z. A shipped index that began below the pin's own capacitance would hold a load that no net can give, and `characterise` refuses it. At a slow input the sky130 disable end point comes before the input's threshold crossing, so a disable delay may be negative, as the shipped tables' are. An end point before the input ramp starts still fails.
 
 Thresholds, slew derate and units come from the shipped header. The input is a straight ramp whose time between the slew thresholds equals the index slew times the derate. Delay runs from the input's threshold crossing to the output's, and the table slew is the time between the output's slew thresholds divided by the derate.
 
