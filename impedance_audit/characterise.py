@@ -23,8 +23,9 @@ NETLIST_KINDS = (PLAIN, EXTRACTED)
 REFINE_PERCENT = 1.0
 REFINE_SECONDS = 0.5e-12
 
-# Index points an axis may reach
+# Index points an axis may reach by refinement, and where the arcs bound between index points needs them
 AXIS_LIMIT = 13
+EXTENDED_LIMIT = 20
 
 # Agreement of the two pin charge readings: percent or farads, whichever is larger
 PIN_CHECK_PERCENT = 3.0
@@ -52,9 +53,18 @@ SCREEN_PERCENT = 2.0
 MATCH_PERCENT = 0.1
 MATCH_SECONDS = 0.1e-12
 
+# Tied states: a delay within this percentage or these seconds of the slowest, whichever is larger, ties with it
+TIE_PERCENT = 2.5
+TIE_SECONDS = 1e-12
+
 
 class CharacterisationError(RuntimeError):
     """A measured figure is not physical or a shipped arc to size windows is missing."""
+
+
+def ties(delay: float, slowest: float) -> bool:
+    """Tell whether a state's delay ties with the slowest delay at the same point."""
+    return delay >= slowest - max(abs(slowest) * TIE_PERCENT / 100.0, TIE_SECONDS)
 
 
 class DisableReadingMiss(CharacterisationError):
@@ -82,6 +92,9 @@ class Grid:
     load_offset: float = 0.0
     when: str | None = None
     left_out: dict | None = None
+    arc_misses: dict = field(default_factory=dict)
+    preferences: dict = field(default_factory=dict)
+    free_charges: dict = field(default_factory=dict)
 
     @property
     def name(self) -> str:
@@ -119,8 +132,43 @@ class Grid:
             raise CharacterisationError(f"{self.name}: no side state to pick at slew {slew:.4g} s, load {load:.4g} F")
         return best
 
+    def preference(self, states) -> list[cell_logic.SideState]:
+        """Order states by the index points where they tie with the slowest, most first, group order between
+        equals, so that a table keeps one state wherever the ties allow it."""
+        key = (tuple(state.levels for state in states), tuple(self.slews), tuple(self.loads))
+        if key not in self.preferences:
+            counts = {state.levels: 0 for state in states}
+            for slew in self.slews:
+                for load in self.loads:
+                    delays = {state.levels: self.measured[(state.levels, slew, load)]["delay"] for state in states}
+                    slowest = max(delays.values())
+                    for levels, delay in delays.items():
+                        counts[levels] += ties(delay, slowest)
+            self.preferences[key] = sorted(states, key=lambda state: -counts[state.levels])
+        return self.preferences[key]
+
+    def chosen(self, slew: float, load: float, states=None) -> tuple[cell_logic.SideState, dict]:
+        """Pick the state whose transition is written at a point: the first by preference that ties with the
+        slowest there. A state not simulated at the point is passed over."""
+        states = self.active if states is None else states
+        present = [state for state in states if (state.levels, slew, load) in self.measured]
+        slowest = self.worst(slew, load, present)[1]["delay"]
+        for state in self.preference(states):
+            figures = self.measured.get((state.levels, slew, load))
+            if figures is not None and ties(figures["delay"], slowest):
+                return state, figures
+        raise CharacterisationError(f"{self.name}: no state ties with the slowest at slew {slew:.4g} s, "
+                                    f"load {load:.4g} F")
+
+    def pick(self, slew: float, load: float, quantity: str, states=None) -> tuple[cell_logic.SideState, dict]:
+        """The state that gives a quantity at a point: the chosen tied state for the transition, the slowest for
+        every other quantity."""
+        if quantity == "transition":
+            return self.chosen(slew, load, states)
+        return self.worst(slew, load, states)
+
     def table(self, quantity: str, states=None) -> list[list[float]]:
-        return [[self.worst(slew, load, states)[1][quantity] for load in self.loads] for slew in self.slews]
+        return [[self.pick(slew, load, quantity, states)[1][quantity] for load in self.loads] for slew in self.slews]
 
 
 @dataclass
@@ -653,7 +701,9 @@ class Characteriser:
             added = self.refine_round()
             if not added:
                 break
+        self.check_between()
         self.probe_listed()
+        self.measure_free_charges()
         self.measure([(grid, slew, load) for grid in self.when_grids for slew in grid.slews for load in grid.loads],
                      "characterise: shipped when groups")
         self.measure_stages()
@@ -801,6 +851,67 @@ class Characteriser:
                 self.measure(filled, f"characterise: refine {self.rounds} {axis} fill")
         return added
 
+    def check_between(self) -> None:
+        """Simulate every state at the geometric middle of each interval that the second differences flag against
+        the arcs bound, on full axes too, add a middle that misses where its axis has room, and leave out each arc
+        whose table still misses.
+
+        A transition that misses between two points whose tables come from different states is left as it is,
+        because no added point takes the change of state out of an interval.
+        """
+        for round_number in itertools.count(1):
+            added, found = 0, {}
+            for axis in ("load", "slew"):
+                candidates = [(grid, middle, lines) for grid in self.grids
+                              for middle, lines in flagged_between(grid, axis)]
+                if not candidates:
+                    continue
+                self.measure([(grid, slew, load) for grid, middle, lines in candidates
+                              for _, slew, load in line_points(grid, axis, middle, lines)],
+                             f"characterise: between {round_number} {axis}")
+                filled = []
+                for grid in self.grids:
+                    insertable: dict[float, float] = {}
+                    for owner, middle, lines in candidates:
+                        if owner is not grid:
+                            continue
+                        for view, miss, smooth in between_misses(grid, axis, middle, lines):
+                            views = found.setdefault(id(grid), (grid, {}))[1]
+                            views[view] = worse_miss(views.get(view), miss)
+                            if smooth:
+                                insertable[middle] = max(insertable.get(middle, 0.0), miss["ratio"])
+
+                    # Take the middles furthest past the bound where the axis has too little room for all
+                    room = max(EXTENDED_LIMIT - len(grid.loads if axis == "load" else grid.slews), 0)
+                    taken = sorted(insertable, key=lambda middle: (-insertable[middle], middle))[:room]
+                    if taken:
+                        x = grid.loads if axis == "load" else grid.slews
+                        x.extend(taken)
+                        x.sort()
+                        added += len(taken)
+                        for middle in taken:
+                            filled.extend(line_points(grid, axis, middle, grid.slews if axis == "load" else grid.loads))
+                if filled:
+                    self.measure(filled, f"characterise: between {round_number} {axis} fill")
+            if added:
+                continue
+
+            # Leave out each arc that still misses on the final index, the whole group where the grid has one arc
+            for grid, views in found.values():
+                grid.arc_misses = views
+                if len(grid.arcs) <= 1:
+                    for miss in views.values():
+                        grid.left_out = worse_miss(grid.left_out, miss)
+                for view, miss in sorted(views.items()):
+                    when = grid.arcs[view].when if view < len(grid.arcs) else None
+                    arc = f"when {when}" if when else "without when"
+                    print(f"characterise: {grid.name} {arc}: the {miss['quantity']} table gives "
+                          f"{miss['table'] * 1e12:.2f} ps at {miss['slew'] * 1e12:.4g} ps and "
+                          f"{miss['load'] * 1e15:.4g} fF, ngspice {miss['simulated'] * 1e12:.2f} ps, "
+                          f"{miss['ratio']:.2f} times {ARC_PERCENT:g} % or {ARC_SECONDS * 1e12:g} ps: left out of "
+                          f"the library", flush=True)
+            return
+
     def probe_listed(self) -> None:
         """Simulate the point of each listed arc of the built cells and leave the arc out where its table misses
         there past the arcs check's bound; a listed arc whose table holds fails, so no entry outlives its cause."""
@@ -832,15 +943,48 @@ class Characteriser:
             print(f"characterise: {label}: left out of the library", flush=True)
             grid.left_out = worse_miss(grid.left_out, miss)
 
+    def measure_free_charges(self) -> None:
+        """Read the pin charge of each disable edge while the enabled cell drives its output into the smallest
+        index load, at every index slew and side state of the disable grids.
+
+        The disable bench holds the output against the driver, so the output stage conducts into that source until
+        it turns off, and that contention adds charge through the pin that no working bus presents; this bench
+        leaves the output to the cell alone.
+        """
+        disables = [grid for grid in self.grids if grid.group.timing_type == cell_logic.THREE_STATE_DISABLE]
+        if not disables:
+            return
+        thresholds = self.context.header.thresholds
+        vdd = self.context.corner.vdd
+        work, lookup = {}, []
+        for grid in disables:
+            harness = self.setups[grid.cell].harness
+            for state in grid.group.states:
+                for slew in grid.slews:
+                    edge = Edge(state.related_pin, state.output_pin, grid.input_rises(state), grid.output_rises,
+                                state.levels, slew, grid.loads[0], None, 0.0, 0.0, grid.load_offset)
+                    point = charge_point(harness, state.related_pin, edge.input_rises, state.levels, slew,
+                                         thresholds, vdd, load=edge.external_load)
+                    work.setdefault(harness.key, (harness, []))[1].append(point)
+                    lookup.append((grid, state, edge, point))
+        results = self.context.pool.run(list(work.values()), "characterise: disable pin charge")
+        for grid, state, edge, point in lookup:
+            value, mirrored = charge_readings(results[point.key]["measures"], edge, vdd)
+            grid.free_charges[(state.levels, edge.slew)] = {"capacitance": value, "mirror_capacitance": mirrored}
+
     def capacitances(self, cell_name: str) -> dict[str, dict]:
         """Read the pin charge at the smallest load, every index slew and side state, each input edge.
 
         A state that screening left out has readings only at the screen points, which hold the smallest and
-        the largest index slew at the smallest load; a kept state must have one at every index slew.
+        the largest index slew at the smallest load; a kept state must have one at every index slew. A disable
+        edge is read with the output left to the cell, not from the disable bench.
         """
         readings: dict[str, list[ChargeReading]] = {}
         for grid in self.grids:
             if grid.cell != cell_name:
+                continue
+            if grid.group.timing_type == cell_logic.THREE_STATE_DISABLE:
+                readings = disable_readings(grid, readings)
                 continue
             load = grid.loads[0]
             kept = {state.levels for state in grid.active}
@@ -858,6 +1002,22 @@ class Characteriser:
                         ChargeReading(edge, slew, state.levels, measured["capacitance"],
                                       measured["mirror_capacitance"]))
         return {pin: pin_capacitance(cell_name, pin, items) for pin, items in readings.items()}
+
+
+def disable_readings(grid: Grid, readings: dict[str, list[ChargeReading]]) -> dict[str, list[ChargeReading]]:
+    """Add a disable grid's pin charge readings with the output left to the cell, one at every index slew and side
+    state."""
+    for state in grid.group.states:
+        edge = "rise" if grid.input_rises(state) else "fall"
+        for slew in grid.slews:
+            figures = grid.free_charges.get((state.levels, slew))
+            if figures is None:
+                reading = ChargeReading(edge, slew, state.levels, math.nan, math.nan)
+                raise CharacterisationError(f"{grid.cell} pin {state.related_pin}, {reading.describe()}: no charge "
+                                            f"measured with the output left to the cell")
+            readings.setdefault(state.related_pin, []).append(
+                ChargeReading(edge, slew, state.levels, figures["capacitance"], figures["mirror_capacitance"]))
+    return readings
 
 
 def pin_check(integrated: float, mirrored: float) -> float:
@@ -879,7 +1039,7 @@ def second_difference(x: list[float], values: list[float], node: int) -> float:
     return 2.0 * (right - left) / (x[node + 1] - x[node - 1])
 
 
-def predicted_ratios(x: list[float], values: list[float]) -> list[float]:
+def predicted_ratios(x: list[float], values: list[float], limit=bound) -> list[float]:
     """Predict each interval's midpoint miss of linear interpolation, over its bound."""
     if len(x) < 3:
         return [0.0] * (len(x) - 1)
@@ -890,7 +1050,7 @@ def predicted_ratios(x: list[float], values: list[float]) -> list[float]:
         width = x[interval + 1] - x[interval]
         miss = max(curvature[node] for node in nodes) * width ** 2 / 8.0
         midpoint_value = (values[interval] + values[interval + 1]) / 2.0
-        ratios.append(miss / bound(midpoint_value))
+        ratios.append(miss / limit(midpoint_value))
     return ratios
 
 
@@ -1009,14 +1169,23 @@ def interval_of(grid: Grid, axis: str, midpoint: float) -> tuple[float, float]:
 
 def deciding_states(grid: Grid, axis: str, midpoint: float, other: float,
                     states: list[cell_logic.SideState]) -> list[cell_logic.SideState]:
-    """The states of one arc that are slowest at either end of a midpoint's interval on one line."""
+    """The states of one arc that give its delay or its transition at either end of a midpoint's interval on one
+    line."""
     chosen = []
     for at in interval_of(grid, axis, midpoint):
         slew, load = (other, at) if axis == "load" else (at, other)
-        state = grid.worst(slew, load, states)[0]
-        if state not in chosen:
-            chosen.append(state)
+        for quantity in QUANTITIES:
+            state = grid.pick(slew, load, quantity, states)[0]
+            if state not in chosen:
+                chosen.append(state)
     return chosen
+
+
+def simulated_value(grid: Grid, slew: float, load: float, quantity: str, states, deciding) -> float:
+    """A quantity at a point off the index, from the deciding states simulated there."""
+    if quantity == "transition":
+        return grid.chosen(slew, load, states)[1][quantity]
+    return grid.worst(slew, load, deciding)[1][quantity]
 
 
 def candidate_points(grid: Grid, axis: str, midpoint: float, others: list[float]) -> list[tuple]:
@@ -1032,7 +1201,7 @@ def candidate_points(grid: Grid, axis: str, midpoint: float, others: list[float]
 def misses(grid: Grid, axis: str, midpoint: float, others: list[float]) -> bool:
     """Compare a simulated midpoint with interpolation between its neighbours, on the given lines.
 
-    The midpoint is read from the states that are slowest at either end of its interval, which are the ones
+    The midpoint is read from the states that give the table at either end of its interval, which are the ones
     simulated there; a midpoint that joins the index gets every state before its table is written.
     """
     low, high = interval_of(grid, axis, midpoint)
@@ -1041,11 +1210,12 @@ def misses(grid: Grid, axis: str, midpoint: float, others: list[float]) -> bool:
         for other in others:
             deciding = deciding_states(grid, axis, midpoint, other, states)
             for quantity in QUANTITIES:
-                def value(at, among):
+                def value(at):
                     slew, load = (other, at) if axis == "load" else (at, other)
-                    return grid.worst(slew, load, among)[1][quantity]
-                interpolated = value(low, states) + share * (value(high, states) - value(low, states))
-                simulated = value(midpoint, deciding)
+                    return grid.pick(slew, load, quantity, states)[1][quantity]
+                interpolated = value(low) + share * (value(high) - value(low))
+                slew, load = (other, midpoint) if axis == "load" else (midpoint, other)
+                simulated = simulated_value(grid, slew, load, quantity, states, deciding)
                 if abs(simulated - interpolated) > bound(simulated):
                     return True
     return False
@@ -1058,6 +1228,40 @@ def insert_points(grid: Grid, axis: str, points: list[float]) -> list[float]:
     x.extend(taken)
     x.sort()
     return taken
+
+
+def flagged_between(grid: Grid, axis: str) -> list[tuple[float, list[float]]]:
+    """Geometric middles of the intervals whose predicted miss reaches the screen share of the arcs bound, each
+    with the lines that flag it."""
+    x = grid.loads if axis == "load" else grid.slews
+    others = grid.slews if axis == "load" else grid.loads
+    flagged: dict[int, set] = {}
+    for states in grid.views():
+        for quantity in QUANTITIES:
+            for other, line in zip(others, lines_of(grid, axis, quantity, states)):
+                for interval, ratio in enumerate(predicted_ratios(x, line, arc_bound)):
+                    if ratio >= SCREEN_SHARE:
+                        flagged.setdefault(interval, set()).add(other)
+    return [(math.sqrt(x[interval] * x[interval + 1]), sorted(lines)) for interval, lines in sorted(flagged.items())]
+
+
+def between_misses(grid: Grid, axis: str, middle: float, others: list[float]) -> list[tuple[int, dict, bool]]:
+    """Each arc's miss past the arcs bound at a simulated middle, on the given lines, and whether an added point
+    could mend it: a delay always, a transition where one state gives the table at both ends."""
+    low, high = interval_of(grid, axis, middle)
+    found = []
+    for view, states in enumerate(grid.views()):
+        for other in others:
+            slew, load = (other, middle) if axis == "load" else (middle, other)
+            miss = table_miss(grid, slew, load, states)
+            if miss["ratio"] <= 1.0:
+                continue
+            smooth = True
+            if miss["quantity"] == "transition":
+                ends = [(other, at) if axis == "load" else (at, other) for at in (low, high)]
+                smooth = len({grid.chosen(*end, states)[0].levels for end in ends}) == 1
+            found.append((view, miss, smooth))
+    return found
 
 
 def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
@@ -1082,6 +1286,8 @@ def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
             "transition": grid.table("transition"),
             "worst_state": [[dict(grid.worst(slew, load)[0].levels) for load in grid.loads]
                             for slew in grid.slews],
+            "transition_state": [[dict(grid.chosen(slew, load)[0].levels) for load in grid.loads]
+                                 for slew in grid.slews],
             "stage_node": stage,
             "single_stage_input": characteriser.single_stage_input[cell_name],
         }
@@ -1092,14 +1298,21 @@ def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
 
         # Write each arc's tables from the screened states it allows
         record["arcs"] = []
-        for arc, states in zip(grid.arcs, grid.views()):
+        for view, (arc, states) in enumerate(zip(grid.arcs, grid.views())):
             record["arcs"].append({
                 "timing_sense": arc.sense, "when": arc.when, "sdf_cond": arc.sdf_cond,
                 "states": [dict(state.levels) for state in arc.states],
                 "delay": grid.table("delay", states), "transition": grid.table("transition", states),
                 "worst_state": [[dict(grid.worst(slew, load, states)[0].levels) for load in grid.loads]
                                 for slew in grid.slews],
+                "transition_state": [[dict(grid.chosen(slew, load, states)[0].levels) for load in grid.loads]
+                                     for slew in grid.slews],
             })
+
+            # Name an arc of several whose table misses between index points
+            miss = grid.arc_misses.get(view)
+            if miss is not None and len(grid.arcs) > 1:
+                record["arcs"][-1]["left_out"] = miss
         record["kept"] = [dict(state.levels) for state in grid.active]
         record["screen"] = grid.screen
 
@@ -1172,17 +1385,32 @@ def left_out_problem(entry, cells: list[str], corners: list[str]) -> str | None:
     return None
 
 
-def table_miss(grid, slew: float, load: float) -> dict:
-    """The table's delay and transition at a simulated point off the index against the slowest state there, the
-    larger miss over the arcs check's bound first; equal misses keep the delay."""
+def arc_bound(value: float) -> float:
+    return max(abs(value) * ARC_PERCENT / 100.0, ARC_SECONDS)
+
+
+def table_miss(grid, slew: float, load: float, states=None) -> dict:
+    """An arc's tables at a point off the index where its states were simulated, the larger miss over the arcs
+    check's bound first; equal misses keep the delay.
+
+    The delay is held against the slowest state there, the transition against the nearest transition of the
+    states whose delay comes within the arcs bound of the slowest.
+    """
+    states = grid.active if states is None else states
+    slowest = grid.worst(slew, load, states)[1]["delay"]
     worst = None
     for quantity in QUANTITIES:
-        table = lookup(grid.slews, grid.loads, grid.table(quantity), slew, load)
-        simulated = grid.worst(slew, load)[1][quantity]
-        found = {"check": "table between index points", "quantity": quantity, "slew": slew, "load": load,
+        table = lookup(grid.slews, grid.loads, grid.table(quantity, states), slew, load)
+        if quantity == "transition":
+            tied = [grid.measured[(state.levels, slew, load)] for state in states]
+            tied = [figures["transition"] for figures in tied if figures["delay"] >= slowest - arc_bound(slowest)]
+            simulated = min(tied, key=lambda value: abs(table - value) / arc_bound(value))
+        else:
+            simulated = slowest
+        found = {"check": f"{quantity} table between index points", "quantity": quantity, "slew": slew, "load": load,
                  "table": table, "simulated": simulated,
                  "error_percent": (table - simulated) / abs(simulated) * 100.0 if simulated else math.inf,
-                 "ratio": abs(table - simulated) / max(abs(simulated) * ARC_PERCENT / 100.0, ARC_SECONDS)}
+                 "ratio": abs(table - simulated) / arc_bound(simulated)}
         worst = worse_miss(worst, found)
     return worst
 

@@ -402,16 +402,20 @@ def simulated_when(record: dict, inputs: list[str]) -> dict[tuple, tuple[str, li
             for key, value in groups.items()}
 
 
-def left_out_arcs(records: list[dict]) -> dict[tuple[str, str, str], dict]:
-    """The arcs that a missed check of their own model leaves out of the own Liberty, by output pin, related pin
-    and timing type, with the miss furthest past its bound."""
+def left_out_arcs(records: list[dict]) -> dict[tuple, dict]:
+    """The arcs that a missed check of their own model leaves out of the own Liberty, with the miss furthest past
+    its bound: every group of an output pin, related pin and timing type, keyed by those three, or the one arc
+    without when of several, keyed by those three and None."""
     found = {}
     for record in records:
         for grid in record["grids"]:
-            miss = grid.get("left_out")
-            key = (grid["output_pin"], grid["related_pin"], grid["timing_type"])
-            if miss is not None and (key not in found or miss["ratio"] > found[key]["ratio"]):
-                found[key] = {"netlist": record.get("netlist", PLAIN), **miss}
+            base = (grid["output_pin"], grid["related_pin"], grid["timing_type"])
+            misses = [(base, grid["left_out"])] if "left_out" in grid else []
+            misses += [((*base, None), arc["left_out"]) for arc in grid.get("arcs", [])
+                       if arc["when"] is None and "left_out" in arc]
+            for key, miss in misses:
+                if key not in found or miss["ratio"] > found[key]["ratio"]:
+                    found[key] = {"netlist": record.get("netlist", PLAIN), **miss}
     return found
 
 
@@ -436,6 +440,8 @@ def compare_tables(cell: str, shipped: liberty_read.Cell, plain: Simulation, ext
     for key, (pin, timing) in sorted(timings_of(shipped, inputs).items(), key=lambda item: repr(item[0])):
         arc = arc_name(pin, timing) + (f" {timing.timing_sense}" if split_by_sense(key) else "")
         miss = (left_out or {}).get((pin, timing.related_pin, timing.timing_type))
+        if miss is None and timing.when is None and not split_by_sense(key):
+            miss = (left_out or {}).get((pin, timing.related_pin, timing.timing_type, None))
         if miss is not None:
             tally.left_out.append((cell, arc, miss))
             findings += scalar_findings(cell, arc, timing, {}, judged)

@@ -189,18 +189,28 @@ def estimated_window(bench: Bench, path: paths.Path, launch: str, slew: float) -
         load = sum(tree.capacitance.values())
         wire = max(elmore(tree).values(), default=0.0)
 
-        # Look up the plain arc
-        timings = [timing for timing in bench.own[stage.cell].pins[stage.output_pin].timings
-                   if timing.related_pin == stage.input_pin and timing.when is None
-                   and timing.timing_type == cell_logic.COMBINATIONAL]
-        if not timings:
-            raise PathSimError(f"{path.name} {stage.instance}: {OWN_LIBERTY} has no arc from "
-                               f"{stage.cell} {stage.input_pin}")
-        delay = lookup_table(timings[0].tables[f"cell_{edge}"], slew, load)
-        slew = lookup_table(timings[0].tables[f"{edge}_transition"], slew, load)
+        # Look up the stage's arc
+        timing = stage_timing(bench.own[stage.cell], stage, f"{path.name} {stage.instance}: {OWN_LIBERTY}")
+        delay = lookup_table(timing.tables[f"cell_{edge}"], slew, load)
+        slew = lookup_table(timing.tables[f"{edge}_transition"], slew, load)
         arrival += max(delay, 0.0) + wire
         slew = max(slew, 0.0) + 2 * wire
     return WINDOW_FACTOR * (arrival + slew)
+
+
+def stage_timing(cell: liberty_read.Cell, stage: paths.Stage, where: str) -> liberty_read.Timing:
+    """The own Liberty's combinational arc of a stage: the one without when, or, where the library leaves that
+    arc out, the one whose when holds at the stage's held levels."""
+    timings = [timing for timing in cell.pins[stage.output_pin].timings
+               if timing.related_pin == stage.input_pin and timing.timing_type == cell_logic.COMBINATIONAL]
+    found = [timing for timing in timings if timing.when is None]
+    if not found:
+        held = dict(stage.levels)
+        found = [timing for timing in timings if cell_logic.parse_function(timing.when).evaluate(held)]
+    if len(found) != 1:
+        raise PathSimError(f"{where}: {len(found)} arcs {stage.input_pin}-{stage.output_pin} of {cell.name} without "
+                           f"when, or with a when that holds at {paths.format_levels(stage.levels)}, not one")
+    return found[0]
 
 
 def stage_networks(path: paths.Path) -> tuple[dict[str, str], dict[str, str], list[str]]:

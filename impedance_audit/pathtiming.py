@@ -147,14 +147,11 @@ class StageCase:
 
 
 def timing_of(cell: liberty_read.Cell, stage: paths.Stage) -> liberty_read.Timing:
-    """The own Liberty's combinational arc of the stage without when, which carries the slowest side state."""
-    found = [timing for timing in cell.pins[stage.output_pin].timings
-             if timing.related_pin == stage.input_pin and timing.when is None
-             and timing.timing_type == "combinational"]
-    if len(found) != 1:
-        raise PathTimingError(f"{stage.instance}: the own Liberty has {len(found)} arcs {stage.input_pin}-"
-                              f"{stage.output_pin} of {stage.cell} without when, not one")
-    return found[0]
+    """The own Liberty's combinational arc of the stage: without when, or with the when of its held levels."""
+    try:
+        return pathsim.stage_timing(cell, stage, f"{stage.instance}: the own Liberty")
+    except pathsim.PathSimError as error:
+        raise PathTimingError(str(error)) from None
 
 
 def load_axis(table: liberty_read.Table) -> tuple[float, ...]:

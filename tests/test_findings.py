@@ -27,9 +27,14 @@ PICO = 1e-12
 FEMTO = 1e-15
 
 # Entries read by hand from lib/sg13g2_impedance_tt.lib and the kit's typical Liberty: sg13g2_xnor2_1 A to Y
-# without when, rise_transition at 2507.4 ps and the first load, 1 fF
+# when !B, rise_transition at 2507.4 ps and the first load, 1 fF
 XNOR_SHIPPED = 248.331
-XNOR_SIMULATED = 72.682
+XNOR_SIMULATED = 264.508
+
+# Arcs without when of sg13g2_xnor2_1 that the own libraries leave out
+XNOR_LEFT_OUT = {("Y", pin, "combinational", None): {"netlist": PLAIN, "check": "transition table between index points",
+                                                     "slew": 2507.4e-12, "error_percent": -37.6, "ratio": 7.52}
+                 for pin in ("A", "B")}
 
 # Z of sg13g2_ebufn_4: the kit's rise and fall values, and the driver-off readings of lib/sg13g2_impedance_tt.lib
 Z_SHIPPED = {"rise": 8.84142, "fall": 14.4988}
@@ -70,9 +75,10 @@ def both(plain: Cell, extracted: Cell | None = None, plain_when=None, extracted_
 
 def test_table_finding_by_hand(libraries):
     shipped, own = libraries
+    tally = Tally()
     found = findings.compare_tables("sg13g2_xnor2_1", shipped["sg13g2_xnor2_1"], *both(own["sg13g2_xnor2_1"]),
-                                    ["A", "B"], Tally())
-    chosen = [item for item in found if item.arc == "A-Y combinational" and item.table == "rise_transition"
+                                    ["A", "B"], tally, XNOR_LEFT_OUT)
+    chosen = [item for item in found if item.arc == "A-Y combinational when !B" and item.table == "rise_transition"
               and item.position == (approx(2507.4 * PICO, rel=1e-6), approx(1 * FEMTO, rel=1e-6))]
     assert len(chosen) == 1
     item = chosen[0]
@@ -82,9 +88,12 @@ def test_table_finding_by_hand(libraries):
     assert item.shipped == approx(XNOR_SHIPPED, rel=1e-5)
     assert item.plain == approx(XNOR_SIMULATED, rel=1e-4) and item.extracted == approx(XNOR_SIMULATED, rel=1e-4)
     assert item.error == approx(XNOR_SHIPPED - XNOR_SIMULATED, rel=1e-4)
-    assert item.severity == approx((XNOR_SHIPPED - XNOR_SIMULATED) / (0.05 * XNOR_SIMULATED), rel=1e-4)
+    assert item.severity == approx((XNOR_SIMULATED - XNOR_SHIPPED) / (0.05 * XNOR_SIMULATED), rel=1e-4)
     assert item.status == "resolved"
-    assert item.change == "write 72.68 ps (extracted netlist; plain netlist 72.68 ps)"
+    assert item.change == "write 264.51 ps (extracted netlist; plain netlist 264.51 ps)"
+
+    # Check the arcs without when are listed, not compared
+    assert sorted(arc for _, arc, _ in tally.left_out) == ["A-Y combinational", "B-Y combinational"]
 
 
 def flat(value: float) -> Cell:
@@ -724,6 +733,21 @@ def test_left_out_arcs_keep_the_worse_miss_in_either_order(first, second):
 def test_a_left_out_arc_names_the_netlist_whose_check_missed():
     extracted = left_record({"rise": {"ratio": 1.3}}, "extracted")
     assert findings.left_out_arcs([left_record({}), extracted])[("Y", "A", "combinational")]["netlist"] == "extracted"
+
+
+def test_a_left_out_arc_without_when_is_listed_apart_from_its_when_arcs():
+    # The own record leaves out only the arc without when; the shipped one is listed, not compared
+    miss = {"check": "transition table between index points", "slew": 2507e-12, "load": 5.9e-15,
+            "error_percent": -37.6, "ratio": 7.52}
+    record = {"netlist": "plain", "grids": [
+        {"output_pin": "Y", "related_pin": "A", "timing_type": "combinational", "output_edge": "rise",
+         "arcs": [{"when": None, "left_out": miss}, {"when": "B"}, {"when": "!B"}]}]}
+    left_out = findings.left_out_arcs([record])
+    print(left_out)
+    assert left_out == {("Y", "A", "combinational", None): {"netlist": "plain", **miss}}
+    tally = Tally()
+    found = findings.compare_tables("made_up", flat(130.0), *both(cell_of({})), ["A"], tally, left_out)
+    assert found == [] and tally.left_out == [("made_up", "A-Y combinational", {"netlist": "plain", **miss})]
 
 
 # A kit whose cells have no extracted netlist, and shipped tables of another form

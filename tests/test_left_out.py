@@ -21,11 +21,16 @@ def entry(**changes) -> dict:
     return listed
 
 
-def test_the_default_job_entry_is_usable():
-    job = cli.load_job(None)
-    print(job["left_out"])
-    assert job["left_out"] and all(left_out_problem(listed, job["cells"], CORNERS) is None
-                                   for listed in job["left_out"])
+def test_a_job_entry_loads_and_the_shipped_jobs_list_none(tmp_path):
+    job = tmp_path / "job.toml"
+    listed = entry()
+    job.write_text('corner = "tt"\nlibrary = "made_up"\ncells = ["sg13g2_ebufn_4"]\n\n[[left_out]]\n' +
+                   "".join(f"{key} = {value!r}\n".replace("'", '"') for key, value in listed.items()))
+    print(job.read_text())
+    assert cli.load_job(job)["left_out"] == [listed]
+
+    # Check the default job, whose misses between index points the characteriser finds itself
+    assert not cli.load_job(None).get("left_out")
 
 
 @pytest.mark.parametrize("changes, removed, message", [
@@ -65,13 +70,15 @@ class MadeUpGrid:
         self.values = {"delay": [[20 * PICO, 60 * PICO], [40 * PICO, 100 * PICO]],
                        "transition": [[10 * PICO, 50 * PICO], [30 * PICO, 70 * PICO]]}
         self.point = {"delay": delay, "transition": transition}
+        self.active = [SimpleNamespace(levels=(("A", 1),))]
+        self.measured = {(self.active[0].levels, 100 * PICO, 15 * FEMTO): self.point}
 
-    def table(self, quantity: str) -> list[list[float]]:
+    def table(self, quantity: str, states=None) -> list[list[float]]:
         return self.values[quantity]
 
-    def worst(self, slew: float, load: float):
+    def worst(self, slew: float, load: float, states=None):
         assert (slew, load) == (100 * PICO, 15 * FEMTO)
-        return None, self.point
+        return self.active[0], self.point
 
 
 # Read the tables by hand at 100 ps, 0.9 of the slew interval, and 15 fF, half the load interval:

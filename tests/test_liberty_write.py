@@ -278,3 +278,34 @@ def test_the_header_names_the_miss_furthest_past_its_bound(header, first, second
 def test_a_library_without_misses_names_none(header, tmp_path):
     text = write_text(header, [record()], tmp_path).read_text()
     assert "Left out" not in text and text.count("timing ()") == 1
+
+
+def table_between(ratio: float, error: float) -> dict:
+    return {"check": "transition table between index points", "quantity": "transition", "slew": 50.2e-12,
+            "load": 7.6e-15, "table": 73.5e-12, "simulated": 95.3e-12, "error_percent": error, "ratio": ratio}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_an_arc_without_when_that_misses_is_left_out_and_its_when_arcs_kept(header, tmp_path, edge):
+    # Either edge's miss on the arc without when drops that group alone
+    missed = when_record()
+    grid = next(item for item in missed["grids"] if item["output_edge"] == edge)
+    grid["arcs"][0]["left_out"] = table_between(4.6, -22.9)
+    text = write_text(header, [missed], tmp_path).read_text()
+    print(text[:700])
+    assert (" Left out: sg13g2_inv_1 A-Y combinational without when, whose transition table between index points "
+            "misses by -22.9 % at 50.2 ps and 7.6 fF.") in text
+    _, cells = read.read_library(tmp_path / "made_up_tt.lib", ["sg13g2_inv_1"])
+    timings = cells["sg13g2_inv_1"].pins["Y"].timings
+    assert [(timing.timing_sense, timing.when) for timing in timings] == [("positive_unate", "B"),
+                                                                         ("negative_unate", "!B")]
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 4.6), (4.6, 1.2)])
+def test_an_arc_named_on_both_edges_keeps_the_larger_miss(header, first, second):
+    # Unequal misses of one arc on the two edges, in both orders, name the larger
+    missed = when_record()
+    missed["grids"][0]["arcs"][1]["left_out"] = table_between(first, first * 5)
+    missed["grids"][1]["arcs"][1]["left_out"] = table_between(second, second * 5)
+    [(arc, kept)] = write.left_out_arcs([missed])
+    assert arc == "sg13g2_inv_1 A-Y combinational when B" and kept["ratio"] == 4.6

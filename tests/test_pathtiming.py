@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from impedance_audit import pathsim, pathtiming
-from impedance_audit.liberty.read import read_library
+from impedance_audit.liberty.read import Timing, read_library
 from impedance_audit.table import lookup_table
 
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default
@@ -149,3 +149,30 @@ def test_timing_at_another_corner_is_refused(tmp_path):
     project = SimpleNamespace(corner_name="ss", build=tmp_path)
     with pytest.raises(pathtiming.PathTimingError, match="run at tt only"):
         pathtiming.command_timing(project)
+
+
+# Arc of a stage where the library leaves the arc without when out
+
+
+def stage_cell(*conditions) -> SimpleNamespace:
+    timings = tuple(Timing("A", "positive_unate" if when == "B" else "negative_unate", "combinational", when, None,
+                           {"cell_rise": when}) for when in conditions)
+    return SimpleNamespace(name="sg13g2_xnor2_1", pins={"Y": SimpleNamespace(timings=timings)})
+
+
+@pytest.mark.parametrize("level, when", [(1, "B"), (0, "!B")])
+def test_a_stage_takes_the_when_arc_of_its_held_levels_in_either_order(level, when):
+    stage = SimpleNamespace(input_pin="A", output_pin="Y", levels=(("B", level),))
+    for conditions in (("B", "!B"), ("!B", "B")):
+        timing = pathsim.stage_timing(stage_cell(*conditions), stage, "made-up path")
+        assert timing.when == when
+
+
+def test_a_stage_prefers_the_arc_without_when_and_refuses_none():
+    stage = SimpleNamespace(input_pin="A", output_pin="Y", levels=(("B", 1),))
+    assert pathsim.stage_timing(stage_cell("B", None, "!B"), stage, "made-up path").when is None
+    with pytest.raises(pathsim.PathSimError, match="not one"):
+        pathsim.stage_timing(stage_cell("!B"), stage, "made-up path")
+    with pytest.raises(pathtiming.PathTimingError, match="not one"):
+        pathtiming.timing_of(stage_cell(), SimpleNamespace(instance="u1", input_pin="A", output_pin="Y",
+                                                             levels=(("B", 1),)))

@@ -419,3 +419,16 @@ def test_batch_of_every_net(tmp_path):
     for calculator, figures in results.items():
         assert len(figures) == len(points)
         assert all(found.delay > 0 and found.pin_slew > 0 for found in figures)
+
+
+@pytest.mark.parametrize("condition, levels, holds", [("B", {"B": 1}, True), ("!B", {"B": 1}, False),
+                                                       ("(A0 * !A1 * !S1)", {"A0": 1, "A1": 0, "S1": 0}, True),
+                                                       ("(A0 * !A1 * !S1)", {"A0": 1, "A1": 1, "S1": 0}, False)])
+def test_a_when_is_read_at_the_points_levels(condition, levels, holds):
+    assert peer.condition_holds(condition, levels, "made-up section") is holds
+
+
+@pytest.mark.parametrize("condition", ["B *", "C"], ids=["garbled", "pin without a level"])
+def test_a_when_that_cannot_be_read_fails(condition):
+    with pytest.raises(peer.PeerError, match="cannot be read"):
+        peer.condition_holds(condition, {"B": 1}, "made-up section")

@@ -5,8 +5,9 @@ import math
 
 import pytest
 
+from impedance_audit.cells import ArcGroup, SideState
 from impedance_audit.characterise import (PIN_CHECK_FARADS, PIN_CHECK_PERCENT, CharacterisationError,
-                                          ChargeReading, figures, pin_capacitance)
+                                          ChargeReading, Grid, disable_readings, figures, pin_capacitance)
 from impedance_audit.liberty.read import Thresholds
 from impedance_audit.spice.deck import Edge
 
@@ -152,3 +153,38 @@ def test_figures_read_the_charge_by_hand():
     result = figures(MEASURES, hand_edge(), THRESHOLDS, 1.2)
     assert result["capacitance"] == approx(4.0 * FEMTO, rel=1e-12)
     assert result["mirror_capacitance"] == approx(4.0 * FEMTO, rel=1e-12)
+
+
+# Disable edge of a three-state enable pin, read with the output left to the cell
+
+
+def disable_grid() -> Grid:
+    states = tuple(SideState("TE_B", "Z", (("A", level),), "positive_unate", "three_state_disable")
+                   for level in (0, 1))
+    grid = Grid("sg13g2_ebufn_4", ArcGroup("TE_B", "Z", "three_state_disable", states), True,
+                [20 * PICO, 200 * PICO], [11 * FEMTO, 100 * FEMTO], None)
+    for state in states:
+        for slew in grid.slews:
+            # Give the held bench a larger charge than the free one, as contention does
+            grid.measured[(state.levels, slew, grid.loads[0])] = {"capacitance": 9.9 * FEMTO,
+                                                                  "mirror_capacitance": 9.9 * FEMTO}
+    return grid
+
+
+def test_a_disable_edge_takes_the_free_readings_not_the_held_bench():
+    grid = disable_grid()
+    values = {(0, 20): 8.2, (0, 200): 9.0, (1, 20): 8.3, (1, 200): 9.4}
+    for (level, slew_ps), value in values.items():
+        grid.free_charges[((("A", level),), slew_ps * PICO)] = {"capacitance": value * FEMTO,
+                                                                "mirror_capacitance": value * FEMTO}
+    readings = disable_readings(grid, {})["TE_B"]
+    print([(item.levels, item.slew, item.value) for item in readings])
+    assert sorted(item.value / FEMTO for item in readings) == approx(sorted(values.values()), rel=1e-12)
+    assert {item.edge for item in readings} == {"rise"}
+
+
+def test_a_missing_free_reading_fails():
+    grid = disable_grid()
+    grid.free_charges[((("A", 0),), 20 * PICO)] = {"capacitance": 8.2 * FEMTO, "mirror_capacitance": 8.2 * FEMTO}
+    with pytest.raises(CharacterisationError, match="no charge measured with the output left to the cell"):
+        disable_readings(grid, {})

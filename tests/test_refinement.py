@@ -8,14 +8,16 @@ import pytest
 
 from impedance_audit import kit as kit_module
 from impedance_audit.cells import Arc, ArcGroup, SideState
-from impedance_audit.characterise import (AXIS_LIMIT, MATCH_PERCENT, MATCH_SECONDS, REFINE_PERCENT, REFINE_SECONDS,
-                                          SCREEN_PERCENT, SCREEN_SHARE, CharacterisationError, Characteriser,
-                                          Context, Grid, bound, figures, grids_of, insert_points, misses,
-                                          predicted_ratios, screened_midpoints, screen_points, screened_states,
-                                          screening_report, second_difference, candidate_points)
+from impedance_audit.characterise import (AXIS_LIMIT, EXTENDED_LIMIT, MATCH_PERCENT, MATCH_SECONDS, REFINE_PERCENT,
+                                          REFINE_SECONDS, SCREEN_PERCENT, SCREEN_SHARE, TIE_PERCENT, TIE_SECONDS,
+                                          CharacterisationError, Characteriser, Context, Grid, bound, figures,
+                                          grids_of, insert_points, misses, predicted_ratios, screened_midpoints,
+                                          screen_points, screened_states, screening_report, second_difference,
+                                          candidate_points, ties)
 from impedance_audit.liberty.read import Thresholds, Timing, read_library
 from impedance_audit.spice.cache import ngspice_library
 from impedance_audit.spice.deck import MIRROR_CAPACITANCE, MIRROR_GAIN, Edge
+from impedance_audit.table import lookup
 
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default, a whole picosecond
 approx = partial(pytest.approx, abs=0)
@@ -310,7 +312,9 @@ def test_loop_stops_when_every_simulated_midpoint_holds():
 def test_loop_never_exceeds_the_axis_limit():
     grid = make_grid(SLEWS, LOADS)
     characteriser = AnalyticCharacteriser([grid], steep_law)
-    characteriser.run()
+    characteriser.measure([(grid, slew, load) for slew in grid.slews for load in grid.loads], "grid")
+    while characteriser.refine_round():
+        characteriser.rounds += 1
     print(f"{characteriser.rounds} rounds, {len(grid.slews)} slews, {len(grid.loads)} loads")
     assert len(grid.slews) == AXIS_LIMIT
     assert len(grid.loads) == AXIS_LIMIT
@@ -828,3 +832,114 @@ def test_shipped_when_group_of_a_three_state_output_fails():
     output = dataclasses.replace(output, timings=(*output.timings, extra))
     with pytest.raises(CharacterisationError, match="only combinational when groups of a two-state output"):
         shipped_when_grids(cell, output, grids, inputs)
+
+
+# Tied states and the check between index points
+
+
+def test_ties_hold_each_branch_of_the_bound():
+    assert (TIE_PERCENT, TIE_SECONDS) == (2.5, 1e-12)
+    assert ties(97.5 * PICO * (1 + NUDGE), 100 * PICO)
+    assert not ties(97.5 * PICO * (1 - NUDGE), 100 * PICO)
+    assert ties(19 * PICO * (1 + NUDGE), 20 * PICO)
+    assert not ties(19 * PICO * (1 - NUDGE), 20 * PICO)
+
+
+def alternating_law(grid, state, slew, load) -> dict:
+    """Two states within 0.1 % of each other, the slower one changing from point to point, transitions 2 to 1."""
+    base = 2e-11 + 0.4 * slew + 3000 * load
+    ahead = (round(slew / PICO) + round(load / FEMTO)) % 2 == dict(state.levels)["B"]
+    transition = (1e-11 + 0.5 * slew + 4000 * load) * (2.0 if dict(state.levels)["B"] == 0 else 1.0)
+    return {"delay": base * (1.001 if ahead else 1.0), "transition": transition}
+
+
+@pytest.mark.parametrize("order", [(STATE_ONE, STATE_TWO), (STATE_TWO, STATE_ONE)], ids=["B=0 first", "B=1 first"])
+def test_a_tied_table_keeps_one_state(order):
+    # The slower state alternates, yet the transition table comes from one state throughout
+    grid = make_grid(SLEWS, LOADS, states=order)
+    characteriser = AnalyticCharacteriser([grid], alternating_law)
+    characteriser.measure([(grid, slew, load) for slew in grid.slews for load in grid.loads], "grid")
+    chosen = {grid.chosen(slew, load)[0].levels for slew in grid.slews for load in grid.loads}
+    slowest = {grid.worst(slew, load)[0].levels for slew in grid.slews for load in grid.loads}
+    print(f"chosen {chosen}, slowest {slowest}")
+    assert len(chosen) == 1 and len(slowest) == 2
+
+    # Equal counts of ties fall to group order
+    assert chosen == {order[0].levels}
+    for slew in grid.slews:
+        for load in grid.loads:
+            assert grid.table("transition")[grid.slews.index(slew)][grid.loads.index(load)] == \
+                alternating_law(grid, order[0], slew, load)["transition"]
+            assert grid.table("delay")[grid.slews.index(slew)][grid.loads.index(load)] == \
+                max(alternating_law(grid, state, slew, load)["delay"] for state in order)
+
+
+def crossing_law(grid, state, slew, load) -> dict:
+    """B=0 slower by 20 % at small loads, B=1 slower by 20 % at large ones; transitions 2 to 1."""
+    share = math.log(load / LOADS[0]) / math.log(LOADS[-1] / LOADS[0])
+    lean = 1.2 - 0.4 * share if dict(state.levels)["B"] == 0 else 1.0
+    base = 2e-11 + 0.4 * slew + 3000 * load
+    transition = (1e-11 + 0.5 * slew + 4000 * load) * (2.0 if dict(state.levels)["B"] == 0 else 1.0)
+    return {"delay": base * lean, "transition": transition}
+
+
+def test_a_change_of_state_leaves_the_arc_without_when_out_and_keeps_its_when_arcs():
+    states = (STATE_ONE, STATE_TWO)
+    arcs = [Arc("A", "Y", "combinational", "positive_unate", None, None, states),
+            Arc("A", "Y", "combinational", "positive_unate", "!B", "(B == 1'b0)", (STATE_ONE,)),
+            Arc("A", "Y", "combinational", "positive_unate", "B", "(B == 1'b1)", (STATE_TWO,))]
+    grid = make_grid(SLEWS, LOADS, states=states)
+    grid.arcs = arcs
+    characteriser = AnalyticCharacteriser([grid], crossing_law)
+    characteriser.run()
+    print(grid.arc_misses)
+    assert set(grid.arc_misses) == {0}
+    miss = grid.arc_misses[0]
+    assert miss["quantity"] == "transition" and miss["ratio"] > 1.0
+    assert grid.left_out is None
+
+    # Check the named miss by hand: the table against the nearer of the states that tie there within 5 % or 2 ps
+    table = lookup(grid.slews, grid.loads, grid.table("transition", list(states)), miss["slew"], miss["load"])
+    figures = [crossing_law(grid, state, miss["slew"], miss["load"]) for state in states]
+    slowest = max(item["delay"] for item in figures)
+    tied = [item["transition"] for item in figures if item["delay"] >= slowest - max(slowest * 0.05, 2 * PICO)]
+    near = min(tied, key=lambda value: abs(value - table) / max(value * 0.05, 2 * PICO))
+    assert miss["table"] == approx(table, rel=1e-12) and miss["simulated"] == approx(near, rel=1e-12)
+
+
+def bend_law(grid, state, slew, load) -> dict:
+    """A delay that turns sharply about 2 fF, more sharply than refinement's 13 points follow."""
+    delay = 1e-11 + 0.4 * slew + 3000 * load + 6e-11 * math.tanh((load - 2 * FEMTO) / (0.3 * FEMTO))
+    return {"delay": delay, "transition": 1e-11 + 0.5 * slew + 4000 * load}
+
+
+def test_a_bend_gains_load_points_past_the_axis_limit_and_then_holds():
+    grid = make_grid(SLEWS, LOADS)
+    characteriser = AnalyticCharacteriser([grid], bend_law)
+    characteriser.run()
+    print(f"{len(grid.slews)} slews, {len(grid.loads)} loads: {[load / FEMTO for load in grid.loads]}")
+    assert AXIS_LIMIT < len(grid.loads) <= EXTENDED_LIMIT
+    assert not grid.arc_misses and grid.left_out is None
+
+    # Check every geometric middle of the final load axis on the first slew line
+    for low, high in zip(grid.loads, grid.loads[1:]):
+        middle = math.sqrt(low * high)
+        table = lookup(grid.slews, grid.loads, grid.table("delay"), SLEWS[0], middle)
+        simulated = bend_law(grid, STATE_ONE, SLEWS[0], middle)["delay"]
+        assert abs(table - simulated) <= max(abs(simulated) * 0.05, 2 * PICO), middle
+
+
+def step_law(grid, state, slew, load) -> dict:
+    """A delay step at 10 fF, which no count of points follows."""
+    delay = 2e-11 + 0.4 * slew + 3000 * load + (3e-11 if load > 10 * FEMTO else 0.0)
+    return {"delay": delay, "transition": 1e-11 + 0.5 * slew + 4000 * load}
+
+
+def test_a_table_that_misses_at_the_extended_limit_leaves_its_grid_out():
+    grid = make_grid(SLEWS, LOADS)
+    characteriser = AnalyticCharacteriser([grid], step_law)
+    characteriser.run()
+    print(f"{len(grid.loads)} loads, left out: {grid.left_out}")
+    assert len(grid.loads) == EXTENDED_LIMIT
+    assert grid.left_out["quantity"] == "delay" and grid.left_out["ratio"] > 1.0
+    assert grid.left_out["check"] == "delay table between index points"

@@ -125,7 +125,9 @@ def report(outcomes: list[Outcome], summary: Summary, corner, run: str, command:
         "at its final level and the side state held, switched on by a linear ramp. The ramp, its start and the "
         "output's own capacitance (own C) are fitted to the own Liberty's delay and slew around each Ceff. Ceff "
         "holds the charge that the pi model has taken when its near node reaches the delay threshold. The "
-        "driver delay is the own Liberty's at Ceff, and the driver slew is read from the near node of the pi.",
+        "driver delay is the own Liberty's at Ceff, and the driver slew is read from the near node of the pi. An "
+        "arc without `when` that the own Liberty leaves out is not drawn, and a test-net design that it drives gets "
+        "no SDF.",
         "",
         "ngspice runs every point twice, with the slowest side state at the nearest index point held and the same "
         "input ramp. The pi ngspice run loads the cell with the pi that the moments of an ngspice AC analysis of "

@@ -46,9 +46,20 @@ def command_ceff(project, nets_folder: Path | None = None, verilog_folder: Path 
           f"({sum(draw.named for draw in draws)} of the named case), characterisation run {run}", flush=True)
 
     # Add the driver arc of each test-net design whose driver is built, both edges at one slew, for its SDF
-    driven = {name: item for name, item in nets.items() if driver_of(item[0]).cell in cells}
     listing = verilog_folder / "arcs.tcl"
-    pairs = sdf_draws(arcs, driven, project.liberty, net_arcs(listing), listing)
+    listed = net_arcs(listing)
+    drawn = {(arc.cell, arc.related_pin, arc.output_pin) for arc in arcs}
+    driven = {}
+    for name, item in nets.items():
+        cell = driver_of(item[0]).cell
+        if cell not in cells:
+            continue
+        if name in listed and (cell, *listed[name]) not in drawn:
+            print(f"ceff: {name}: the own Liberty leaves the driver arc {cell} {'-'.join(listed[name])} without when "
+                  f"out, so its design gets no SDF", flush=True)
+            continue
+        driven[name] = item
+    pairs = sdf_draws(arcs, driven, project.liberty, listed, listing)
     annotated = [draw for _, rise, fall in pairs for draw in (rise, fall)]
 
     # Sweep each arc's output current in ngspice, and predict every point

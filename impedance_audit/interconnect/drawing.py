@@ -256,16 +256,25 @@ def same_index(first, second) -> bool:
 
 def arcs_of(records: list[dict], own: dict[str, liberty_read.Cell], shipped: dict[str, liberty_read.Cell],
             own_path: Path, shipped_path: Path) -> list[Arc]:
-    """Every combinational arc and output edge of the records, with the own and shipped tables."""
+    """Every combinational arc and output edge of the records, with the own and shipped tables.
+
+    An arc without when that the own Liberty leaves out, on either edge, has no tables to judge and is passed over.
+    """
     arcs = []
     for record in records:
         cell = record["cell"]
         fits = {(item.related_pin, item.output_pin, item.output_edge): item for item in fit_record(record)}
+        left_out = {(grid["related_pin"], grid["output_pin"]) for grid in record["grids"]
+                    if grid["timing_type"] == cell_logic.COMBINATIONAL and ("left_out" in grid or any(
+                        "left_out" in arc for arc in grid.get("arcs", []) if arc["when"] is None))}
         for grid in record["grids"]:
             if grid["timing_type"] != cell_logic.COMBINATIONAL:
                 continue
             related, output, edge = grid["related_pin"], grid["output_pin"], grid["output_edge"]
             name = f"{cell} {related}-{output}/{edge}"
+            if (related, output) in left_out:
+                print(f"ceff: {name}: the own Liberty leaves its arc without when out, so it is not drawn", flush=True)
+                continue
             own_timing = timing_of(own[cell], related, output, own_path)
             shipped_timing = timing_of(shipped[cell], related, output, shipped_path, split=True)
 

@@ -9,6 +9,7 @@ import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from .. import cells as cell_logic
 from ..liberty import read as liberty_read
 from .drawing import Draw, scaled
 from .spef import Connection, Net, Spef, SpefError, driver_of, write_spef
@@ -576,6 +577,14 @@ def read_blocks(lines: list[str], where: str, skipped: int = 0) -> list[EdgeBloc
     return blocks
 
 
+def condition_holds(condition: str, levels: dict[str, int], where: str) -> bool:
+    """Whether an arc set's when, as the script prints it, holds at the given levels."""
+    try:
+        return bool(cell_logic.parse_function(condition).evaluate(levels))
+    except (cell_logic.FunctionError, KeyError) as error:
+        raise PeerError(f"{where}: the when {condition!r} cannot be read at the point's levels: {error}") from None
+
+
 def driver_figures(lines: list[str], layout: Layout, units: dict[str, float], calculator: str) -> PeerFigures:
     """The figures of the point's arc without when for its input and output edge, sinks left empty."""
     point = layout.point
@@ -590,10 +599,16 @@ def driver_figures(lines: list[str], layout: Layout, units: dict[str, float], ca
         raise PeerError(f"{where}: report_dcalc prints arc sets {printed}, the graph holds "
                         f"{[edge.sense for edge in report.listed]}")
 
-    # Take the one arc set without when
+    # Take the one arc set without when, or, where the Liberty leaves it out, the one whose when holds at the
+    # point's levels
     plain = [number for number, edge in enumerate(report.listed) if not edge.condition]
+    if not plain:
+        held = dict(point.levels)
+        plain = [number for number, edge in enumerate(report.listed)
+                 if edge.condition and condition_holds(edge.condition, held, where)]
     if len(plain) != 1:
-        raise PeerError(f"{where}: {len(plain)} arc sets without when, not one")
+        raise PeerError(f"{where}: {len(plain)} arc sets without when, or with a when that holds at the point's "
+                        f"levels, not one")
     block, listed = report.blocks[plain[0]], report.listed[plain[0]]
     if block.cell != point.cell:
         raise PeerError(f"{where}: report_dcalc gives cell {block.cell}, not {point.cell}")

@@ -163,6 +163,8 @@ class Writer:
                 if any("left_out" in grid for grid in edges.values()):
                     continue
                 for rise, fall in arc_pairs(name, edges["rise"], edges["fall"]):
+                    if "left_out" in rise or "left_out" in fall:
+                        continue
                     tables = (("rise", edges["rise"], rise), ("fall", edges["fall"], fall))
                     self.emit(3, "timing () {")
                     self.emit(4, f"related_pin : \"{related}\";")
@@ -215,16 +217,20 @@ class Writer:
 
 
 def left_out_arcs(records: list[dict]) -> list[tuple[str, dict]]:
-    """Name each timing group that an edge's missed check leaves out, with the miss furthest past its bound."""
+    """Name each timing group that an edge's missed check leaves out, with the miss furthest past its bound: all
+    groups of a related pin where the grid misses, or one group where one of its arcs does."""
     found = {}
     for record in records:
         for grid in record["grids"]:
-            miss = grid.get("left_out")
-            if miss is None:
-                continue
-            arc = f"{record['cell']} {grid['related_pin']}-{grid['output_pin']} {grid['timing_type']}"
-            if arc not in found or miss["ratio"] > found[arc]["ratio"]:
-                found[arc] = miss
+            group = f"{record['cell']} {grid['related_pin']}-{grid['output_pin']} {grid['timing_type']}"
+            misses = [(group, grid["left_out"])] if "left_out" in grid else []
+            for arc in grid.get("arcs", []):
+                if "left_out" in arc:
+                    condition = f"when {arc['when']}" if arc.get("when") else "without when"
+                    misses.append((f"{group} {condition}", arc["left_out"]))
+            for arc, miss in misses:
+                if arc not in found or miss["ratio"] > found[arc]["ratio"]:
+                    found[arc] = miss
     return sorted(found.items())
 
 

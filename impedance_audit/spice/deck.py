@@ -297,14 +297,19 @@ def disable_point(harness: Harness, edge: Edge, hold_level: float, thresholds, v
 
 
 def charge_point(harness: Harness, pin: str, rises: bool, levels: tuple[tuple[str, int], ...], slew: float,
-                 thresholds, vdd: float) -> Point:
-    """Ramp one pin with the others held and read the charge its source delivers over the ramp."""
+                 thresholds, vdd: float, load: float | None = None) -> Point:
+    """Ramp one pin with the others held and read the charge its source delivers over the ramp; load sets the
+    capacitor of a harness that has one."""
     ramp, start, end, threshold = ramp_of(slew, rises, thresholds, vdd)
     ramp_end = LEAD + ramp
     alters = [pwl(pin, [(0, start), (LEAD, start), (ramp_end, end)])]
     for other, level in levels:
         value = vdd if level else 0.0
         alters.append(pwl(other, [(0, value), (1, value)]))
+    if load is not None:
+        if not load > 0:
+            raise DeckError(f"{pin} charge: load {load:.4g} F is not positive")
+        alters.append(f"alter cload = {load:.6g}")
     stop = ramp_end + CHARGE_SETTLE
     max_step = min(stop / STEPS_PER_WINDOW, ramp / STEPS_PER_EDGE)
     measures = [("t_input", f"when v({node(pin)})={threshold:.6g} {'rise' if rises else 'fall'}=1"),

@@ -1,0 +1,179 @@
+"""The enable arc of each kit's ebufn_4 between load index points, against ngspice.
+
+The load index of Z holds Z's own written capacitance for the edge, as OpenSTA reads it, so each deck's capacitor
+is the index load less that capacitance.
+"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from impedance_audit import extract
+from impedance_audit import kit as kit_module
+from impedance_audit.characterise import EXTRACTED, PLAIN, Context, grids_of
+from impedance_audit.liberty.read import read_library
+from impedance_audit.spice.cache import Cache, ngspice_library
+from impedance_audit.spice.deck import Edge, enable_point
+from impedance_audit.spice.pool import Pool
+from impedance_audit.table import lookup_table
+
+ROOT = Path(__file__).resolve().parents[1]
+# Cell and committed library name of each kit
+CELLS = {"ihp-sg13g2": "sg13g2_ebufn_4", "sky130A": "sky130_fd_sc_hd__ebufn_4"}
+LIBRARIES = {"ihp-sg13g2": "sg13g2_impedance", "sky130A": "sky130hd_impedance"}
+
+# Kits, corners and netlists of the committed libraries
+VARIANTS = [("ihp-sg13g2", corner, netlist) for corner in ("tt", "ss", "ff") for netlist in (PLAIN, EXTRACTED)]
+VARIANTS.append(("sky130A", "tt", PLAIN))
+
+# Bound of a table figure against ngspice, 5 % or 2 ps, whichever is larger
+PERCENT = 5.0
+FLOOR = 2e-12
+
+# Edges of Z, each with its output sense, final level of A, delay and transition tables
+EDGES = [(True, 1, "cell_rise", "rise_transition"), (False, 0, "cell_fall", "fall_transition")]
+
+# Count of load intervals checked from the smallest load
+INTERVALS = 3
+
+def library(kit: str, corner: str, netlist: str) -> Path:
+    return ROOT / "lib" / f"{LIBRARIES[kit]}_{corner}{'' if netlist == PLAIN else '_' + netlist}.lib"
+
+
+def bound_ratio(table: float, spice: float) -> float:
+    """Return the table's distance from ngspice over the bound. A ratio above 1 is a miss."""
+    return abs(table - spice) / max(abs(spice) * PERCENT / 100, FLOOR)
+
+
+def measure(measures: dict, name: str, label: str) -> float:
+    value = measures.get(name)
+    if value is None or not math.isfinite(value):
+        pytest.fail(f"{label}: ngspice gives no {name}")
+    return value
+
+
+def points_of(timing, cell: str) -> list[tuple]:
+    """Return each edge's slow index slews at the geometric middles of the first load intervals, with the tables'
+    delay and transition there."""
+    points = []
+    for output_rises, level, delay_name, transition_name in EDGES:
+        delay_table, transition_table = timing.tables[delay_name], timing.tables[transition_name]
+        if delay_table.variables != ("input_net_transition", "total_output_net_capacitance"):
+            pytest.fail(f"{cell} {delay_name} has variables {delay_table.variables}")
+        slews, loads = delay_table.index_1, delay_table.index_2
+        for slew in slews[len(slews) // 2:]:
+            for number in range(INTERVALS):
+                load = math.sqrt(loads[number] * loads[number + 1])
+                points.append((output_rises, level, slew, load, lookup_table(delay_table, slew, load),
+                               lookup_table(transition_table, slew, load)))
+    return points
+
+
+@pytest.fixture(scope="module", params=VARIANTS,
+                ids=[f"{kit} {corner} {netlist}" for kit, corner, netlist in VARIANTS])
+def variant(request):
+    return request.param
+
+
+@pytest.fixture(scope="module")
+def arc(variant):
+    """Return Z and its enable timing group without when in the library under test, or None for a missing group."""
+    path = library(*variant)
+    if not path.is_file():
+        pytest.fail(f"committed Liberty missing: {path}")
+    cell = CELLS[variant[0]]
+    _, cells = read_library(path, [cell])
+    pin = cells[cell].pins["Z"]
+    timings = [timing for timing in pin.timings
+               if timing.related_pin == "TE_B" and timing.timing_type == "three_state_enable" and timing.when is None]
+    if len(timings) > 1:
+        pytest.fail(f"{path.name}: {cell} has {len(timings)} TE_B-Z three_state_enable groups without when")
+    return pin, timings[0] if timings else None
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory, variant, arc):
+    """Simulate every point of the library in one batch on its own netlist and return table and ngspice figures."""
+    kit_name, corner_name, netlist = variant
+    cell = CELLS[kit_name]
+    pin, timing = arc
+    if timing is None:
+        return []
+    kit = kit_module.open_kit(name=kit_name)
+    corner = kit_module.corner(kit, corner_name)
+    header, shipped = read_library(corner.liberty, [cell])
+    build = tmp_path_factory.mktemp(f"enable_build_{kit_name}_{corner_name}_{netlist}")
+    environment = kit_module.simulation_environment(kit)
+    netlists = extract.extract_cells(kit, [cell], build, environment) if netlist == EXTRACTED else None
+    setup = grids_of(Context(kit, corner, header, shipped, None, build, environment, ngspice_library(), netlists),
+                     cell)
+
+    # Build an enable point at each point, its capacitor the index load less Z's own capacitance
+    work = []
+    for output_rises, level, slew, load, delay, transition in points_of(timing, cell):
+        offset = pin.rise_capacitance if output_rises else pin.fall_capacitance
+        if offset is None:
+            pytest.fail(f"{library(*variant).name}: pin Z has no {'rise' if output_rises else 'fall'}_capacitance")
+        edge = Edge("TE_B", "Z", False, output_rises, (("A", level),), slew, load, None, max(delay, 1e-12),
+                    max(transition, 1e-12), offset)
+        point = enable_point(setup.enable_harness, edge, header.thresholds, corner.vdd)
+        work.append((output_rises, slew, load, delay, transition, point))
+
+    # Run the batch
+    with Pool(build / "run", kit.spiceinit, environment, Cache(build / "cache"), 2) as pool:
+        results = pool.run([(setup.enable_harness, [row[-1] for row in work])],
+                           f"enable points {kit_name} {corner_name} {netlist}")
+
+    # Read delay and transition of each point
+    rows = []
+    for output_rises, slew, load, delay, transition, point in work:
+        if point.key not in results:
+            pytest.fail(f"{point.label}: the pool returns no result")
+        measures = results[point.key]["measures"]
+        spice_delay = measure(measures, "t_output", point.label) - measure(measures, "t_input", point.label)
+        spice_transition = ((measure(measures, "t_second", point.label) - measure(measures, "t_first", point.label))
+                            / header.thresholds.slew_derate)
+        rows.append((output_rises, slew, load, delay, transition, spice_delay, spice_transition))
+    return rows
+
+
+def test_bound_is_five_percent_or_two_picoseconds():
+    # Check the 5 % branch at 100 ps, where the bound is 5 ps
+    assert bound_ratio(105.01e-12, 100e-12) > 1
+    assert bound_ratio(104.99e-12, 100e-12) <= 1
+
+    # Check the 2 ps branch at 20 ps, where 5 % would be 1 ps
+    assert bound_ratio(17.99e-12, 20e-12) > 1
+    assert bound_ratio(18.01e-12, 20e-12) <= 1
+
+
+def test_enable_tables_hold_between_load_points(variant, arc, simulated):
+    name = " ".join(variant)
+    cell = CELLS[variant[0]]
+    _, timing = arc
+
+    # Accept a missing arc only where the header comment names it as left out
+    if timing is None:
+        text = library(*variant).read_text()
+        comment = text.split("*/", 1)[0] if text.startswith("/*") else ""
+        named = f"Left out: {cell} TE_B-Z three_state_enable," in comment
+        print(f"{name}: the library has no TE_B-Z three_state_enable arc, and its header comment "
+              f"{'names' if named else 'does not name'} it as left out")
+        if not named:
+            pytest.fail(f"{name}: {cell} has no TE_B-Z three_state_enable arc and the header comment does not "
+                        f"name it as left out")
+        return
+
+    # Compare every point with ngspice and collect the misses
+    misses = []
+    for output_rises, slew, load, delay, transition, spice_delay, spice_transition in simulated:
+        for quantity, table, spice in (("delay", delay, spice_delay), ("transition", transition, spice_transition)):
+            ratio = bound_ratio(table, spice)
+            line = (f"{cell} {'rise' if output_rises else 'fall'} slew {slew * 1e9:.4g} ns load {load * 1e15:.4g} fF "
+                    f"{quantity}: table {table * 1e12:.2f} ps, ngspice {spice * 1e12:.2f} ps, ratio {ratio:.2f}")
+            print(f"{name}: {line}")
+            if ratio > 1:
+                misses.append(line)
+    if misses:
+        pytest.fail(f"{name}: {len(misses)} of {2 * len(simulated)} figures miss the bound:\n" + "\n".join(misses))
