@@ -13,13 +13,10 @@ from pathlib import Path
 
 import pytest
 
-from impedance_audit import extract
-from impedance_audit import kit as kit_module
-from impedance_audit.characterise import EXTRACTED, PLAIN, Context, grids_of
+from benches import bench_of
+from impedance_audit.characterise import EXTRACTED, PLAIN
 from impedance_audit.liberty.read import read_library
-from impedance_audit.spice.cache import Cache, ngspice_library
 from impedance_audit.spice.deck import Edge, edge_point, enable_point
-from impedance_audit.spice.pool import Pool
 
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default
 approx = partial(pytest.approx, abs=0)
@@ -114,14 +111,9 @@ def simulated(tmp_path_factory, variant):
     """Simulate each arc of the point in ngspice on the library's own netlist, with the external load alone on Z."""
     kit_name, netlist, corner_name = variant
     cell = CELLS[kit_name]
-    kit = kit_module.open_kit(name=kit_name)
-    corner = kit_module.corner(kit, corner_name)
-    header, shipped = read_library(corner.liberty, [cell])
-    build = tmp_path_factory.mktemp(f"dcalc_build_{kit_name}_{netlist}_{corner_name}")
-    environment = kit_module.simulation_environment(kit)
-    netlists = extract.extract_cells(kit, [cell], build, environment) if netlist == EXTRACTED else None
-    setup = grids_of(Context(kit, corner, header, shipped, None, build, environment, ngspice_library(), netlists),
-                     cell)
+    bench = bench_of(tmp_path_factory.mktemp(f"dcalc_build_{kit_name}_{netlist}_{corner_name}"), kit_name,
+                     corner_name, netlist, cell)
+    header, corner, setup = bench.header, bench.corner, bench.setup
     work = []
     for related, _, _, case, output_rises in ARCS:
         levels = ((case[0].upper(), case[1]),)
@@ -132,8 +124,7 @@ def simulated(tmp_path_factory, variant):
             edge = Edge("TE_B", "Z", False, output_rises, levels, SLEW, EXTERNAL_LOAD, None, 300e-12, 300e-12)
             work.append((setup.enable_harness, enable_point(setup.enable_harness, edge, header.thresholds,
                                                             corner.vdd)))
-    with Pool(build / "run", kit.spiceinit, environment, Cache(build / "cache"), 2) as pool:
-        results = pool.run([(harness, [point]) for harness, point in work], "dcalc points")
+    results = bench.run([(harness, [point]) for harness, point in work], "dcalc points")
     figures = []
     for harness, point in work:
         measures = results[point.key]["measures"]

@@ -10,13 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from impedance_audit import extract
-from impedance_audit import kit as kit_module
-from impedance_audit.characterise import EXTRACTED, PLAIN, Context, grids_of
+from benches import bench_of
+from impedance_audit.characterise import EXTRACTED, PLAIN
 from impedance_audit.liberty.read import read_library
-from impedance_audit.spice.cache import Cache, ngspice_library
 from impedance_audit.spice.deck import Edge, edge_point
-from impedance_audit.spice.pool import Pool
 from impedance_audit.table import lookup_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -132,14 +129,9 @@ def judged(tmp_path_factory, variant):
     if not liberty.is_file():
         pytest.fail(f"committed Liberty missing: {liberty}")
     _, written = read_library(liberty, [cell])
-    kit = kit_module.open_kit(name=kit_name)
-    corner = kit_module.corner(kit, corner_name)
-    header, shipped = read_library(corner.liberty, [cell])
-    build = tmp_path_factory.mktemp(f"default_arcs_{kit_name}_{netlist}_{corner_name}")
-    environment = kit_module.simulation_environment(kit)
-    netlists = extract.extract_cells(kit, [cell], build, environment) if netlist == EXTRACTED else None
-    setup = grids_of(Context(kit, corner, header, shipped, None, build, environment, ngspice_library(), netlists),
-                     cell)
+    bench = bench_of(tmp_path_factory.mktemp(f"default_arcs_{kit_name}_{netlist}_{corner_name}"), kit_name,
+                     corner_name, netlist, cell)
+    header, corner, setup = bench.header, bench.corner, bench.setup
 
     # Gather each written arc of every grid; an arc without when that is missing must be named as left out
     output = next(pin for pin in written[cell].pins.values() if pin.direction == "output")
@@ -190,8 +182,7 @@ def judged(tmp_path_factory, variant):
     print(f"{liberty.name}: {len(work)} runs for {len(cases)} arc points", flush=True)
     if not work:
         return []
-    with Pool(build / "run", kit.spiceinit, environment, Cache(build / "cache"), 2) as pool:
-        results = pool.run(work, "xnor2 arc points")
+    results = bench.run(work, "xnor2 arc points")
     rows = []
     for name, slew, load, delay, transition, edges in cases:
         states = []

@@ -9,13 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from impedance_audit import extract
-from impedance_audit import kit as kit_module
-from impedance_audit.characterise import EXTRACTED, PLAIN, Context, grids_of
+from benches import bench_of
+from impedance_audit.characterise import EXTRACTED, PLAIN
 from impedance_audit.liberty.read import read_library
-from impedance_audit.spice.cache import Cache, ngspice_library
 from impedance_audit.spice.deck import Edge, enable_point
-from impedance_audit.spice.pool import Pool
 from impedance_audit.table import lookup_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -100,14 +97,9 @@ def simulated(tmp_path_factory, variant, arc):
     pin, timing = arc
     if timing is None:
         return []
-    kit = kit_module.open_kit(name=kit_name)
-    corner = kit_module.corner(kit, corner_name)
-    header, shipped = read_library(corner.liberty, [cell])
-    build = tmp_path_factory.mktemp(f"enable_build_{kit_name}_{corner_name}_{netlist}")
-    environment = kit_module.simulation_environment(kit)
-    netlists = extract.extract_cells(kit, [cell], build, environment) if netlist == EXTRACTED else None
-    setup = grids_of(Context(kit, corner, header, shipped, None, build, environment, ngspice_library(), netlists),
-                     cell)
+    bench = bench_of(tmp_path_factory.mktemp(f"enable_build_{kit_name}_{corner_name}_{netlist}"), kit_name,
+                     corner_name, netlist, cell)
+    header, corner, setup = bench.header, bench.corner, bench.setup
 
     # Build an enable point at each point, its capacitor the index load less Z's own capacitance
     work = []
@@ -121,9 +113,8 @@ def simulated(tmp_path_factory, variant, arc):
         work.append((output_rises, slew, load, delay, transition, point))
 
     # Run the batch
-    with Pool(build / "run", kit.spiceinit, environment, Cache(build / "cache"), 2) as pool:
-        results = pool.run([(setup.enable_harness, [row[-1] for row in work])],
-                           f"enable points {kit_name} {corner_name} {netlist}")
+    results = bench.run([(setup.enable_harness, [row[-1] for row in work])],
+                        f"enable points {kit_name} {corner_name} {netlist}")
 
     # Read delay and transition of each point
     rows = []

@@ -8,13 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from impedance_audit import extract
 from impedance_audit import kit as kit_module
-from impedance_audit.characterise import EXTRACTED, PLAIN, CharacterisationError, Context, charge_readings, grids_of
+from benches import bench_of
+from impedance_audit.characterise import PLAIN, EXTRACTED, CharacterisationError, charge_readings
 from impedance_audit.liberty.read import read_library
-from impedance_audit.spice.cache import Cache, ngspice_library
 from impedance_audit.spice.deck import Edge, charge_point
-from impedance_audit.spice.pool import Pool
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
@@ -95,11 +93,9 @@ def bench(request, tmp_path_factory):
         slews, loads = disable_index(shipped[CELL].pins, corner.liberty.name)
 
     # Build the plain cell harness on the library's netlist
-    build = tmp_path_factory.mktemp(f"enable_charge_{netlist}_{corner_name}")
-    environment = kit_module.simulation_environment(kit)
-    netlists = extract.extract_cells(kit, [CELL], build, environment) if netlist == EXTRACTED else None
-    setup = grids_of(Context(kit, corner, header, shipped, None, build, environment, ngspice_library(), netlists),
+    bench = bench_of(tmp_path_factory.mktemp(f"enable_charge_{netlist}_{corner_name}"), KIT, corner_name, netlist,
                      CELL)
+    setup = bench.setup
 
     # Simulate every point of the library in one pool
     work = []
@@ -108,8 +104,7 @@ def bench(request, tmp_path_factory):
             point = charge_point(setup.harness, "TE_B", True, (("A", level),), slew, header.thresholds, corner.vdd,
                                  load=load)
             work.append((level, slew, point))
-    with Pool(build / "run", kit.spiceinit, environment, Cache(build / "cache"), 2) as pool:
-        results = pool.run([(setup.harness, [point for _, _, point in work])], f"{name} TE_B charge")
+    results = bench.run([(setup.harness, [point for _, _, point in work])], f"{name} TE_B charge")
 
     # Turn each charge into a source and an integrator reading
     readings = []
