@@ -214,3 +214,15 @@ Departures from the plan
      - Unseen points are drawn uniformly in the logarithm of net size inside the index.
      - Withdrawn. An earlier release judged only points up to 2 mm of wire against the whole network. Every drawn point is now judged against the pi of its AC moments (row 19), and the reduction error of the pi at long wires stands on the pending list as a study.
      - ``tests/test_ceff_check.py``; ``reports/ceff_tt.md``; spec row ``sink_delay`` and fault ``sink_elmore_only``; ``tests/test_tree.py`` (the tree solution against ngspice on a hand net and against the closed form of a capacitor).
+   * - D3
+     - Every arc carries at each index point the slowest side state that it allows, with that state's delay and slew.
+     - The delay is the slowest state's. The transition is a tied state's, within 2.5 % or 1 ps, one state a table where ties allow. An arc without ``when`` that still changes state between points is left out.
+     - ``tests/test_refinement.py``; ``tests/test_default_arcs.py``.
+   * - D4
+     - The refinement stops at 13 points an axis.
+     - After refinement, each interval flagged against the arcs bound is simulated at its geometric middle. A middle that misses joins the index, up to 20 points an axis, and an arc that still misses is left out.
+     - ``tests/test_refinement.py``; ``tests/test_enable_between_points.py``.
+   * - D5
+     - Pin capacitance is the charge over the input ramp at the smallest index load, worst side state.
+     - TE_B's rising charge of sg13g2_ebufn_4 is read while the enabled cell drives Z into the smallest index load, not in the disable bench, where Z held against the driver adds contention charge.
+     - ``tests/test_enable_pin_charge.py``.

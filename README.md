@@ -2,7 +2,7 @@
 
 ImpedanceAudit characterises drivers of the IHP sg13g2 standard-cell library and their sky130_fd_sc_hd counterparts in ngspice, writes its own Liberty for them, and fits each arc's switch resistance by the method of Application-Specific Integrated Circuit Design, Section 2.1. It reads each kit where it is installed (`$PDK_ROOT/ihp-sg13g2`, `$PDK_ROOT/sky130A`) and copies no table from the shipped Liberty. Every number in its output comes from its own ngspice runs on the kit's models, with the kit's transistor netlists or with netlists that it extracts from the kit's layout.
 
-This release characterises six drivers, sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4, and the two cells that a technology mapper needs, sg13g2_inv_1 and sg13g2_nand2_1, at the typical, slow and fast corners, each once from the kit's plain netlists and once from netlists extracted from the kit's layout. It runs the textbook study of the method, checks the driver delay at the effective capacitance of each test net against ngspice, and lists findings on the shipped Liberty for the kit's maintainers, each with the value to write. It times every sink through the whole RC tree, sets OpenSTA's delay calculation beside its own and ngspice, and writes SDF that OpenSTA reads back. It times ten whole paths in ngspice against OpenSTA from its Liberty and from its SDF, and Yosys maps a small design with each written library, which OpenSTA then times. It runs the Ceff check and the findings at every corner. The same code characterises the sky130_fd_sc_hd counterparts of the eight cells at tt, runs their switch-resistance fit, Ceff check and findings, and sets both kits side by side in `reports/kits_tt.md`. The timed paths run at tt only, the sky130 ss and ff corners are not built yet, and no sky130 cell is extracted. `signoff/pending` lists each of these.
+This release characterises six drivers, sg13g2_nor3_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_mux4_1 and sg13g2_ebufn_4, and the two cells that a technology mapper needs, sg13g2_inv_1 and sg13g2_nand2_1, at the typical, slow and fast corners, each once from the kit's plain netlists and once from netlists extracted from the kit's layout. It runs the textbook study of the method, checks the driver delay at the effective capacitance of each test net against ngspice, and lists findings on the shipped Liberty for the kit's maintainers, each with the value to write. It times every sink through the whole RC tree, sets OpenSTA's delay calculation beside its own and ngspice, and writes SDF that OpenSTA reads back. It times ten whole paths in ngspice against OpenSTA from its Liberty and from its SDF, and Yosys maps a small design with each written library, which OpenSTA then times. It runs the Ceff check and the findings at every corner. The same code characterises the sky130_fd_sc_hd counterparts of the eight cells at tt, runs their switch-resistance fit, Ceff check and findings, and sets both kits side by side in `reports/kits_tt.md`. The timed paths run at tt only, the sky130 ss and ff corners are not built yet, and no sky130 cell is extracted. The arcs without `when` of sg13g2_xnor2_1, of the selects of sg13g2_mux4_1 and of sky130_fd_sc_hd__xnor2_1 B miss between index points and are left out of the libraries, with their `when` arcs kept. `signoff/pending` lists each of these.
 
 ## Design
 
@@ -65,18 +65,20 @@ Only the sky130 tt corner is built so far. A sky130 deck loads its model library
 
 Thresholds, slew derate and units come from the shipped header. The input is a straight ramp whose time between the slew thresholds equals the index slew times the derate. Delay runs from the input's threshold crossing to the output's, and the table slew is the time between the output's slew thresholds divided by the derate.
 
-Arcs and side states come from the Liberty `function` by the Boolean difference. Each related pin and sense gets one arc without `when`. Where the sense depends on the side state, as on sg13g2_xnor2_1, the arc without `when` is `non_unate`, and each sense also gets one arc per cube of a minimal cover of its side states, whose `when` and `sdf_cond` name only the deciding pins, such as `B` and `(B == 1'b1)`. Every arc carries, at each index point, the slowest side state that it allows, with that state's delay and slew.
+Arcs and side states come from the Liberty `function` by the Boolean difference. Each related pin and sense gets one arc without `when`. Where the sense depends on the side state, as on sg13g2_xnor2_1, the arc without `when` is `non_unate`, and each sense also gets one arc per cube of a minimal cover of its side states, whose `when` and `sdf_cond` name only the deciding pins, such as `B` and `(B == 1'b1)`. Every arc's delay table carries, at each index point, the slowest side state that the arc allows. Its transition table carries the slew of one state whose delay ties with the slowest there, within 2.5 % or 1 ps, whichever is larger. Of the tied states it takes the one that ties at the most index points of the table, the earlier in group order between equals, so that the table keeps one state wherever the ties allow. On sg13g2_xnor2_1 the two states' delays tie within a fraction of a percent over much of each table while their slews differ by a factor of two or more, and a table that followed the slower state point by point would alternate between those slews, so that interpolation between its points gives a slew that no state has.
 
 Side states are screened before the full grid. Every state is simulated at the four corners and the centre of its grid, and a state is near the slowest if its delay comes within 2 % of the slowest state of one of its arcs at one of those points. Only near states get a full grid. A near state whose delay and transition agree with those of a slower near state of the same arcs within 0.1 % or 0.1 ps, whichever is larger, at all five points needs no grid of its own, because that slower state's grid carries it. Such states differ only in inputs that the switching path never reaches, such as the unselected data inputs of sg13g2_mux4_1. The screen sets, with the carrier of each state, are written to `build/reports/screening_CORNER.md`.
 
-Each table starts on the shipped index of its own arc. Second differences along each axis predict where bilinear interpolation misses. Those midpoints are simulated for the side states that are slowest at either end of their interval, and a midpoint that interpolation misses by more than 1 % or 0.5 ps, whichever is larger, joins that table's index, up to 13 points an axis. A midpoint that joins the index is then simulated for every state with a full grid. Delay and transition of one output edge share one index, because one transient gives both.
+Each table starts on the shipped index of its own arc. Second differences along each axis predict where bilinear interpolation misses. Those midpoints are simulated for the side states that give the tables at either end of their interval, and a midpoint that interpolation misses by more than 1 % or 0.5 ps, whichever is larger, joins that table's index, up to 13 points an axis. A midpoint that joins the index is then simulated for every state with a full grid. Delay and transition of one output edge share one index, because one transient gives both.
 
-Input pin capacitance is the charge the driving source delivers over the input ramp, divided by the swing. It is read at the smallest index load, for every index slew and side state, and for a rising and a falling input apart. It grows with the input slew, because a slow ramp is still moving when the cell's internal nodes switch and pull their Miller charge through the pin. The Liberty gets these attributes for each input pin.
+Every arc is then checked between its index points against the arcs bound, 5 % or 2 ps, whichever is larger. Where the second differences predict a miss of at least half that bound, the geometric middle of the interval is simulated for every state with a full grid, on full axes too. The delay there is held against the slowest state, and the transition against the slew of each state whose delay ties with the slowest within the same bound. A middle that misses joins the index, up to 20 points an axis, and the check runs again on the new index. A transition that misses between two points whose tables come from different states joins no index, because the change of state stays inside an interval however many points are added. An arc that still misses is left out of the written library and named with its largest miss in the library's header comment. Where the grid holds one arc, its timing group is left out. Where it holds an arc without `when` and `when` arcs, only the group that misses is left out, so the `when` arcs of sg13g2_xnor2_1 stay when its arc without `when` goes. The Ceff check passes over an arc without `when` that is left out, and a timed path then takes the `when` arc whose condition holds at its stage's held levels.
+
+Input pin capacitance is the charge the driving source delivers over the input ramp, divided by the swing. It is read at the smallest index load, for a rising and a falling input apart, at every index slew of each side state with a full grid of its own and at the smallest and the largest index slew of every other state, which screening simulated there. It grows with the input slew, because a slow ramp is still moving when the cell's internal nodes switch and pull their Miller charge through the pin. The Liberty gets these attributes for each input pin.
 
 | attribute | value |
 |---|---|
 | `rise_capacitance`, `fall_capacitance` | the largest reading over index slews and side states |
-| `rise_capacitance_range`, `fall_capacitance_range` | the least and the largest over index slews, each slew at its largest side state |
+| `rise_capacitance_range`, `fall_capacitance_range` | the least and the largest over index slews, each slew at the largest of the side states read at it |
 | `capacitance` | the mean of the rise and fall values |
 
 A current-controlled source in the harness mirrors the pin current into a capacitor, so ngspice integrates the same charge a second time. At the slew and side state behind each written value, the two readings must agree within 3 % or 0.1 fF, whichever is larger, or the stage fails.
@@ -88,8 +90,12 @@ The three-state output of sg13g2_ebufn_4 is measured with three benches of its o
 | `three_state_enable` (TE_B falling, `negative_unate`) | A at its final level throughout; a conductance holds the disabled Z at the other rail, lets go, and TE_B then enables with the index ramp | Z crossing the delay and slew thresholds, so the edge is a full swing |
 | `three_state_disable` (TE_B rising, `positive_unate`) | an ideal source holds Z at the rail opposite to the one the driver holds | the source's current falls to 10 % of its enabled value; the transition runs from 80 % to 20 % of it |
 | pin capacitance of Z | TE_B high, Z driven like an input, A at either level | charge over the ramp, as for an input pin |
+| pin capacitance of TE_B, rising | A at either level, the enabled cell drives Z at A's level into the smallest index load, and nothing drives against it | charge over the ramp, as for an input pin |
+| pin capacitance of TE_B, falling | the enable bench at the smallest index load, Z let go from the other rail before TE_B falls | charge over the ramp, as for an input pin |
 
-The disable end point is read a second time from the channel current of the output transistor that held Z, XP3 for the pull-up and XN2 for the pull-down, at the smallest and the largest index slew of each edge. The two readings must agree within 5 % or 2 ps, whichever is larger. Where they do not, `characterise` prints the miss, leaves that disable timing group out of the written library, names it with its measured error in the library's header comment and goes on with the other arcs. A missing or broken reading still fails the stage. The extracted library leaves out the same group, because only the plain netlist names the output transistor, so `characterise --netlist extracted` needs the plain record of a three-state cell at the same corner. The findings list such a group under its own heading and compare none of its shipped tables. A job file may also list arcs under `[[left_out]]`, each with its corner, netlist, cell, related pin, timing type, output edge and a point off the index. `characterise` simulates that point at the slowest side state, leaves the arc out where its table misses there by more than 5 % or 2 ps, and names it in the header with that miss. An entry whose table holds at its point, or that matches no arc of its cell, fails the stage, so no entry outlives its cause (tests/test_left_out.py). The default job lists one, the enable arc of sg13g2_ebufn_4 on the plain netlist at ff, whose table misses between its first two load points where the load axis already holds 13 points. The enabling transistor (XP2, XN3) turns off before the stack's inner node stops feeding Z, reads 10.6 to 23.8 ps early and misses the bound at three of the four readings (tests/test_threestate.py), so it is no second reading. A conductance holds Z within 1 % of its starting rail until TE_B switches, at the smallest and the largest index slew and load of both enable edges (tests/test_threestate.py).
+TE_B's rising charge is read on every disable grid's index slews with A at each level. The disable bench is no place for it, because there the output stage conducts into the source that holds Z until it turns off, and that contention pulls Miller charge through TE_B that no working bus presents.
+
+The disable end point is read a second time from the channel current of the output transistor that held Z, XP3 for the pull-up and XN2 for the pull-down, at the smallest and the largest index slew of each edge. The two readings must agree within 5 % or 2 ps, whichever is larger. Where they do not, `characterise` prints the miss, leaves that disable timing group out of the written library, names it with its measured error in the library's header comment and goes on with the other arcs. A missing or broken reading still fails the stage. The extracted library leaves out the same group, because only the plain netlist names the output transistor, so `characterise --netlist extracted` needs the plain record of a three-state cell at the same corner. The findings list such a group under its own heading and compare none of its shipped tables. A job file may also list arcs under `[[left_out]]`, each with its corner, netlist, cell, related pin, timing type, output edge and a point off the index. `characterise` simulates that point at the slowest side state, leaves the arc out where its table misses there by more than 5 % or 2 ps, and names it in the header with that miss. An entry whose table holds at its point, or that matches no arc of its cell, fails the stage, so no entry outlives its cause (tests/test_left_out.py). Neither job lists one, because the check between index points finds such misses itself. The enabling transistor (XP2, XN3) turns off before the stack's inner node stops feeding Z, reads 10.6 to 23.8 ps early and misses the bound at three of the four readings (tests/test_threestate.py), so it is no second reading. A conductance holds Z within 1 % of its starting rail until TE_B switches, at the smallest and the largest index slew and load of both enable edges (tests/test_threestate.py).
 
 Liberty reads a disable arc's rise tables as the output leaving 0 and its fall tables as it leaving 1. Z holds its own capacitance, which the Liberty writes as it does for an input, and the load index is the total on the net, as OpenSTA uses it: the shipped external loads plus the measured capacitance of Z for the edge. Each deck's capacitor is the index less that capacitance.
 
@@ -178,7 +184,7 @@ The command prints the figures as `name = number` lines and writes `build/report
 
 ### SDF
 
-For each test-net design the command also predicts the driver arc of `sta/nets/arcs.tcl`, both edges into the unscaled net at one drawn slew, and writes SDF 3.0 to `build/sdf/CORNER/NET.sdf` with a timescale of 1 ps (`interconnect/sdfnets.py`, `interconnect/sdf.py`). The IOPATH is the own Liberty's delay at Ceff, and each sink's INTERCONNECT is the whole tree's crossing at the sink less its crossing at the near node, rise and fall apart. OpenSTA then reads each file with `read_sdf` on the net's Verilog and the own Liberty, and its annotated delays are read back arc by arc (`sta/sdf_read_back.tcl`). Each must equal the written figure of its edge within 0.01 ps, so a swapped rise and fall fails the command, as does any warning.
+For each test-net design the command also predicts the driver arc of `sta/nets/arcs.tcl`, both edges into the unscaled net at one drawn slew, and writes SDF 3.0 to `build/sdf/CORNER/NET.sdf` with a timescale of 1 ps (`interconnect/sdfnets.py`, `interconnect/sdf.py`). The IOPATH is the own Liberty's delay at Ceff, and each sink's INTERCONNECT is the whole tree's crossing at the sink less its crossing at the near node, rise and fall apart. OpenSTA then reads each file with `read_sdf` on the net's Verilog and the own Liberty, and its annotated delays are read back arc by arc (`sta/sdf_read_back.tcl`). Each must equal the written figure of its edge within 0.01 ps, so a swapped rise and fall fails the command, as does any warning. A design whose driver arc the own Liberty leaves out gets no SDF, so the sg13g2 designs pi_single and random_pi_1, which sg13g2_xnor2_1 drives, have none, and `signoff/pending` lists that.
 
 ### Findings
 
@@ -337,7 +343,7 @@ A point's largest time step is the smaller of a 200th of its step window and a t
 
 ### Where the time goes
 
-sg13g2_mux4_1 holds 8,915 of the tt library's 19,686 points and 1,888 of its 2,710 core-seconds. Its select arcs grow to 13 by 13 points, and the 16 side states of S0 differ enough to need a grid each. ngspice's own counters in the run of `scripts/benchmark --settings --usage 60` below give, on 60 of its points before the cut, 480 accepted and 47 rejected time points a point, 2.82 Newton iterations a time point, and 92.3 % of the transient time spent loading the matrix, which evaluates every one of its 26 PSP transistors. Device evaluation is therefore what a point costs, and fewer time points are the only saving that leaves the devices alone. The old run went on to twice the estimate of delay and slew after the ramp, far past the output's last crossing, and the same run shows the cut taking 392 time points a point in place of 480.
+sg13g2_mux4_1 holds 10,093 of the tt library's 22,588 points and 3,851 of its 5,155 core-seconds in a build from a cold cache on all eight cores (run 87e67da37a8cc992). Its select arcs grow to 13 by 13 points, and the 16 side states of S0 differ enough to need a grid each. ngspice's own counters in the run of `scripts/benchmark --settings --usage 60` below give, on 60 of its points before the cut, 480 accepted and 47 rejected time points a point, 2.82 Newton iterations a time point, and 92.3 % of the transient time spent loading the matrix, which evaluates every one of its 26 PSP transistors. Device evaluation is therefore what a point costs, and fewer time points are the only saving that leaves the devices alone. The old run went on to twice the estimate of delay and slew after the ramp, far past the output's last crossing, and the same run shows the cut taking 392 time points a point in place of 480.
 
 `scripts/benchmark --settings` holds a candidate to the settings before the cut, side by side on the same points in the harness, and fails if any delay or transition moves by more than 0.1 % or 0.1 ps, whichever is larger. Changes of the simulator options or of the step limits each moved some transition past that bound (reltol 1e-3 by 1.89 ps, trtol 2 and STEPS_PER_EDGE 8 by 0.3 to 0.4 ps, in runs with `--options` and `--steps-per-edge` on 40 points a cell of an earlier draw), because the step error of the settings is itself larger than the bound. Ending the run at one estimate holds every figure to the last digit. Its run on 60 points each of sg13g2_nor3_2, sg13g2_mux4_1 and sg13g2_ebufn_4, two of each doubling their window, on two cores:
 
@@ -352,31 +358,30 @@ The tt plain library built afresh with the cut is byte-equal to the one built be
 
 ### Libraries
 
-Each library was built from an empty point cache by `impedance-audit characterise --corner CORNER --netlist NETLIST -j 6`, pinned to six of the machine's eight cores, one after the other. The extraction was already cached.
+The committed libraries come from the runs below, each `impedance-audit characterise --corner CORNER --netlist NETLIST -j 6` pinned to six of the machine's eight cores. Each started from the point cache that earlier runs of the same build had left, so it simulated only the points that the cache did not hold, and its time is no measure of a build. The extraction was already cached.
 
-| corner | netlist | points | core-seconds | time on 6 cores | characterisation run |
-|---|---|---|---|---|---|
-| tt | plain | 19,686 | 2,710 | 7 min 48 s | 8bca116ae835f94a |
-| tt | extracted | 18,372 | 2,823 | 8 min 33 s | 45ce3f32e2865628 |
-| ss | plain | 19,555 | 3,108 | 9 min 20 s | 2eae066c4f23088d |
-| ss | extracted | 17,514 | 2,434 | 7 min 4 s | e1d6540cee0a2a38 |
-| ff | plain | 20,613 | 2,123 | 6 min 4 s | 6c7e5bfc54d8bd3d |
-| ff | extracted | 19,037 | 2,120 | 6 min 7 s | 2a2467f310508443 |
-| all six | | 114,777 | 15,318 | 44 min 56 s | |
+| corner | netlist | points | simulated in the run | characterisation run |
+|---|---|---|---|---|
+| tt | plain | 22,588 | 25 | 87e67da37a8cc992 |
+| tt | extracted | 20,541 | 2,932 | 3a19f21bbcf945d2 |
+| ss | plain | 20,631 | 12,600 | 213f4a83cefd9d37 |
+| ss | extracted | 19,911 | 18,641 | 8d218a953f44861d |
+| ff | plain | 22,084 | 764 | 406e9ef25feaed1a |
+| ff | extracted | 20,567 | 0 | 962a7b125340c56c |
 
-The sky130 tt library was built the same way from an empty point cache into a build folder of its own, with `--job impedance_audit/jobs/sky130hd.toml`. It holds 17,671 points in 2,089 core-seconds, 9 min 46 s on 6 cores, run 142b89a96087850d, equal to the committed library but for the command line of its header, which predates the `--job` in it. A sky130 point costs about as much as an sg13g2 one, 0.061 core-seconds a point on sky130_fd_sc_hd__nand2_1 to 0.268 on __buf_8, and every load of a harness adds about 5 s.
+The sky130 tt library was built from an empty point cache into a build folder of its own, with `--job impedance_audit/jobs/sky130hd.toml -j 2` pinned to two cores while other work shared the machine. It holds 16,395 points in 3,042 core-seconds, 31 min 48 s, run 6a06e8fd2f90cd58. A sky130 point costs 0.078 core-seconds on sky130_fd_sc_hd__a221oi_1 to 0.457 on __ebufn_4 in that run, and every load of a harness adds about 5 s.
 
-The core-seconds are the workers' own, summed over cells and output stages. The ff plain build gave run 467778c20123f0fb, and a second `characterise` from the cache added the point of the job's `left_out` entry and gave the committed run.
+The core-seconds are the workers' own, summed over cells and output stages.
 
 | figure | goal of the plan | measured | run |
 |---|---|---|---|
-| tt library from a cold cache, 8 cores | 10 minutes | 7 min 48 s on 6 of them | the tt plain row above |
-| tt library from a cold cache, 2 cores | 25 minutes | 22 min 39 s, the same library byte for byte | `characterise --corner tt -j 2` pinned to two cores into an empty build folder |
+| tt library from a cold cache, 8 cores | 10 minutes | 11 min 37 s, 5,155 core-seconds, the committed library byte for byte below its header | `characterise --corner tt -j 8` into an empty build folder, nothing else running, run 87e67da37a8cc992 |
+| tt library from a cold cache, 2 cores | 25 minutes | not measured on this build. Its 5,155 core-seconds come to about 43 minutes on two cores | the 8-core run above |
 | core-seconds a point, sg13g2_nor3_2 | 5 times fewer than one process a point | 0.055 against 0.194, 3.55 times fewer | `scripts/benchmark`, 14 points a cell, one job |
 | core-seconds a point, sg13g2_mux4_1 | 5 times fewer than one process a point | 0.200 against 0.383, 1.91 times fewer | the same run |
-| peak memory a worker | 1 GB | 130 MiB | the library runs above |
+| peak memory a worker | 1 GB | 132 MiB | the 8-core run above |
 
-`scripts/benchmark` without `--settings` sets the harness against one ngspice process a point, on the same decks and the same points, and checks that both ways give the same delay and slew. Its harness figure holds one harness load a worker. Without that load the harness takes 0.036 and 0.179 core-seconds a point, 5.33 and 2.14 times fewer than a process. The ratio of sg13g2_mux4_1 misses the plan's goal because its device evaluations, which both ways share, outweigh the start of a process, and `signoff/pending` lists that. The benchmark runs shared the machine with the library builds on the other cores. CI prints the time of each of its steps as well.
+`scripts/benchmark` without `--settings` sets the harness against one ngspice process a point, on the same decks and the same points, and checks that both ways give the same delay and slew. Its harness figure holds one harness load a worker. Without that load the harness takes 0.036 and 0.179 core-seconds a point, 5.33 and 2.14 times fewer than a process. The ratio of sg13g2_mux4_1 misses the plan's goal because its device evaluations, which both ways share, outweigh the start of a process, and `signoff/pending` lists that. The tt library misses both build-time goals since the check between index points came in, with 2,902 more points than the 19,686 of the earlier build, and `signoff/pending` lists that too. The benchmark runs shared the machine with the library builds on the other cores. CI prints the time of each of its steps as well.
 
 ## Sign-off
 

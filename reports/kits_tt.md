@@ -10,8 +10,8 @@ The switch resistances and pin capacitances are read from these characterised re
 
 | kit | cell library | corner | records | run | made by |
 |---|---|---|---|---|---|
-| ihp-sg13g2 | sg13g2_stdcell | mos_tt, 1.2 V, 25 C | build/characterise/tt | 8bca116ae835f94a | `impedance-audit characterise --corner tt` |
-| sky130A | sky130_fd_sc_hd | tt, 1.8 V, 25 C | build/sky130hd/characterise/tt | 142b89a96087850d | `impedance-audit characterise --corner tt --job impedance_audit/jobs/sky130hd.toml` |
+| ihp-sg13g2 | sg13g2_stdcell | mos_tt, 1.2 V, 25 C | build/characterise/tt | 87e67da37a8cc992 | `impedance-audit characterise --corner tt` |
+| sky130A | sky130_fd_sc_hd | tt, 1.8 V, 25 C | build/sky130hd/characterise/tt | 6a06e8fd2f90cd58 | `impedance-audit characterise --corner tt --job impedance_audit/jobs/sky130hd.toml` |
 
 ## Kit figures
 
@@ -19,12 +19,12 @@ The kit median error is signoff's reference figure kit_median_error_tt_plain_pct
 
 | figure | ihp-sg13g2 | sky130A |
 |---|---|---|
-| kit median error, plain netlist (%) | 2.41 | 15.50 |
+| kit median error, plain netlist (%) | 2.48 | 14.15 |
 | Ceff worst driver delay error over its bound | 0.530 | 0.484 |
-| findings, table | 4103 | 4233 |
+| findings, table | 3730 | 4233 |
 | findings, logic | 10 | 1 |
 | findings, ceff_index | 0 | 12 |
-| findings, monotonic | 133 | 123 |
+| findings, monotonic | 119 | 116 |
 | findings, pin_capacitance | 87 | 44 |
 | findings, single_capacitance | 0 | 0 |
 | findings, nonlinear_delay | 0 | 0 |
@@ -32,7 +32,7 @@ The kit median error is signoff's reference figure kit_median_error_tt_plain_pct
 | findings, transition_equals_delay | 2 | 0 |
 | findings, stuck_entries | 10 | 0 |
 | findings, scalar_table | 0 | 2 |
-| findings, all kinds | 4347 | 4417 |
+| findings, all kinds | 3960 | 4410 |
 
 ## Switch resistance
 
@@ -55,7 +55,7 @@ R, t0 and Cp come from the fit of the report Switch resistance at tt, run on eac
 | a221oi_1 | A1 to Y | rise | A1 | A1 | 13215 | 35048 | 158.68 | 190.52 | 12.01 | 5.44 |
 | a221oi_1 | A1 to Y | fall | A1 | A1 | 6185 | 8389 | 84.52 | 47.02 | 13.67 | 5.60 |
 | a221oi_1 | A2 to Y | rise | A2 | A2 | 13213 | 35033 | 179.70 | 224.14 | 13.60 | 6.40 |
-| a221oi_1 | A2 to Y | fall | A2 | A2 | 6185 | 8388 | 92.26 | 51.76 | 14.92 | 6.17 |
+| a221oi_1 | A2 to Y | fall | A2 | A2 | 6185 | 8344 | 92.26 | 53.49 | 14.92 | 6.41 |
 | a221oi_1 | B1 to Y | rise | B1 | B1 | 13215 | 35076 | 137.13 | 164.45 | 10.38 | 4.69 |
 | a221oi_1 | B1 to Y | fall | B1 | B1 | 6174 | 8163 | 63.65 | 37.80 | 10.31 | 4.63 |
 | a221oi_1 | B2 to Y | rise | B2 | B2 | 13216 | 35033 | 157.56 | 199.32 | 11.92 | 5.69 |
@@ -70,10 +70,10 @@ R, t0 and Cp come from the fit of the report Switch resistance at tt, run on eac
 | mux4_1 | A2 to X | fall | Xb | a_1478_413# | 3318 | 4864 | 14.30 | 9.52 | 4.31 | 1.96 |
 | mux4_1 | A3 to X | rise | Xb | a_1478_413# | 4169 | 11147 | 16.51 | 19.22 | 3.96 | 1.72 |
 | mux4_1 | A3 to X | fall | Xb | a_1478_413# | 3318 | 4864 | 14.30 | 9.52 | 4.31 | 1.96 |
-| mux4_1 | S0 to X | rise | Xb | a_1478_413# | 4169 | 11148 | 16.46 | 19.15 | 3.95 | 1.72 |
-| mux4_1 | S0 to X | fall | Xb | a_1478_413# | 3318 | 4865 | 14.31 | 9.45 | 4.31 | 1.94 |
-| mux4_1 | S1 to X | rise | Xb | a_1478_413# | 4169 | 11148 | 16.51 | 19.15 | 3.96 | 1.72 |
-| mux4_1 | S1 to X | fall | Xb | a_1478_413# | 3318 | 4864 | 14.31 | 9.51 | 4.31 | 1.95 |
+| mux4_1 | S0 to X | rise | Xb | a_1478_413# | 4169 | 11148 | 16.50 | 19.15 | 3.96 | 1.72 |
+| mux4_1 | S0 to X | fall | Xb | a_1478_413# | 3318 | 4864 | 14.32 | 9.52 | 4.31 | 1.96 |
+| mux4_1 | S1 to X | rise | Xb | a_1478_413# | 4169 | 11148 | 16.46 | 19.15 | 3.95 | 1.72 |
+| mux4_1 | S1 to X | fall | Xb | a_1478_413# | 3318 | 4864 | 14.32 | 9.50 | 4.31 | 1.95 |
 | ebufn_4 | A to Z | rise | net23 | a_27_47# | 2170 | 5933 | 29.60 | 41.33 | 13.64 | 6.97 |
 | ebufn_4 | A to Z | fall | net23 | a_27_47# | 1537 | 2027 | 21.71 | 16.00 | 14.12 | 7.90 |
 | inv_1 | A to Y | rise | A | A | 4172 | 11156 | 27.32 | 24.39 | 6.55 | 2.19 |
@@ -99,8 +99,8 @@ For each function and output edge, this table names the arc of greatest R in eac
 | xnor2_1 | fall | A to Y | A to Y | 1.32 |
 | a221oi_1 | rise | C1 to Y | C1 to Y | 2.65 |
 | a221oi_1 | fall | A1 to Y | A1 to Y | 1.36 |
-| mux4_1 | rise | S0 to X | S0 to X | 2.67 |
-| mux4_1 | fall | A0 to X | S0 to X | 1.47 |
+| mux4_1 | rise | S1 to X | S0 to X | 2.67 |
+| mux4_1 | fall | A0 to X | S1 to X | 1.47 |
 | ebufn_4 | rise | A to Z | A to Z | 2.73 |
 | ebufn_4 | fall | A to Z | A to Z | 1.32 |
 | inv_1 | rise | A to Y | A to Y | 2.67 |
@@ -132,7 +132,7 @@ The rise and fall capacitance of every input, and of the three-state output, as 
 | mux4_1 | S0 | 9.90 | 3.27 | 9.89 | 3.26 |
 | mux4_1 | S1 | 6.60 | 2.18 | 6.60 | 2.17 |
 | ebufn_4 | A | 3.75 | 2.06 | 3.75 | 2.06 |
-| ebufn_4 | TE_B | 9.93 | 5.79 | 10.82 | 6.04 |
+| ebufn_4 | TE_B | 9.39 | 5.82 | 10.82 | 6.04 |
 | ebufn_4 | Z, three-state output | 10.69 | 6.31 | 9.82 | 5.94 |
 | inv_1 | A | 3.75 | 2.06 | 3.75 | 2.06 |
 | nand2_1 | A | 3.75 | 2.06 | 3.75 | 2.06 |
