@@ -9,7 +9,8 @@ from impedance_audit.cells import ArcGroup, SideState
 from impedance_audit.characterise import (PIN_CHECK_FARADS, PIN_CHECK_PERCENT, CharacterisationError,
                                           ChargeReading, Grid, disable_readings, figures, pin_capacitance)
 from impedance_audit.liberty.read import Thresholds
-from impedance_audit.spice.deck import Edge
+from impedance_audit.spice.deck import DeckError, Edge, charge_point
+from impedance_audit.spice.session import Harness
 
 # Compare with no absolute tolerance; pytest.approx allows 1e-12 by default
 approx = partial(pytest.approx, abs=0)
@@ -188,3 +189,15 @@ def test_a_missing_free_reading_fails():
     grid.free_charges[((("A", 0),), 20 * PICO)] = {"capacitance": 8.2 * FEMTO, "mirror_capacitance": 8.2 * FEMTO}
     with pytest.raises(CharacterisationError, match="no charge measured with the output left to the cell"):
         disable_readings(grid, {})
+
+
+def test_a_charge_point_sets_the_load_only_where_given_and_refuses_none():
+    harness = Harness("made_up", "tt", "* made-up deck", "made-up")
+    thresholds = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
+    loaded = charge_point(harness, "TE_B", True, (("A", 1),), 100 * PICO, thresholds, 1.2, load=1 * FEMTO)
+    bare = charge_point(harness, "TE_B", True, (("A", 1),), 100 * PICO, thresholds, 1.2)
+    print(loaded.alters)
+    assert loaded.alters[-1] == "alter cload = 1e-15"
+    assert not any("cload" in alter for alter in bare.alters) and loaded.key != bare.key
+    with pytest.raises(DeckError, match="not positive"):
+        charge_point(harness, "TE_B", True, (("A", 1),), 100 * PICO, thresholds, 1.2, load=0.0)

@@ -328,7 +328,7 @@ Each worker process takes one work item at a time and writes ngspice's output to
 | `build/sky130hd/reports/*.md` | the sky130 reports of switch resistance, screening, Ceff, the OpenSTA peer and findings at tt, from the plain netlists alone; `reports/sky130hd/` holds their committed copies with the findings histograms |
 | `reports/kits_tt.md` | the two kits side by side, written by `impedance-audit kits` and committed |
 | `tests/cases/nets_sky130hd/NET.spef`, `sta/nets_sky130hd/NET.v`, `sta/nets_sky130hd/arcs.tcl` | the sky130 test nets from `platforms/sky130hd/setRC.tcl` on met2 to met4, written by `impedance-audit nets --job impedance_audit/jobs/sky130hd.toml` and committed |
-| `build/characterise/CORNER/CELL.json`, `build/characterise/CORNER_extracted/CELL.json` | every table with its own index, the slowest side state at each point, the pin charge readings behind each written capacitance, the output-stage sweeps with the step and at the smallest index slew (plain netlists only), and the tables of the shipped `when` groups that the own Liberty does not write |
+| `build/characterise/CORNER/CELL.json`, `build/characterise/CORNER_extracted/CELL.json` | every table with its own index, the slowest side state and the state whose transition is written at each point, any arc left out with its miss, the pin charge readings behind each written capacitance, the output-stage sweeps with the step and at the smallest index slew (plain netlists only), and the tables of the shipped `when` groups that the own Liberty does not write |
 
 The committed libraries and reports come from a full build. For each corner, `impedance-audit run --corner CORNER` builds both libraries, and `ceff --corner CORNER` and `findings --corner CORNER` follow. Then `timing`, `mapping`, both `signoff run` and `histograms` finish it. Refresh the committed files after such a build with `cp build/lib/*/*.lib lib/` and `cp build/reports/*.md build/reports/*.png reports/`, leaving out the `_sample` files. CI builds a sample and judges the committed files three ways. The sign-off runs hold each judged library, the committed one with the sample built afresh in its place, equal to the committed library. The bench `reports` judges the gate figures of the committed Ceff report of each corner. A unit test holds that every committed full report names the characterisation run of the committed library of its netlist.
 
