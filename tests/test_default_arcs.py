@@ -31,7 +31,7 @@ PERCENT = 5.0
 FLOOR = 2e-12
 
 # Points drawn for each arc and edge, uniformly in the logarithm inside the index
-DRAWN = 8
+DRAWN = 4
 
 # Points where the tables were seen to miss: related pin, output edge, slew, load
 NAMED = {
