@@ -65,7 +65,7 @@ Only the sky130 tt corner is built so far. A sky130 deck loads its model library
 
 Thresholds, slew derate and units come from the shipped header. The input is a straight ramp whose time between the slew thresholds equals the index slew times the derate. Delay runs from the input's threshold crossing to the output's, and the table slew is the time between the output's slew thresholds divided by the derate.
 
-Arcs and side states come from the Liberty `function` by the Boolean difference. Each related pin and sense gets one arc without `when`. Where the sense depends on the side state, as on sg13g2_xnor2_1, the arc without `when` is `non_unate`, and each sense also gets one arc per cube of a minimal cover of its side states, whose `when` and `sdf_cond` name only the deciding pins, such as `B` and `(B == 1'b1)`. Every arc's delay table carries, at each index point, the slowest side state that the arc allows. Its transition table carries the slew of one state whose delay ties with the slowest there, within 2.5 % or 1 ps, whichever is larger. Of the tied states it takes the one that ties at the most index points of the table, the earlier in group order between equals, so that the table keeps one state wherever the ties allow. On sg13g2_xnor2_1 the two states' delays tie within a fraction of a percent over much of each table while their slews differ by a factor of two or more, and a table that followed the slower state point by point would alternate between those slews, so that interpolation between its points gives a slew that no state has.
+Arcs and side states come from the Liberty `function` by the Boolean difference. Each related pin and sense gets one arc without `when`. Where the sense depends on the side state, as on sg13g2_xnor2_1, the arc without `when` is `non_unate`, and each sense also gets one arc per cube of a minimal cover of its side states, whose `when` and `sdf_cond` name only the deciding pins, such as `B` and `(B == 1'b1)`. Every arc's delay table carries, at each index point, the slowest side state that the arc allows. Its transition table carries the slew of one state whose delay ties with the slowest there, within 2.5 % or 1 ps, whichever is larger. Of the tied states it takes the one that ties at the most index points of the table, the earlier in group order between equals, so that the table keeps one state wherever the ties allow. On sg13g2_xnor2_1 the two states' delays tie within a fraction of a percent over much of each table while their slews differ by a factor of 1.95 to 4.23 at every index point of the rise tables of characterisation run 87e67da37a8cc992, and a table that followed the slower state point by point would alternate between those slews, so that interpolation between its points gives a slew that no state has.
 
 Side states are screened before the full grid. Every state is simulated at the four corners and the centre of its grid, and a state is near the slowest if its delay comes within 2 % of the slowest state of one of its arcs at one of those points. Only near states get a full grid. A near state whose delay and transition agree with those of a slower near state of the same arcs within 0.1 % or 0.1 ps, whichever is larger, at all five points needs no grid of its own, because that slower state's grid carries it. Such states differ only in inputs that the switching path never reaches, such as the unselected data inputs of sg13g2_mux4_1. The screen sets, with the carrier of each state, are written to `build/reports/screening_CORNER.md`.
 
@@ -381,7 +381,7 @@ The core-seconds are the workers' own, summed over cells and output stages.
 | core-seconds a point, sg13g2_mux4_1 | 5 times fewer than one process a point | 0.200 against 0.383, 1.91 times fewer | the same run |
 | peak memory a worker | 1 GB | 132 MiB | the 8-core run above |
 
-`scripts/benchmark` without `--settings` sets the harness against one ngspice process a point, on the same decks and the same points, and checks that both ways give the same delay and slew. Its harness figure holds one harness load a worker. Without that load the harness takes 0.036 and 0.179 core-seconds a point, 5.33 and 2.14 times fewer than a process. The ratio of sg13g2_mux4_1 misses the plan's goal because its device evaluations, which both ways share, outweigh the start of a process, and `signoff/pending` lists that. The tt library misses both build-time goals since the check between index points came in, with 2,902 more points than the 19,686 of the earlier build, and `signoff/pending` lists that too. The benchmark runs shared the machine with the library builds on the other cores. CI prints the time of each of its steps as well.
+`scripts/benchmark` without `--settings` sets the harness against one ngspice process a point, on the same decks and the same points, and checks that both ways give the same delay and slew. Its harness figure holds one harness load a worker. Without that load the harness takes 0.036 and 0.179 core-seconds a point, 5.33 and 2.14 times fewer than a process. The ratio of sg13g2_mux4_1 misses the plan's goal because its device evaluations, which both ways share, outweigh the start of a process, and `signoff/pending` lists that. The tt library misses both build-time goals since the check between index points came in, with 2,902 more points than the 19,686 of the earlier build, run 8bca116ae835f94a, and `signoff/pending` lists that too. The benchmark runs shared the machine with the library builds on the other cores. CI prints the time of each of its steps as well.
 
 ## Sign-off
 
