@@ -1,4 +1,8 @@
-"""The enable arc of each kit's ebufn_4 between load index points, against ngspice.
+"""The enable arc of each kit's ebufn_4 between index points, against ngspice.
+
+Two sets of points are run. The first lies at the geometric middles of the first load intervals on the slow half of
+the index slews. The second lies inside the table cells between the last five index slews and the first five index
+loads, at each cell's geometric centre and its four quarter points, where the delay turns sign at slow enables.
 
 The load index of Z holds Z's own written capacitance for the edge, as OpenSTA reads it, so each deck's capacitor
 is the index load less that capacitance.
@@ -34,6 +38,17 @@ EDGES = [(True, 1, "cell_rise", "rise_transition"), (False, 0, "cell_fall", "fal
 # Count of load intervals checked from the smallest load
 INTERVALS = 3
 
+# Counts of index slews from the largest and index loads from the smallest whose cells are probed inside
+CELL_SLEWS = 5
+CELL_LOADS = 5
+
+# Shares of a cell's log width at which its points lie, its centre and four quarter points
+CELL_SHARES = [(0.5, 0.5), (0.25, 0.25), (0.25, 0.75), (0.75, 0.25), (0.75, 0.75)]
+
+# Kinds of point
+LOAD_MIDDLE = "load middle"
+CELL_POINT = "cell point"
+
 def library(kit: str, corner: str, netlist: str) -> Path:
     return ROOT / "lib" / f"{LIBRARIES[kit]}_{corner}{'' if netlist == PLAIN else '_' + netlist}.lib"
 
@@ -50,20 +65,42 @@ def measure(measures: dict, name: str, label: str) -> float:
     return value
 
 
+def between(low: float, high: float, share: float) -> float:
+    """Return the point at a share of the log width from low to high."""
+    return low * (high / low) ** share
+
+
+def cell_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
+    """Return the centre and quarter points of each cell between the last index slews and the first index loads."""
+    if len(slews) < CELL_SLEWS or len(loads) < CELL_LOADS:
+        pytest.fail(f"an index of {len(slews)} slews and {len(loads)} loads is shorter than the cells probed")
+    points = []
+    for low_slew, high_slew in zip(slews[-CELL_SLEWS:-1], slews[-CELL_SLEWS + 1:]):
+        for low_load, high_load in zip(loads[:CELL_LOADS - 1], loads[1:CELL_LOADS]):
+            for slew_share, load_share in CELL_SHARES:
+                points.append((between(low_slew, high_slew, slew_share), between(low_load, high_load, load_share)))
+    return points
+
+
 def points_of(timing, cell: str) -> list[tuple]:
-    """Return each edge's slow index slews at the geometric middles of the first load intervals, with the tables'
-    delay and transition there."""
+    """Return each edge's points of both kinds with the tables' delay and transition there."""
     points = []
     for output_rises, level, delay_name, transition_name in EDGES:
         delay_table, transition_table = timing.tables[delay_name], timing.tables[transition_name]
-        if delay_table.variables != ("input_net_transition", "total_output_net_capacitance"):
-            pytest.fail(f"{cell} {delay_name} has variables {delay_table.variables}")
+        for table in (delay_table, transition_table):
+            if table.variables != ("input_net_transition", "total_output_net_capacitance"):
+                pytest.fail(f"{cell} {delay_name} has variables {table.variables}")
         slews, loads = delay_table.index_1, delay_table.index_2
-        for slew in slews[len(slews) // 2:]:
-            for number in range(INTERVALS):
-                load = math.sqrt(loads[number] * loads[number + 1])
-                points.append((output_rises, level, slew, load, lookup_table(delay_table, slew, load),
-                               lookup_table(transition_table, slew, load)))
+
+        # Take the middles of the first load intervals at the slow index slews
+        located = [(LOAD_MIDDLE, slew, math.sqrt(loads[number] * loads[number + 1]))
+                   for slew in slews[len(slews) // 2:] for number in range(INTERVALS)]
+
+        # Take the centre and quarter points of the slow cells of the first loads
+        located += [(CELL_POINT, slew, load) for slew, load in cell_points(slews, loads)]
+        for kind, slew, load in located:
+            points.append((kind, output_rises, level, slew, load, lookup_table(delay_table, slew, load),
+                           lookup_table(transition_table, slew, load)))
     return points
 
 
@@ -103,14 +140,14 @@ def simulated(tmp_path_factory, variant, arc):
 
     # Build an enable point at each point, its capacitor the index load less Z's own capacitance
     work = []
-    for output_rises, level, slew, load, delay, transition in points_of(timing, cell):
+    for kind, output_rises, level, slew, load, delay, transition in points_of(timing, cell):
         offset = pin.rise_capacitance if output_rises else pin.fall_capacitance
         if offset is None:
             pytest.fail(f"{library(*variant).name}: pin Z has no {'rise' if output_rises else 'fall'}_capacitance")
         edge = Edge("TE_B", "Z", False, output_rises, (("A", level),), slew, load, None, max(delay, 1e-12),
                     max(transition, 1e-12), offset)
         point = enable_point(setup.enable_harness, edge, header.thresholds, corner.vdd)
-        work.append((output_rises, slew, load, delay, transition, point))
+        work.append((kind, output_rises, slew, load, delay, transition, point))
 
     # Run the batch
     results = bench.run([(setup.enable_harness, [row[-1] for row in work])],
@@ -118,14 +155,14 @@ def simulated(tmp_path_factory, variant, arc):
 
     # Read delay and transition of each point
     rows = []
-    for output_rises, slew, load, delay, transition, point in work:
+    for kind, output_rises, slew, load, delay, transition, point in work:
         if point.key not in results:
             pytest.fail(f"{point.label}: the pool returns no result")
         measures = results[point.key]["measures"]
         spice_delay = measure(measures, "t_output", point.label) - measure(measures, "t_input", point.label)
         spice_transition = ((measure(measures, "t_second", point.label) - measure(measures, "t_first", point.label))
                             / header.thresholds.slew_derate)
-        rows.append((output_rises, slew, load, delay, transition, spice_delay, spice_transition))
+        rows.append((kind, output_rises, slew, load, delay, transition, spice_delay, spice_transition))
     return rows
 
 
@@ -139,7 +176,31 @@ def test_bound_is_five_percent_or_two_picoseconds():
     assert bound_ratio(18.01e-12, 20e-12) <= 1
 
 
-def test_enable_tables_hold_between_load_points(variant, arc, simulated):
+def test_cell_points_lie_inside_the_slow_cells_of_the_first_loads():
+    slews = [1e-12, 2e-12, 4e-12, 8e-12, 16e-12, 32e-12]
+    loads = [1e-15, 4e-15, 16e-15, 64e-15, 256e-15, 1024e-15]
+    points = cell_points(slews, loads)
+
+    # Check four slew intervals by four load intervals by five points
+    assert len(points) == 80
+    assert between(4e-12, 16e-12, 0.5) == pytest.approx(8e-12)
+    assert between(4e-12, 16e-12, 0.25) == pytest.approx(4e-12 * 2 ** 0.5)
+
+    # Check the first cell's centre and the last cell's upper quarter point
+    assert points[0] == (pytest.approx(2 ** 0.5 * 2e-12), pytest.approx(2e-15))
+    assert points[-1] == (pytest.approx(16e-12 * 2 ** 0.75), pytest.approx(64e-15 * 4 ** 0.75))
+
+    # Check that no point leaves the probed slews and loads
+    assert all(2e-12 < slew < 32e-12 and 1e-15 < load < 256e-15 for slew, load in points)
+
+
+def test_short_index_fails():
+    with pytest.raises(pytest.fail.Exception):
+        cell_points([1e-12, 2e-12, 4e-12, 8e-12], [1e-15, 2e-15, 4e-15, 8e-15, 16e-15])
+
+
+def judge(variant, arc, simulated, kind: str) -> None:
+    """Fail on every figure of the given kind of point past the bound, or on a missing arc not named as left out."""
     name = " ".join(variant)
     cell = CELLS[variant[0]]
     _, timing = arc
@@ -157,14 +218,26 @@ def test_enable_tables_hold_between_load_points(variant, arc, simulated):
         return
 
     # Compare every point with ngspice and collect the misses
+    rows = [row for row in simulated if row[0] == kind]
+    if not rows:
+        pytest.fail(f"{name}: no {kind} was simulated")
     misses = []
-    for output_rises, slew, load, delay, transition, spice_delay, spice_transition in simulated:
+    for _, output_rises, slew, load, delay, transition, spice_delay, spice_transition in rows:
         for quantity, table, spice in (("delay", delay, spice_delay), ("transition", transition, spice_transition)):
             ratio = bound_ratio(table, spice)
-            line = (f"{cell} {'rise' if output_rises else 'fall'} slew {slew * 1e9:.4g} ns load {load * 1e15:.4g} fF "
-                    f"{quantity}: table {table * 1e12:.2f} ps, ngspice {spice * 1e12:.2f} ps, ratio {ratio:.2f}")
+            line = (f"{cell} {'rise' if output_rises else 'fall'} {kind} slew {slew * 1e9:.4g} ns load "
+                    f"{load * 1e15:.4g} fF {quantity}: table {table * 1e12:.2f} ps, ngspice {spice * 1e12:.2f} ps, "
+                    f"ratio {ratio:.2f}")
             print(f"{name}: {line}")
             if ratio > 1:
                 misses.append(line)
     if misses:
-        pytest.fail(f"{name}: {len(misses)} of {2 * len(simulated)} figures miss the bound:\n" + "\n".join(misses))
+        pytest.fail(f"{name}: {len(misses)} of {2 * len(rows)} figures miss the bound:\n" + "\n".join(misses))
+
+
+def test_enable_tables_hold_between_load_points(variant, arc, simulated):
+    judge(variant, arc, simulated, LOAD_MIDDLE)
+
+
+def test_enable_tables_hold_inside_the_slow_cells(variant, arc, simulated):
+    judge(variant, arc, simulated, CELL_POINT)
