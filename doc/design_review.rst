@@ -220,7 +220,7 @@ Departures from the plan
      - ``tests/test_refinement.py``; ``tests/test_default_arcs.py``.
    * - D4
      - The refinement stops at 13 points an axis.
-     - After refinement, each interval flagged against the arcs bound is simulated at its geometric middle. A middle that misses joins the index, up to 20 points an axis, and an arc that still misses is left out.
+     - After refinement, each interval flagged against the arcs bound is simulated at its geometric middle, and each cell flagged on the sum of its two axes' predictions at its centre. A point that misses adds a middle, up to 20 points an axis, and an arc that still misses is left out.
      - ``tests/test_refinement.py``; ``tests/test_enable_between_points.py``.
    * - D5
      - Pin capacitance is the charge over the input ramp at the smallest index load, worst side state.

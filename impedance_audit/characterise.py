@@ -853,11 +853,11 @@ class Characteriser:
 
     def check_between(self) -> None:
         """Simulate every state at the geometric middle of each interval that the second differences flag against
-        the arcs bound, on full axes too, add a middle that misses where its axis has room, and leave out each arc
-        whose table still misses.
+        the arcs bound, on full axes too, then at the geometric centre of each flagged cell, add a middle that
+        misses where its axis has room, and leave out each arc whose table still misses.
 
-        A transition that misses between two points whose tables come from different states is left as it is,
-        because no added point takes the change of state out of an interval.
+        A transition that misses between points whose tables come from different states is left as it is,
+        because no added point takes the change of state out of an interval or a cell.
         """
         for round_number in itertools.count(1):
             added, found = 0, {}
@@ -880,19 +880,36 @@ class Characteriser:
                             views[view] = worse_miss(views.get(view), miss)
                             if smooth:
                                 insertable[middle] = max(insertable.get(middle, 0.0), miss["ratio"])
-
-                    # Take the middles furthest past the bound where the axis has too little room for all
-                    room = max(EXTENDED_LIMIT - len(grid.loads if axis == "load" else grid.slews), 0)
-                    taken = sorted(insertable, key=lambda middle: (-insertable[middle], middle))[:room]
-                    if taken:
-                        x = grid.loads if axis == "load" else grid.slews
-                        x.extend(taken)
-                        x.sort()
-                        added += len(taken)
-                        for middle in taken:
-                            filled.extend(line_points(grid, axis, middle, grid.slews if axis == "load" else grid.loads))
+                    filled.extend(extend_axis(grid, axis, insertable))
+                added += len(filled)
                 if filled:
                     self.measure(filled, f"characterise: between {round_number} {axis} fill")
+            if added:
+                continue
+
+            # Simulate the centres of flagged cells once every flagged middle holds or has no room left
+            centres = [(grid, slew, load, axes) for grid in self.grids for slew, load, axes in flagged_centres(grid)]
+            if centres:
+                self.measure([(grid, slew, load) for grid, slew, load, _ in centres],
+                             f"characterise: between {round_number} centres")
+                filled = []
+                for grid in self.grids:
+                    insertable = {"load": {}, "slew": {}}
+                    for owner, slew, load, axes in centres:
+                        if owner is not grid:
+                            continue
+                        for view, miss, smooth in centre_misses(grid, slew, load):
+                            views = found.setdefault(id(grid), (grid, {}))[1]
+                            views[view] = worse_miss(views.get(view), miss)
+                            axis = next((axis for axis in axes if room_of(grid, axis)), None)
+                            if smooth and axis:
+                                middle = load if axis == "load" else slew
+                                insertable[axis][middle] = max(insertable[axis].get(middle, 0.0), miss["ratio"])
+                    for axis in ("load", "slew"):
+                        filled.extend(extend_axis(grid, axis, insertable[axis]))
+                added += len(filled)
+                if filled:
+                    self.measure(filled, f"characterise: between {round_number} centres fill")
             if added:
                 continue
 
@@ -1261,6 +1278,68 @@ def between_misses(grid: Grid, axis: str, middle: float, others: list[float]) ->
                 ends = [(other, at) if axis == "load" else (at, other) for at in (low, high)]
                 smooth = len({grid.chosen(*end, states)[0].levels for end in ends}) == 1
             found.append((view, miss, smooth))
+    return found
+
+
+def room_of(grid: Grid, axis: str) -> int:
+    """Count the points an axis may still gain between index points."""
+    return max(EXTENDED_LIMIT - len(grid.loads if axis == "load" else grid.slews), 0)
+
+
+def extend_axis(grid: Grid, axis: str, insertable: dict[float, float]) -> list[tuple[Grid, float, float]]:
+    """Add the middles furthest past the bound where the axis has too little room for all, and return the points
+    of their new lines."""
+    taken = sorted(insertable, key=lambda middle: (-insertable[middle], middle))[:room_of(grid, axis)]
+    x = grid.loads if axis == "load" else grid.slews
+    x.extend(taken)
+    x.sort()
+    others = grid.slews if axis == "load" else grid.loads
+    return [point for middle in taken for point in line_points(grid, axis, middle, others)]
+
+
+def flagged_centres(grid: Grid) -> list[tuple[float, float, tuple[str, str]]]:
+    """Geometric centres of the cells whose predicted centre miss reaches the screen share of the arcs bound, each
+    with its axes, the one whose own predicted miss is larger first.
+
+    Bilinear interpolation misses at a cell's centre by about the sum of the misses at the middles of its slew
+    and load edges, so a cell is flagged on that sum of the second-difference predictions, where neither edge
+    reaches the screen on its own too.
+    """
+    slews, loads = grid.slews, grid.loads
+    flagged: dict[tuple[int, int], tuple[float, tuple[str, str]]] = {}
+    for states in grid.views():
+        for quantity in QUANTITIES:
+            table = grid.table(quantity, states)
+            along_load = [predicted_ratios(loads, row, arc_bound) for row in table]
+            along_slew = [predicted_ratios(slews, list(column), arc_bound) for column in zip(*table)]
+            for row in range(len(slews) - 1):
+                for column in range(len(loads) - 1):
+                    slew_share = max(along_slew[column][row], along_slew[column + 1][row])
+                    load_share = max(along_load[row][column], along_load[row + 1][column])
+                    total = slew_share + load_share
+                    if total < SCREEN_SHARE or total <= flagged.get((row, column), (0.0,))[0]:
+                        continue
+                    axes = ("slew", "load") if slew_share >= load_share else ("load", "slew")
+                    flagged[(row, column)] = (total, axes)
+    return [(math.sqrt(slews[row] * slews[row + 1]), math.sqrt(loads[column] * loads[column + 1]), axes)
+            for (row, column), (_, axes) in sorted(flagged.items())]
+
+
+def centre_misses(grid: Grid, slew: float, load: float) -> list[tuple[int, dict, bool]]:
+    """Each arc's miss past the arcs bound at a simulated cell centre, and whether an added point could mend it:
+    a delay always, a transition where one state gives the table at all four corners of the cell."""
+    found = []
+    slews = interval_of(grid, "slew", slew)
+    loads = interval_of(grid, "load", load)
+    for view, states in enumerate(grid.views()):
+        miss = table_miss(grid, slew, load, states)
+        if miss["ratio"] <= 1.0:
+            continue
+        smooth = True
+        if miss["quantity"] == "transition":
+            smooth = len({grid.chosen(corner_slew, corner_load, states)[0].levels
+                          for corner_slew in slews for corner_load in loads}) == 1
+        found.append((view, miss, smooth))
     return found
 
 

@@ -13,7 +13,7 @@ from impedance_audit.characterise import (AXIS_LIMIT, EXTENDED_LIMIT, MATCH_PERC
                                           CharacterisationError, Characteriser, Context, Grid, bound, figures,
                                           grids_of, insert_points, misses, predicted_ratios, screened_midpoints,
                                           screen_points, screened_states, screening_report, second_difference,
-                                          candidate_points, ties)
+                                          candidate_points, centre_misses, flagged_between, flagged_centres, ties)
 from impedance_audit.liberty.read import Thresholds, Timing, read_library
 from impedance_audit.spice.cache import ngspice_library
 from impedance_audit.spice.deck import MIRROR_CAPACITANCE, MIRROR_GAIN, Edge
@@ -943,3 +943,156 @@ def test_a_table_that_misses_at_the_extended_limit_leaves_its_grid_out():
     assert len(grid.loads) == EXTENDED_LIMIT
     assert grid.left_out["quantity"] == "delay" and grid.left_out["ratio"] > 1.0
     assert grid.left_out["check"] == "delay table between index points"
+
+
+# Cell centres between index points
+
+# Index of the centre tests: three points an axis, 100 ps and 10 fF apart
+CENTRE_SLEWS = (100 * PICO, 200 * PICO, 300 * PICO)
+CENTRE_LOADS = (10 * FEMTO, 20 * FEMTO, 30 * FEMTO)
+
+
+def bowl_law(slew_curvature: float, load_curvature: float):
+    """A delay parabola in each axis, in seconds per squared step, and a straight transition.
+
+    On a parabola the second differences give the arithmetic middle's miss exactly, a quarter of the curvature;
+    bilinear interpolation misses at a cell's centre by the sum of the two axes' misses.
+    """
+    def law(grid, state, slew, load) -> dict:
+        delay = (PICO + slew_curvature * (slew / (100 * PICO)) ** 2
+                 + load_curvature * (load / (10 * FEMTO)) ** 2)
+        return {"delay": delay, "transition": 5 * PICO + 0.2 * slew + 1000 * load}
+    return law
+
+
+def measured_grid(law, slews=CENTRE_SLEWS, loads=CENTRE_LOADS) -> Grid:
+    grid = make_grid(slews, loads)
+    for slew in grid.slews:
+        for load in grid.loads:
+            grid.measured[(STATE_ONE.levels, slew, load)] = law(grid, STATE_ONE, slew, load)
+    return grid
+
+
+@pytest.mark.parametrize("axis", ["slew", "load"])
+@pytest.mark.parametrize("side", ["over", "under"])
+def test_a_centre_is_flagged_just_over_the_screen_share(axis, side):
+    # Bend one axis so that its predicted middle miss is the screen share of the 2 ps floor, nudged
+    factor = 1 + NUDGE if side == "over" else 1 - NUDGE
+    curvature = 4 * SCREEN_SHARE * 2 * PICO * factor
+    grid = measured_grid(bowl_law(curvature, 0.0) if axis == "slew" else bowl_law(0.0, curvature))
+
+    # Keep every delay under 40 ps, where the floor is the bound
+    assert max(max(row) for row in grid.table("delay")) < 40 * PICO
+    centres = flagged_centres(grid)
+    print(f"{axis} {side}: {centres}")
+    assert bool(centres) is (side == "over")
+    if centres:
+        assert {axes[0] for _, _, axes in centres} == {axis}
+
+
+def test_a_centre_is_flagged_on_the_sum_where_neither_middle_is():
+    # Bend both axes to 0.3 of the bound each: no middle is flagged, every centre is
+    curvature = 4 * 0.3 * 2 * PICO
+    grid = measured_grid(bowl_law(curvature, curvature))
+    assert flagged_between(grid, "slew") == [] and flagged_between(grid, "load") == []
+    centres = flagged_centres(grid)
+    assert len(centres) == 4
+    assert centres[0][:2] == approx((math.sqrt(2) * 100 * PICO, math.sqrt(2) * 10 * FEMTO), rel=1e-12)
+
+
+@pytest.mark.parametrize("slew_curvature, load_curvature, first",
+                         [(3 * PICO, 1 * PICO, "slew"), (1 * PICO, 3 * PICO, "load")])
+def test_a_centre_names_its_more_bent_axis_first(slew_curvature, load_curvature, first):
+    grid = measured_grid(bowl_law(slew_curvature, load_curvature))
+    centres = flagged_centres(grid)
+    assert centres
+    assert {axes for _, _, axes in centres} == {(first, "load" if first == "slew" else "slew")}
+
+
+def test_a_twisted_cell_gains_a_point_at_its_centre_and_then_holds():
+    # Bend both axes so that every middle holds and the first cell's centre misses
+    law = bowl_law(5 * PICO, 5 * PICO)
+    grid = make_grid(CENTRE_SLEWS, CENTRE_LOADS)
+    characteriser = AnalyticCharacteriser([grid], law)
+    characteriser.measure([(grid, slew, load) for slew in grid.slews for load in grid.loads], "grid")
+    centre = (math.sqrt(2) * 100 * PICO, math.sqrt(2) * 10 * FEMTO)
+    before = lookup(grid.slews, grid.loads, grid.table("delay"), *centre)
+    simulated = law(grid, STATE_ONE, *centre)["delay"]
+    print(f"centre before: table {before / PICO:.3f} ps, law {simulated / PICO:.3f} ps")
+    assert abs(before - simulated) > 2 * PICO
+    for axis, middle, other in (("slew", centre[0], CENTRE_LOADS[0]), ("load", centre[1], CENTRE_SLEWS[0])):
+        at = (middle, other) if axis == "slew" else (other, middle)
+        table = lookup(grid.slews, grid.loads, grid.table("delay"), *at)
+        assert abs(table - law(grid, STATE_ONE, *at)["delay"]) < 2 * PICO
+
+    # Run the check: the slew middles join the index, ties going to the slew axis
+    characteriser.check_between()
+    print(f"slews {[slew / PICO for slew in grid.slews]}, loads {[load / FEMTO for load in grid.loads]}")
+    assert grid.slews[:3] == approx([100 * PICO, centre[0], 200 * PICO], rel=1e-12)
+    assert grid.loads == list(CENTRE_LOADS)
+    assert not grid.arc_misses and grid.left_out is None
+
+    # Check every centre of the final index
+    for low_slew, high_slew in zip(grid.slews, grid.slews[1:]):
+        for low_load, high_load in zip(grid.loads, grid.loads[1:]):
+            point = (math.sqrt(low_slew * high_slew), math.sqrt(low_load * high_load))
+            table = lookup(grid.slews, grid.loads, grid.table("delay"), *point)
+            value = law(grid, STATE_ONE, *point)["delay"]
+            assert abs(table - value) <= max(abs(value) * 0.05, 2 * PICO), point
+
+
+def test_a_centre_that_misses_with_no_room_leaves_its_grid_out():
+    # Start both axes at the extended limit, the first cell as wide as before
+    slews = [100 * PICO, 200 * PICO] + [200 * PICO + step * PICO for step in range(1, EXTENDED_LIMIT - 1)]
+    loads = [10 * FEMTO, 20 * FEMTO] + [20 * FEMTO + step * 0.1 * FEMTO for step in range(1, EXTENDED_LIMIT - 1)]
+    law = bowl_law(5 * PICO, 5 * PICO)
+    grid = make_grid(slews, loads)
+    characteriser = AnalyticCharacteriser([grid], law)
+    characteriser.measure([(grid, slew, load) for slew in grid.slews for load in grid.loads], "grid")
+    characteriser.check_between()
+    print(f"left out: {grid.left_out}")
+    assert (len(grid.slews), len(grid.loads)) == (EXTENDED_LIMIT, EXTENDED_LIMIT)
+    assert grid.left_out["check"] == "delay table between index points" and grid.left_out["ratio"] > 1.0
+    assert (grid.left_out["slew"], grid.left_out["load"]) == approx((math.sqrt(2) * 100 * PICO,
+                                                                     math.sqrt(2) * 10 * FEMTO), rel=1e-12)
+
+
+def two_state_cell(centre_transitions: tuple[float, float], corner_leaders: tuple[int, int]) -> Grid:
+    """A cell of two tying states, one state's transition written at each corner, and a centre simulated.
+
+    corner_leaders names the state that ties at the most points on the low and the high load line; the states tie
+    everywhere else, so the written transition changes state across the cell where the two differ.
+    """
+    grid = make_grid(CENTRE_SLEWS[:2], CENTRE_LOADS[:2], states=(STATE_ONE, STATE_TWO))
+    states = (STATE_ONE, STATE_TWO)
+    for slew in grid.slews:
+        for number, load in enumerate(grid.loads):
+            leader = corner_leaders[number]
+            for position, state in enumerate(states):
+                delay = 30 * PICO if position == leader else 20 * PICO
+                grid.measured[(state.levels, slew, load)] = {"delay": delay,
+                                                             "transition": (40 if position else 20) * PICO}
+    centre = (math.sqrt(grid.slews[0] * grid.slews[1]), math.sqrt(grid.loads[0] * grid.loads[1]))
+    for position, state in enumerate(states):
+        grid.measured[(state.levels, *centre)] = {"delay": 30 * PICO, "transition": centre_transitions[position]}
+    return grid
+
+
+def test_a_centre_transition_miss_of_one_state_can_be_mended():
+    grid = two_state_cell((30 * PICO, 30 * PICO), (0, 0))
+    found = centre_misses(grid, math.sqrt(grid.slews[0] * grid.slews[1]), math.sqrt(grid.loads[0] * grid.loads[1]))
+    assert [(view, miss["quantity"], smooth) for view, miss, smooth in found] == [(0, "transition", True)]
+    assert found[0][1]["table"] == approx(20 * PICO, rel=1e-12) and found[0][1]["simulated"] == 30 * PICO
+
+
+@pytest.mark.parametrize("leaders", [(0, 1), (1, 0)])
+def test_a_centre_transition_miss_across_a_change_of_state_cannot(leaders):
+    grid = two_state_cell((50 * PICO, 10 * PICO), leaders)
+    found = centre_misses(grid, math.sqrt(grid.slews[0] * grid.slews[1]), math.sqrt(grid.loads[0] * grid.loads[1]))
+    assert [(miss["quantity"], smooth) for _, miss, smooth in found] == [("transition", False)]
+
+
+def test_a_centre_within_the_bound_is_no_miss():
+    grid = two_state_cell((21.9 * PICO, 41.9 * PICO), (0, 0))
+    assert centre_misses(grid, math.sqrt(grid.slews[0] * grid.slews[1]),
+                         math.sqrt(grid.loads[0] * grid.loads[1])) == []
