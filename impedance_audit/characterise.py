@@ -44,6 +44,11 @@ STAGE_DRIVES = ("step", "smallest_index_slew")
 # Share of the bound a predicted miss must reach before its midpoint is simulated
 SCREEN_SHARE = 0.5
 
+# Share of the arcs bound past which a simulated middle or centre joins the index while its axis has room
+# Mend a point past half the bound, not only past the bound, because the points between that the check does not
+# simulate can miss by more than the ones it does
+MEND_SHARE = 0.5
+
 QUANTITIES = ("delay", "transition")
 
 # Screening: states within this percentage of the slowest at a screen point get the full grid
@@ -853,8 +858,9 @@ class Characteriser:
 
     def check_between(self) -> None:
         """Simulate every state at the geometric middle of each interval that the second differences flag against
-        the arcs bound, on full axes too, then at the geometric centre of each flagged cell, add a middle that
-        misses where its axis has room, and leave out each arc whose table still misses.
+        the arcs bound, on full axes too, then at the geometric centre of each flagged cell, add a middle where a
+        point misses past the mending share and its axis has room, and leave out each arc whose table still misses
+        past the bound.
 
         A transition that misses between points whose tables come from different states is left as it is,
         because no added point takes the change of state out of an interval or a cell.
@@ -876,8 +882,9 @@ class Characteriser:
                         if owner is not grid:
                             continue
                         for view, miss, smooth in between_misses(grid, axis, middle, lines):
-                            views = found.setdefault(id(grid), (grid, {}))[1]
-                            views[view] = worse_miss(views.get(view), miss)
+                            if miss["ratio"] > 1.0:
+                                views = found.setdefault(id(grid), (grid, {}))[1]
+                                views[view] = worse_miss(views.get(view), miss)
                             if smooth:
                                 insertable[middle] = max(insertable.get(middle, 0.0), miss["ratio"])
                     filled.extend(extend_axis(grid, axis, insertable))
@@ -899,8 +906,9 @@ class Characteriser:
                         if owner is not grid:
                             continue
                         for view, miss, smooth in centre_misses(grid, slew, load):
-                            views = found.setdefault(id(grid), (grid, {}))[1]
-                            views[view] = worse_miss(views.get(view), miss)
+                            if miss["ratio"] > 1.0:
+                                views = found.setdefault(id(grid), (grid, {}))[1]
+                                views[view] = worse_miss(views.get(view), miss)
                             axis = next((axis for axis in axes if room_of(grid, axis)), None)
                             if smooth and axis:
                                 middle = load if axis == "load" else slew
@@ -1263,15 +1271,16 @@ def flagged_between(grid: Grid, axis: str) -> list[tuple[float, list[float]]]:
 
 
 def between_misses(grid: Grid, axis: str, middle: float, others: list[float]) -> list[tuple[int, dict, bool]]:
-    """Each arc's miss past the arcs bound at a simulated middle, on the given lines, and whether an added point
-    could mend it: a delay always, a transition where one state gives the table at both ends."""
+    """Each arc's miss past the mending share of the arcs bound at a simulated middle, on the given lines, and
+    whether an added point could mend it: a delay always, a transition where one state gives the table at both
+    ends."""
     low, high = interval_of(grid, axis, middle)
     found = []
     for view, states in enumerate(grid.views()):
         for other in others:
             slew, load = (other, middle) if axis == "load" else (middle, other)
             miss = table_miss(grid, slew, load, states)
-            if miss["ratio"] <= 1.0:
+            if miss["ratio"] <= MEND_SHARE:
                 continue
             smooth = True
             if miss["quantity"] == "transition":
@@ -1326,14 +1335,15 @@ def flagged_centres(grid: Grid) -> list[tuple[float, float, tuple[str, str]]]:
 
 
 def centre_misses(grid: Grid, slew: float, load: float) -> list[tuple[int, dict, bool]]:
-    """Each arc's miss past the arcs bound at a simulated cell centre, and whether an added point could mend it:
-    a delay always, a transition where one state gives the table at all four corners of the cell."""
+    """Each arc's miss past the mending share of the arcs bound at a simulated cell centre, and whether an added
+    point could mend it: a delay always, a transition where one state gives the table at all four corners of the
+    cell."""
     found = []
     slews = interval_of(grid, "slew", slew)
     loads = interval_of(grid, "load", load)
     for view, states in enumerate(grid.views()):
         miss = table_miss(grid, slew, load, states)
-        if miss["ratio"] <= 1.0:
+        if miss["ratio"] <= MEND_SHARE:
             continue
         smooth = True
         if miss["quantity"] == "transition":

@@ -13,7 +13,8 @@ from impedance_audit.characterise import (AXIS_LIMIT, EXTENDED_LIMIT, MATCH_PERC
                                           CharacterisationError, Characteriser, Context, Grid, bound, figures,
                                           grids_of, insert_points, misses, predicted_ratios, screened_midpoints,
                                           screen_points, screened_states, screening_report, second_difference,
-                                          candidate_points, centre_misses, flagged_between, flagged_centres, ties)
+                                          candidate_points, between_misses, centre_misses, flagged_between,
+                                          flagged_centres, ties, MEND_SHARE)
 from impedance_audit.liberty.read import Thresholds, Timing, read_library
 from impedance_audit.spice.cache import ngspice_library
 from impedance_audit.spice.deck import MIRROR_CAPACITANCE, MIRROR_GAIN, Edge
@@ -1010,35 +1011,46 @@ def test_a_centre_names_its_more_bent_axis_first(slew_curvature, load_curvature,
 
 
 def test_a_twisted_cell_gains_a_point_at_its_centre_and_then_holds():
-    # Bend both axes so that every middle holds and the first cell's centre misses
-    law = bowl_law(5 * PICO, 5 * PICO)
+    # Bend both axes so that no middle is flagged and the first cell's centre misses past the mending share
+    law = bowl_law(3.6 * PICO, 3.6 * PICO)
     grid = make_grid(CENTRE_SLEWS, CENTRE_LOADS)
     characteriser = AnalyticCharacteriser([grid], law)
     characteriser.measure([(grid, slew, load) for slew in grid.slews for load in grid.loads], "grid")
+    assert flagged_between(grid, "slew") == [] and flagged_between(grid, "load") == []
     centre = (math.sqrt(2) * 100 * PICO, math.sqrt(2) * 10 * FEMTO)
     before = lookup(grid.slews, grid.loads, grid.table("delay"), *centre)
     simulated = law(grid, STATE_ONE, *centre)["delay"]
     print(f"centre before: table {before / PICO:.3f} ps, law {simulated / PICO:.3f} ps")
-    assert abs(before - simulated) > 2 * PICO
-    for axis, middle, other in (("slew", centre[0], CENTRE_LOADS[0]), ("load", centre[1], CENTRE_SLEWS[0])):
-        at = (middle, other) if axis == "slew" else (other, middle)
-        table = lookup(grid.slews, grid.loads, grid.table("delay"), *at)
-        assert abs(table - law(grid, STATE_ONE, *at)["delay"]) < 2 * PICO
+    assert MEND_SHARE * 2 * PICO < abs(before - simulated) < 2 * PICO
 
-    # Run the check: the slew middles join the index, ties going to the slew axis
+    # Run the check: the slew middle joins the index first, ties going to the slew axis
     characteriser.check_between()
     print(f"slews {[slew / PICO for slew in grid.slews]}, loads {[load / FEMTO for load in grid.loads]}")
     assert grid.slews[:3] == approx([100 * PICO, centre[0], 200 * PICO], rel=1e-12)
-    assert grid.loads == list(CENTRE_LOADS)
     assert not grid.arc_misses and grid.left_out is None
 
-    # Check every centre of the final index
+    # Check every centre of the final index against the mending share
     for low_slew, high_slew in zip(grid.slews, grid.slews[1:]):
         for low_load, high_load in zip(grid.loads, grid.loads[1:]):
             point = (math.sqrt(low_slew * high_slew), math.sqrt(low_load * high_load))
             table = lookup(grid.slews, grid.loads, grid.table("delay"), *point)
             value = law(grid, STATE_ONE, *point)["delay"]
-            assert abs(table - value) <= max(abs(value) * 0.05, 2 * PICO), point
+            assert abs(table - value) <= MEND_SHARE * max(abs(value) * 0.05, 2 * PICO), point
+
+
+@pytest.mark.parametrize("share, mended", [(MEND_SHARE * (1 - NUDGE), False), (MEND_SHARE * (1 + NUDGE), True),
+                                           (1 + NUDGE, True)])
+def test_a_middle_joins_the_index_just_past_the_mending_share(share, mended):
+    # Put one load middle off the straight table by a share of the 2 ps floor
+    grid = measured_grid(bowl_law(0.0, 0.0))
+    middle = math.sqrt(CENTRE_LOADS[0] * CENTRE_LOADS[1])
+    for slew in grid.slews:
+        value = lookup(grid.slews, grid.loads, grid.table("delay"), slew, middle) + share * 2 * PICO
+        grid.measured[(STATE_ONE.levels, slew, middle)] = {"delay": value,
+                                                           "transition": 5 * PICO + 0.2 * slew + 1000 * middle}
+    found = between_misses(grid, "load", middle, list(grid.slews))
+    assert bool(found) is mended
+    assert all(smooth and miss["ratio"] == approx(share, rel=1e-6) for _, miss, smooth in found)
 
 
 def test_a_centre_that_misses_with_no_room_leaves_its_grid_out():
@@ -1092,7 +1104,9 @@ def test_a_centre_transition_miss_across_a_change_of_state_cannot(leaders):
     assert [(miss["quantity"], smooth) for _, miss, smooth in found] == [("transition", False)]
 
 
-def test_a_centre_within_the_bound_is_no_miss():
-    grid = two_state_cell((21.9 * PICO, 41.9 * PICO), (0, 0))
-    assert centre_misses(grid, math.sqrt(grid.slews[0] * grid.slews[1]),
-                         math.sqrt(grid.loads[0] * grid.loads[1])) == []
+@pytest.mark.parametrize("offset, found", [(0.999, False), (1.001, True)])
+def test_a_centre_is_mended_just_past_the_mending_share(offset, found):
+    # Offset the centre's transition from the table's 20 ps by about half the 2 ps floor
+    grid = two_state_cell((20 * PICO + offset * PICO, 40 * PICO + offset * PICO), (0, 0))
+    misses = centre_misses(grid, math.sqrt(grid.slews[0] * grid.slews[1]), math.sqrt(grid.loads[0] * grid.loads[1]))
+    assert bool(misses) is found
