@@ -1311,8 +1311,8 @@ def flagged_centres(grid: Grid) -> list[tuple[float, float, tuple[str, str]]]:
     with its axes, the one whose own predicted miss is larger first.
 
     Bilinear interpolation misses at a cell's centre by about the sum of the misses at the middles of its slew
-    and load edges, so a cell is flagged on that sum of the second-difference predictions, where neither edge
-    reaches the screen on its own too.
+    and load edges, so a cell is flagged on the sum of the two second-difference predictions, even where neither
+    reaches the screen alone.
     """
     slews, loads = grid.slews, grid.loads
     flagged: dict[tuple[int, int], tuple[float, tuple[str, str]]] = {}
