@@ -350,7 +350,7 @@ A point's largest time step is the smaller of a 200th of its step window and a t
 
 ### Where the time goes
 
-sg13g2_mux4_1 holds 10,093 of the tt library's 22,588 points and 3,851 of its 5,155 core-seconds in a build from a cold cache on all eight cores (run 87e67da37a8cc992). Its select arcs grow to 13 by 13 points, and the 16 side states of S0 differ enough to need a grid each. ngspice's own counters in the run of `scripts/benchmark --settings --usage 60` below give, on 60 of its points before the cut, 480 accepted and 47 rejected time points a point, 2.82 Newton iterations a time point, and 92.3 % of the transient time spent loading the matrix, which evaluates every one of its 26 PSP transistors. Device evaluation is therefore what a point costs, and fewer time points are the only saving that leaves the devices alone. The old run went on to twice the estimate of delay and slew after the ramp, far past the output's last crossing, and the same run shows the cut taking 392 time points a point in place of 480.
+sg13g2_mux4_1 holds 10,717 of the 22,373 points and 1,812 of the 2,390 core-seconds of a tt build from a cold cache on all eight cores (run e774d1bff22fcc06). Its select arcs grow to 13 by 13 points, and the 16 side states of S0 differ enough to need a grid each. ngspice's own counters in the run of `scripts/benchmark --settings --usage 60` below give, on 60 of its points before the cut, 480 accepted and 47 rejected time points a point, 2.82 Newton iterations a time point, and 92.3 % of the transient time spent loading the matrix, which evaluates every one of its 26 PSP transistors. Device evaluation is therefore what a point costs, and fewer time points are the only saving that leaves the devices alone. The old run went on to twice the estimate of delay and slew after the ramp, far past the output's last crossing, and the same run shows the cut taking 392 time points a point in place of 480.
 
 `scripts/benchmark --settings` holds a candidate to the settings before the cut, side by side on the same points in the harness, and fails if any delay or transition moves by more than 0.1 % or 0.1 ps, whichever is larger. Changes of the simulator options or of the step limits each moved some transition past that bound (reltol 1e-3 by 1.89 ps, trtol 2 and STEPS_PER_EDGE 8 by 0.3 to 0.4 ps, in runs with `--options` and `--steps-per-edge` on 40 points a cell of an earlier draw), because the step error of the settings is itself larger than the bound. Ending the run at one estimate holds every figure to the last digit. Its run on 60 points each of sg13g2_nor3_2, sg13g2_mux4_1 and sg13g2_ebufn_4, two of each doubling their window, on two cores:
 
@@ -365,30 +365,30 @@ The tt plain library built afresh with the cut is byte-equal to the one built be
 
 ### Libraries
 
-The committed libraries come from the runs below, each `impedance-audit characterise --corner CORNER --netlist NETLIST -j 6` pinned to six of the machine's eight cores. Each started from the point cache that earlier runs of the same build had left, so it simulated only the points that the cache did not hold, and its time is no measure of a build. The extraction was already cached.
+The committed sg13g2 libraries come from the runs below, each `impedance-audit characterise --corner CORNER --netlist NETLIST -j 2` beside other work on the machine. Each started from the point cache that an earlier build of all seven libraries with `-j 6` had filled, so it simulated only the points that the cache did not hold, and its time is no measure of a build. The extraction was already cached.
 
 | corner | netlist | points | simulated in the run | characterisation run |
 |---|---|---|---|---|
-| tt | plain | 22,588 | 25 | 87e67da37a8cc992 |
-| tt | extracted | 20,541 | 2,932 | 3a19f21bbcf945d2 |
-| ss | plain | 20,631 | 12,600 | 213f4a83cefd9d37 |
-| ss | extracted | 19,911 | 18,641 | 8d218a953f44861d |
-| ff | plain | 22,084 | 764 | 406e9ef25feaed1a |
-| ff | extracted | 20,567 | 0 | 962a7b125340c56c |
+| tt | plain | 23,643 | 124 | e774d1bff22fcc06 |
+| tt | extracted | 21,733 | 109 | 662cdcbca9d16147 |
+| ss | plain | 21,387 | 27 | 6290d02162ee6bbf |
+| ss | extracted | 20,722 | 34 | 95815cf6fb4c4103 |
+| ff | plain | 23,059 | 77 | 0afa3b27c7f573f1 |
+| ff | extracted | 21,502 | 0 | 4615085f53e0ef4a |
 
-The sky130 tt library was built from an empty point cache into a build folder of its own, with `--job impedance_audit/jobs/sky130hd.toml -j 2` pinned to two cores while other work shared the machine. It holds 16,395 points in 3,042 core-seconds, 31 min 48 s, run 6a06e8fd2f90cd58. A sky130 point costs 0.078 core-seconds on sky130_fd_sc_hd__a221oi_1 to 0.457 on __ebufn_4 in that run, and every load of a harness adds about 5 s.
+The sky130 tt library was built from an empty point cache into a build folder of its own, with `--job impedance_audit/jobs/sky130hd.toml -j 6` while two other workers shared the machine. It holds 16,637 points in 2,541 core-seconds, 10 min 24 s, run 8521fc277753f074. A sky130 point costs 0.083 core-seconds on sky130_fd_sc_hd__a221oi_1 to 0.337 on __buf_8 in that run, and every load of a harness adds about 5 s.
 
 The core-seconds are the workers' own, summed over cells and output stages.
 
 | figure | goal of the plan | measured | run |
 |---|---|---|---|
-| tt library from a cold cache, 8 cores | 10 minutes | 11 min 37 s, 5,155 core-seconds, the committed library byte for byte below its header | `characterise --corner tt -j 8` into an empty build folder, nothing else running, run 87e67da37a8cc992 |
-| tt library from a cold cache, 2 cores | 25 minutes | not measured on this build. Its 5,155 core-seconds come to about 43 minutes on two cores | the 8-core run above |
+| tt library from a cold cache, 8 cores | 10 minutes | 5 min 32 s, 2,390 core-seconds, the committed library byte for byte below its header | `characterise --corner tt -j 8` into an empty build folder, nothing else running, run e774d1bff22fcc06 |
+| tt library from a cold cache, 2 cores | 25 minutes | 16 min 20 s, 1,936 core-seconds, the committed library byte for byte below its header | `characterise --corner tt -j 2` into an empty build folder, pinned to two cores while the report builds ran on the other six, run e774d1bff22fcc06 |
 | core-seconds a point, sg13g2_nor3_2 | 5 times fewer than one process a point | 0.055 against 0.194, 3.55 times fewer | `scripts/benchmark`, 14 points a cell, one job |
 | core-seconds a point, sg13g2_mux4_1 | 5 times fewer than one process a point | 0.200 against 0.383, 1.91 times fewer | the same run |
-| peak memory a worker | 1 GB | 132 MiB | the 8-core run above |
+| peak memory a worker | 1 GB | 164 MiB | the 8-core run above |
 
-`scripts/benchmark` without `--settings` sets the harness against one ngspice process a point, on the same decks and the same points, and checks that both ways give the same delay and slew. Its harness figure holds one harness load a worker. Without that load the harness takes 0.036 and 0.179 core-seconds a point, 5.33 and 2.14 times fewer than a process. The ratio of sg13g2_mux4_1 misses the plan's goal because its device evaluations, which both ways share, outweigh the start of a process, and `signoff/pending` lists that. The tt library misses both build-time goals since the check between index points came in, with 2,902 more points than the 19,686 of the earlier build, run 8bca116ae835f94a, and `signoff/pending` lists that too. The benchmark runs shared the machine with the library builds on the other cores. CI prints the time of each of its steps as well.
+`scripts/benchmark` without `--settings` sets the harness against one ngspice process a point, on the same decks and the same points, and checks that both ways give the same delay and slew. Its harness figure holds one harness load a worker. Without that load the harness takes 0.036 and 0.179 core-seconds a point, 5.33 and 2.14 times fewer than a process. The ratio of sg13g2_mux4_1 misses the plan's goal because its device evaluations, which both ways share, outweigh the start of a process, and `signoff/pending` lists that. The tt library meets both build-time goals in the runs above. An earlier tt library, run 87e67da37a8cc992, took 11 min 37 s and 5,155 core-seconds from a cold cache on eight cores of the machine it was built on, where a point cost about twice as much, so a build's time depends on its host. The benchmark runs shared the machine with the library builds on the other cores. CI prints the time of each of its steps as well.
 
 ## Sign-off
 

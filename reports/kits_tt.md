@@ -10,8 +10,8 @@ The switch resistances and pin capacitances are read from these characterised re
 
 | kit | cell library | corner | records | run | made by |
 |---|---|---|---|---|---|
-| ihp-sg13g2 | sg13g2_stdcell | mos_tt, 1.2 V, 25 C | build/characterise/tt | 87e67da37a8cc992 | `impedance-audit characterise --corner tt` |
-| sky130A | sky130_fd_sc_hd | tt, 1.8 V, 25 C | build/sky130hd/characterise/tt | 6a06e8fd2f90cd58 | `impedance-audit characterise --corner tt --job impedance_audit/jobs/sky130hd.toml` |
+| ihp-sg13g2 | sg13g2_stdcell | mos_tt, 1.2 V, 25 C | build/characterise/tt | e774d1bff22fcc06 | `impedance-audit characterise --corner tt` |
+| sky130A | sky130_fd_sc_hd | tt, 1.8 V, 25 C | build/sky130hd/characterise/tt | 8521fc277753f074 | `impedance-audit characterise --corner tt --job impedance_audit/jobs/sky130hd.toml` |
 
 ## Kit figures
 
@@ -19,7 +19,7 @@ The kit median error is signoff's reference figure kit_median_error_tt_plain_pct
 
 | figure | ihp-sg13g2 | sky130A |
 |---|---|---|
-| kit median error, plain netlist (%) | 2.48 | 14.15 |
+| kit median error, plain netlist (%) | 2.54 | 14.08 |
 | Ceff worst driver delay error over its bound | 0.530 | 0.484 |
 | findings, table | 3730 | 4233 |
 | findings, logic | 10 | 1 |
@@ -46,7 +46,7 @@ R, t0 and Cp come from the fit of the report Switch resistance at tt, run on eac
 | nor3_2 | B to Y | fall | B | B | 1661 | 2449 | 33.80 | 23.69 | 20.35 | 9.68 |
 | nor3_2 | C to Y | rise | C | C | 6609 | 17575 | 60.42 | 65.75 | 9.14 | 3.74 |
 | nor3_2 | C to Y | fall | C | C | 1660 | 2436 | 28.02 | 17.49 | 16.88 | 7.18 |
-| buf_8 | A to X | rise | net1 | a_27_47# | 521 | 1393 | 12.66 | 19.20 | 24.29 | 13.78 |
+| buf_8 | A to X | rise | net1 | a_27_47# | 521 | 1393 | 12.66 | 19.13 | 24.29 | 13.73 |
 | buf_8 | A to X | fall | net1 | a_27_47# | 415 | 608 | 11.11 | 9.53 | 26.78 | 15.68 |
 | xnor2_1 | A to Y | rise | A | A | 8687 | 22932 | 81.87 | 94.77 | none | none |
 | xnor2_1 | A to Y | fall | A | A | 6156 | 8116 | 109.25 | 98.05 | none | none |
@@ -77,9 +77,9 @@ R, t0 and Cp come from the fit of the report Switch resistance at tt, run on eac
 | ebufn_4 | A to Z | rise | net23 | a_27_47# | 2170 | 5933 | 29.60 | 41.33 | 13.64 | 6.97 |
 | ebufn_4 | A to Z | fall | net23 | a_27_47# | 1537 | 2027 | 21.71 | 16.00 | 14.12 | 7.90 |
 | inv_1 | A to Y | rise | A | A | 4172 | 11156 | 27.32 | 24.39 | 6.55 | 2.19 |
-| inv_1 | A to Y | fall | A | A | 3320 | 4865 | 26.03 | 14.54 | 7.84 | 2.99 |
+| inv_1 | A to Y | fall | A | A | 3320 | 4866 | 26.03 | 14.46 | 7.84 | 2.97 |
 | nand2_1 | A to Y | rise | A | A | 4171 | 11154 | 31.78 | 29.03 | 7.62 | 2.60 |
-| nand2_1 | A to Y | fall | A | A | 6153 | 8105 | 41.00 | 22.20 | 6.66 | 2.74 |
+| nand2_1 | A to Y | fall | A | A | 6153 | 8106 | 41.00 | 22.16 | 6.66 | 2.73 |
 | nand2_1 | B to Y | rise | B | B | 4173 | 11151 | 37.84 | 39.94 | 9.07 | 3.58 |
 | nand2_1 | B to Y | fall | B | B | 6151 | 8104 | 49.25 | 27.02 | 8.01 | 3.33 |
 
