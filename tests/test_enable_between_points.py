@@ -1,6 +1,6 @@
 """The enable arc of each kit's ebufn_4 between index points, against ngspice.
 
-Two sets of points are run. The first lies at the geometric middles of the first load intervals on the slow half of
+Two sets of points are run. The first lies at the geometric middles of the first load intervals on the upper half of
 the index slews. The second lies inside the table cells between the last five index slews and the first five index
 loads, at each cell's geometric centre and its four quarter points, where the delay turns sign at slow enables.
 
@@ -49,6 +49,7 @@ CELL_SHARES = [(0.5, 0.5), (0.25, 0.25), (0.25, 0.75), (0.75, 0.25), (0.75, 0.75
 LOAD_MIDDLE = "load middle"
 CELL_POINT = "cell point"
 
+
 def library(kit: str, corner: str, netlist: str) -> Path:
     return ROOT / "lib" / f"{LIBRARIES[kit]}_{corner}{'' if netlist == PLAIN else '_' + netlist}.lib"
 
@@ -87,12 +88,12 @@ def points_of(timing, cell: str) -> list[tuple]:
     points = []
     for output_rises, level, delay_name, transition_name in EDGES:
         delay_table, transition_table = timing.tables[delay_name], timing.tables[transition_name]
-        for table in (delay_table, transition_table):
+        for name, table in ((delay_name, delay_table), (transition_name, transition_table)):
             if table.variables != ("input_net_transition", "total_output_net_capacitance"):
-                pytest.fail(f"{cell} {delay_name} has variables {table.variables}")
+                pytest.fail(f"{cell} {name} has variables {table.variables}")
         slews, loads = delay_table.index_1, delay_table.index_2
 
-        # Take the middles of the first load intervals at the slow index slews
+        # Take the middles of the first load intervals at the upper index slews
         located = [(LOAD_MIDDLE, slew, math.sqrt(loads[number] * loads[number + 1]))
                    for slew in slews[len(slews) // 2:] for number in range(INTERVALS)]
 

@@ -78,7 +78,7 @@ Every arc is then checked between its index points against the arcs bound, 5 % o
 | middle of an interval | the geometric middle of each interval of one axis whose second differences predict a miss of at least half the bound, on each index line of the other axis that predicts it |
 | centre of a cell | the geometric middle of both axes, in each table cell whose predicted misses along slew and along load add up to the same share of the bound, once every middle holds or its axis is full |
 
-A cell's centre is judged on the sum because bilinear interpolation misses at the centre by about the misses at the middles of its slew and load edges together, so a cell can miss at its centre where neither edge does. The delay at a point is held against the slowest state, and the transition against the slew of each state whose delay ties with the slowest within the same bound. A middle that misses by more than half the bound joins the index, up to 20 points an axis, because points that the check does not simulate, such as the quarter points of a cell, can miss by more than those it does. A centre that misses by as much adds its middle on the axis with the larger predicted miss, or on the other where that axis is full. The check then runs again on the new index. A transition that misses between points whose tables come from different states joins no index, because the change of state stays inside an interval or a cell however many points are added. The check sees no point that it does not simulate, so a miss inside an interval or a cell whose index values predict none stays unseen. `tests/test_enable_between_points.py` and `tests/test_default_arcs.py` probe further points of the enable and xnor2 arcs. An arc that still misses the bound itself is left out of the written library and named with its largest miss in the library's header comment. Where the grid holds one arc, its timing group is left out. Where it holds an arc without `when` and `when` arcs, only the group that misses is left out, so the `when` arcs of sg13g2_xnor2_1 stay when its arc without `when` goes. The Ceff check passes over an arc without `when` that is left out, and a timed path then takes the `when` arc whose condition holds at its stage's held levels.
+A cell's centre is judged on the sum because bilinear interpolation misses at the centre by about the misses at the middles of its slew and load edges together, so a cell can miss at its centre where neither edge does. The delay at a point is held against the slowest state, and the transition against the slew of each state whose delay ties with the slowest within the same bound. A middle that misses by more than half the bound joins the index, up to 20 points an axis, because points that the check does not simulate, such as the quarter points of a cell, can miss by more than those it does. A centre that misses by as much adds its middle on the axis with the larger predicted miss, or on the other where that axis is full. The check then runs again on the new index. A transition that misses between points whose tables come from different states joins no index, because the change of state stays inside an interval or a cell however many points are added. The check sees no point that it does not simulate, so a miss inside an interval or a cell whose index values predict none stays unseen. `tests/test_enable_between_points.py` therefore simulates the enable arc of each library's ebufn_4 at the centre and the four quarter points of every cell between the last five index slews and the first five index loads, and at the middles of the first three load intervals on the upper half of the index slews, both edges of Z, and holds delay and transition within the arcs bound. `tests/test_default_arcs.py` does the same for the xnor2_1 arcs at named and drawn points. An arc that still misses the bound itself is left out of the written library and named with its largest miss in the library's header comment. Where the grid holds one arc, its timing group is left out. Where it holds an arc without `when` and `when` arcs, only the group that misses is left out, so the `when` arcs of sg13g2_xnor2_1 stay when its arc without `when` goes. The Ceff check passes over an arc without `when` that is left out, and a timed path then takes the `when` arc whose condition holds at its stage's held levels.
 
 Input pin capacitance is the charge the driving source delivers over the input ramp, divided by the swing. It is read at the smallest index load, for a rising and a falling input apart, at every index slew of each side state with a full grid of its own and at the smallest and the largest index slew of every other state, which screening simulated there. It grows with the input slew, because a slow ramp is still moving when the cell's internal nodes switch and pull their Miller charge through the pin. The Liberty gets these attributes for each input pin.
 
