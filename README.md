@@ -376,7 +376,7 @@ The committed sg13g2 libraries come from the runs below, each `impedance-audit c
 | ff | plain | 23,059 | 77 | 0afa3b27c7f573f1 |
 | ff | extracted | 21,502 | 0 | 4615085f53e0ef4a |
 
-The sky130 tt library was built from an empty point cache into a build folder of its own, with `--job impedance_audit/jobs/sky130hd.toml -j 6` while two other workers shared the machine. It holds 16,637 points in 2,541 core-seconds, 10 min 24 s, run 8521fc277753f074. A sky130 point costs 0.083 core-seconds on sky130_fd_sc_hd__a221oi_1 to 0.337 on __buf_8 in that run, and every load of a harness adds about 5 s.
+The sky130 tt library was built from an empty point cache into a build folder of its own, with `--job impedance_audit/jobs/sky130hd.toml -j 6` while other work shared the machine at times. It holds 16,637 points in 2,541 core-seconds, 10 min 24 s, run 8521fc277753f074. A sky130 point costs 0.083 core-seconds on sky130_fd_sc_hd__a221oi_1 to 0.337 on __buf_8 in that run, and every load of a harness adds about 5 s.
 
 The core-seconds are the workers' own, summed over cells and output stages.
 
