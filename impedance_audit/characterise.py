@@ -881,12 +881,10 @@ class Characteriser:
                     for owner, middle, lines in candidates:
                         if owner is not grid:
                             continue
-                        for view, miss, smooth in between_misses(grid, axis, middle, lines):
-                            if miss["ratio"] > 1.0:
-                                views = found.setdefault(id(grid), (grid, {}))[1]
-                                views[view] = worse_miss(views.get(view), miss)
-                            if smooth:
-                                insertable[middle] = max(insertable.get(middle, 0.0), miss["ratio"])
+                        for view, miss, mend in between_misses(grid, axis, middle, lines):
+                            keep_miss(found, grid, view, miss)
+                            if mend:
+                                insertable[middle] = max(insertable.get(middle, 0.0), mend)
                     filled.extend(extend_axis(grid, axis, insertable))
                 added += len(filled)
                 if filled:
@@ -905,14 +903,12 @@ class Characteriser:
                     for owner, slew, load, axes in centres:
                         if owner is not grid:
                             continue
-                        for view, miss, smooth in centre_misses(grid, slew, load):
-                            if miss["ratio"] > 1.0:
-                                views = found.setdefault(id(grid), (grid, {}))[1]
-                                views[view] = worse_miss(views.get(view), miss)
+                        for view, miss, mend in centre_misses(grid, slew, load):
+                            keep_miss(found, grid, view, miss)
                             axis = next((axis for axis in axes if room_of(grid, axis)), None)
-                            if smooth and axis:
+                            if mend and axis:
                                 middle = load if axis == "load" else slew
-                                insertable[axis][middle] = max(insertable[axis].get(middle, 0.0), miss["ratio"])
+                                insertable[axis][middle] = max(insertable[axis].get(middle, 0.0), mend)
                     for axis in ("load", "slew"):
                         filled.extend(extend_axis(grid, axis, insertable[axis]))
                 added += len(filled)
@@ -1270,24 +1266,50 @@ def flagged_between(grid: Grid, axis: str) -> list[tuple[float, list[float]]]:
     return [(math.sqrt(x[interval] * x[interval + 1]), sorted(lines)) for interval, lines in sorted(flagged.items())]
 
 
-def between_misses(grid: Grid, axis: str, middle: float, others: list[float]) -> list[tuple[int, dict, bool]]:
-    """Each arc's miss past the mending share of the arcs bound at a simulated middle, on the given lines, and
-    whether an added point could mend it: a delay always, a transition where one state gives the table at both
-    ends."""
-    low, high = interval_of(grid, axis, middle)
+def point_misses(grid: Grid, slew: float, load: float,
+                 corners: list[tuple[float, float]]) -> list[tuple[int, dict, float]]:
+    """Each arc's larger miss at a simulated point between the given index points, and the largest miss past the
+    mending share that an added point could mend, or 0: a delay always, a transition where one state gives the
+    table at every one of those index points."""
     found = []
     for view, states in enumerate(grid.views()):
-        for other in others:
-            slew, load = (other, middle) if axis == "load" else (middle, other)
-            miss = table_miss(grid, slew, load, states)
+        worst, mend = None, 0.0
+        for miss in quantity_misses(grid, slew, load, states):
+            worst = worse_miss(worst, miss)
             if miss["ratio"] <= MEND_SHARE:
                 continue
-            smooth = True
-            if miss["quantity"] == "transition":
-                ends = [(other, at) if axis == "load" else (at, other) for at in (low, high)]
-                smooth = len({grid.chosen(*end, states)[0].levels for end in ends}) == 1
-            found.append((view, miss, smooth))
+            if miss["quantity"] == "transition" and \
+                    len({grid.chosen(*corner, states)[0].levels for corner in corners}) > 1:
+                continue
+            mend = max(mend, miss["ratio"])
+        if worst["ratio"] > MEND_SHARE:
+            found.append((view, worst, mend))
     return found
+
+
+def between_misses(grid: Grid, axis: str, middle: float, others: list[float]) -> list[tuple[int, dict, float]]:
+    """The misses of a simulated middle on the given lines, between the ends of its interval."""
+    low, high = interval_of(grid, axis, middle)
+    found = []
+    for other in others:
+        slew, load = (other, middle) if axis == "load" else (middle, other)
+        ends = [(other, at) if axis == "load" else (at, other) for at in (low, high)]
+        found.extend(point_misses(grid, slew, load, ends))
+    return found
+
+
+def centre_misses(grid: Grid, slew: float, load: float) -> list[tuple[int, dict, float]]:
+    """The misses of a simulated cell centre, between the four corners of its cell."""
+    corners = [(corner_slew, corner_load) for corner_slew in interval_of(grid, "slew", slew)
+               for corner_load in interval_of(grid, "load", load)]
+    return point_misses(grid, slew, load, corners)
+
+
+def keep_miss(found: dict, grid: Grid, view: int, miss: dict) -> None:
+    """Keep an arc's worst miss past the arcs bound in a round's findings."""
+    if miss["ratio"] > 1.0:
+        views = found.setdefault(id(grid), (grid, {}))[1]
+        views[view] = worse_miss(views.get(view), miss)
 
 
 def room_of(grid: Grid, axis: str) -> int:
@@ -1332,25 +1354,6 @@ def flagged_centres(grid: Grid) -> list[tuple[float, float, tuple[str, str]]]:
                     flagged[(row, column)] = (total, axes)
     return [(math.sqrt(slews[row] * slews[row + 1]), math.sqrt(loads[column] * loads[column + 1]), axes)
             for (row, column), (_, axes) in sorted(flagged.items())]
-
-
-def centre_misses(grid: Grid, slew: float, load: float) -> list[tuple[int, dict, bool]]:
-    """Each arc's miss past the mending share of the arcs bound at a simulated cell centre, and whether an added
-    point could mend it: a delay always, a transition where one state gives the table at all four corners of the
-    cell."""
-    found = []
-    slews = interval_of(grid, "slew", slew)
-    loads = interval_of(grid, "load", load)
-    for view, states in enumerate(grid.views()):
-        miss = table_miss(grid, slew, load, states)
-        if miss["ratio"] <= MEND_SHARE:
-            continue
-        smooth = True
-        if miss["quantity"] == "transition":
-            smooth = len({grid.chosen(corner_slew, corner_load, states)[0].levels
-                          for corner_slew in slews for corner_load in loads}) == 1
-        found.append((view, miss, smooth))
-    return found
 
 
 def cell_record(characteriser: Characteriser, cell_name: str) -> dict:
@@ -1478,16 +1481,16 @@ def arc_bound(value: float) -> float:
     return max(abs(value) * ARC_PERCENT / 100.0, ARC_SECONDS)
 
 
-def table_miss(grid, slew: float, load: float, states=None) -> dict:
-    """An arc's tables at a point off the index where its states were simulated, the larger miss over the arcs
-    check's bound first; equal misses keep the delay.
+def quantity_misses(grid, slew: float, load: float, states=None) -> list[dict]:
+    """An arc's delay and transition tables at a point off the index where its states were simulated, each held
+    against ngspice over the arcs check's bound, delay first.
 
     The delay is held against the slowest state there, the transition against the nearest transition of the
     states whose delay comes within the arcs bound of the slowest.
     """
     states = grid.active if states is None else states
     slowest = grid.worst(slew, load, states)[1]["delay"]
-    worst = None
+    found = []
     for quantity in QUANTITIES:
         table = lookup(grid.slews, grid.loads, grid.table(quantity, states), slew, load)
         if quantity == "transition":
@@ -1496,10 +1499,17 @@ def table_miss(grid, slew: float, load: float, states=None) -> dict:
             simulated = min(tied, key=lambda value: abs(table - value) / arc_bound(value))
         else:
             simulated = slowest
-        found = {"check": f"{quantity} table between index points", "quantity": quantity, "slew": slew, "load": load,
-                 "table": table, "simulated": simulated,
-                 "error_percent": (table - simulated) / abs(simulated) * 100.0 if simulated else math.inf,
-                 "ratio": abs(table - simulated) / arc_bound(simulated)}
+        found.append({"check": f"{quantity} table between index points", "quantity": quantity, "slew": slew,
+                      "load": load, "table": table, "simulated": simulated,
+                      "error_percent": (table - simulated) / abs(simulated) * 100.0 if simulated else math.inf,
+                      "ratio": abs(table - simulated) / arc_bound(simulated)})
+    return found
+
+
+def table_miss(grid, slew: float, load: float, states=None) -> dict:
+    """An arc's larger miss of delay and transition at a point off the index; equal misses keep the delay."""
+    worst = None
+    for found in quantity_misses(grid, slew, load, states):
         worst = worse_miss(worst, found)
     return worst
 

@@ -1050,7 +1050,7 @@ def test_a_middle_joins_the_index_just_past_the_mending_share(share, mended):
                                                            "transition": 5 * PICO + 0.2 * slew + 1000 * middle}
     found = between_misses(grid, "load", middle, list(grid.slews))
     assert bool(found) is mended
-    assert all(smooth and miss["ratio"] == approx(share, rel=1e-6) for _, miss, smooth in found)
+    assert all(mend == miss["ratio"] == approx(share, rel=1e-6) for _, miss, mend in found)
 
 
 def test_a_centre_that_misses_with_no_room_leaves_its_grid_out():
@@ -1069,7 +1069,8 @@ def test_a_centre_that_misses_with_no_room_leaves_its_grid_out():
                                                                      math.sqrt(2) * 10 * FEMTO), rel=1e-12)
 
 
-def two_state_cell(centre_transitions: tuple[float, float], corner_leaders: tuple[int, int]) -> Grid:
+def two_state_cell(centre_transitions: tuple[float, float], corner_leaders: tuple[int, int],
+                   centre_delay: float = 30 * PICO) -> Grid:
     """A cell of two tying states, one state's transition written at each corner, and a centre simulated.
 
     corner_leaders names the state that ties at the most points on the low and the high load line; the states tie
@@ -1086,14 +1087,14 @@ def two_state_cell(centre_transitions: tuple[float, float], corner_leaders: tupl
                                                              "transition": (40 if position else 20) * PICO}
     centre = (math.sqrt(grid.slews[0] * grid.slews[1]), math.sqrt(grid.loads[0] * grid.loads[1]))
     for position, state in enumerate(states):
-        grid.measured[(state.levels, *centre)] = {"delay": 30 * PICO, "transition": centre_transitions[position]}
+        grid.measured[(state.levels, *centre)] = {"delay": centre_delay, "transition": centre_transitions[position]}
     return grid
 
 
 def test_a_centre_transition_miss_of_one_state_can_be_mended():
     grid = two_state_cell((30 * PICO, 30 * PICO), (0, 0))
     found = centre_misses(grid, math.sqrt(grid.slews[0] * grid.slews[1]), math.sqrt(grid.loads[0] * grid.loads[1]))
-    assert [(view, miss["quantity"], smooth) for view, miss, smooth in found] == [(0, "transition", True)]
+    assert [(view, miss["quantity"], mend) for view, miss, mend in found] == [(0, "transition", approx(5.0, rel=1e-9))]
     assert found[0][1]["table"] == approx(20 * PICO, rel=1e-12) and found[0][1]["simulated"] == 30 * PICO
 
 
@@ -1101,7 +1102,15 @@ def test_a_centre_transition_miss_of_one_state_can_be_mended():
 def test_a_centre_transition_miss_across_a_change_of_state_cannot(leaders):
     grid = two_state_cell((50 * PICO, 10 * PICO), leaders)
     found = centre_misses(grid, math.sqrt(grid.slews[0] * grid.slews[1]), math.sqrt(grid.loads[0] * grid.loads[1]))
-    assert [(miss["quantity"], smooth) for _, miss, smooth in found] == [("transition", False)]
+    assert [(miss["quantity"], mend) for _, miss, mend in found] == [("transition", 0.0)]
+
+
+@pytest.mark.parametrize("leaders", [(0, 1), (1, 0)])
+def test_a_delay_miss_is_mended_beside_a_transition_miss_that_cannot_be(leaders):
+    # Put the centre's delay 3 ps over the table's 30 ps, 1.5 times the 2 ps floor
+    grid = two_state_cell((50 * PICO, 10 * PICO), leaders, centre_delay=33 * PICO)
+    found = centre_misses(grid, math.sqrt(grid.slews[0] * grid.slews[1]), math.sqrt(grid.loads[0] * grid.loads[1]))
+    assert [(miss["quantity"], mend) for _, miss, mend in found] == [("transition", approx(1.5, rel=1e-9))]
 
 
 @pytest.mark.parametrize("offset, found", [(0.999, False), (1.001, True)])
