@@ -365,12 +365,12 @@ The tt plain library built afresh with the cut is byte-equal to the one built be
 
 ### Libraries
 
-The committed sg13g2 libraries come from the runs below, each `impedance-audit characterise --corner CORNER --netlist NETLIST -j 2` beside other work on the machine. Each started from the point cache that an earlier build of all seven libraries with `-j 6` had filled, so it simulated only the points that the cache did not hold, and its time is no measure of a build. The extraction was already cached.
+The committed sg13g2 libraries come from the runs below, each `impedance-audit characterise --corner CORNER --netlist NETLIST` from the point cache that an earlier build of all seven libraries with `-j 6` had filled, so each simulated only the points that the cache did not hold, and its time is no measure of a build. The tt extracted run used `-j 8`, the others `-j 2` beside other work on the machine. Runs of the other five sg13g2 libraries and of the sky130 library with `-j 8` and the same code simulated no point and wrote the same libraries below the header. The extraction was already cached.
 
 | corner | netlist | points | simulated in the run | characterisation run |
 |---|---|---|---|---|
 | tt | plain | 23,643 | 124 | e774d1bff22fcc06 |
-| tt | extracted | 21,733 | 109 | 662cdcbca9d16147 |
+| tt | extracted | 21,793 | 88 | c1ae068d618e1f01 |
 | ss | plain | 21,387 | 27 | 6290d02162ee6bbf |
 | ss | extracted | 20,722 | 34 | 95815cf6fb4c4103 |
 | ff | plain | 23,059 | 77 | 0afa3b27c7f573f1 |
